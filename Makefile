@@ -1,0 +1,60 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+SIZES := design/amux8/sizes.toml
+CELLS := tgate inv33
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+export PDK_ROOT PDK
+export OMP_NUM_THREADS := 1
+
+.PHONY: all schematic layout lef signoff test clean
+
+all: signoff
+
+# schematics
+schematic: $(CELLS:%=build/schematic/%.spice)
+
+$(CELLS:%=xschem/%.sch) &: xschem/draw.py $(SIZES)
+	$(PYTHON) xschem/draw.py $(SIZES)
+
+# xschem exits 0 even when its rc file fails or a symbol is missing, so the netlist is checked here.
+build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
+		|| { echo "error: xschem wrote no usable subcircuit to $@" >&2; rm -f $@; exit 1; }
+
+# layouts
+layout: $(CELLS:%=build/layout/%.gds) lef
+
+build/layout/sizes.tcl: $(SIZES) switch_sizer/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m switch_sizer.sizes --tcl $(SIZES) > $@
+
+build/layout/devices/.done: layout/devices.tcl build/layout/sizes.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/devices.tcl < /dev/null
+	@touch $@
+
+build/layout/%.gds: layout/cells.py build/layout/devices/.done build/layout/sizes.tcl
+	$(PYTHON) layout/cells.py $* $@
+
+lef: $(CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	@mkdir -p $(@D)
+	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null
+	@test -s $@
+
+# sign-off
+signoff: schematic layout
+	signoff run signoff/amux8.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

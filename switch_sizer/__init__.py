@@ -1,0 +1,1 @@
+"""Sizing of CMOS analog switches on sky130A, proved against ngspice."""
