@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, made by reading only, and were then run here as noted.
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below).
 
 First review
 ------------
@@ -63,7 +63,7 @@ Second review
    * - S2
      - Break-before-make is measured with the old input at 2.0 V and the new at 1.0 V. With the old input at VDD its pfet conducts until its gate is about 1 V higher, and with the new input at 0 V its nfet starts about 1 V lower, so with rail inputs the break is about 1 ns shorter. A bench reading of 1.3 ns could pass the 1 ns row while the real break is 0.3 ns.
      - high
-     - The switching bench also runs every combination of 0 and VDD on the old and new inputs and reports the least break over all.
+     - The switching bench also runs every combination of 0 and VDD on the old and new inputs and reports the least break over all. The break-before-make delay is sized for 2 ns at ff -40 C on that least break.
      - switching bench (open, step 5); probe run below
    * - S3
      - ``make compare`` checks only on-resistance and noise, at the 3.0 V corners, so leakage, off capacitance, injected charge, mismatch spread and the binding 2.7 V peak are never compared with a simulation. Leakage is not proportional to the nfet width: a per-um figure taken from a 13 um gate predicts too little for a 6.5 um one.
@@ -74,4 +74,10 @@ Second review
 Probe runs of the second review
 -------------------------------
 
-S3 was run with the plan's probe of one static gate (``static_switch_window.sh``, ngspice 45, combined sky130A models) on 2026-12-24. At sf 125 C, nfet 13/0.5 with pfet 250/0.5 leaks 7.51 nA and nfet 6.5/0.5 with the same pfet leaks 5.08 nA. Halving the nfet removes 2.43 nA, so about 2.6 nA does not scale with the nfet width, and a per-um figure taken from the 13 um gate predicts 3.76 nA for the 6.5 um one, 26 % low.
+The three cases were run on 2026-12-24 with ngspice 45 and the combined sky130A models, at schematic level, on static gates of the start sizes (nfet 12/0.5, pfet 280/0.5) unless noted. The decks of S1 and S2 and the script that runs them are in ``tests/cases/review/``, and the figures below are from one run of ``tests/cases/review/run.sh``.
+
+S1 was run at ss -40 C and 2.7 V on 40 mismatch samples (``ss_mm``, seeds 1 to 40) of eight independent gates. The kit's mismatch of these devices moves the threshold only. The nominal peak is 1294 Ohm, and the per-channel peak has a mean of 1291 Ohm and a sigma of 31.7 Ohm. The worst of the eight channels averages 1339 Ohm against 1290 Ohm for channel 0 alone, and the largest peak seen is 1391 Ohm. All 40 samples meet 1500 Ohm on channel 0 and on all eight, because the limit lies about 6.6 sigma above the nominal peak. The case holds for the bench as planned, and it decides the count for a gate nearer the limit.
+
+S2 was run at ff -40 C and 3.0 V on two gates sharing an output held by 100 Ohm to 1.5 V, with 1.5 ns gate edges and an ideal 2 ns stand-in for the delay, over every pair of old and new input levels in {0, 1, 2, 3} V. The planned pair (old 2.0 V, new 1.0 V) gives 2.87 ns of break, the longest of all. The least is 1.66 ns with the old input at 0 V and the new at 3.0 V, and the pair (3.0 V, 0 V) gives 1.76 ns. With rail inputs the break is thus about 1.2 ns shorter, as the case says, and the worst pair is the opposite of the one it names, so the bench must take every combination of 0 and VDD. The gate edges also push a current through the input sources of about a quarter of the old channel's settled current, which crossed no threshold here but can for an input near VDD/2, whose settled current is small.
+
+S3 was run with the plan's probe of one static gate (``static_switch_window.sh``). At sf 125 C, nfet 13/0.5 with pfet 250/0.5 leaks 7.51 nA and nfet 6.5/0.5 with the same pfet leaks 5.08 nA. Halving the nfet removes 2.43 nA, so about 2.6 nA does not scale with the nfet width, and a per-um figure taken from the 13 um gate predicts 3.76 nA for the 6.5 um one, 26 % low.
