@@ -1,0 +1,26 @@
+source build/layout/sizes.tcl
+file mkdir build/layout/devices
+
+# The generator reads every key, so the sizes are merged into its defaults.
+# Its own guard ring is left off because cells.py draws the rings.
+proc draw_device {cell kind} {
+    global sizes
+    set device sky130_fd_pr__${kind}_g5v0d10v5
+    set parameters [dict merge [sky130::${device}_defaults] [dict create \
+        w $sizes($cell,$kind,finger_um) \
+        l $sizes($cell,$kind,l_um) \
+        nf $sizes($cell,$kind,fingers) \
+        m 1 guard 0 topc 1 botc 0]]
+
+    load ${cell}_${kind} -silent
+    box values 0 0 0 0
+    sky130::${device}_draw $parameters
+    gds write build/layout/devices/${cell}_${kind}.gds
+}
+
+foreach cell {tgate inv33} {
+    foreach kind {nfet pfet} {
+        draw_device $cell $kind
+    }
+}
+quit -noprompt
