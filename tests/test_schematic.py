@@ -1,10 +1,11 @@
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from switch_sizer import sizes as sizes_file
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = "design/amux8/sizes.toml"
@@ -23,14 +24,6 @@ def draw(sizes, out):
     out.mkdir(exist_ok=True)
     return subprocess.run([sys.executable, "xschem/draw.py", str(sizes), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
-
-
-def bad_sizes(tmp_path, old, new):
-    text = (ROOT / SIZES).read_text()
-    assert old in text
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 @pytest.fixture(scope="module")
@@ -82,7 +75,7 @@ def test_netlist_ports(netlists, cell):
 
 @pytest.mark.parametrize("cell", PORTS)
 def test_netlist_devices(netlists, cell):
-    sizes = tomllib.loads((ROOT / SIZES).read_text())[cell]
+    sizes = sizes_file.load(ROOT / SIZES)[cell]
     _, devices = parse(netlists[cell])
     assert len(devices) == 2
     models = {words[5]: words for words in devices}
@@ -102,8 +95,8 @@ def test_netlist_devices(netlists, cell):
         assert parameters.get("m", "1") == "1"
 
 
-def test_garbled_number_fails(tmp_path):
-    path = bad_sizes(tmp_path, "w_um = 280.0", "w_um = 2.80.0")
+def test_garbled_number_fails(tmp_path, edited_sizes):
+    path = edited_sizes("w_um = 280.0", "w_um = 2.80.0")
     result = draw(path, tmp_path / "out")
     assert result.returncode != 0
     assert "error" in result.stderr and "sizes.toml" in result.stderr

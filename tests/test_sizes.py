@@ -9,14 +9,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 
 
-def edited(tmp_path, old, new):
-    text = SIZES.read_text()
-    assert old in text
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 def test_committed_sizes_load():
     loaded = sizes.load(SIZES)
     assert set(loaded) == {"tgate", "inv33"}
@@ -32,14 +24,14 @@ def test_missing_file_fails(tmp_path):
         sizes.load(tmp_path / "none.toml")
 
 
-def test_garbled_toml_fails(tmp_path):
-    path = edited(tmp_path, "w_um = 12.0", "w_um = 12.0.0")
+def test_garbled_toml_fails(edited_sizes):
+    path = edited_sizes("w_um = 12.0", "w_um = 12.0.0")
     with pytest.raises(sizes.SizesError):
         sizes.load(path)
 
 
-def test_garbled_number_fails(tmp_path):
-    path = edited(tmp_path, "w_um = 12.0", 'w_um = "12x"')
+def test_garbled_number_fails(edited_sizes):
+    path = edited_sizes("w_um = 12.0", 'w_um = "12x"')
     with pytest.raises(sizes.SizesError, match="not a number"):
         sizes.load(path)
 
@@ -52,21 +44,21 @@ def test_missing_cell_fails(tmp_path):
         sizes.load(path)
 
 
-def test_missing_key_fails(tmp_path):
-    path = edited(tmp_path, "l_um = 0.5\n", "")
+def test_missing_key_fails(edited_sizes):
+    path = edited_sizes("l_um = 0.5\n", "")
     with pytest.raises(sizes.SizesError, match="missing l_um"):
         sizes.load(path)
 
 
-def test_unknown_kit_fails(tmp_path):
-    path = edited(tmp_path, '"sky130_fd_pr__nfet_g5v0d10v5"', '"nokit_fd_pr__nfet_g5v0d10v5"')
+def test_unknown_kit_fails(edited_sizes):
+    path = edited_sizes('"sky130_fd_pr__nfet_g5v0d10v5"', '"nokit_fd_pr__nfet_g5v0d10v5"')
     with pytest.raises(sizes.SizesError, match="device must be"):
         sizes.load(path)
 
 
 @pytest.mark.parametrize("length, good", [(0.5, True), (0.495, False), (0.5025, False)])
-def test_length_limit(tmp_path, length, good):
-    path = edited(tmp_path, "w_um = 12.0\nl_um = 0.5", f"w_um = 12.0\nl_um = {length}")
+def test_length_limit(edited_sizes, length, good):
+    path = edited_sizes("w_um = 12.0\nl_um = 0.5", f"w_um = 12.0\nl_um = {length}")
     if good:
         assert sizes.load(path)["tgate"]["nfet"]["l_um"] == length
     else:
@@ -75,8 +67,8 @@ def test_length_limit(tmp_path, length, good):
 
 
 @pytest.mark.parametrize("width, good", [(0.84, True), (0.83, False), (0.845, False)])
-def test_finger_width_limit(tmp_path, width, good):
-    path = edited(tmp_path, "w_um = 12.0", f"w_um = {width}")
+def test_finger_width_limit(edited_sizes, width, good):
+    path = edited_sizes("w_um = 12.0", f"w_um = {width}")
     if good:
         assert sizes.load(path)["tgate"]["nfet"]["finger_um"] == pytest.approx(0.42)
     else:
@@ -84,19 +76,19 @@ def test_finger_width_limit(tmp_path, width, good):
             sizes.load(path)
 
 
-def test_zero_fingers_fail(tmp_path):
-    path = edited(tmp_path, "fingers = 2", "fingers = 0")
+def test_zero_fingers_fail(edited_sizes):
+    path = edited_sizes("fingers = 2", "fingers = 0")
     with pytest.raises(sizes.SizesError, match="fingers"):
         sizes.load(path)
 
 
-def test_tcl_array(tmp_path):
+def test_tcl_array():
     text = sizes.tcl(sizes.load(SIZES))
     assert "set sizes(tgate,pfet,w_um) 280\n" in text
     assert "set sizes(inv33,nfet,l_um) 0.5\n" in text
 
 
-def test_command_fails_on_bad_file(tmp_path, capsys):
-    path = edited(tmp_path, "w_um = 12.0", 'w_um = "12x"')
+def test_command_fails_on_bad_file(edited_sizes, capsys):
+    path = edited_sizes("w_um = 12.0", 'w_um = "12x"')
     assert sizes.main(["--tcl", str(path)]) == 1
     assert "not a number" in capsys.readouterr().err
