@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all schematic layout lef signoff test clean
+.PHONY: all schematic layout lef fit fit-check signoff test clean
 
 all: signoff
 
@@ -48,6 +48,16 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null
 	@test -s $@
+
+# device fit
+FIT := $(PYTHON) -m switch_sizer fit --limits signoff/amux8.limits.toml
+
+fit:
+	$(FIT) --out tests/cases/fit --runs build/fit/runs
+
+fit-check:
+	rm -rf build/fit
+	$(FIT) --out build/fit/tables --runs build/fit/runs --plots build/fit --check tests/cases/fit
 
 # sign-off
 signoff: schematic layout

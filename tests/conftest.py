@@ -6,12 +6,17 @@ SIZES = Path(__file__).resolve().parents[1] / "design" / "amux8" / "sizes.toml"
 
 
 @pytest.fixture
-def edited_sizes(tmp_path):
-    """a copy of the committed sizes file with one edit"""
-    def edit(old, new):
-        text = SIZES.read_text()
+def edited_copy(tmp_path):
+    """a copy of a committed file with one edit"""
+    def edit(source, old, new):
+        text = Path(source).read_text()
         assert old in text
-        path = tmp_path / "sizes.toml"
+        path = tmp_path / Path(source).name
         path.write_text(text.replace(old, new, 1))
         return path
     return edit
+
+
+@pytest.fixture
+def edited_sizes(edited_copy):
+    return lambda old, new: edited_copy(SIZES, old, new)

@@ -1,0 +1,69 @@
+import argparse
+import shlex
+import sys
+import tempfile
+from pathlib import Path
+
+from . import fit, spice
+from .sizes import DEVICES
+
+LIMITS = "signoff/amux8.limits.toml"
+PLOT_CORNERS = ("tt_27", "ss_m40", "ff_125")
+CHECK_TOLERANCE_PCT = 0.5
+
+
+def fit_command(args):
+    all_corners = fit.corners(args.limits)
+    selected = fit.select(all_corners, args.corner)
+    devices = [fit.check_device(device) for device in args.device] if args.device else list(DEVICES)
+    command = "switch-sizer fit " + " ".join(shlex.quote(word) for word in args.words)
+    runs = Path(args.runs) if args.runs else Path(tempfile.mkdtemp(prefix="fit-"))
+    tables, results = fit.fit_corners(selected, devices, runs, args.workers)
+    out = Path(args.out)
+    for name, rows in tables.items():
+        fit.write_table(out / f"{name}.csv", rows, command.strip())
+        worst = max(rows, key=lambda row: row["fit_error_pct"])
+        print(f"{name}: {len(rows)} rows, largest fit error {worst['fit_error_pct']:.1f} % "
+              f"({worst['device']} L = {worst['l_um']:g} um)")
+    if args.plots:
+        for name in PLOT_CORNERS:
+            if name in tables and len(devices) == len(DEVICES):
+                fit.plot(Path(args.plots) / f"{name}.png", all_corners[name], tables[name], results)
+    if args.check:
+        committed = fit.load_tables(args.check, {name: all_corners[name] for name in tables})
+        fresh = fit.load_tables(out, {name: all_corners[name] for name in tables})
+        found = fit.differences(committed, fresh, CHECK_TOLERANCE_PCT)
+        for line in found:
+            print(f"differs: {line}")
+        if found:
+            print(f"error: {len(found)} fitted values differ from {args.check} by more than "
+                  f"{CHECK_TOLERANCE_PCT} %", file=sys.stderr)
+            return 1
+        print(f"every fitted value is within {CHECK_TOLERANCE_PCT} % of {args.check}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="switch-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("fit", help="fit the 5 V devices at the corners of the limits file")
+    command.add_argument("--limits", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
+    command.add_argument("--corner", action="append", help="fit only this corner; may be repeated")
+    command.add_argument("--device", action="append", help="nfet or pfet; may be repeated")
+    command.add_argument("--out", default="tests/cases/fit", help="folder of the tables")
+    command.add_argument("--plots", help="folder of the plots of tt_27, ss_m40 and ff_125")
+    command.add_argument("--check", help="compare the new tables with the tables in this folder")
+    command.add_argument("--runs", help="folder of the ngspice run folders (default a new temporary one)")
+    command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
+    args = parser.parse_args(argv)
+    args.words = argv[1:]
+    try:
+        return fit_command(args)
+    except (fit.FitError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+TIMEOUT_S = 900
+
+# the kit's own ngspice set-up, read from the run folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*(\S+)\s*$")
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"no such vector|not available|could not find|unknown subckt|unknown model|is not a valid|cannot be found",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no model library at {path}")
+    return path
+
+
+def kit_sections(library=None):
+    library = Path(library) if library else kit_library()
+    sections = set()
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            sections.add(words[1])
+    return sections
+
+
+def parse(text, expected, deck, log):
+    values = {}
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{deck}: ngspice reported '{line.strip()}' (log {log})")
+        match = VALUE_LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        if name not in expected:
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise SpiceError(f"{deck}: {name} printed as '{word}', not a number (log {log})") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{deck}: {name} is {word} (log {log})")
+        values[name] = value
+    missing = [name for name in expected if name not in values]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise SpiceError(f"{deck}: {len(missing)} values not printed: {shown} (log {log})")
+    return values
+
+
+def run_one(name, deck, expected, root, timeout=TIMEOUT_S):
+    folder = Path(root) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError(f"{path}: ngspice is not on PATH")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        log.write_text(_text(error.stdout) + _text(error.stderr))
+        raise SpiceError(f"{path}: ngspice ran past its time-out of {timeout} s (log {log})") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"{path}: ngspice exited with {result.returncode} (log {log})")
+    # progress lines go to stderr, so values are read from stdout alone
+    for line in result.stderr.splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"{path}: ngspice reported '{line.strip()}' (log {log})")
+    return parse(result.stdout, expected, path, log)
+
+
+def _text(stream):
+    if isinstance(stream, bytes):
+        return stream.decode(errors="replace")
+    return stream or ""
+
+
+def run(decks, root, workers=None, timeout=TIMEOUT_S):
+    """run {name: (deck, expected names)} on a pool, one ngspice process per deck"""
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    workers = workers or cores()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run_one, name, deck, expected, root, timeout)
+                   for name, (deck, expected) in decks.items()}
+        return {name: future.result() for name, future in futures.items()}

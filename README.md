@@ -21,20 +21,29 @@ On a fresh machine, install the package with its test extra and give xschem a se
 
 This types out the schematics from `sizes.toml` and netlists them with xschem into `build/schematic/`, draws the devices with Magic's generators and assembles, wires and rings each cell with KLayout into `build/layout/`, writes the LEF views into `build/lef/`, and runs `signoff run signoff/amux8.toml`. The targets `schematic`, `layout` and `signoff` run the steps one at a time.
 
+## Device fit
+
+    make fit
+
+This runs `switch-sizer fit`, which fits the compact model of both 5 V devices to ngspice at each of the 15 corners of `signoff/amux8.limits.toml` and writes one table per corner into `tests/cases/fit/`. `make fit-check` fits again into `build/fit/tables`, fails if any value differs from the committed tables by more than 0.5 %, and draws the fit against ngspice at tt 27 C, ss -40 C and ff 125 C into `build/fit/`. The model and the columns are described in the Switch sizer reference, section "Device fit".
+
 ## Tests
 
     make test
 
-The same command is run by `.ci/run`, which also installs the packages, builds every schematic and layout, runs the whole sign-off, and prints `signoff/pending` and the time of each stage.
+The same command is run by `.ci/run`, which also installs the packages, builds every schematic and layout, runs `make fit-check` and the whole sign-off, and prints `signoff/pending` and the time of each stage.
 
 ## Files
 
 | path | contents |
 | --- | --- |
 | `design/amux8/sizes.toml` | device sizes of every cell, rewritten by the sizer |
-| `switch_sizer/` | the Python package |
+| `switch_sizer/` | the Python package, with the command `switch-sizer` |
+| `tests/cases/fit/` | fit tables, one per corner, written by `make fit` |
+| `probes/` | probe scripts whose figures the documents quote |
 | `xschem/` | schematics, symbols and the generator of the schematics |
 | `layout/` | Magic device script, KLayout assembly script, LEF script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/switch_sizer.rst` | reference of the tool's model and tables |
 | `doc/design_review.rst` | failing cases found in reviews of the plan, and what covers each |
 | `tests/` | tests, their inputs (`cases/`) and planted faults (`faults/`) |
