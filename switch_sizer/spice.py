@@ -1,5 +1,6 @@
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
@@ -24,10 +25,7 @@ class SpiceError(RuntimeError):
 
 
 def cores():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0))
 
 
 def kit_library():
@@ -76,7 +74,7 @@ def parse(text, expected, deck, log):
     return values
 
 
-def run_one(name, deck, expected, root, timeout=TIMEOUT_S):
+def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None):
     folder = Path(root) / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -89,20 +87,26 @@ def run_one(name, deck, expected, root, timeout=TIMEOUT_S):
     if ngspice is None:
         raise SpiceError(f"{path}: ngspice is not on PATH")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        log.write_text(_text(error.stdout) + _text(error.stderr))
-        raise SpiceError(f"{path}: ngspice ran past its time-out of {timeout} s (log {log})") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SpiceError(f"{path}: ngspice exited with {result.returncode} (log {log})")
+    with subprocess.Popen([ngspice, "-b", path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) as process:
+        # two runs left free to move between two cores were seen to share one
+        if core is not None:
+            os.sched_setaffinity(process.pid, {core})
+        try:
+            stdout, stderr = process.communicate(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            stdout, stderr = process.communicate()
+            log.write_text(_text(stdout) + _text(stderr))
+            raise SpiceError(f"{path}: ngspice ran past its time-out of {timeout} s (log {log})") from None
+    log.write_text(stdout + stderr)
+    if process.returncode != 0:
+        raise SpiceError(f"{path}: ngspice exited with {process.returncode} (log {log})")
     # progress lines go to stderr, so values are read from stdout alone
-    for line in result.stderr.splitlines():
+    for line in stderr.splitlines():
         if ERROR_LINE.search(line):
             raise SpiceError(f"{path}: ngspice reported '{line.strip()}' (log {log})")
-    return parse(result.stdout, expected, path, log)
+    return parse(stdout, expected, path, log)
 
 
 def _text(stream):
@@ -112,11 +116,22 @@ def _text(stream):
 
 
 def run(decks, root, workers=None, timeout=TIMEOUT_S):
-    """run {name: (deck, expected names)} on a pool, one ngspice process per deck"""
+    """run {name: (deck, expected names)} on a pool, one ngspice process per deck, each held to one core"""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     workers = workers or cores()
+    free = queue.Queue()
+    allowed = sorted(os.sched_getaffinity(0))
+    for index in range(workers):
+        free.put(allowed[index % len(allowed)])
+
+    def pinned(name, deck, expected):
+        core = free.get()
+        try:
+            return run_one(name, deck, expected, root, timeout, core)
+        finally:
+            free.put(core)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_one, name, deck, expected, root, timeout)
-                   for name, (deck, expected) in decks.items()}
+        futures = {name: pool.submit(pinned, name, deck, expected) for name, (deck, expected) in decks.items()}
         return {name: future.result() for name, future in futures.items()}

@@ -267,3 +267,16 @@ def test_flicker_at_tt_27(kit, tmp_path, all_corners):
     flicker = input_power * low * row["cox_f_per_um2"] * WIDTH_UM * LENGTH_UM
     assert abs(row["flicker_k_v2f"] / flicker - 1) < 0.10
     assert abs(2 * row["flicker_k_v2f"] / flicker - 1) > 0.10
+
+
+@pytest.mark.parametrize("width, chosen", [(6.0, 5.0), (13.0, 14.0)])
+def test_lookup_takes_nearest_width_in_either_order(all_corners, width, chosen):
+    rows = fit.read_table(TABLES / "tt_27.csv", all_corners["tt_27"])
+    for ordered in (rows, rows[::-1]):
+        assert fit.lookup(ordered, "pfet", 0.8, width)["w_um"] == chosen
+
+
+def test_lookup_of_missing_length_fails(all_corners):
+    rows = fit.read_table(TABLES / "tt_27.csv", all_corners["tt_27"])
+    with pytest.raises(fit.FitError, match="no nfet row at l = 0.7 um"):
+        fit.lookup(rows, "nfet", 0.7)

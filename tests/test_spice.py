@@ -147,3 +147,10 @@ def test_kit_sections(kit):
     sections = spice.kit_sections()
     assert {"tt", "ss", "ff", "sf", "fs"} <= sections
     assert "nokit" not in sections
+
+
+def test_each_run_is_held_to_one_core(tmp_path, fake_ngspice):
+    fake_ngspice("sleep 0.3\npython3 -c 'import os; print(\"cores =\", len(os.sched_getaffinity(0)))'")
+    decks = {name: (divider(1, 1), ["cores"]) for name in ("a", "b", "c")}
+    results = spice.run(decks, tmp_path / "runs", workers=2)
+    assert [result["cores"] for result in results.values()] == [1, 1, 1]
