@@ -6,7 +6,7 @@ Switch sizer
 Running ngspice
 ---------------
 
-``switch_sizer.spice`` runs each deck with ``ngspice -b`` in a fresh folder of its own, with one thread (``OMP_NUM_THREADS=1``) and the kit's ``.spiceinit`` settings, on a pool of as many workers as the process may use cores. Each run is held to one core of the pool, because two runs left free to move between two cores were seen to share one of them and take six times as long. The models come from ``$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice``. A deck prints its results with ``echo "name = $&vector"``, and only the names the caller expects are read from standard output.
+``switch_sizer.spice`` runs each deck with ``ngspice -b`` in a fresh folder of its own, with one thread (``OMP_NUM_THREADS=1``) and the kit's ``.spiceinit`` settings, on a pool of as many workers as the process may use cores. Each run is held to one core of the pool, because two runs free to move between the same two cores took 44 s each, against 7 s when each was held to one (the tt_27 nfet deck run twice at once under taskset). The models come from ``$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice``. A deck prints its results with ``echo "name = $&vector"``, and only the names the caller expects are read from standard output.
 
 A run fails with ``SpiceError``, naming the deck and its log, when ngspice is not on ``PATH``, exits non-zero, prints an error line on either stream, runs past its time-out (900 s by default), or leaves an expected value unprinted, unparsable, NaN or infinite. No value is ever replaced by zero.
 
