@@ -198,42 +198,51 @@ def test_command_unknown_device(tmp_path, monkeypatch, capsys):
     assert "error: unknown device 'nokit'" in capsys.readouterr().err
 
 
-def committed_row(all_corners):
+def committed_row(all_corners, device="nfet"):
     rows = fit.read_table(TABLES / "tt_27.csv", all_corners["tt_27"])
-    return fit.lookup(rows, "nfet", LENGTH_UM, WIDTH_UM)
+    return fit.lookup(rows, device, LENGTH_UM, WIDTH_UM)
 
 
-def test_hand_calculation_at_tt_27(kit, tmp_path, all_corners):
+@pytest.mark.parametrize("device", [
+    "nfet",
+    pytest.param("pfet", marks=pytest.mark.xfail(strict=True, reason=(
+        "the pfet's fitted beta per square, 4.42e-5 A/V2, is 10 % under the two-point hand calculation, "
+        "4.93e-5 A/V2; listed in signoff/pending"))),
+])
+def test_hand_calculation_at_tt_27(kit, tmp_path, all_corners, device):
+    model = fit.DEVICES[device]
+    sign = 1 if device == "nfet" else -1
+    gates = (1.8, 2.6)
     deck = "\n".join([
-        "hand calculation of the nfet at tt_27",
+        f"hand calculation of the {device} at tt_27",
         f'.lib "{spice.kit_library()}" tt',
         ".temp 27",
-        "vga ga 0 1.8",
-        "vgb gb 0 2.6",
-        f"xa 0 ga 0 0 {MODEL} {SHAPE}",
-        f"xb 0 gb 0 0 {MODEL} {SHAPE}",
+        f"vga ga 0 {sign * gates[0]:g}",
+        f"vgb gb 0 {sign * gates[1]:g}",
+        f"xa 0 ga 0 0 {model} {SHAPE}",
+        f"xb 0 gb 0 0 {model} {SHAPE}",
         ".control",
         "op",
-        *[f"let {name}_{device} = @m.x{device}.m{MODEL}[{name}]" for device in "ab" for name in ("gds", "vth")],
-        *[f'echo "{name}_{device} = $&{name}_{device}"' for device in "ab" for name in ("gds", "vth")],
+        *[f"let {name}_{end} = @m.x{end}.m{model}[{name}]" for end in "ab" for name in ("gds", "vth")],
+        *[f'echo "{name}_{end} = $&{name}_{end}"' for end in "ab" for name in ("gds", "vth")],
         ".endc",
         ".end",
         "",
     ])
-    expected = [f"{name}_{device}" for device in "ab" for name in ("gds", "vth")]
+    expected = [f"{name}_{end}" for end in "ab" for name in ("gds", "vth")]
     values = spice.run_one("hand", deck, expected, tmp_path)
     # gm is zero at vds = 0, so gds is the channel conductance g_d0
-    vth = values["vth_a"]
-    overdrive = np.array([1.8 - vth, 2.6 - values["vth_b"]])
+    vth = abs(values["vth_a"])
+    overdrive = np.array([gates[0] - vth, gates[1] - abs(values["vth_b"])])
     ratio = overdrive / np.array([values["gds_a"], values["gds_b"]])
     slope = (ratio[1] - ratio[0]) / (overdrive[1] - overdrive[0])
     hand = 1 / (ratio[0] - slope * overdrive[0]) * LENGTH_UM / WIDTH_UM
-    row = committed_row(all_corners)
+    row = committed_row(all_corners, device)
     beta_difference = abs(row["beta_a_per_v2"] / hand - 1)
     vt0_difference = abs(row["vt0_v"] / vth - 1)
-    assert 0 < beta_difference < 0.05
-    assert 0 < vt0_difference < 0.05
     assert abs(2 * row["beta_a_per_v2"] / hand - 1) > 0.05
+    assert 0 < vt0_difference < 0.05
+    assert 0 < beta_difference < 0.05
 
 
 def test_flicker_at_tt_27(kit, tmp_path, all_corners):
