@@ -30,8 +30,9 @@ def fit_command(args):
             if name in tables and len(devices) == len(DEVICES):
                 fit.plot(Path(args.plots) / f"{name}.png", all_corners[name], tables[name], results)
     if args.check:
-        committed = fit.load_tables(args.check, {name: all_corners[name] for name in tables})
-        fresh = fit.load_tables(out, {name: all_corners[name] for name in tables})
+        fitted = {name: all_corners[name] for name in tables}
+        committed = fit.load_tables(args.check, fitted)
+        fresh = fit.load_tables(out, fitted)
         found = fit.differences(committed, fresh, CHECK_TOLERANCE_PCT)
         for line in found:
             print(f"differs: {line}")

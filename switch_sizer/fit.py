@@ -360,14 +360,15 @@ def read_table(path, corner=None):
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no fit table")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.reader(lines)
-    header = next(reader, None)
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if not line.startswith("#")]
+    header = next(csv.reader([lines[0][1]])) if lines else None
     if header is None or tuple(header) != COLUMNS:
         missing = [column for column in COLUMNS if column not in (header or [])]
         raise FitError(f"{path}: header differs from the fit columns (missing {', '.join(missing) or 'none'})")
     rows = []
-    for number, fields in enumerate(reader, start=2):
+    for number, line in lines[1:]:
+        fields = next(csv.reader([line]))
         if len(fields) != len(COLUMNS):
             raise FitError(f"{path}: line {number} has {len(fields)} fields, not {len(COLUMNS)}")
         row = dict(zip(COLUMNS, fields))

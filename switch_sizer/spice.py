@@ -49,11 +49,16 @@ def kit_sections(library=None):
     return sections
 
 
-def parse(text, expected, deck, log):
-    values = {}
+def reject_errors(text, deck, log):
     for line in text.splitlines():
         if ERROR_LINE.search(line):
             raise SpiceError(f"{deck}: ngspice reported '{line.strip()}' (log {log})")
+
+
+def parse(text, expected, deck, log):
+    reject_errors(text, deck, log)
+    values = {}
+    for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if not match:
             continue
@@ -97,22 +102,14 @@ def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None):
         except subprocess.TimeoutExpired:
             process.kill()
             stdout, stderr = process.communicate()
-            log.write_text(_text(stdout) + _text(stderr))
+            log.write_text(stdout + stderr)
             raise SpiceError(f"{path}: ngspice ran past its time-out of {timeout} s (log {log})") from None
     log.write_text(stdout + stderr)
     if process.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {process.returncode} (log {log})")
-    # progress lines go to stderr, so values are read from stdout alone
-    for line in stderr.splitlines():
-        if ERROR_LINE.search(line):
-            raise SpiceError(f"{path}: ngspice reported '{line.strip()}' (log {log})")
+    # values are read from stdout alone, errors from both streams
+    reject_errors(stderr, path, log)
     return parse(stdout, expected, path, log)
-
-
-def _text(stream):
-    if isinstance(stream, bytes):
-        return stream.decode(errors="replace")
-    return stream or ""
 
 
 def run(decks, root, workers=None, timeout=TIMEOUT_S):
