@@ -200,8 +200,10 @@ def tgate(name):
     cell.label("met2", "out", db.Point(nring.left + 500, center - gap - 500))
 
     # gates to the top edge, rails on the rings
-    gate_bar(cell, nfet, "g", well.top)
-    gate_bar(cell, pfet, "gb", well.top)
+    # Either device may be the taller, so the risers run to whichever of the well and the nfet ring ends higher.
+    top = max(well.top, nring.top)
+    gate_bar(cell, nfet, "g", top)
+    gate_bar(cell, pfet, "gb", top)
     cell.label("met1", "vdd", db.Point(pring.right - TAP_WIDTH // 2, center))
     cell.label("met1", "vss", db.Point(nring.left + TAP_WIDTH // 2, center))
     return cell
