@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all schematic layout lef fit fit-check signoff test clean
+.PHONY: all schematic layout lef fit fit-check size size-check compare signoff test clean
 
 all: signoff
 
@@ -58,6 +58,25 @@ fit:
 fit-check:
 	rm -rf build/fit
 	$(FIT) --out build/fit/tables --runs build/fit/runs --plots build/fit --check tests/cases/fit
+
+# sizing
+SIZE := $(PYTHON) -m switch_sizer size --limits signoff/amux8.limits.toml --tables tests/cases/fit
+
+size:
+	$(SIZE) --out $(SIZES) --plots build/size
+
+# the first line names the command, which differs between the two files
+size-check:
+	@mkdir -p build/size
+	$(SIZE) --out build/size/sizes.toml
+	tail -n +2 $(SIZES) > build/size/committed.body
+	tail -n +2 build/size/sizes.toml > build/size/fresh.body
+	@diff -u build/size/committed.body build/size/fresh.body \
+		|| { echo "error: $(SIZES) differs from a fresh run of the sizer" >&2; exit 1; }
+
+# model against ngspice
+compare:
+	$(PYTHON) -m switch_sizer compare --out build/compare --doc doc/comparison.md
 
 # sign-off
 signoff: schematic layout

@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below).
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed.
 
 First review
 ------------
@@ -21,12 +21,12 @@ First review
      - With the 2.7 V on-resistance rows held at tt 27 C only, a gate of nfet 10/0.5 and pfet 40/0.5 would pass, although it reads 3132 Ohm at ss -40 C and 2.7 V against the 1500 Ohm limit. A gate of nfet 13/0.5 and pfet 250/0.5 meets 1267 Ohm there inside the leakage limit.
      - high
      - The rows ron_lowvdd and ron_yield_lowvdd hold at all 15 corners of the locked limits, and the sizer applies its 20 % margin on the 2.7 V peak at every corner.
-     - signoff rows ron_lowvdd and ron_yield_lowvdd at every corner (open, step 4); the sizer's margin (open, issue 4)
+     - signoff rows ron_lowvdd and ron_yield_lowvdd at every corner (open, step 4); the sizer applies the margin at all 15 corners (``switch-sizer size``, ``tests/test_sizing.py``), and ``make compare`` compares the 2.7 V peak at every corner
    * - R2
      - Least-area sizing held at tt 27 C chooses nfet 11 to 13 um with pfet 32 to 34 um. Halving that nfet still reads 1265 to 1460 Ohm at tt 27 C and 2.7 V, so the two nfet faults would pass.
      - high
      - Follows from R1. The 2.7 V rows at every corner force a narrow nfet with a wide pfet, whose halved copy reads about 2.0 kOhm at ss -40 C. The sizer records the halved copy's predicted figures in ``sizes.toml`` and never chooses by them.
-     - faults nfet_half_lowvdd and nfet_half_yield (open, step 4); the recorded prediction (open, issue 4)
+     - faults nfet_half_lowvdd and nfet_half_yield (open, step 4); ``sizes.toml`` records the halved copy at 1855 Ohm at ss -40 C and 2.7 V (``make size``, ``tests/test_sizing.py``)
    * - R3
      - A switching bench with a 300 Ohm and 35 pF load that reads break-before-make from the output voltage never sees a 2 ns break cross 80 % of the settled output, and shows a 2 ns overlap as it shows a 2 ns break.
      - high
@@ -41,7 +41,7 @@ First review
      - The kit's .noise of a fully-on ``nfet_g5v0d10v5`` (NaN at tt 27 C with the input at 0 V) would stand in ``signoff/pending`` for good and block every release, and a run-time rule that decides which misses are the kit's would excuse gamma = 2/3, whose 0.67 lies inside the kit's 0.1 to 0.8 band.
      - medium
      - A committed list of the .noise misses from one recorded run. ``make compare`` fails on any miss that is not listed and on a listed point that agrees. The Re(Z_out) and DC comparisons gate. Rows become out of reach only after analysis and three recorded attempts.
-     - ``make compare`` and fault gamma_two_thirds against Re(Z_out) (open, issue 4)
+     - ``make compare`` with the list ``tests/cases/compare/noise_misses.csv``; faults gamma_two_thirds and four_kt_over_r in signoff; ``tests/test_compare.py`` shows gamma = 2/3 failing against Re(Z_out)
 
 Second review
 -------------
@@ -69,7 +69,7 @@ Second review
      - ``make compare`` checks only on-resistance and noise, at the 3.0 V corners, so leakage, off capacitance, injected charge, mismatch spread and the binding 2.7 V peak are never compared with a simulation. Leakage is not proportional to the nfet width: a per-um figure taken from a 13 um gate predicts too little for a 6.5 um one.
      - high
      - ``make compare`` also simulates the same gate's leakage, off capacitance, injected charge and mismatch spread, each against a stated tolerance, and compares the peak on-resistance at 2.7 V. The leakage model sums both devices' widths times their own per-um figures.
-     - ``make compare`` (open, issue 4); probe run below
+     - ``make compare`` (leakage, off capacitance, injected charge, mismatch spread and the 2.7 V peak, each with a stated tolerance); ``tests/test_switch.py`` for the per-device leakage; probe run below
 
 Probe runs of the second review
 -------------------------------
@@ -81,3 +81,55 @@ S1 was run at ss -40 C and 2.7 V on 40 mismatch samples (``ss_mm``, seeds 1 to 4
 S2 was run at ff -40 C and 3.0 V on two gates sharing an output held by 100 Ohm to 1.5 V, with 1.5 ns gate edges and an ideal 2 ns stand-in for the delay, over every pair of old and new input levels in {0, 1, 2, 3} V. The planned pair (old 2.0 V, new 1.0 V) gives 2.87 ns of break, the longest of all. The least is 1.66 ns with the old input at 0 V and the new at 3.0 V, and the pair (3.0 V, 0 V) gives 1.76 ns. With rail inputs the break is thus about 1.2 ns shorter, as the case says, and the worst pair is the opposite of the one it names, so the bench must take every combination of 0 and VDD. The gate edges also push a current through the input sources of about a quarter of the old channel's settled current, which crossed no threshold here but can for an input near VDD/2, whose settled current is small.
 
 S3 was run with the plan's probe of one static gate (``static_switch_window.sh``). At sf 125 C, nfet 13/0.5 with pfet 250/0.5 leaks 7.51 nA and nfet 6.5/0.5 with the same pfet leaks 5.08 nA. Halving the nfet removes 2.43 nA, so about 2.6 nA does not scale with the nfet width, and a per-um figure taken from the 13 um gate predicts 3.76 nA for the 6.5 um one, 26 % low.
+
+Review of the injected-charge estimate
+--------------------------------------
+
+The first sizing with the abrupt-edge bound of injected charge (half of each channel's charge plus its overlap charge) found no gate that met both the 20 % margin at 2.7 V and the 30 % margin on charge. The plan was changed to estimate the charge at a 2 ns ramp of both gates, with the channels pulling the load back while they conduct, and the change was given with the requirements alone to a reviewer who had no part in it. The reviewer ran each case in ngspice on a static gate of nfet 14/0.5 um with pfet 32 x 10/0.5 um (ngspice 45, combined sky130A models, 3.0 V, 10 pF). The change as first proposed required the drivers to give edges no slower than 2 ns, compared only at inputs 0, VDD/2 and VDD with a 30 % tolerance, and grew the pfet grid to 48 fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - I1
+     - With slow edges the worst input level lies inside the range. With the 2 ns ramp it is at 2.25 to 2.5 V at every corner and reads 6 % to 17 % above the largest of 0, VDD/2 and VDD (0.330 pC at 2.25 V against 0.297 pC at VDD, fs 125 C).
+     - high
+     - The model takes the largest magnitude over 25 levels from 0 to VDD in the sizer and in ``make compare``, which also simulates the model's worst levels. The injection bench must sweep the input.
+     - ``tests/test_sizing.py``; ``make compare``; injection bench (open, step 5)
+   * - I2
+     - "Edges no faster than 2 ns" has no defined measure and nothing checks it. A real inverter's edge at the pfet gate varies with the input level and spans 2.1 to 3.4 ns over the corners, yet such a driver injected less than the 2 ns ramp at every corner.
+     - high
+     - The edge requirement is dropped. ``make compare`` simulates the gate driven by the inv33 pair of ``sizes.toml`` at every corner, and the 2 ns estimate may fall short of it by 5 % at most. The drivers of the block are that pair. The injection row on the extracted block stays the final check.
+     - ``make compare`` (on the committed gate the driven charge is up to 0.7 % over the estimate at ff and fs -40 C and under it at the other corners); amux8 drivers (open, step 4)
+   * - I3
+     - Slow drivers cost break-before-make, most at the slow corners. With zero delay the break of a gate whose drivers were slowed read -2.22 ns at ff -40 C and -4.86 ns at ss 125 C.
+     - high
+     - The delay is sized with the real drivers on the least break over every rail combination at all 15 corners, not at ff -40 C alone.
+     - switching bench at 15 corners and fault no_break_delay (open, step 5)
+   * - I4
+     - Only the pfet gate's edge matters for this gate. A 0.1 ns nfet-gate edge with a 2 ns pfet-gate edge raised the worst charge by at most 2 %.
+     - medium
+     - Not taken. The model ramps both gates, and the driven comparison covers the real nfet-gate edge.
+     - ``make compare``
+   * - I5
+     - The premise overstated the problem. For nfet 14/0.5 um, 24 pfet fingers of 10 um met the 2.7 V margin with 0.430 pC at an abrupt edge, and the 48-finger grid added only gates that failed.
+     - medium
+     - The premise came from the sizer's first fast path, which summed each device's share of the charge and read 0.363 pC where the model gave 0.234 pC. The fast path now settles the charge of every pairing it needs. The 48-finger grid is kept because the chosen pfet of 47 x 5 um needs it.
+     - ``tests/test_sizing.py`` (fast path against the model; pfet inside the grid)
+   * - I6
+     - ``make compare`` simulated the same ramps the estimate assumes, with a tolerance equal to the whole 30 % margin, so it proved neither the drivers nor the worst level.
+     - medium
+     - The injection tolerance is 15 %, taken at the worst level of each corner, and the driven comparison is added. Only the worst magnitude is compared, so small charges need no floor.
+     - ``make compare``; ``tests/test_compare.py``
+   * - I7
+     - The requirement named no supply. At 3.6 V the worst charge was 0.363 pC at ff 125 C, over the 0.35 pC margin and under the 0.5 pC limit.
+     - low
+     - Every figure in ``sizes.toml`` names its supply (3.0 V). The datasheet gives the 3.6 V charge as a typical value.
+     - ``sizes.toml``; datasheet (open, step 7)
+
+What held when checked: the reviewer reproduced the edge table at fs 125 C exactly, the fast-edge limit matched the abrupt figure, a skew of -1 to +1.5 ns between the two gates moved the worst charge by under 3 %, and the 2 ns ramp kept the 32-finger gate between 0.289 and 0.335 pC over the corners. The en-falling path against an address change was not run.

@@ -188,3 +188,204 @@ The committed tables give, over both widths and all four lengths, the largest er
      - 5.4
 
 Three fits were run at tt 27 C by ``probes/fit_attempts.py``. Least squares from 0.5 V below threshold gave 41.2 % (nfet) and 90.9 % (pfet) near threshold, where the band then reaches 0.5 V below threshold, and 4.4 % and 9.7 % in strong inversion. Least squares from 0.2 V below threshold, the fit taken, gave 17.6 % and 23.1 % near and 1.9 % and 4.9 % strong. Residuals raised to the eighth power from 0.2 V below threshold, close to a fit of the largest error, gave 12.0 % and 15.3 % near but 4.4 % and 8.8 % strong, so it trades accuracy in strong inversion for a smaller error near threshold and was not taken.
+
+Noise and switch model
+----------------------
+
+``switch_sizer.switch`` models one transmission gate from the fit tables, and ``switch_sizer.noise`` holds the noise densities of Integrated Circuits for Phase-Locked Loops, Lecture: Device Noise. Every density is one-sided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - density
+     - model
+   * - resistor
+     - 4 k T R (section "Thermal Noise of Resistors"); 1 kOhm at 300 K gives 4.07 nV per root hertz
+   * - triode channel
+     - drain current density 4 k T gamma g_d0 with gamma = 1 (section "Thermal Noise: MOSFET in Triode")
+   * - switch
+     - gamma 4 k T R_on, because at Vds = 0 the two channels are in parallel and their conductances add to 1 / R_on
+   * - flicker
+     - k / (Cox W L f) at the gate, for a device that carries DC current (section "Flicker Noise")
+   * - flicker corner
+     - f_c = k g_m / (4 k T gamma Cox W L) (section "Flicker Noise Corner Frequency")
+
+No DC current flows through a switch in the noise bench, whose output is open, so its spot noise carries no flicker term.
+
+The gate's figures are taken as follows, with v the level of the input and the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - model
+   * - on-resistance
+     - 1 / (g_d0n + g_d0p). The nfet sees Vgs = VDD - v and Vsb = v, and the pfet sees abs(Vgs) = v and abs(Vsb) = VDD - v. The peak is the largest value on a 5 mV grid from 0 to VDD.
+   * - spot noise
+     - sqrt(4 k T R_on) at VDD/2 and at the peak
+   * - off capacitance
+     - for each device, Cov W plus, for every finger, Cj AD + Cjsw PD with AD = 0.29 um times the finger width and PD = 2 (finger width + 0.29 um), at zero junction bias. A drawn device shares drains between fingers, so this overstates the layout.
+   * - channel charge
+     - Cox W L Vov of the on device at input level v
+   * - injected charge
+     - the charge left on a 10 pF load as both gates ramp off over the full swing in 2 ns, largest magnitude over 25 input levels from 0 to VDD (below)
+   * - leakage
+     - each device's total width times its own per-um off current at 3.0 V, at the 125 C corners
+   * - mismatch spread of the peak
+     - R_peak^2 sqrt(sum of (dg_d0/dVT sigma_VT)^2) over both devices at the peak, with sigma_VT = A / sqrt(W L). A is read from the kit's ``sw_mm_vth0`` parameters (8.2 mV um for the nfet and 12 mV um for the pfet), whose mismatch moves the threshold only.
+
+A device's per-um figures are those of its finger width, taken linearly in 1/W between the two fitted widths, 5 and 14 um. A figure linear in 1/W is a per-finger edge term plus a per-um term, which is how the off current behaves. At sf 125 C and L = 0.5 um the nfet leaks 0.81 nA per um at 5 um and 0.56 nA per um at 14 um, so two fingers of 6 um leak 9.0 nA and one finger of 12 um leaks 7.0 nA. A finger width outside the fitted widths is refused.
+
+Injected charge
+~~~~~~~~~~~~~~~
+
+While the gates ramp, each channel releases its charge Cox W L Vov half to each side, each gate-drain overlap couples Cov W dVg/dt into the load, and the channels that still conduct pull the load back towards the input source:
+
+.. math::
+
+   C_L \frac{dv}{dt} = \sum_{n,p} s \left( \frac{1}{2} \left| \frac{dQ_{ch}}{dt} \right| + C_{ov} W \frac{V_{DD}}{t_e} \right) - (g_{d0n} + g_{d0p})\, v
+
+with s = -1 for the nfet and +1 for the pfet, t_e the edge time and v the step on the load. Vov and g_d0 are the fit's, with the body effect at the input level. The equation is solved exactly over 200 steps with the current and conductance held over each step (100 steps agree within 1e-5). For an abrupt edge the result tends to half the channel charge plus the whole overlap charge, which ngspice matches within 6 % at 0.1 ns. A slower edge leaves less, most at input VDD, where the wide pfet is on: for nfet 14/0.5 and pfet 32 x 10/0.5 at fs 125 C, ngspice gives 0.567 pC at 0.1 ns, 0.297 pC at 2 ns and 0.221 pC at 4 ns, and the model 0.593, 0.314 and 0.231 pC.
+
+The edge of 2 ns is an assumption about the channel's drivers. With slow edges the worst input level lies inside the range, at 2.25 to 2.75 V, so the model takes the largest magnitude over 25 levels. ``make compare`` checks at every corner that the gate driven by the inv33 pair of ``sizes.toml`` injects at most 5 % more than the 2 ns estimate, so a faster driver must pass that check again. The review of this choice is in the Design review, section "Review of the injected-charge estimate".
+
+Sizing
+------
+
+``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 14 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 307 200 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below, and the kept pairing of least gate area (W L summed over both devices) is chosen. A tie goes to the lower leakage and then to fewer fingers. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - row
+     - margin
+     - figure of the model
+   * - ron_peak
+     - 15 %
+     - peak at the corner's VDD, plus wiring
+   * - ron_lowvdd
+     - 20 %
+     - peak at 2.7 V, plus wiring
+   * - ron_yield_lowvdd
+     - 20 %
+     - peak at 2.7 V plus z sigma of the peak, plus wiring, against ron_limit. All eight channels must pass together in 95 % of samples, so each passes in 0.95^(1/8), which gives z = 2.49.
+   * - noise_100k
+     - 30 %
+     - sqrt(4 k T (R_on(VDD/2) + 50 Ohm))
+   * - leakage_125c
+     - 15 %
+     - leakage at the row's 125 C corners
+   * - charge_injection
+     - 30 %
+     - injected charge with the 2 ns edge, worst input level
+
+The rows off_isolation and break_before_make are not set by the gate's sizes. Isolation is set by layout coupling, since the devices alone give over 90 dB, and break-before-make by the delay. Stretch rows are not sizing targets. A row with any other figure is an error. When no pairing meets every row, the command prints the pairing that comes closest, with the rows and corners that it fails, and exits with an error.
+
+The fast path combines per-um conductance, slope and charge series of every finger width with numpy, and evaluates the injected charge only where the choice, the infeasibility report and the plot depend on it. Each run checks the chosen gate and three other pairings against the model. ``make size`` took 13.5 s on one core.
+
+Chosen gate
+~~~~~~~~~~~
+
+``make size`` on the committed tables chose nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um, 124.5 um^2 of gate area. 22 pairings meet every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 10 10 14 14 14
+
+   * - row
+     - predicted
+     - limit
+     - margin
+     - headroom
+     - corner
+     - supply
+   * - ron_peak
+     - 480 Ohm
+     - 1000
+     - 15 %
+     - 52.0 %
+     - ss_125
+     - 3.0 V
+   * - noise_100k
+     - 2.19 nV
+     - 5
+     - 30 %
+     - 56.1 %
+     - ss_125
+     - 3.0 V
+   * - leakage_125c
+     - 8.23 nA
+     - 10
+     - 15 %
+     - 17.8 %
+     - sf_125
+     - 3.0 V
+   * - charge_injection
+     - 0.274 pC
+     - 0.5
+     - 30 %
+     - 45.3 %
+     - ff_125
+     - 3.0 V
+   * - ron_lowvdd
+     - 1138 Ohm
+     - 1500
+     - 20 %
+     - 24.1 %
+     - ss_m40
+     - 2.7 V
+   * - ron_yield_lowvdd
+     - 1198 Ohm
+     - 1500
+     - 20 %
+     - 20.2 %
+     - ss_m40
+     - 2.7 V
+
+The yield row binds, 2 Ohm inside its margin, and leakage is next. The 14 um nfet finger and the 5 um pfet finger are the widest and the narrowest fitted widths. Halving the nfet width (1 x 7/0.5 um) gives 1855 Ohm at ss -40 C and 2.7 V on ron_lowvdd and 1968 Ohm on the yield row, so both nfet faults fail at that corner. The sizer records these figures in ``sizes.toml`` and never chooses by them. ``build/size/pareto.png`` plots the peak at 2.7 V against leakage and against gate area over the whole grid.
+
+Comparison with ngspice
+-----------------------
+
+``make compare`` builds the static gate of ``sizes.toml`` at each of the 15 corners, every finger an instance of its own, drawn like the fit's devices, and compares each figure of the model with ngspice. One deck per corner holds every circuit below. The mismatch deck holds 40 copies of the gate under the ``ss_mm`` section with seed 1, at 2.7 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 12
+
+   * - figure
+     - reference
+     - tolerance
+   * - on-resistance
+     - DC sweep with the output held 1 mV from the input, at the corner's VDD and at 2.7 V, at 0, VDD/4, VDD/2, 3 VDD/4, VDD (25 mV sweep) and the peak (25 mV sweep refined at 5 mV within 0.1 V of the model's peak)
+     - 10 %
+   * - noise, Re(Z_out)
+     - 4 k T Re(Z_out) from an AC analysis at 100 kHz with a current into the open output, exact at equilibrium
+     - 10 %
+   * - noise, .noise
+     - ngspice .noise at 100 kHz, output open; misses are listed, see below
+     - 10 %
+   * - off capacitance
+     - AC at 1 MHz of each device off at zero junction bias, the nfet at 0 V and the pfet at VDD
+     - 25 %
+   * - injected charge
+     - transient into 10 pF with both gates ramped in 0.1 ns and in 2 ns, largest magnitude over the five levels and the model's worst levels
+     - 15 %
+   * - injected charge, driven
+     - the same with the gates driven by the inv33 pair from an abrupt select edge; the 2 ns estimate may exceed it and may fall short by 5 % at most
+     - 5 %
+   * - leakage
+     - operating point at 125 C with 3.0 V across the off gate, larger input current of the two polarities
+     - 15 %
+   * - mismatch spread
+     - sample standard deviation of the 40 peaks
+     - 35 %
+
+Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. The off capacitance of the first start sizes (pfet 20 x 14/0.5 um) read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The chosen gate reads within 7.2 %.
+
+``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 14 % to 96 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (19 of them NaN). Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
+
+The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change ``switch_sizer/noise.py`` in a copy, and ``signoff`` runs ``make compare`` on that copy, which must print "noise_zout points miss 4kT Re(Zout)". ``tests/test_compare.py`` applies the gamma = 2/3 patch to a copy of the package and shows that all six points of ff 27 C miss Re(Z_out).

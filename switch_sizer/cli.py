@@ -4,10 +4,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import fit, spice
+from . import compare, fit, noise, sizes, sizing, spice, switch
 from .sizes import DEVICES
 
 LIMITS = "signoff/amux8.limits.toml"
+TABLES = "tests/cases/fit"
+SIZES = "design/amux8/sizes.toml"
 PLOT_CORNERS = ("tt_27", "ss_m40", "ff_125")
 CHECK_TOLERANCE_PCT = 0.5
 
@@ -44,6 +46,18 @@ def fit_command(args):
     return 0
 
 
+def size_command(args):
+    command = "switch-sizer size " + " ".join(shlex.quote(word) for word in args.words)
+    _, report = sizing.size(args.limits, args.tables, args.out, command.strip(), args.plots)
+    print(report)
+    return 0
+
+
+def compare_command(args):
+    args.command = "switch-sizer compare " + " ".join(shlex.quote(word) for word in args.words)
+    return compare.compare_command(args)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="switch-sizer")
@@ -52,16 +66,42 @@ def main(argv=None):
     command.add_argument("--limits", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
     command.add_argument("--corner", action="append", help="fit only this corner; may be repeated")
     command.add_argument("--device", action="append", help="nfet or pfet; may be repeated")
-    command.add_argument("--out", default="tests/cases/fit", help="folder of the tables")
+    command.add_argument("--out", default=TABLES, help="folder of the tables")
     command.add_argument("--plots", help="folder of the plots of tt_27, ss_m40 and ff_125")
     command.add_argument("--check", help="compare the new tables with the tables in this folder")
     command.add_argument("--runs", help="folder of the ngspice run folders (default a new temporary one)")
     command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
+    command.set_defaults(run=fit_command)
+
+    command = commands.add_parser("size", help="choose the transmission gate sizes from the fit tables")
+    command.add_argument("--limits", default=LIMITS, help=f"limits file with the rows and corners (default {LIMITS})")
+    command.add_argument("--tables", default=TABLES, help=f"folder of the fit tables (default {TABLES})")
+    command.add_argument("--out", default=SIZES, help=f"sizes file to write (default {SIZES})")
+    command.add_argument("--plots", help="folder of the plot of the searched grid")
+    command.set_defaults(run=size_command)
+
+    command = commands.add_parser("compare", help="compare the model of the sized gate with ngspice at every corner")
+    command.add_argument("--limits", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
+    command.add_argument("--tables", default=TABLES, help=f"folder of the fit tables (default {TABLES})")
+    command.add_argument("--sizes", default=SIZES, help=f"sizes file of the gate (default {SIZES})")
+    command.add_argument("--corner", action="append", help="compare only this corner; may be repeated")
+    command.add_argument("--out", default="build/compare", help="folder of compare.csv and the run folders")
+    command.add_argument("--doc", help="write the comparison report here")
+    command.add_argument("--misses", default=compare.MISSES, help=f"list of .noise misses (default {compare.MISSES})")
+    command.add_argument("--record", action="store_true", help="write the .noise misses of this run to the list")
+    command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
+    command.set_defaults(run=compare_command)
+
     args = parser.parse_args(argv)
     args.words = argv[1:]
     try:
-        return fit_command(args)
-    except (fit.FitError, spice.SpiceError) as error:
+        return args.run(args)
+    except sizing.Infeasible as error:
+        print(error.report)
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except (fit.FitError, spice.SpiceError, sizing.SizingError, switch.SwitchError, noise.NoiseError,
+            compare.CompareError, sizes.SizesError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -55,7 +55,7 @@ def reject_errors(text, deck, log):
             raise SpiceError(f"{deck}: ngspice reported '{line.strip()}' (log {log})")
 
 
-def parse(text, expected, deck, log):
+def parse(text, expected, deck, log, may_be_nan=()):
     reject_errors(text, deck, log)
     values = {}
     for line in text.splitlines():
@@ -69,7 +69,7 @@ def parse(text, expected, deck, log):
             value = float(word)
         except ValueError:
             raise SpiceError(f"{deck}: {name} printed as '{word}', not a number (log {log})") from None
-        if not math.isfinite(value):
+        if not math.isfinite(value) and name not in may_be_nan:
             raise SpiceError(f"{deck}: {name} is {word} (log {log})")
         values[name] = value
     missing = [name for name in expected if name not in values]
@@ -79,7 +79,7 @@ def parse(text, expected, deck, log):
     return values
 
 
-def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None):
+def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None, may_be_nan=()):
     folder = Path(root) / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -109,11 +109,12 @@ def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None):
         raise SpiceError(f"{path}: ngspice exited with {process.returncode} (log {log})")
     # values are read from stdout alone, errors from both streams
     reject_errors(stderr, path, log)
-    return parse(stdout, expected, path, log)
+    return parse(stdout, expected, path, log, may_be_nan)
 
 
-def run(decks, root, workers=None, timeout=TIMEOUT_S):
-    """run {name: (deck, expected names)} on a pool, one ngspice process per deck, each held to one core"""
+def run(decks, root, workers=None, timeout=TIMEOUT_S, may_be_nan=()):
+    """run {name: (deck, expected names)} on a pool, one ngspice process per deck, each held to one core;
+    the names in may_be_nan may print NaN or infinity"""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     workers = workers or cores()
@@ -125,7 +126,7 @@ def run(decks, root, workers=None, timeout=TIMEOUT_S):
     def pinned(name, deck, expected):
         core = free.get()
         try:
-            return run_one(name, deck, expected, root, timeout, core)
+            return run_one(name, deck, expected, root, timeout, core, may_be_nan)
         finally:
             free.put(core)
 

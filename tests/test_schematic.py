@@ -96,7 +96,8 @@ def test_netlist_devices(netlists, cell):
 
 
 def test_garbled_number_fails(tmp_path, edited_sizes):
-    path = edited_sizes("w_um = 280.0", "w_um = 2.80.0")
+    pfet = sizes_file.load(ROOT / SIZES)["tgate"]["pfet"]["w_um"]
+    path = edited_sizes(f"w_um = {pfet:.1f}", "w_um = 2.80.0")
     result = draw(path, tmp_path / "out")
     assert result.returncode != 0
     assert "error" in result.stderr and "sizes.toml" in result.stderr

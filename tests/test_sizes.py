@@ -7,6 +7,10 @@ from switch_sizer import sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "amux8" / "sizes.toml"
+NFET = sizes.load(SIZES)["tgate"]["nfet"]
+# the first width, length and finger count of the file are the switch nfet's
+WIDTH = f"w_um = {NFET['w_um']:.1f}"
+FINGERS = f"fingers = {NFET['fingers']}"
 
 
 def test_committed_sizes_load():
@@ -25,13 +29,13 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_toml_fails(edited_sizes):
-    path = edited_sizes("w_um = 12.0", "w_um = 12.0.0")
+    path = edited_sizes(WIDTH, WIDTH + ".0")
     with pytest.raises(sizes.SizesError):
         sizes.load(path)
 
 
 def test_garbled_number_fails(edited_sizes):
-    path = edited_sizes("w_um = 12.0", 'w_um = "12x"')
+    path = edited_sizes(WIDTH, 'w_um = "12x"')
     with pytest.raises(sizes.SizesError, match="not a number"):
         sizes.load(path)
 
@@ -58,7 +62,7 @@ def test_unknown_kit_fails(edited_sizes):
 
 @pytest.mark.parametrize("length, good", [(0.5, True), (0.495, False), (0.5025, False)])
 def test_length_limit(edited_sizes, length, good):
-    path = edited_sizes("w_um = 12.0\nl_um = 0.5", f"w_um = 12.0\nl_um = {length}")
+    path = edited_sizes(f"{WIDTH}\nl_um = 0.5", f"{WIDTH}\nl_um = {length}")
     if good:
         assert sizes.load(path)["tgate"]["nfet"]["l_um"] == length
     else:
@@ -66,9 +70,9 @@ def test_length_limit(edited_sizes, length, good):
             sizes.load(path)
 
 
-@pytest.mark.parametrize("width, good", [(0.84, True), (0.83, False), (0.845, False)])
-def test_finger_width_limit(edited_sizes, width, good):
-    path = edited_sizes("w_um = 12.0", f"w_um = {width}")
+@pytest.mark.parametrize("finger, good", [(0.42, True), (0.415, False), (0.4225, False)])
+def test_finger_width_limit(edited_sizes, finger, good):
+    path = edited_sizes(WIDTH, f"w_um = {finger * NFET['fingers']:.6g}")
     if good:
         assert sizes.load(path)["tgate"]["nfet"]["finger_um"] == pytest.approx(0.42)
     else:
@@ -77,18 +81,19 @@ def test_finger_width_limit(edited_sizes, width, good):
 
 
 def test_zero_fingers_fail(edited_sizes):
-    path = edited_sizes("fingers = 2", "fingers = 0")
+    path = edited_sizes(FINGERS, "fingers = 0")
     with pytest.raises(sizes.SizesError, match="fingers"):
         sizes.load(path)
 
 
 def test_tcl_array():
-    text = sizes.tcl(sizes.load(SIZES))
-    assert "set sizes(tgate,pfet,w_um) 280\n" in text
+    loaded = sizes.load(SIZES)
+    text = sizes.tcl(loaded)
+    assert f"set sizes(tgate,pfet,w_um) {loaded['tgate']['pfet']['w_um']:g}\n" in text
     assert "set sizes(inv33,nfet,l_um) 0.5\n" in text
 
 
 def test_command_fails_on_bad_file(edited_sizes, capsys):
-    path = edited_sizes("w_um = 12.0", 'w_um = "12x"')
+    path = edited_sizes(WIDTH, 'w_um = "12x"')
     assert sizes.main(["--tcl", str(path)]) == 1
     assert "not a number" in capsys.readouterr().err

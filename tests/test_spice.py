@@ -1,3 +1,4 @@
+import math
 import os
 
 import pytest
@@ -62,6 +63,14 @@ def test_parse_unparsable_value_fails(word):
 def test_parse_non_finite_value_fails(word):
     with pytest.raises(spice.SpiceError, match=f"x is {word}"):
         spice.parse(f"x = {word}\n", ["x"], DECK, LOG)
+
+
+@pytest.mark.parametrize("word", ["nan", "-NAN", "inf"])
+def test_parse_takes_non_finite_only_where_allowed(word):
+    values = spice.parse(f"x = {word}\ny = 2\n", ["x", "y"], DECK, LOG, may_be_nan=["x"])
+    assert not math.isfinite(values["x"]) and values["y"] == 2
+    with pytest.raises(spice.SpiceError, match=f"y is {word}"):
+        spice.parse(f"x = 1\ny = {word}\n", ["x", "y"], DECK, LOG, may_be_nan=["x"])
 
 
 def test_parse_error_line_fails():

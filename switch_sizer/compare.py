@@ -1,0 +1,603 @@
+"""The tool's figures of one static gate against ngspice at every corner."""
+
+import csv
+import functools
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, noise, spice, switch
+from .sizes import DEVICES
+
+LOW_VDD_V = 2.7
+HOLD_V = 0.001
+NOISE_FREQ_HZ = 100e3
+CAP_FREQ_HZ = 1e6
+# an abrupt edge and the drivers' slowest edge
+EDGES = (("abrupt", 0.1e-9), ("design", switch.INJECTION_EDGE_S))
+CASES = ("abrupt", "design", "driver")
+INJECTION_STOP_S = 20e-9
+# the ramp estimate must not fall below the driven gate's charge by more than this, percent
+DRIVER_SHORTFALL_PCT = 5.0
+TRAN_STEP_S = 20e-12
+MISMATCH_SAMPLES = 40
+COARSE_STEP_V = 0.025
+FINE_SPAN_V = 0.1
+MISMATCH_SEED = 1
+MISMATCH_POINTS = (("ss_m40", LOW_VDD_V),)
+BOLTZMANN = 1.380649e-23
+
+# largest relative difference that still agrees, percent
+TOLERANCE_PCT = {
+    "ron": 10.0,
+    "noise_zout": 10.0,
+    "noise_spice": 10.0,
+    "leakage": 15.0,
+    "off_cap": 25.0,
+    "injection": 15.0,
+    "injection_driver": DRIVER_SHORTFALL_PCT,
+    "peak_sigma": 35.0,
+}
+REFERENCES = {
+    "ron": "ngspice DC, output held 1 mV from the input",
+    "noise_zout": "4kT Re(Z_out) from ngspice AC at 100 kHz",
+    "noise_spice": "ngspice .noise at 100 kHz",
+    "leakage": "ngspice operating point at 125 C, larger input current of both polarities",
+    "off_cap": "ngspice AC at 1 MHz, each device off at zero junction bias",
+    "injection": "ngspice transient into 10 pF, both gates ramped in 0.1 ns and in 2 ns",
+    "injection_driver": "ngspice transient into 10 pF, gates driven by the inv33 pair; a shortfall of the estimate only",
+    "peak_sigma": "standard deviation of the peaks of 40 mismatch draws",
+}
+GATING = ("ron", "noise_zout", "leakage", "off_cap", "injection", "injection_driver", "peak_sigma")
+MISSES = "tests/cases/compare/noise_misses.csv"
+MISS_COLUMNS = ("device", "corner", "input_v", "tool_v2_per_hz", "ngspice_v2_per_hz")
+
+
+class CompareError(ValueError):
+    pass
+
+
+def fingers(device, nodes, prefix):
+    model = DEVICES[device.kind]
+    area = fit.DIFF_EXT_UM * device.finger_um
+    perimeter = 2 * (device.finger_um + fit.DIFF_EXT_UM)
+    shape = f"w={device.finger_um:g} l={device.l_um:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    return [f"x{prefix}{index} {nodes} {model} {shape}" for index in range(device.fingers)]
+
+
+def subcircuit(gate):
+    """the gate as repeated single-finger devices, drawn like the fit's devices"""
+    return ([".subckt gate in out gn gp vdd"]
+            + fingers(gate.nfet, "in gn out 0", "n")
+            + fingers(gate.pfet, "in gp out vdd", "p")
+            + [".ends gate"])
+
+
+def levels(gate, rows, vdd, temp_c):
+    _, at_peak = switch.peak(rows, gate, vdd, temp_c)
+    return [0.0, vdd / 4, vdd / 2, 3 * vdd / 4, vdd, at_peak]
+
+
+LEVEL_NAMES = ("0", "vdd_4", "vdd_2", "3vdd_4", "vdd", "peak")
+
+
+def _echo(name, expression):
+    return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+
+
+def sweeps(source, supply, around):
+    """a coarse sweep over the whole range and a fine one about the model's peak"""
+    low = max(0.0, around - FINE_SPAN_V)
+    high = min(supply, around + FINE_SPAN_V)
+    return [f"dc {source} 0 {supply:g} {COARSE_STEP_V:g}", f"dc {source} {low:.6g} {high:.6g} {switch.STEP_V:g}"]
+
+
+def ron_part(gate, corner, rows):
+    elements = [
+        "vrin rin 0 0",
+        "erout rout rheld rin 0 1",
+        f"vrdelta rheld 0 {HOLD_V:g}",
+        "xron rin rout vdd zero vdd gate",
+    ]
+    control, names = [], []
+    for tag, supply in (("hi", corner["vdd"]), ("lo", LOW_VDD_V)):
+        marks = levels(gate, rows, supply, corner["temp"])
+        coarse, fine = sweeps("vrin", supply, marks[-1])
+        control += [
+            f"alter vdd dc = {supply:g}",
+            coarse,
+            f"let r = {HOLD_V:g} / abs(i(vrdelta))",
+        ]
+        for position, level in enumerate(marks[:5]):
+            control += _echo(f"ron_{tag}_{position}", f"r[{round(level / COARSE_STEP_V)}]")
+            names.append(f"ron_{tag}_{position}")
+        control += [
+            *_echo(f"ron_{tag}_coarse", "vecmax(r)"),
+            fine,
+            *_echo(f"ron_{tag}_fine", f"vecmax({HOLD_V:g} / abs(i(vrdelta)))"),
+            "destroy all",
+        ]
+        names += [f"ron_{tag}_coarse", f"ron_{tag}_fine"]
+    control.append(f"alter vdd dc = {corner['vdd']:g}")
+    return elements, control, names
+
+
+def noise_part(gate, corner, rows):
+    elements = [
+        "vzin zin 0 0",
+        "xzout zin zout vdd zero vdd gate",
+        "izout 0 zout dc 0 ac 1",
+        "vnin nin 0 dc 0 ac 1",
+        "xopen nin open vdd zero vdd gate",
+    ]
+    control, names = [], []
+    for position, level in enumerate(levels(gate, rows, corner["vdd"], corner["temp"])):
+        control += [
+            f"alter vzin dc = {level:.6g}",
+            f"alter vnin dc = {level:.6g}",
+            f"ac lin 1 {NOISE_FREQ_HZ:g} {NOISE_FREQ_HZ:g}",
+            *_echo(f"zre_{position}", "real(v(zout))"),
+            "destroy all",
+            f"noise v(open) vnin lin 1 {NOISE_FREQ_HZ:g} {NOISE_FREQ_HZ:g}",
+            *_echo(f"noise_{position}", "onoise_spectrum"),
+            "destroy all",
+        ]
+        names += [f"zre_{position}", f"noise_{position}"]
+    return elements, control, names
+
+
+def cap_part(gate, corner, rows):
+    omega = 2 * math.pi * CAP_FREQ_HZ
+    elements = [".subckt half_n in out"] + fingers(gate.nfet, "in 0 out 0", "n") + [".ends half_n"]
+    elements += [".subckt half_p in out vdd"] + fingers(gate.pfet, "in vdd out vdd", "p") + [".ends half_p"]
+    elements += [
+        "vcn cn 0 dc 0 ac 1",
+        "xcn zero cn half_n",
+        f"vcp cp 0 dc {corner['vdd']:g} ac 1",
+        "xcp vdd cp vdd half_p",
+    ]
+    control = [
+        f"ac lin 1 {CAP_FREQ_HZ:g} {CAP_FREQ_HZ:g}",
+        *_echo("cap_n", f"abs(imag(i(vcn))) / {omega:g}"),
+        *_echo("cap_p", f"abs(imag(i(vcp))) / {omega:g}"),
+        "destroy all",
+    ]
+    return elements, control, ["cap_n", "cap_p"]
+
+
+def inverter(driver):
+    return ([".subckt inv a y vdd"] + fingers(driver.nfet, "y a 0 0", "n") + fingers(driver.pfet, "y a vdd vdd", "p")
+            + [".ends inv"])
+
+
+def injection_levels(gate, rows, vdd, temp_c):
+    """the five marks and the model's worst levels at both edges"""
+    marks = [fraction * vdd for fraction in (0.0, 0.25, 0.5, 0.75, 1.0)]
+    for _, edge in EDGES:
+        level = switch.worst_injection(rows, gate, vdd, temp_c, edge)[1]
+        if all(abs(level - mark) > 1e-9 for mark in marks):
+            marks.append(level)
+    return marks
+
+
+def injection_part(gate, corner, rows, driver):
+    vdd = corner["vdd"]
+    load = switch.INJECTION_LOAD_F
+    elements = [*inverter(driver), "vjin jin 0 0"]
+    for tag, edge in EDGES:
+        elements += [
+            f"vjgn{tag} jgn{tag} 0 pulse({vdd:g} 0 1n {edge:g} {edge:g} 1 2)",
+            f"vjgp{tag} jgp{tag} 0 pulse(0 {vdd:g} 1n {edge:g} {edge:g} 1 2)",
+            f"xjump{tag} jin jout{tag} jgn{tag} jgp{tag} vdd gate",
+            f"cjout{tag} jout{tag} 0 {load:g}",
+        ]
+    # en falls: the select drops, the first inverter lifts the pfet gate and the second drops the nfet gate
+    elements += [
+        f"vjsel jsel 0 pulse({vdd:g} 0 1n {EDGES[0][1]:g} {EDGES[0][1]:g} 1 2)",
+        "xjinvp jsel jgpdriver vdd inv",
+        "xjinvn jgpdriver jgndriver vdd inv",
+        "xjumpdriver jin joutdriver jgndriver jgpdriver vdd gate",
+        f"cjoutdriver joutdriver 0 {load:g}",
+    ]
+    control, names = [], []
+    for position, level in enumerate(injection_levels(gate, rows, vdd, corner["temp"])):
+        control += [f"alter vjin dc = {level:.6g}", f"tran {TRAN_STEP_S:g} {INJECTION_STOP_S:g}"]
+        for tag in CASES:
+            node = f"v(jout{tag})"
+            control += _echo(f"injection_{tag}_{position}", f"{load:g} * ({node}[length({node}) - 1] - {node}[0])")
+            names.append(f"injection_{tag}_{position}")
+        control.append("destroy all")
+    return elements, control, names
+
+
+def leakage_part(gate, corner, rows):
+    vdd = corner["vdd"]
+    elements = [
+        f"vlfin lfin 0 {vdd:g}",
+        "vlfout lfout 0 0",
+        "xlf lfin lfout zero vdd vdd gate",
+        "vlrin lrin 0 0",
+        f"vlrout lrout 0 {vdd:g}",
+        "xlr lrin lrout zero vdd vdd gate",
+    ]
+    control = ["op", *_echo("leak_forward", "abs(i(vlfin))"), *_echo("leak_reverse", "abs(i(vlrin))"), "destroy all"]
+    return elements, control, ["leak_forward", "leak_reverse"]
+
+
+def corner_deck(gate, corner, rows, driver):
+    parts = [ron_part, noise_part, cap_part, functools.partial(injection_part, driver=driver)]
+    if corner["temp"] == fit.LEAK_TEMP_C:
+        parts.append(leakage_part)
+    lines = [
+        f"* static gate against the tool at {corner['name']}",
+        f'.lib "{spice.kit_library()}" {corner["process"]}',
+        f".temp {corner['temp']:g}",
+        *subcircuit(gate),
+        f"vdd vdd 0 {corner['vdd']:g}",
+        "vzero zero 0 0",
+    ]
+    control, names = [], []
+    for part in parts:
+        more_elements, more_control, more_names = part(gate, corner, rows)
+        lines += more_elements
+        control += more_control
+        names += more_names
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""]), names
+
+
+def mismatch_deck(gate, corner, vdd, rows, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
+    """one draw of the kit's mismatch for each of many copies of the gate, all swept at once"""
+    lines = [
+        f"* mismatch spread of the peak at {corner['name']}, {vdd:g} V",
+        f'.lib "{spice.kit_library()}" {corner["process"]}_mm',
+        f".option seed={seed}",
+        f".temp {corner['temp']:g}",
+        *subcircuit(gate),
+        f"vdd vdd 0 {vdd:g}",
+        "vzero zero 0 0",
+        "vin in 0 0",
+    ]
+    for sample in range(samples):
+        lines += [
+            f"e{sample} out{sample} held{sample} in 0 1",
+            f"vdelta{sample} held{sample} 0 {HOLD_V:g}",
+            f"x{sample} in out{sample} vdd zero vdd gate",
+        ]
+    coarse, fine = sweeps("vin", vdd, switch.peak(rows, gate, vdd, corner["temp"])[1])
+    names = []
+    lines.append(".control")
+    for tag, sweep in (("coarse", coarse), ("fine", fine)):
+        lines.append(sweep)
+        for sample in range(samples):
+            lines += _echo(f"{tag}_{sample}", f"vecmax({HOLD_V:g} / abs(i(vdelta{sample})))")
+            names.append(f"{tag}_{sample}")
+    return "\n".join(lines + [".endc", ".end", ""]), names
+
+
+def decks(gate, driver, all_corners, tables, mismatch=MISMATCH_POINTS):
+    found = {}
+    for name, corner in all_corners.items():
+        found[name] = corner_deck(gate, corner, tables[name], driver)
+    for name, vdd in mismatch:
+        corner = all_corners[name]
+        found[f"mismatch_{name}"] = mismatch_deck(gate, corner, vdd or corner["vdd"], tables[name])
+    return found
+
+
+def simulate(gate, driver, all_corners, tables, root, workers=None, mismatch=MISMATCH_POINTS):
+    built = decks(gate, driver, all_corners, tables, mismatch)
+    nan_allowed = [name for _, names in built.values() for name in names if name.startswith("noise_")]
+    return spice.run(built, root, workers, may_be_nan=nan_allowed)
+
+
+def error_pct(tool, reference):
+    if not (math.isfinite(tool) and math.isfinite(reference)) or reference == 0:
+        return math.nan
+    return 100 * (tool / reference - 1)
+
+
+def _point(kind, corner, vdd, level, level_v, tool, reference, source):
+    error = error_pct(tool, reference)
+    tolerance = TOLERANCE_PCT[kind]
+    # the driven gate is a bound: only a shortfall of the estimate counts
+    if kind == "injection_driver":
+        agrees = math.isfinite(error) and error >= -tolerance
+    else:
+        agrees = math.isfinite(error) and abs(error) <= tolerance
+    return {
+        "kind": kind, "corner": corner, "vdd": vdd, "input": level, "input_v": level_v,
+        "tool": tool, "reference": reference, "source": source, "error_pct": error,
+        "tolerance_pct": tolerance, "agrees": agrees,
+    }
+
+
+def largest_magnitude(values):
+    return max(range(len(values)), key=lambda index: abs(values[index]))
+
+
+def dominant(rows, gate, vdd, temp_c, level):
+    conductances = {device.kind: float(switch.conductance(rows, device, vdd, temp_c, level))
+                    for device in gate.devices()}
+    return max(conductances, key=conductances.get)
+
+
+def points(gate, all_corners, tables, results, coefficients, mismatch=MISMATCH_POINTS):
+    found = []
+    for name, corner in all_corners.items():
+        rows, values, temp = tables[name], results[name], corner["temp"]
+
+        # on-resistance against dc
+        for tag, vdd in (("hi", corner["vdd"]), ("lo", LOW_VDD_V)):
+            marks = levels(gate, rows, vdd, temp)
+            for position, level in enumerate(marks[:5]):
+                tool = float(switch.on_resistance(rows, gate, vdd, temp, level))
+                found.append(_point("ron", name, vdd, LEVEL_NAMES[position], level, tool,
+                                    values[f"ron_{tag}_{position}"], "ngspice dc"))
+            tool, at = switch.peak(rows, gate, vdd, temp)
+            simulated = max(values[f"ron_{tag}_coarse"], values[f"ron_{tag}_fine"])
+            found.append(_point("ron", name, vdd, "peak", at, tool, simulated, "ngspice dc"))
+
+        # noise power density against both references
+        vdd = corner["vdd"]
+        kelvin = temp + noise.ZERO_C_K
+        for position, level in enumerate(levels(gate, rows, vdd, temp)):
+            r_on = float(switch.on_resistance(rows, gate, vdd, temp, level))
+            tool = noise.switch_voltage(r_on, temp)
+            zout = 4 * BOLTZMANN * kelvin * values[f"zre_{position}"]
+            found.append(_point("noise_zout", name, vdd, LEVEL_NAMES[position], level, tool, zout,
+                                "4kT Re(Zout) of ngspice ac"))
+            found.append(_point("noise_spice", name, vdd, LEVEL_NAMES[position], level, tool,
+                                values[f"noise_{position}"] ** 2, "ngspice .noise"))
+            found[-1]["device"] = dominant(rows, gate, vdd, temp, level)
+
+        # charge, capacitance and leakage
+        found.append(_point("off_cap", name, vdd, "off", math.nan, switch.off_capacitance(rows, gate),
+                            values["cap_n"] + values["cap_p"], "ngspice ac, each device at zero junction bias"))
+        inputs = injection_levels(gate, rows, vdd, temp)
+        for tag, edge in EDGES:
+            simulated = [values[f"injection_{tag}_{position}"] for position in range(len(inputs))]
+            predicted, _ = switch.worst_injection(rows, gate, vdd, temp, edge)
+            worst = largest_magnitude(simulated)
+            found.append(_point("injection", name, vdd, f"{edge * 1e9:g} ns", inputs[worst], predicted,
+                                simulated[worst], f"ngspice tran, 10 pF, gates ramped in {edge * 1e9:g} ns"))
+        driven = [values[f"injection_driver_{position}"] for position in range(len(inputs))]
+        worst = largest_magnitude(driven)
+        predicted, _ = switch.worst_injection(rows, gate, vdd, temp)
+        found.append(_point("injection_driver", name, vdd, "driver", inputs[worst], abs(predicted),
+                            abs(driven[worst]), "ngspice tran, 10 pF, gates driven by the inv33 pair"))
+        if temp == fit.LEAK_TEMP_C:
+            found.append(_point("leakage", name, vdd, "off", vdd, switch.leakage(rows, gate),
+                                max(values["leak_forward"], values["leak_reverse"]), "ngspice op, both polarities"))
+
+    for name, vdd in mismatch:
+        corner = all_corners[name]
+        vdd = vdd or corner["vdd"]
+        values = results[f"mismatch_{name}"]
+        peaks = np.array([max(values[f"coarse_{sample}"], values[f"fine_{sample}"])
+                          for sample in range(MISMATCH_SAMPLES)])
+        tool = switch.peak_sigma(tables[name], gate, vdd, corner["temp"], coefficients)
+        found.append(_point("peak_sigma", name, vdd, "peak", math.nan, tool, float(np.std(peaks, ddof=1)),
+                            f"sample sigma of {len(peaks)} mismatch draws"))
+    return found
+
+
+def read_misses(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no list of .noise misses")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header is None or tuple(header) != MISS_COLUMNS:
+        raise CompareError(f"{path}: header is not {','.join(MISS_COLUMNS)}")
+    misses = {}
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != len(MISS_COLUMNS):
+            raise CompareError(f"{path}: row {number} has {len(fields)} fields, not {len(MISS_COLUMNS)}")
+        device, corner, level, tool, spice_value = fields
+        if device not in DEVICES or level not in LEVEL_NAMES:
+            raise CompareError(f"{path}: row {number} names device {device!r} and input {level!r}")
+        try:
+            figures = float(tool), float(spice_value)
+        except ValueError:
+            raise CompareError(f"{path}: row {number} holds a figure that is not a number") from None
+        if (corner, level) in misses:
+            raise CompareError(f"{path}: {corner} {level} is listed twice")
+        misses[(corner, level)] = (device, *figures)
+    return misses
+
+
+def write_misses(path, found, command):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# generated by {command}; .noise points of the static gate that miss by more than "
+                     f"{TOLERANCE_PCT['noise_spice']:g} %\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(MISS_COLUMNS)
+        for point in found:
+            if point["kind"] == "noise_spice" and not point["agrees"]:
+                writer.writerow([point["device"], point["corner"], point["input"], f"{point['tool']:.4g}",
+                                 f"{point['reference']:.4g}"])
+
+
+def pending_rows(misses):
+    rows = []
+    for (corner, level), (device, tool, spice_value) in misses.items():
+        seen = "NaN" if math.isnan(spice_value) else f"{spice_value:.3g} V2/Hz"
+        rows.append(f"plan:miss:spice_noise_{corner}_{level}".ljust(40)
+                    + f"ngspice .noise gives {seen} against {tool:.3g} V2/Hz from 4kT R_on, {device} conducting most")
+    return rows
+
+
+def judge(found, misses):
+    """lines that fail the comparison"""
+    failures = []
+    for kind in GATING:
+        missed = [point for point in found if point["kind"] == kind and not point["agrees"]]
+        if missed:
+            sources = sorted({point["source"] for point in missed})
+            failures.append(f"{len(missed)} {kind} points miss {' and '.join(sources)} by more than "
+                            f"{TOLERANCE_PCT[kind]:g} %")
+    spice_points = {(point["corner"], point["input"]): point for point in found if point["kind"] == "noise_spice"}
+    unlisted = [key for key, point in spice_points.items() if not point["agrees"] and key not in misses]
+    agreeing = [key for key in misses if key in spice_points and spice_points[key]["agrees"]]
+    absent = [key for key in misses if key not in spice_points]
+    if unlisted:
+        failures.append(f"{len(unlisted)} .noise misses are not listed: "
+                        + ", ".join(f"{corner} {level}" for corner, level in unlisted))
+    if agreeing:
+        failures.append(f"{len(agreeing)} listed .noise misses now agree: "
+                        + ", ".join(f"{corner} {level}" for corner, level in agreeing))
+    if absent:
+        failures.append(f"{len(absent)} listed .noise points were not compared: "
+                        + ", ".join(f"{corner} {level}" for corner, level in absent))
+    return failures
+
+
+CSV_COLUMNS = ("kind", "corner", "vdd", "input", "input_v", "tool", "reference", "source", "error_pct",
+               "tolerance_pct", "agrees")
+
+
+def write_csv(path, found):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(CSV_COLUMNS)
+        for point in found:
+            writer.writerow([point[column] if isinstance(point[column], str) else f"{point[column]:.6g}"
+                             for column in CSV_COLUMNS])
+
+
+def _largest(found, kind, corner, vdd=None):
+    picked = [point for point in found if point["kind"] == kind and point["corner"] == corner
+              and (vdd is None or math.isclose(point["vdd"], vdd))]
+    if not picked:
+        return ""
+    finite = [point for point in picked if math.isfinite(point["error_pct"])]
+    text = f"{max(abs(point['error_pct']) for point in finite):.1f}" if finite else "-"
+    failed = len(picked) - len(finite)
+    return text + (f" ({failed} NaN)" if failed else "")
+
+
+def _size(device):
+    return f"{device.w_um:g}/{device.l_um:g} um in {device.fingers} finger{'s' if device.fingers != 1 else ''}"
+
+
+def report(found, gate, all_corners, misses, command, version):
+    lines = [
+        "# Comparison of the switch model with ngspice",
+        "",
+        f"Generated by `{command}` with {version}, from the fit tables in `tests/cases/fit` and the gate of "
+        f"`design/amux8/sizes.toml` (nfet {_size(gate.nfet)}, pfet {_size(gate.pfet)}). Do not edit.",
+        "",
+        "The static gate is simulated at schematic level with the kit's models, each finger as its own device. "
+        "Each figure is the largest relative difference of the tool from ngspice in percent. On-resistance and noise "
+        "are taken at the inputs 0, VDD/4, VDD/2, 3 VDD/4, VDD and the model's peak, and noise power density at "
+        "100 kHz with the output open. Injected charge into 10 pF is the largest magnitude over those five inputs "
+        "and the model's worst levels, with both gates ramped in 0.1 ns and in 2 ns, and with the gates driven by the "
+        "inv33 pair of `sizes.toml` from an abrupt select edge. The driven gate must not inject more than "
+        f"{DRIVER_SHORTFALL_PCT:g} % over the 2 ns estimate.",
+        "",
+        "| corner | R_on 3.0 V | R_on 2.7 V | noise, Re(Z_out) | noise, .noise | off capacitance | injection | "
+        "injection, inv33 drive | leakage |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, corner in all_corners.items():
+        cells = [
+            _largest(found, "ron", name, corner["vdd"]), _largest(found, "ron", name, LOW_VDD_V),
+            _largest(found, "noise_zout", name), _largest(found, "noise_spice", name),
+            _largest(found, "off_cap", name), _largest(found, "injection", name),
+            _largest(found, "injection_driver", name), _largest(found, "leakage", name),
+        ]
+        lines.append(f"| {name} | " + " | ".join(cell or "not run" if index < 7 else cell or "at 125 C only"
+                                                   for index, cell in enumerate(cells)) + " |")
+    lines += ["", "| comparison | reference | tolerance (%) | fails make compare |", "| --- | --- | --- | --- |"]
+    for kind, value in TOLERANCE_PCT.items():
+        gates = "yes" if kind in GATING else "a miss that is not listed, or a listed point that agrees"
+        lines.append(f"| {kind} | {REFERENCES[kind]} | {value:g} | {gates} |")
+    lines += [
+        "",
+        "The mismatch spread of the peak is compared with the sample standard deviation of the peaks of "
+        f"{MISMATCH_SAMPLES} copies of the gate, each with its own draw of the kit's mismatch (seed {MISMATCH_SEED}).",
+        "",
+        "| corner | supply | tool (Ohm) | ngspice (Ohm) | difference (%) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for point in found:
+        if point["kind"] == "peak_sigma":
+            lines.append(f"| {point['corner']} | {point['vdd']:g} V | {point['tool']:.3g} | "
+                         f"{point['reference']:.3g} | {point['error_pct']:+.1f} |")
+    spice_points = [point for point in found if point["kind"] == "noise_spice"]
+    missed = [point for point in spice_points if not point["agrees"]]
+    lines += [
+        "",
+        f"Of {len(spice_points)} .noise points, {len(missed)} miss by more than {TOLERANCE_PCT['noise_spice']:g} %, "
+        f"and {len(misses)} are listed in `tests/cases/compare/noise_misses.csv`. At Vds = 0 the kit's 5 V "
+        "devices give a fully-on nfet negative thermal noise (NaN) and read low elsewhere, so .noise does not gate. "
+        "Re(Z_out) and the DC on-resistance do.",
+        "",
+    ]
+    failures = judge(found, misses)
+    lines += ["Result: " + ("every gating comparison agrees." if not failures else "; ".join(failures) + "."), ""]
+    return "\n".join(lines)
+
+
+def ngspice_version():
+    import subprocess
+    try:
+        output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CompareError(f"ngspice --version failed: {error}") from None
+    for line in output.splitlines():
+        for word in line.split():
+            if word.startswith("ngspice-"):
+                return word
+    raise CompareError("ngspice --version named no version")
+
+
+def compare_command(args):
+    from . import sizes
+
+    all_corners = fit.corners(args.limits)
+    for name, _ in MISMATCH_POINTS:
+        if name not in all_corners:
+            raise CompareError(f"mismatch corner {name} is not a corner of {args.limits}")
+    selected = {corner["name"]: corner for corner in fit.select(all_corners, args.corner)}
+    mismatch = [(name, vdd) for name, vdd in MISMATCH_POINTS if name in selected]
+    if len(selected) < len(all_corners):
+        print(f"note: {len(selected)} of {len(all_corners)} corners compared; mismatch spread at "
+              f"{', '.join(name for name, _ in mismatch) or 'no corner'}")
+    tables = fit.load_tables(args.tables, selected)
+    loaded = sizes.load(args.sizes)
+    gate = switch.gate_from_sizes(loaded)
+    driver = switch.Gate(*(switch.Device(kind, loaded["inv33"][kind]["l_um"], loaded["inv33"][kind]["finger_um"],
+                                         loaded["inv33"][kind]["fingers"]) for kind in DEVICES))
+    coefficients = switch.pelgrom()
+    version = ngspice_version()
+    runs = Path(args.out) / "runs"
+    results = simulate(gate, driver, selected, tables, runs, args.workers, mismatch)
+    found = points(gate, selected, tables, results, coefficients, mismatch)
+    write_csv(Path(args.out) / "compare.csv", found)
+    if args.record:
+        write_misses(args.misses, found, args.command)
+        print(f"wrote {args.misses}; pending rows:")
+    misses = read_misses(args.misses)
+    misses = {key: value for key, value in misses.items() if key[0] in selected}
+    if args.record:
+        print("\n".join(pending_rows(misses)))
+    if args.doc:
+        Path(args.doc).write_text(report(found, gate, selected, misses, args.command, version))
+    for kind in TOLERANCE_PCT:
+        picked = [point for point in found if point["kind"] == kind]
+        finite = [abs(point["error_pct"]) for point in picked if math.isfinite(point["error_pct"])]
+        largest = f"{max(finite):.1f} %" if finite else "none finite"
+        print(f"{kind:12s} {len(picked):4d} points, {sum(not point['agrees'] for point in picked):3d} outside "
+              f"{TOLERANCE_PCT[kind]:g} %, largest difference {largest}")
+    failures = judge(found, misses)
+    for line in failures:
+        print(f"error: {line}", file=sys.stderr)
+    return 1 if failures else 0

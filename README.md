@@ -27,11 +27,23 @@ This types out the schematics from `sizes.toml` and netlists them with xschem in
 
 This runs `switch-sizer fit`, which fits the compact model of both 5 V devices to ngspice at each of the 15 corners of `signoff/amux8.limits.toml` and writes one table per corner into `tests/cases/fit/`. `make fit-check` fits again into `build/fit/tables`, fails if any value differs from the committed tables by more than 0.5 %, and draws the fit against ngspice at tt 27 C, ss -40 C and ff 125 C into `build/fit/`. The model and the columns are described in the Switch sizer reference, section "Device fit".
 
+## Sizing
+
+    make size
+
+This runs `switch-sizer size`, which searches the sizes of the transmission gate (whole fingers of 5 to 14 um, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the fitted lengths) against every row of `signoff/amux8.limits.toml` that the gate sets, at every corner, with the design margins of the architecture. It writes the gate of least area to `design/amux8/sizes.toml` with its predicted figures, the corner that binds each row, and the figures of a copy with the nfet width halved, and plots the searched grid into `build/size/pareto.png`. When no size meets every row, it prints the closest candidate with the rows and corners that it fails and exits with an error. `make size-check` runs the sizer into `build/size/sizes.toml` and fails if the result differs from the committed file below its first line.
+
+## Comparison with ngspice
+
+    make compare
+
+This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml` at every corner and compares the model's on-resistance at 3.0 V and 2.7 V, noise, off capacitance, injected charge, leakage and mismatch spread with ngspice. It writes `build/compare/compare.csv` and `doc/comparison.md` and exits with an error on any miss. The .noise points that miss because of the kit's noise model are listed in `tests/cases/compare/noise_misses.csv`, which `switch-sizer compare --record` rewrites from one run. The models, the tolerances and the chosen gate are described in the Switch sizer reference, sections "Noise and switch model", "Sizing" and "Comparison with ngspice".
+
 ## Tests
 
     make test
 
-The same command is run by `.ci/run`, which also installs the packages, builds every schematic and layout, runs `make fit-check` and the whole sign-off, and prints `signoff/pending` and the time of each stage.
+The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off plants the faults of `signoff/amux8.toml` in copies of the project, among them two deliberate noise bugs that `make compare` must catch.
 
 ## Files
 
@@ -40,10 +52,13 @@ The same command is run by `.ci/run`, which also installs the packages, builds e
 | `design/amux8/sizes.toml` | device sizes of every cell, rewritten by the sizer |
 | `switch_sizer/` | the Python package, with the command `switch-sizer` |
 | `tests/cases/fit/` | fit tables, one per corner, written by `make fit` |
+| `tests/cases/compare/` | .noise points that miss, written by `switch-sizer compare --record` |
+| `tests/faults/` | deliberate test bugs, applied by the sign-off to copies only |
 | `probes/` | probe scripts whose figures the documents quote |
 | `xschem/` | schematics, symbols and the generator of the schematics |
 | `layout/` | Magic device script, KLayout assembly script, LEF script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/switch_sizer.rst` | reference of the tool's model and tables |
+| `doc/switch_sizer.rst` | reference of the tool's model, tables, sizing and comparison |
+| `doc/comparison.md` | the model against ngspice at every corner, written by `make compare` |
 | `doc/design_review.rst` | failing cases found in reviews of the plan, and what covers each |
 | `tests/` | tests, their inputs (`cases/`) and planted faults (`faults/`) |
