@@ -15,7 +15,7 @@ CHANNELS = 8
 FINGER_WIDTHS_UM = tuple(float(width) for width in range(5, 15))
 NFET_FINGERS = tuple(range(1, 5))
 PFET_FINGERS = tuple(range(1, 49))
-# the gate drivers are sized by hand, not by the search
+# the gate drivers are fixed sizes, not searched
 DRIVER = {"nfet": (2.0, 0.5, 1), "pfet": (5.0, 0.5, 1)}
 MARGINS = {
     "ron_peak": 0.15,
