@@ -3,19 +3,20 @@
 import csv
 import functools
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import fit, noise, spice, switch
+from . import fit, noise, sizes, spice, switch
 from .sizes import DEVICES
 
 LOW_VDD_V = 2.7
 HOLD_V = 0.001
 NOISE_FREQ_HZ = 100e3
 CAP_FREQ_HZ = 1e6
-# an abrupt edge and the drivers' slowest edge
+# an abrupt edge and the edge of the estimate
 EDGES = (("abrupt", 0.1e-9), ("design", switch.INJECTION_EDGE_S))
 CASES = ("abrupt", "design", "driver")
 INJECTION_STOP_S = 20e-9
@@ -52,7 +53,7 @@ REFERENCES = {
 }
 GATING = ("ron", "noise_zout", "leakage", "off_cap", "injection", "injection_driver", "peak_sigma")
 MISSES = "tests/cases/compare/noise_misses.csv"
-MISS_COLUMNS = ("device", "corner", "input_v", "tool_v2_per_hz", "ngspice_v2_per_hz")
+MISS_COLUMNS = ("device", "corner", "input", "tool_v2_per_hz", "ngspice_v2_per_hz")
 
 
 class CompareError(ValueError):
@@ -359,13 +360,14 @@ def points(gate, all_corners, tables, results, coefficients, mismatch=MISMATCH_P
         for tag, edge in EDGES:
             simulated = [values[f"injection_{tag}_{position}"] for position in range(len(inputs))]
             predicted, _ = switch.worst_injection(rows, gate, vdd, temp, edge)
+            if edge == switch.INJECTION_EDGE_S:
+                estimate = predicted
             worst = largest_magnitude(simulated)
             found.append(_point("injection", name, vdd, f"{edge * 1e9:g} ns", inputs[worst], predicted,
                                 simulated[worst], f"ngspice tran, 10 pF, gates ramped in {edge * 1e9:g} ns"))
         driven = [values[f"injection_driver_{position}"] for position in range(len(inputs))]
         worst = largest_magnitude(driven)
-        predicted, _ = switch.worst_injection(rows, gate, vdd, temp)
-        found.append(_point("injection_driver", name, vdd, "driver", inputs[worst], abs(predicted),
+        found.append(_point("injection_driver", name, vdd, "driver", inputs[worst], abs(estimate),
                             abs(driven[worst]), "ngspice tran, 10 pF, gates driven by the inv33 pair"))
         if temp == fit.LEAK_TEMP_C:
             found.append(_point("leakage", name, vdd, "off", vdd, switch.leakage(rows, gate),
@@ -547,7 +549,6 @@ def report(found, gate, all_corners, misses, command, version):
 
 
 def ngspice_version():
-    import subprocess
     try:
         output = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60).stdout
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -560,8 +561,6 @@ def ngspice_version():
 
 
 def compare_command(args):
-    from . import sizes
-
     all_corners = fit.corners(args.limits)
     for name, _ in MISMATCH_POINTS:
         if name not in all_corners:
@@ -574,8 +573,7 @@ def compare_command(args):
     tables = fit.load_tables(args.tables, selected)
     loaded = sizes.load(args.sizes)
     gate = switch.gate_from_sizes(loaded)
-    driver = switch.Gate(*(switch.Device(kind, loaded["inv33"][kind]["l_um"], loaded["inv33"][kind]["finger_um"],
-                                         loaded["inv33"][kind]["fingers"]) for kind in DEVICES))
+    driver = switch.gate_from_sizes(loaded, "inv33")
     coefficients = switch.pelgrom()
     version = ngspice_version()
     runs = Path(args.out) / "runs"

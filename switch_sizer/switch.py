@@ -14,7 +14,7 @@ from .sizes import DEVICES
 STEP_V = 0.005
 DELTA_VT_V = 0.001
 INJECTION_LOAD_F = 10e-12
-# full-swing ramp of both switch gates; the drivers must not switch them faster
+# full-swing ramp of both switch gates that the estimate assumes
 INJECTION_EDGE_S = 2e-9
 INJECTION_STEPS = 200
 # input levels of the injection figure, as fractions of vdd; with slow edges the worst lies inside the range
@@ -54,8 +54,8 @@ class Gate:
         return (self.nfet, self.pfet)
 
 
-def gate_from_sizes(sizes):
-    cell = sizes["tgate"]
+def gate_from_sizes(sizes, name="tgate"):
+    cell = sizes[name]
     return Gate(*(Device(kind, cell[kind]["l_um"], cell[kind]["finger_um"], cell[kind]["fingers"]) for kind in DEVICES))
 
 
