@@ -247,7 +247,7 @@ While the gates ramp, each channel releases its charge Cox W L Vov half to each 
 
    C_L \frac{dv}{dt} = \sum_{n,p} s \left( \frac{1}{2} \left| \frac{dQ_{ch}}{dt} \right| + C_{ov} W \frac{V_{DD}}{t_e} \right) - (g_{d0n} + g_{d0p})\, v
 
-with s = -1 for the nfet and +1 for the pfet, t_e the edge time and v the step on the load. Vov and g_d0 are the fit's, with the body effect at the input level. The equation is solved exactly over 200 steps with the current and conductance held over each step (100 steps agree within 1e-5). For an abrupt edge the result tends to half the channel charge plus the whole overlap charge, which ngspice matches within 6 % at 0.1 ns. A slower edge leaves less, most at input VDD, where the wide pfet is on: for nfet 14/0.5 and pfet 32 x 10/0.5 at fs 125 C, ngspice gives 0.567 pC at 0.1 ns, 0.297 pC at 2 ns and 0.221 pC at 4 ns, and the model 0.593, 0.314 and 0.231 pC.
+with s = -1 for the nfet and +1 for the pfet, t_e the edge time and v the step on the load. Vov and g_d0 are the fit's, with the body effect at the input level. The equation is solved exactly over 200 steps with the current and conductance held over each step. A run of the model at tt 27 C with 50 to 1600 steps moved the charge by less than 1e-5 from 100 steps on. For an abrupt edge the result tends to half the channel charge plus the whole overlap charge. A slower edge leaves less, most at input VDD, where the wide pfet is on. Runs of the injection circuit of ``make compare`` on nfet 14/0.5 and pfet 32 x 10/0.5 at fs 125 C, made while the estimate was chosen and not committed, gave 0.567 pC at 0.1 ns, 0.297 pC at 2 ns and 0.221 pC at 4 ns, against 0.593, 0.314 and 0.231 pC from the model. On the committed gate, ``make compare`` finds the model within 5.3 % at 0.1 ns and 2 ns at every corner (``doc/comparison.md``).
 
 The edge of 2 ns is an assumption about the channel's drivers. With slow edges the worst input level lies inside the range, at 2.25 to 2.75 V, so the model takes the largest magnitude over 25 levels. ``make compare`` checks at every corner that the gate driven by the inv33 pair of ``sizes.toml`` injects at most 5 % more than the 2 ns estimate, so a faster driver must pass that check again. The review of this choice is in the Design review, section "Review of the injected-charge estimate".
 
