@@ -236,7 +236,7 @@ The gate's figures are taken as follows, with v the level of the input and the o
    * - mismatch spread of the peak
      - R_peak^2 sqrt(sum of (dg_d0/dVT sigma_VT)^2) over both devices at the peak, with sigma_VT = A / sqrt(W L). A is read from the kit's ``sw_mm_vth0`` parameters (8.2 mV um for the nfet and 12 mV um for the pfet), whose mismatch moves the threshold only.
 
-A device's per-um figures are those of its finger width, taken linearly in 1/W between the two fitted widths, 5 and 14 um. A figure linear in 1/W is a per-finger edge term plus a per-um term, which is how the off current behaves. At sf 125 C and L = 0.5 um the nfet leaks 0.81 nA per um at 5 um and 0.56 nA per um at 14 um, so two fingers of 6 um leak 9.0 nA and one finger of 12 um leaks 7.0 nA. A finger width outside the fitted widths is refused.
+A device's per-um figures are those of its finger width, taken linearly in 1/W between the two fitted widths, 5 and 14 um. A figure linear in 1/W is a per-finger edge term plus a per-um term, which is how the off current behaves. In the committed fit tables at sf 125 C and L = 0.5 um, the nfet leaks 0.81 nA per um at 5 um and 0.56 nA per um at 14 um, so two fingers of 6 um leak 9.0 nA and one finger of 12 um leaks 7.0 nA. A finger width outside the fitted widths is refused.
 
 Injected charge
 ~~~~~~~~~~~~~~~
@@ -384,7 +384,7 @@ Comparison with ngspice
      - sample standard deviation of the 40 peaks
      - 35 %
 
-Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. The off capacitance of the first start sizes (pfet 20 x 14/0.5 um) read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The chosen gate reads within 7.2 %.
+Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. In a run of ``make compare`` on the start sizes (nfet 2 x 6/0.5 um, pfet 20 x 14/0.5 um), before the sizer rewrote ``sizes.toml``, the off capacitance read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The chosen gate reads within 7.2 %.
 
 ``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 14 % to 96 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (19 of them NaN). Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
 
