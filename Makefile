@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 SIZES := design/amux8/sizes.toml
-CELLS := tgate inv33
+CELLS := tgate inv33 nand2 nand3 nor2 nor3 break_delay
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -10,25 +10,35 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all schematic layout lef fit fit-check size size-check compare signoff test clean
+.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break compare signoff test clean
 
-all: signoff
+all: setup signoff
+
+# the package with its test extra, and a settings folder for xschem
+setup:
+	@$(PYTHON) -c "import importlib.metadata as meta; [meta.version(name) for name in \
+		('switch_sizer', 'pytest', 'klayout', 'numpy', 'scipy', 'pandas', 'matplotlib')]" 2>/dev/null \
+		|| $(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	@mkdir -p "$(HOME)/.xschem"
 
 # schematics
-schematic: $(CELLS:%=build/schematic/%.spice)
+SYMBOLS := $(CELLS:%=xschem/%.sym)
+DRAWN := $(CELLS:%=xschem/%.sch) xschem/amux8.sch $(filter-out xschem/tgate.sym xschem/inv33.sym,$(SYMBOLS))
 
-$(CELLS:%=xschem/%.sch) &: xschem/draw.py $(SIZES)
+schematic: $(CELLS:%=build/schematic/%.spice) build/schematic/amux8.spice
+
+$(DRAWN) &: xschem/draw.py $(SIZES)
 	$(PYTHON) xschem/draw.py $(SIZES)
 
 # xschem exits 0 even when its rc file fails or a symbol is missing, so the netlist is checked here.
-build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+build/schematic/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
 		|| { echo "error: xschem wrote no usable subcircuit to $@" >&2; rm -f $@; exit 1; }
 
 # layouts
-layout: $(CELLS:%=build/layout/%.gds) lef
+layout: $(CELLS:%=build/layout/%.gds) build/layout/amux8.gds lef
 
 build/layout/sizes.tcl: $(SIZES) switch_sizer/sizes.py
 	@mkdir -p $(@D)
@@ -42,12 +52,19 @@ build/layout/devices/.done: layout/devices.tcl build/layout/sizes.tcl
 build/layout/%.gds: layout/cells.py build/layout/devices/.done build/layout/sizes.tcl
 	$(PYTHON) layout/cells.py $* $@
 
-lef: $(CELLS:%=build/lef/%.lef)
+build/layout/amux8.gds: layout/amux8.py layout/cells.py $(CELLS:%=build/layout/%.gds)
+	$(PYTHON) layout/amux8.py amux8 $@
+
+lef: $(CELLS:%=build/lef/%.lef) build/lef/amux8.lef
 
 build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) layout/lef.tcl < /dev/null
 	@test -s $@
+
+# every switch device in its own ring
+check-rings: build/layout/amux8.gds
+	$(PYTHON) layout/check_rings.py $< --expect 16
 
 # device fit
 FIT := $(PYTHON) -m switch_sizer fit --limits signoff/amux8.limits.toml
@@ -74,6 +91,10 @@ size-check:
 	@diff -u build/size/committed.body build/size/fresh.body \
 		|| { echo "error: $(SIZES) differs from a fresh run of the sizer" >&2; exit 1; }
 
+# break-before-make of the schematic at every corner, outside CI
+break: build/schematic/amux8.spice
+	$(PYTHON) -m switch_sizer break --corners all
+
 # model against ngspice
 compare:
 	$(PYTHON) -m switch_sizer compare --out build/compare --doc doc/comparison.md
@@ -82,7 +103,7 @@ compare:
 signoff: schematic layout
 	signoff run signoff/amux8.toml
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed.
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed. The cases A1 to A5 come from a review of the drawn amux8 at schematic level.
 
 First review
 ------------
@@ -31,7 +31,7 @@ First review
      - A switching bench with a 300 Ohm and 35 pF load that reads break-before-make from the output voltage never sees a 2 ns break cross 80 % of the settled output, and shows a 2 ns overlap as it shows a 2 ns break.
      - high
      - bbm_ns is taken from the two channels' currents, with different input levels and a 100 Ohm load. An overlap gives a negative figure and a step with no crossing voids the run. The delay must leave 2 ns at ff -40 C, and a fault bypasses it.
-     - switching bench at 15 corners and fault no_break_delay (open, step 5)
+     - switching bench at 15 corners and fault no_break_delay (open, step 5); the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` reads a stand-in of known timing
    * - R4
      - The ron bench at 10 mV steps over eight channels took 66 s a run, and the plan ran it about 137 times, over 150 CPU-minutes against 27 minutes of budget.
      - high
@@ -64,7 +64,7 @@ Second review
      - Break-before-make is measured with the old input at 2.0 V and the new at 1.0 V. With the old input at VDD its pfet conducts until its gate is about 1 V higher, and with the new input at 0 V its nfet starts about 1 V lower, so with rail inputs the break is about 1 ns shorter. A bench reading of 1.3 ns could pass the 1 ns row while the real break is 0.3 ns.
      - high
      - The switching bench also runs every combination of 0 and VDD on the old and new inputs and reports the least break over all. The break-before-make delay is sized for 2 ns at ff -40 C on that least break.
-     - switching bench (open, step 5); probe run below
+     - ``switch-sizer break`` on the schematic (every combination of 0 and VDD and the plan's pair; least 4.52 ns at ff -40 C, both inputs at VDD) and ``tests/test_bbm.py``; switching bench (open, step 5); probe run below
    * - S3
      - ``make compare`` checks only on-resistance and noise, at the 3.0 V corners, so leakage, off capacitance, injected charge, mismatch spread and the binding 2.7 V peak are never compared with a simulation. Leakage is not proportional to the nfet width: a per-um figure taken from a 13 um gate predicts too little for a 6.5 um one.
      - high
@@ -105,12 +105,12 @@ The first sizing with the abrupt-edge bound of injected charge (half of each cha
      - "Edges no faster than 2 ns" has no defined measure and nothing checks it. A real inverter's edge at the pfet gate varies with the input level and spans 2.1 to 3.4 ns over the corners, yet such a driver injected less than the 2 ns ramp at every corner.
      - high
      - The edge requirement is dropped. ``make compare`` simulates the gate driven by the inv33 pair of ``sizes.toml`` at every corner, and the 2 ns estimate may fall short of it by 5 % at most. The drivers of the block are that pair. The injection row on the extracted block stays the final check.
-     - ``make compare`` (on the committed gate the driven charge is up to 0.7 % over the estimate at ff and fs -40 C and under it at the other corners); amux8 drivers (open, step 4)
+     - ``make compare`` (on the committed gate the driven charge is up to 0.7 % over the estimate at ff and fs -40 C and under it at the other corners); every channel of ``amux8`` drives its switch with that pair, the pfet gate first (amux8 reference, section "Gate drivers")
    * - I3
      - Slow drivers cost break-before-make, most at the slow corners. With zero delay the break of a gate whose drivers were slowed read -2.22 ns at ff -40 C and -4.86 ns at ss 125 C.
      - high
      - The delay is sized with the real drivers on the least break over every rail combination at all 15 corners, not at ff -40 C alone.
-     - switching bench at 15 corners and fault no_break_delay (open, step 5)
+     - ``switch-sizer break`` at all 15 corners on the schematic with the real drivers (least 4.52 ns at ff -40 C, 9.81 ns at ss 125 C); switching bench at 15 corners and fault no_break_delay (open, step 5)
    * - I4
      - Only the pfet gate's edge matters for this gate. A 0.1 ns nfet-gate edge with a 2 ns pfet-gate edge raised the worst charge by at most 2 %.
      - medium
@@ -133,3 +133,45 @@ The first sizing with the abrupt-edge bound of injected charge (half of each cha
      - ``sizes.toml``; datasheet (open, step 7)
 
 What held when checked: the reviewer reproduced the edge table at fs 125 C exactly, the fast-edge limit matched the abrupt figure, a skew of -1 to +1.5 ns between the two gates moved the worst charge by under 3 %, and the 2 ns ramp kept the 32-finger gate between 0.289 and 0.335 pC over the corners. The en-falling path against an address change was not run.
+
+Review of the amux8 block
+-------------------------
+
+The drawn block was given, as its schematic netlist with the requirements and the plan, to a reviewer who had no part in it. The reviewer ran each case in ngspice on that netlist (ngspice 45, combined sky130A models), with the output held by 100 Ohm to VDD/2 unless stated. An edge of *t* ns below is a straight ramp from one rail to the other in *t* ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - A1
+     - Slow address edges close the break and then overlap. At ff -40 C and 3.0 V, from channel 4 to channel 0 with the old input at 3.0 V and the new at 0 V, the break reads 4.01 ns with a 20 ns edge, 0.74 ns at 80 ns, -0.40 ns at 100 ns and -52.2 ns at 1000 ns, when 24.4 mA leaves the 3.0 V source against 11.8 mA settled. The other bits and ss 125 C fail the same way at 100 to 300 ns, and at 3.6 V the break is 0.90 ns with a 40 ns edge.
+     - high
+     - Open. The proposed fix is an inverting Schmitt trigger on each of a0, a1 and a2, with both polarities of a bit taken from its output. A copy of the schematic with it kept 4.44 ns of break on the 1000 ns step from channel 4 to 0, and only that step was run.
+     - ``tests/test_address_edges.py``, an expected failure (-3.24 ns with a 150 ns edge); listed in ``signoff/pending``
+   * - A2
+     - The same cause at DC. An address bit held inside a band of 64 to 241 mV over the 15 corners at 3.0 V keeps two channels on, widest on a2. At ff -40 C the new channel turns on when a2 passes the nand3's switching point (1.23 V) and the old one turns off only when a2 passes the inverter's (1.40 V). The band is 285 mV at ff -40 C and 3.6 V.
+     - high
+     - Open, with the fix of A1. Taking both polarities from one inverter narrowed the band to 4 to 17 mV, and the Schmitt copy showed none at the six conditions run.
+     - ``tests/test_address_edges.py``, an expected failure (175 mV of a2 at ff -40 C); listed in ``signoff/pending``
+   * - A3
+     - The planned checks cannot see A1 or A2. The switching bench as written steps the address with sharp edges and read 4.52 ns at ff -40 C, and a static decode at the rails reads no error.
+     - medium
+     - The switching bench gains a case with a 1 us address ramp on each bit in both directions at ff -40 C and at 3.6 V, and a DC sweep of each bit must find no level at which two channels conduct, with a fault that removes the Schmitt trigger. Open until the fix of A1 is built.
+     - ``tests/test_address_edges.py`` for now; switching bench (open, step 5)
+   * - A4
+     - A skew or glitch of the address longer than the delay lets an unaddressed channel conduct. From channel 3 to 4 with a2 late by 8 ns, channel 0 reached its full current for 3.35 ns, and a 4.5 ns pulse on a0 at 3.6 V brought channel 1 to 0.79 of its settled current. A 2 ns glitch on the address holds the selected channel off for about 6 ns.
+     - low
+     - The behaviour follows from the design. The datasheet must give the largest address skew and glitch, from the least delay (about 4.5 ns at 3.0 V and 3.3 ns at 3.6 V, ff -40 C).
+     - datasheet (open, step 7)
+   * - A5
+     - Near VDD/2 the 10 % current threshold is crossed by the charge that the gate edge pushes through the input source, before the new channel conducts. With inputs of 1.55 V and 1.45 V at ff -40 C the break reads 3.88 ns, against 4.52 ns at the bench levels. At the rail levels the break is 4.52 ns (VDD and VDD), 4.84 ns (0 and VDD) and 5.42 ns at 2.0 V and 1.0 V, so rail inputs shorten it by about 0.9 ns, not 1.2 ns as the plan says.
+     - low
+     - The bench levels stay as planned, since the error makes the figure shorter.
+     - switching bench (open, step 5)
+
+What held when checked: with 0.2 ns edges the least break over 26 steps was 4.52 ns at ff -40 C and 10.25 ns at ss 125 C at 3.0 V, 3.32 ns at ff -40 C and 3.6 V and 5.50 ns at ff -40 C and 2.7 V, and no step missed a crossing. An address that changes back before the delay has run out, en falling with an a0 step and a 0.3 ns pulse on en left no overlap. With the real drivers and en falling, the injected charge was at most 0.252 pC at 3.0 V (ff 125 C, input 2.5 V) and 0.304 pC at 3.6 V. Leakage at 125 C was at most 7.89 nA at 3.0 V and 9.33 nA at 3.6 V, without the junctions that extraction adds. The peak on-resistance was at most 437 Ohm at 3.0 V and 1209 Ohm at 2.7 V, the noise at most 2.13 nV per root hertz, the off-isolation at least 94.5 dB, and a static decode found no error at any corner.

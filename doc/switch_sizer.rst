@@ -254,7 +254,7 @@ The edge of 2 ns is an assumption about the channel's drivers. With slow edges t
 Sizing
 ------
 
-``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 14 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 307 200 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below, and the kept pairing of least gate area (W L summed over both devices) is chosen. A tie goes to the lower leakage and then to fewer fingers. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit.
+``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 14 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 307 200 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below, and the kept pairing of least gate area (W L summed over both devices) is chosen. A tie goes to the lower leakage and then to fewer fingers. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit. The sizes of the logic cells and gate drivers of ``amux8`` (``inv33``, ``nand2``, ``nand3``, ``nor2``, ``nor3`` and ``break_delay``) are fixed, not searched, and are written to ``sizes.toml`` beside the chosen gate, each entry giving the size of every nfet or every pfet of its cell.
 
 .. list-table::
    :header-rows: 1

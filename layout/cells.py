@@ -8,7 +8,7 @@ DEVICES = Path("build/layout/devices")
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "npc": (95, 20), "hvntm": (125, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
@@ -23,15 +23,33 @@ WIDE_MET2_SPACING = 280
 STRAP_GAP = 400
 VIA_MARGIN = 200
 VIA_STACK_WIDTH = 260
-LINK_WIDTH = 260
 GATE_BAR_HEIGHT = 400
-PAD_SPACING = 300
 GRID = 5
 CUTS = {
     "licon": (170, 170, 120, 120),
     "mcon": (170, 190, 60, 60),
     "via1": (150, 170, 55, 85),
 }
+
+# The logic row's height and the well's lower edge leave room for nfets up to 5 um and pfets up to 6 um.
+ROW_HEIGHT = 13665
+WELL_BOTTOM = 6230
+RAIL_TAP = 170
+TAP_TO_DIFF = 270
+TAP_TO_NDIFF = 370
+POLY_TO_TAP = 55
+POLY_CONTACT_TO_TAP = 190
+POLY_CONTACT_TO_PTAP = 235
+HVNTM_TO_PTAP = 185
+DIFF_SPACING = 300
+POLY_SPACING = 210
+NPC_SPACING = 270
+LI_SPACING = 170
+MET1_SPACING = 140
+MCON_ENCLOSURE = (30, 60)
+CUT_INSET = 120
+PIN_SIZE = 400
+PIN_SPACING = 800
 
 
 class Device:
@@ -68,6 +86,19 @@ class Device:
         """gate contact met1 pads, left to right"""
         boxes = [shape.bbox() for shape in self.region("met1").merged().each()]
         return sorted((b for b in boxes if b.width() >= b.height()), key=lambda b: b.left)
+
+    def contacts(self):
+        """source and drain li strips, left to right"""
+        strips = self.region("li").merged().interacting(self.region("diff"))
+        return sorted((shape.bbox() for shape in strips.each()), key=lambda b: b.left)
+
+    def gate_pad(self):
+        """li over the poly contact"""
+        return self.region("li").merged().not_interacting(self.region("diff")).bbox()
+
+    def gate_cut(self):
+        """mcon in the middle of the gate pad"""
+        return cut_at("mcon", self.gate_pad().center())
 
 
 class Cell:
@@ -135,6 +166,20 @@ class Cell:
                 self.cuts(kind, side.enlarged(0, along - space))
         return outer
 
+    def cut_line(self, kind, area):
+        """one line of cuts spread along the long side of an area one cut wide"""
+        size, space = CUTS[kind][:2]
+        pitch = size + space
+        length = max(area.width(), area.height())
+        count = (length + space) // pitch
+        start = (length - count * pitch + space) // 2 // GRID * GRID
+        for index in range(count):
+            step = start + index * pitch
+            if area.width() > area.height():
+                self.add(kind, db.Box(area.left + step, area.bottom, area.left + step + size, area.top))
+            else:
+                self.add(kind, db.Box(area.left, area.bottom + step, area.right, area.bottom + step + size))
+
     def via_stack(self, area):
         self.add("met1", area)
         self.add("met2", area)
@@ -146,6 +191,15 @@ class Cell:
         self.top.flatten(-1, True)
         self.top.transform(db.Trans(-bounds.left, -bounds.bottom))
         self.layout.write(str(path))
+
+
+def on_grid(point):
+    return db.Point(point.x // GRID * GRID, point.y // GRID * GRID)
+
+
+def cut_at(kind, point):
+    half = CUTS[kind][0] // 2
+    return db.Box(point.x - half, point.y - half, point.x + half, point.y + half)
 
 
 def gate_bar(cell, device, port, top):
@@ -163,14 +217,14 @@ def tgate(name):
     cell = Cell(name)
 
     # pfet in its n-tap ring and n-well
-    pfet = cell.device(f"{name}_pfet")
+    pfet = cell.device("tgate_pfet")
     pring = cell.ring(pfet.core().enlarged(TAP_CLEARANCE, TAP_CLEARANCE), "nsdm")
     well = pring.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE)
     cell.add("nwell", well)
     center = pfet.diff().center().y
 
     # nfet in its p-tap ring, left of the well, on the same centre line
-    nfet = cell.device(f"{name}_nfet")
+    nfet = cell.device("tgate_nfet")
     ring_right = well.left - WELL_TO_PTAP
     nfet.moved(ring_right - TAP_WIDTH - TAP_CLEARANCE - nfet.core().right, center - nfet.diff().center().y)
     nring = cell.ring(nfet.core().enlarged(TAP_CLEARANCE, TAP_CLEARANCE), "psdm")
@@ -209,59 +263,192 @@ def tgate(name):
     return cell
 
 
-def inv33(name):
+# Each column, left to right, names its gate's net and the nets left and right of its nfet and of its pfet;
+# the number is the column after which the output pad sits.
+GATES = {
+    "inv33": ([("a", "vss y", "vdd y")], 0),
+    "nand2": ([("b", "vss x1", "vdd y"), ("a", "x1 y", "y vdd")], 0),
+    "nand3": ([("c", "vss x2", "vdd y"), ("b", "x2 x1", "y vdd"), ("a", "x1 y", "vdd y")], 0),
+    "nor2": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 y")], 0),
+    "nor3": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 x2"), ("c", "vss y", "x2 y")], 0),
+    "break_delay": ([("a", "vss mid", "vdd mid"), ("mid", "vss y", "vdd y")], 1),
+}
+
+# The pins and the li strap between the rows run midway between the largest rows.
+PIN_Y = WELL_BOTTOM - (WELL_TO_NDIFF - WELL_ENCLOSURE) // 2
+PTAP = db.Box(0, IMPLANT_ENCLOSURE, 0, IMPLANT_ENCLOSURE + RAIL_TAP)
+NTAP = db.Box(0, ROW_HEIGHT - WELL_ENCLOSURE - RAIL_TAP, 0, ROW_HEIGHT - WELL_ENCLOSURE)
+
+
+def nfet_lift(nfet):
+    """least rise of a mirrored nfet that keeps its gate contact clear of the vss rail"""
+    pad = nfet.gate_pad()
+    return max(
+        PTAP.top + TAP_TO_NDIFF - nfet.diff().bottom,
+        PTAP.top + POLY_TO_TAP - nfet.region("poly").bbox().bottom,
+        PTAP.top + POLY_CONTACT_TO_PTAP - pad.bottom,
+        PTAP.top + LI_SPACING - pad.bottom,
+        PTAP.top + MET1_SPACING - nfet.gate_cut().enlarged(*MCON_ENCLOSURE).bottom,
+    )
+
+
+def pfet_lift(pfet):
+    """greatest rise of a pfet that keeps its gate contact clear of the vdd rail"""
+    pad = pfet.gate_pad()
+    return min(
+        NTAP.bottom - TAP_TO_DIFF - pfet.diff().top,
+        NTAP.bottom - POLY_TO_TAP - pfet.region("poly").bbox().top,
+        NTAP.bottom - POLY_CONTACT_TO_TAP - pad.top,
+        NTAP.bottom - LI_SPACING - pad.top,
+        NTAP.bottom - MET1_SPACING - pfet.gate_cut().enlarged(*MCON_ENCLOSURE).top,
+    )
+
+
+def column_pitch(devices):
+    """least distance between the centres of two columns"""
+    pitch = 0
+    for device in devices:
+        contacts = device.contacts()
+        straps = contacts[-1].right - contacts[0].left + 2 * MCON_ENCLOSURE[0]
+        for extent, spacing in (
+            (device.diff().width(), DIFF_SPACING),
+            (device.region("poly").bbox().width(), POLY_SPACING),
+            (device.region("npc").bbox().width(), NPC_SPACING),
+            (device.region("li").bbox().width(), LI_SPACING),
+            (straps, MET1_SPACING),
+        ):
+            pitch = max(pitch, extent + spacing)
+    return pitch
+
+
+def rails(cell, width):
+    """taps, rails, implants and well across the whole width"""
+    # The well must enclose its tap at the cell's sides too, so the n-tap stops short of them.
+    ptap = db.Box(0, PTAP.bottom, width, PTAP.top)
+    ntap = db.Box(WELL_ENCLOSURE, NTAP.bottom, width - WELL_ENCLOSURE, NTAP.top)
+    vss = db.Box(0, 0, width, ptap.top)
+    vdd = db.Box(0, ntap.bottom, width, ROW_HEIGHT)
+    size, across = CUTS["mcon"][0], MCON_ENCLOSURE[0]
+
+    # rails and their cuts
+    # The li and met1 of a rail run out to the cell's edge, and their mcons keep to its inner side.
+    for tap, rail, bottom in ((ptap, vss, vss.top - across - size), (ntap, vdd, vdd.bottom + across)):
+        cell.add("tap", tap)
+        cell.add("li", rail)
+        cell.add("met1", rail)
+        cell.cut_line("licon", db.Box(tap.left + CUT_INSET, tap.bottom, tap.right - CUT_INSET, tap.top))
+        cell.cut_line("mcon", db.Box(CUT_INSET, bottom, width - CUT_INSET, bottom + size))
+
+    # implants and well
+    psdm = ptap.top + IMPLANT_ENCLOSURE
+    nsdm = ntap.bottom - IMPLANT_ENCLOSURE
+    cell.add("psdm", db.Box(0, 0, width, psdm))
+    cell.add("nsdm", db.Box(0, psdm, width, WELL_BOTTOM))
+    cell.add("psdm", db.Box(0, WELL_BOTTOM, width, nsdm))
+    cell.add("nsdm", db.Box(0, nsdm, width, ROW_HEIGHT))
+    cell.add("hvntm", db.Box(0, ptap.top + HVNTM_TO_PTAP, width, WELL_BOTTOM))
+    cell.add("nwell", db.Box(0, WELL_BOTTOM, width, ROW_HEIGHT))
+    cell.label("met1", "vss", on_grid(vss.center()))
+    cell.label("met1", "vdd", on_grid(vdd.center()))
+
+
+def logic(name):
+    columns, gap = GATES[name]
     cell = Cell(name)
 
-    # nfet, and the pfet above it mirrored so that both gate pads face the middle
-    nfet = cell.device(f"{name}_nfet")
-    pfet = cell.device(f"{name}_pfet", db.Trans(db.Trans.M0))
-    ncore = nfet.core()
-    well_bottom = nfet.diff().top + WELL_TO_NDIFF
-    lift = max(well_bottom + WELL_ENCLOSURE - pfet.diff().bottom, ncore.top + PAD_SPACING - pfet.core().bottom)
-    pfet.moved(0, lift)
-    pcore = pfet.core()
-    cell.place(nfet)
-    cell.place(pfet)
+    # device rows
+    # The nfets are mirrored so that every gate contact faces its rail.
+    nfet = cell.device(f"{name}_nfet", db.Trans(db.Trans.M0))
+    pfet = cell.device(f"{name}_pfet")
+    nlift, plift = nfet_lift(nfet), pfet_lift(pfet)
+    nfet_top, pfet_bottom = nfet.diff().top + nlift, pfet.diff().bottom + plift
+    if nfet_top + WELL_TO_NDIFF > WELL_BOTTOM or pfet_bottom - WELL_ENCLOSURE < WELL_BOTTOM:
+        raise ValueError(f"{name}: the devices do not fit a row {ROW_HEIGHT} nm high")
 
-    # tap rails, with room on the left for the drain link
-    left = min(ncore.left, pcore.left) - 900
-    right = max(ncore.right, pcore.right) + 300
-    vss = db.Box(left, ncore.bottom - TAP_CLEARANCE - TAP_WIDTH, right, ncore.bottom - TAP_CLEARANCE)
-    vdd = db.Box(left, pcore.top + TAP_CLEARANCE, right, pcore.top + TAP_CLEARANCE + TAP_WIDTH)
-    cell.tap(vss, "psdm")
-    cell.tap(vdd, "nsdm")
-    cell.add("nwell", db.Box(left - WELL_ENCLOSURE, well_bottom, right + WELL_ENCLOSURE,
-                             vdd.top + WELL_ENCLOSURE))
+    # columns
+    # The well ends at the cell's sides, so the outer pfets keep its enclosure from them.
+    # The output pad gets room between two columns or after the last.
+    reach = max(max(-device.cell.bbox().left, device.cell.bbox().right) for device in (nfet, pfet))
+    reach = max(reach, pfet.diff().right + WELL_ENCLOSURE)
+    pitch = column_pitch((nfet, pfet))
+    centres = [reach]
+    for index in range(1, len(columns)):
+        step = max(pitch, 2 * PIN_SPACING) if index - 1 == gap else pitch
+        centres.append(centres[-1] + step)
+    nfets = [cell.device(nfet.cell.name, nfet.trans).moved(x, nlift) for x in centres]
+    pfets = [cell.device(pfet.cell.name, pfet.trans).moved(x, plift) for x in centres]
+    for device in nfets + pfets:
+        cell.place(device)
 
-    # sources to the rails
-    nsource, psource = nfet.columns()[-1], pfet.columns()[-1]
-    cell.add("met1", db.Box(nsource.left, vss.top, nsource.right, nsource.top))
-    cell.add("met1", db.Box(psource.left, psource.bottom, psource.right, vdd.bottom))
+    # contacts by net
+    nets = {}
+    for (gate, nnets, pnets), ndevice, pdevice in zip(columns, nfets, pfets):
+        for row, device, pair in (("nfet", ndevice, nnets), ("pfet", pdevice, pnets)):
+            for strip, net in zip(device.contacts(), pair.split()):
+                nets.setdefault(net, []).append((row, strip))
+    gates = {gate: x for (gate, _, _), x in zip(columns, centres)}
 
-    # gate link
-    npad, ppad = nfet.gates()[0], pfet.gates()[0]
-    gate = db.Box(npad.left, npad.bottom, npad.right, ppad.top)
-    cell.add("met1", gate)
+    # output pad
+    if gap < len(columns) - 1:
+        pad_x = on_grid(db.Point((centres[gap] + centres[gap + 1]) // 2, 0)).x
+    else:
+        pad_x = max([centres[-1] + PIN_SPACING] + [strip.center().x for _, strip in nets["y"]])
+    pad = db.Box(pad_x - PIN_SIZE // 2, PIN_Y - PIN_SIZE // 2, pad_x + PIN_SIZE // 2, PIN_Y + PIN_SIZE // 2)
+    width = max(centres[-1] + reach, pad.right + MET1_SPACING // 2)
+    rails(cell, width)
 
-    # drains joined round the left of the gate link
-    ndrain, pdrain = nfet.columns()[0], pfet.columns()[0]
-    spur = LINK_WIDTH
-    link = left + 200
-    output = db.Box(link, ndrain.top - spur, link + spur, pdrain.bottom + spur)
-    cell.add("met1", output)
-    cell.add("met1", db.Box(link, ndrain.top - spur, ndrain.right, ndrain.top))
-    cell.add("met1", db.Box(link, pdrain.bottom, pdrain.right, pdrain.bottom + spur))
+    # gate links and input pins
+    for (gate, _, _), ndevice, pdevice in zip(columns, nfets, pfets):
+        bottom, top = ndevice.gate_cut(), pdevice.gate_cut()
+        cell.add("mcon", bottom)
+        cell.add("mcon", top)
+        link = bottom.enlarged(*MCON_ENCLOSURE) + top.enlarged(*MCON_ENCLOSURE)
+        cell.add("met1", link)
+        if gate not in nets:
+            x = link.center().x
+            cell.add("met1", db.Box(x - PIN_SIZE // 2, pad.bottom, x + PIN_SIZE // 2, pad.top))
+            cell.label("met1", gate, db.Point(x, PIN_Y))
 
-    cell.label("met1", "a", gate.center())
-    cell.label("met1", "y", output.center())
-    cell.label("met1", "vdd", vdd.center())
-    cell.label("met1", "vss", vss.center())
+    # contacts to the rails
+    across, along = MCON_ENCLOSURE
+    for _, strip in nets.pop("vss"):
+        cell.cut_line("mcon", db.Box(strip.left, strip.bottom, strip.right, strip.top - along))
+        cell.add("met1", db.Box(strip.left - across, 0, strip.right + across, strip.top))
+    for _, strip in nets.pop("vdd"):
+        cell.cut_line("mcon", db.Box(strip.left, strip.bottom + along, strip.right, strip.top))
+        cell.add("met1", db.Box(strip.left - across, strip.bottom, strip.right + across, ROW_HEIGHT))
+
+    # other nets on li
+    # A net of one row joins two neighbouring contacts across the diffusion;
+    # the others meet on a strap between the rows.
+    half = CUTS["mcon"][0] // 2
+    for net, strips in nets.items():
+        rows = {row for row, _ in strips}
+        if len(rows) == 1 and net not in gates and net != "y":
+            middle = strips[0][1].center().y
+            cell.add("li", db.Box(strips[0][1].left, middle - half, strips[-1][1].right, middle + half))
+            continue
+        joints = [db.Point(gates[net], PIN_Y)] if net in gates else []
+        if net == "y":
+            joints.append(pad.center())
+        strap = db.Box()
+        for row, strip in strips:
+            end = PIN_Y + half if row == "nfet" else PIN_Y - half
+            cell.add("li", db.Box(strip.left, min(strip.bottom, end), strip.right, max(strip.top, end)))
+            strap += db.Box(strip.left, PIN_Y - half, strip.right, PIN_Y + half)
+        for point in joints:
+            strap += cut_at("mcon", point)
+            cell.add("mcon", cut_at("mcon", point))
+        cell.add("li", strap)
+
+    cell.add("met1", pad)
+    cell.label("met1", "y", pad.center())
     return cell
 
 
 def main():
     name, path = sys.argv[1], sys.argv[2]
-    cell = {"tgate": tgate, "inv33": inv33}[name](name)
+    cell = tgate(name) if name == "tgate" else logic(name)
     cell.finish(path)
 
 

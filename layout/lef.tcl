@@ -2,6 +2,12 @@ set cell $env(CELL)
 array set ports {
     tgate {in out g gb vdd vss}
     inv33 {a y vdd vss}
+    nand2 {a b y vdd vss}
+    nand3 {a b c y vdd vss}
+    nor2 {a b y vdd vss}
+    nor3 {a b c y vdd vss}
+    break_delay {a y vdd vss}
+    amux8 {in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd vss}
 }
 array set uses {vdd power vss ground}
 

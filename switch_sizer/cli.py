@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import compare, fit, noise, sizes, sizing, spice, switch
+from . import bbm, compare, fit, noise, sizes, sizing, spice, switch
 from .sizes import DEVICES
 
 LIMITS = "signoff/amux8.limits.toml"
@@ -92,6 +92,16 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
     command.set_defaults(run=compare_command)
 
+    command = commands.add_parser("break", help="break-before-make of the amux8 schematic on every address step")
+    command.add_argument("--netlist", default=bbm.NETLIST, help=f"schematic netlist of amux8 (default {bbm.NETLIST})")
+    command.add_argument("--limits", default=LIMITS, help=f"limits file with the corners (default {LIMITS})")
+    command.add_argument("--corners", default="ff_m40", help="corners, separated by commas, or all (default ff_m40)")
+    command.add_argument("--vdd", type=float, help="supply in volts at every corner (default the corner's)")
+    command.add_argument("--runs", default=bbm.RUNS, help=f"folder of the ngspice run folders (default {bbm.RUNS})")
+    command.add_argument("--csv", default=bbm.TABLE, help=f"table of the least break per corner (default {bbm.TABLE})")
+    command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
+    command.set_defaults(run=bbm.break_command)
+
     args = parser.parse_args(argv)
     args.words = argv[1:]
     try:
@@ -101,7 +111,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     except (fit.FitError, spice.SpiceError, sizing.SizingError, switch.SwitchError, noise.NoiseError,
-            compare.CompareError, sizes.SizesError) as error:
+            compare.CompareError, sizes.SizesError, bbm.BbmError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -54,7 +54,10 @@ def _device(table, kind, where):
             "finger_um": round(finger, 6)}
 
 
-def load(path, cells=("tgate", "inv33")):
+CELLS = ("tgate", "inv33", "nand2", "nand3", "nor2", "nor3", "break_delay")
+
+
+def load(path, cells=CELLS):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())

@@ -10,11 +10,12 @@ from pathlib import Path
 TIMEOUT_S = 900
 
 # the kit's own ngspice set-up, read from the run folder
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngspice sets its own OpenMP thread count (two by default) and ignores OMP_NUM_THREADS, so one is asked for here.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
+    r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|singular matrix|"
     r"no such vector|not available|could not find|unknown subckt|unknown model|is not a valid|cannot be found",
     re.IGNORECASE,
 )

@@ -15,7 +15,7 @@ FINGERS = f"fingers = {NFET['fingers']}"
 
 def test_committed_sizes_load():
     loaded = sizes.load(SIZES)
-    assert set(loaded) == {"tgate", "inv33"}
+    assert set(loaded) == set(sizes.CELLS)
     for devices in loaded.values():
         assert devices["nfet"]["device"] == "sky130_fd_pr__nfet_g5v0d10v5"
         assert devices["pfet"]["device"] == "sky130_fd_pr__pfet_g5v0d10v5"

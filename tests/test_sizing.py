@@ -178,9 +178,10 @@ def test_written_file_loads(kit, tmp_path):
     for kind, device in zip(("nfet", "pfet"), gate.devices()):
         assert loaded["tgate"][kind]["w_um"] == pytest.approx(device.w_um, rel=1e-12, abs=0)
         assert loaded["tgate"][kind]["fingers"] == device.fingers
-    for kind, (width, length, fingers) in sizing.DRIVER.items():
-        assert (loaded["inv33"][kind]["w_um"], loaded["inv33"][kind]["l_um"]) == (width, length)
-        assert loaded["inv33"][kind]["fingers"] == fingers
+    for cell, devices in sizing.LOGIC.items():
+        for kind, (width, length, fingers) in devices.items():
+            assert (loaded[cell][kind]["w_um"], loaded[cell][kind]["l_um"]) == (width, length)
+            assert loaded[cell][kind]["fingers"] == fingers
     data = tomllib.loads(text)
     assert set(data["sizing"]["row"]) == set(sizing.MARGINS)
     assert set(data["sizing"]["not_set"]) == {"off_isolation", "break_before_make"}

@@ -163,3 +163,9 @@ def test_each_run_is_held_to_one_core(tmp_path, fake_ngspice):
     decks = {name: (divider(1, 1), ["cores"]) for name in ("a", "b", "c")}
     results = spice.run(decks, tmp_path / "runs", workers=2)
     assert [result["cores"] for result in results.values()] == [1, 1, 1]
+
+
+def test_figure_named_errors_is_a_value():
+    assert spice.parse("errors = 0\n", ["errors"], DECK, LOG) == {"errors": 0.0}
+    with pytest.raises(spice.SpiceError, match="Error: bad"):
+        spice.parse("errors = 0\nError: bad\n", ["errors"], DECK, LOG)

@@ -2,7 +2,7 @@
 
 The Python package `switch_sizer` sizes CMOS analog switches on sky130A from equations and proves them against ngspice. Its proving block is `amux8`, an 8:1 analog multiplexer for sensor inputs on a 3.3 V rail that may sag to 2.7 V, drawn from the sizes in `design/amux8/sizes.toml`, signed off and characterised after extraction.
 
-The block's cells are drawn by the project. Each channel is a transmission gate (`tgate`) of one `sky130_fd_pr__nfet_g5v0d10v5` and one `sky130_fd_pr__pfet_g5v0d10v5`, each device enclosed by a tap ring tied to its bulk rail, and the gate drivers and decoder use the project's 3.3 V cells, of which the inverter (`inv33`) is drawn so far. The parts of the block and of the tool that are not built yet are listed in `signoff/pending`.
+The block and its cells are drawn by the project. Each channel is a transmission gate (`tgate`) of one `sky130_fd_pr__nfet_g5v0d10v5` and one `sky130_fd_pr__pfet_g5v0d10v5`, each device enclosed by a tap ring tied to its bulk rail, driven by a pair of `inv33` inverters. A decoder with enable built from the project's 3.3 V cells (`inv33`, `nand2`, `nand3`, `nor2`) and a break-before-make stage in each channel (`break_delay` and `nor2`) select the channel. The block is described in the amux8 reference (`doc/amux8.rst`). The parts of the block and of the tool that are not built yet are listed in `signoff/pending`.
 
 ## Tools
 
@@ -10,16 +10,21 @@ The machine needs ngspice 45, xschem, Magic, netgen and KLayout, the sky130A kit
 
 ## Set-up
 
-On a fresh machine, install the package with its test extra and give xschem a settings folder:
-
-    python3 -m pip install -e '.[test]'
-    mkdir -p "$HOME/.xschem"
+`make` and `make test` install the package with its test extra when it is missing and give xschem a settings folder (`$HOME/.xschem`), so on a fresh machine the two commands below are all that is needed.
 
 ## Main job
 
     make
 
-This types out the schematics from `sizes.toml` and netlists them with xschem into `build/schematic/`, draws the devices with Magic's generators and assembles, wires and rings each cell with KLayout into `build/layout/`, writes the LEF views into `build/lef/`, and runs `signoff run signoff/amux8.toml`. The targets `schematic`, `layout` and `signoff` run the steps one at a time.
+This types out the schematics of every cell and of `amux8` from `sizes.toml` and netlists them with xschem into `build/schematic/`, draws the devices with Magic's generators, assembles, wires and rings each cell and then the whole block with KLayout into `build/layout/`, writes the LEF views into `build/lef/`, and runs `signoff run signoff/amux8.toml`. The targets `schematic`, `layout` and `signoff` run the steps one at a time.
+
+    make check-rings
+
+This runs `layout/check_rings.py` on `build/layout/amux8.gds`. It finds every switch device from the connectivity of the output, confirms that each sits in a closed tap ring with contacts and met1, of the right implant and well, tied to its rail, prints one line per ring and the count, and exits with an error unless all 16 rings pass.
+
+    make break
+
+This runs `switch-sizer break --corners all`, which steps the address of the `amux8` schematic between neighbouring and opposite channels at every corner, with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, and prints the least break-before-make of each corner. It exits with an error when a corner reads less than the design target of 2 ns. The run is outside CI and takes about 18 minutes on six cores.
 
 ## Device fit
 
@@ -43,7 +48,7 @@ This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml
 
     make test
 
-The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off plants the faults of `signoff/amux8.toml` in copies of the project, among them two deliberate noise bugs that `make compare` must catch.
+The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, and a short from in3 to out that lvs must catch.
 
 ## Files
 
@@ -55,9 +60,11 @@ The same command is run by `.ci/run`, which also installs the packages, checks `
 | `tests/cases/compare/` | .noise points that miss, written by `switch-sizer compare --record` |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off to copies only |
 | `probes/` | probe scripts whose figures the documents quote |
-| `xschem/` | schematics, symbols and the generator of the schematics |
-| `layout/` | Magic device script, KLayout assembly script, LEF script |
+| `xschem/` | schematics, symbols and the generator of the schematics and of the logic cells' symbols |
+| `layout/` | Magic device script, KLayout scripts of the cells, of `amux8` and of the ring check, LEF script |
+| `benches/` | ngspice decks of the project's own sign-off rows |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/amux8.rst` | reference of the block: pins, function, cells, floorplan, ring check and sign-off |
 | `doc/switch_sizer.rst` | reference of the tool's model, tables, sizing and comparison |
 | `doc/comparison.md` | the model against ngspice at every corner, written by `make compare` |
 | `doc/design_review.rst` | failing cases found in reviews of the plan, and what covers each |
