@@ -51,7 +51,7 @@ The enable is folded into the least significant address bit, so each channel nee
      - cells
    * - a0b, a1b, a2b
      - not a0, not a1, not a2
-     - ``inv33`` (a1b and a2b from the address cells, a0b feeds e0)
+     - ``inv33`` each
    * - e1
      - a0 and en
      - ``nand2`` then ``inv33``
@@ -62,7 +62,7 @@ The enable is folded into the least significant address bit, so each channel nee
      - not (e\ *b0* and a1 or a1b and a2 or a2b)
      - ``nand3`` of channel *k*, with the literals of its address bits *b0*, *b1*, *b2*
 
-selb\ *k* is low exactly when channel *k* is addressed and en is high. The four address cells of e0 and e1 and the two inverters of a1 and a2 sit in one row above the channels, and six vertical buses (e0, e1, a1, a1b, a2, a2b) carry the literals down to the channels.
+selb\ *k* is low exactly when channel *k* is addressed and en is high. The seven address cells, three inverters of the address and the ``nand2`` and ``inv33`` of e0 and of e1, sit in one row above the channels, and six vertical buses (e0, e1, a1, a1b, a2, a2b) carry the literals down to the channels.
 
 Break-before-make
 ~~~~~~~~~~~~~~~~~
@@ -74,7 +74,7 @@ The delay was sized with ``switch-sizer break`` on the schematic of the whole bl
 Gate drivers
 ~~~~~~~~~~~~
 
-on\ *k* drives an ``inv33`` whose output is the pfet gate gb\ *k*, and a second ``inv33`` takes gb\ *k* to the nfet gate g\ *k*. On turn-off the wide pfet is released first while the nfet still joins the channel to its input, so that much of the pfet's channel charge returns to the source. ``make compare`` drives the same gate through the same pair at every corner and checks that it injects no more than the 2 ns ramp of the sizer's estimate, with 5 % allowed (see the Switch sizer reference, section "Injected charge"). In the same run, the pfet gate of the new channel falls from 90 % to 10 % of VDD in 1.35 to 2.50 ns. At ss -40 C and 2.7 V (``switch-sizer break --corners ss_m40 --vdd 2.7``) it falls in 0.85 ns with the new input at 0 V and in 1.59 ns with it at VDD.
+on\ *k* drives an ``inv33`` whose output is the pfet gate gb\ *k*, and a second ``inv33`` takes gb\ *k* to the nfet gate g\ *k*. On turn-off the pfet gate moves first and the nfet gate one inverter later. ``make compare`` drives the same gate through the same pair at every corner and checks that it injects no more than the 2 ns ramp of the sizer's estimate, with 5 % allowed (see the Switch sizer reference, section "Injected charge"). In the ``switch-sizer break --corners all`` run above, the pfet gate of the new channel falls from 90 % to 10 % of VDD in 1.35 to 2.50 ns. At ss -40 C and 2.7 V (``switch-sizer break --corners ss_m40 --vdd 2.7``) it falls in 0.85 ns with the new input at 0 V and in 1.59 ns with it at VDD.
 
 Address inputs
 ~~~~~~~~~~~~~~

@@ -36,7 +36,7 @@ First review
      - The ron bench at 10 mV steps over eight channels took 66 s a run, and the plan ran it about 137 times, over 150 CPU-minutes against 27 minutes of budget.
      - high
      - A 50 mV sweep refined at 5 mV around the peak, every supply of a Monte Carlo sample inside one ngspice process, stage times printed by ``.ci/run``, and a whole CI run timed on 2 cores before the whole amux8 lands. S1 makes each ron_mc run sweep eight channels, so its time must be taken again against this budget.
-     - ``.ci/run`` prints the time of each stage; the 2-core run (open, step 4)
+     - ``.ci/run`` prints the time of each stage; a whole run on two cores, of commit 7e873e9, took 1441 s (README, Tests); the ron and ron_mc benches still need their times taken (open, step 4)
    * - R5
      - The kit's .noise of a fully-on ``nfet_g5v0d10v5`` (NaN at tt 27 C with the input at 0 V) would stand in ``signoff/pending`` for good and block every release, and a run-time rule that decides which misses are the kit's would excuse gamma = 2/3, whose 0.67 lies inside the kit's 0.1 to 0.8 band.
      - medium

@@ -48,7 +48,7 @@ This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml
 
     make test
 
-The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, and a short from in3 to out that lvs must catch.
+The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, and a short from in3 to out that lvs must catch. A whole run on two cores (taskset), of commit 7e873e9, took 1441 s: install 6 s, size-check 13 s, schematic 1 s, layout 8 s, rings 1 s, fit-check 112 s, compare 168 s, test 166 s and signoff 966 s, of which the four faults took 639 s.
 
 ## Files
 
