@@ -1,4 +1,4 @@
-"""The decode bench run by hand at tt on the schematic netlist and on copies with one wiring error."""
+"""The decode bench run outside the sign-off at tt, on the schematic netlist and on copies with one wiring error."""
 from pathlib import Path
 
 import pytest
@@ -10,14 +10,14 @@ DECK = ROOT / "benches" / "decode.sp"
 NETLIST = ROOT / "build" / "schematic" / "amux8.spice"
 
 
-def by_hand(netlist, deck=DECK):
+def standalone(netlist, deck=DECK):
     """the deck with the models and the netlist that signoff would supply"""
     title, *body = Path(deck).read_text().splitlines()
     return "\n".join([title, f'.lib "{spice.kit_library()}" tt', f'.include "{netlist}"', *body]) + "\n"
 
 
 def errors(netlist, folder, deck=DECK):
-    return spice.run_one("decode", by_hand(netlist, deck), ["errors"], folder)["errors"]
+    return spice.run_one("decode", standalone(netlist, deck), ["errors"], folder)["errors"]
 
 
 @pytest.fixture
