@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -20,3 +21,16 @@ def edited_copy(tmp_path):
 @pytest.fixture
 def edited_sizes(edited_copy):
     return lambda old, new: edited_copy(SIZES, old, new)
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """an ngspice on PATH that runs the given shell lines"""
+    def make(body):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\n{body}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return make

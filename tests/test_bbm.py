@@ -46,19 +46,6 @@ def stand_in(folder, old_opens=True, model="ideal", late=False):
     return path
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """an ngspice on PATH that prints the given lines for every deck"""
-    def make(printed):
-        folder = tmp_path / "bin"
-        folder.mkdir()
-        fake = folder / "ngspice"
-        fake.write_text("#!/bin/sh\ncat <<'END'\n" + "\n".join(printed) + "\nEND\n")
-        fake.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    return make
-
-
 def printed_break(bbm_ns):
     off_at = bbm.STEP_AT_S + OFF_NS * 1e-9
     value = {"old_settled": -1e-3, "new_settled": 1e-3, "new_earlier": 1e-3, "off_at": off_at,
@@ -132,9 +119,13 @@ def test_ngspice_failure_fails(tmp_path):
         bbm.measure(stand_in(tmp_path, model="nokit"), [CORNER], tmp_path / "runs", chosen_steps=[STEP])
 
 
+def printing(lines):
+    return "cat <<'END'\n" + "\n".join(lines) + "\nEND"
+
+
 @pytest.mark.parametrize("bbm_ns, status", [(1.99, 1), (2.01, 0)])
 def test_command_judges_least(tmp_path, fake_ngspice, capsys, bbm_ns, status):
-    fake_ngspice(printed_break(bbm_ns))
+    fake_ngspice(printing(printed_break(bbm_ns)))
     assert break_command(tmp_path, stand_in(tmp_path)) == status
     assert f"least break {bbm_ns:.3f} ns" in capsys.readouterr().out
     assert (tmp_path / "break.csv").is_file()
@@ -144,7 +135,7 @@ def test_garbled_line_fails(tmp_path, fake_ngspice, capsys):
     printed = printed_break(3.0)
     name = printed[3].split()[0]
     printed[3] = f"{name} = 3e-9e"
-    fake_ngspice(printed)
+    fake_ngspice(printing(printed))
     assert break_command(tmp_path, stand_in(tmp_path)) != 0
     assert f"{name} printed as '3e-9e', not a number" in capsys.readouterr().err
     assert not (tmp_path / "break.csv").exists()

@@ -30,19 +30,6 @@ def kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """an ngspice on PATH that runs the given shell lines"""
-    def make(body):
-        folder = tmp_path / "bin"
-        folder.mkdir()
-        script = folder / "ngspice"
-        script.write_text(f"#!/bin/sh\n{body}\n")
-        script.chmod(0o755)
-        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    return make
-
-
 def test_parse_reads_values():
     text = "Doing analysis at TEMP = 27.000000\nx = 1.5\ny = -2.5e-3\nz = 7\n"
     assert spice.parse(text, ["x", "y"], DECK, LOG) == {"x": 1.5, "y": -2.5e-3}
