@@ -134,4 +134,4 @@ Sign-off
 
 ``signoff run signoff/amux8.toml`` judges drc, lvs, pex and lef on every cell and on amux8, whose netlist is extracted with wire resistance (``parasitics = "rc"``). The project adds one row of its own, ``decode``, held at every corner on the extracted netlist. Its bench ``benches/decode.sp`` sets every address with en high and with en low and takes two operating points each, with every input at 0 V and the output held 0.1 V above, so that the nfets carry any current, and with every input at VDD and the output 0.1 V below, so that the pfets do. A channel counts as conducting when its input current exceeds 0.1 V over 100 kOhm. A channel in the wrong state in either operating point counts as one error, and ``decode.errors`` must be 0.
 
-Two faults of the plan guard the layout. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8. In the whole sign-off run of the committed layout, decode read 0 errors at all 15 corners, and both faults were caught together with the two noise faults of ``make compare``. A decode run of the extracted block took 22 s at tt 27 C on one core.
+Two faults of the plan guard the layout. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8. In the whole sign-off run of the committed layout, decode read 0 errors at all 15 corners, and both faults were caught together with the two noise faults of ``make compare``. The sign-off's decode deck of tt 27 C, with its extracted netlist of 16011 resistors, took 22 s when run alone in ngspice on one core.
