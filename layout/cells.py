@@ -24,6 +24,8 @@ STRAP_GAP = 400
 VIA_MARGIN = 200
 VIA_STACK_WIDTH = 260
 GATE_BAR_HEIGHT = 400
+RING_CUT_PITCH = 5000
+GATE_VIA_PITCH = 10000
 GRID = 5
 CUTS = {
     "licon": (170, 170, 120, 120),
@@ -48,6 +50,7 @@ LI_SPACING = 170
 MET1_SPACING = 140
 MCON_ENCLOSURE = (30, 60)
 CUT_INSET = 120
+RAIL_CUT_PITCH = 3400
 PIN_SIZE = 400
 PIN_SPACING = 800
 
@@ -119,15 +122,15 @@ class Cell:
     def label(self, metal, text, point):
         self.top.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(point)))
 
-    def cuts(self, kind, area):
-        """centred array of contacts or vias inside a box"""
+    def cuts(self, kind, area, pitch=0):
+        """centred array of contacts or vias inside a box, at the least pitch unless a wider one is given"""
         size, space, across, along = CUTS[kind]
         inner = area.enlarged(-across, -along)
-        pitch = size + space
-        columns = (inner.width() + space) // pitch
-        rows = (inner.height() + space) // pitch
-        left = inner.left + (inner.width() - columns * pitch + space) // 2 // GRID * GRID
-        bottom = inner.bottom + (inner.height() - rows * pitch + space) // 2 // GRID * GRID
+        pitch = max(pitch, size + space)
+        columns = max(inner.width() - size, -pitch) // pitch + 1
+        rows = max(inner.height() - size, -pitch) // pitch + 1
+        left = inner.left + (inner.width() - (columns - 1) * pitch - size) // 2 // GRID * GRID
+        bottom = inner.bottom + (inner.height() - (rows - 1) * pitch - size) // 2 // GRID * GRID
         for column in range(columns):
             for row in range(rows):
                 x, y = left + column * pitch, bottom + row * pitch
@@ -158,21 +161,22 @@ class Cell:
             db.Box(outer.left, inner.bottom, inner.left, inner.top),
             db.Box(inner.right, inner.bottom, outer.right, inner.top),
         ]
+        # Sparse cuts are enough for a ring that carries only bulk current, and each cut adds nodes to the extraction.
         for kind in ("licon", "mcon"):
             size, space, across, along = CUTS[kind]
             for run in runs:
-                self.cuts(kind, run)
+                self.cuts(kind, run, RING_CUT_PITCH)
             for side in sides:
-                self.cuts(kind, side.enlarged(0, along - space))
+                self.cuts(kind, side.enlarged(0, along - space), RING_CUT_PITCH)
         return outer
 
-    def cut_line(self, kind, area):
+    def cut_line(self, kind, area, pitch=0):
         """one line of cuts spread along the long side of an area one cut wide"""
         size, space = CUTS[kind][:2]
-        pitch = size + space
+        pitch = max(pitch, size + space)
         length = max(area.width(), area.height())
-        count = (length + space) // pitch
-        start = (length - count * pitch + space) // 2 // GRID * GRID
+        count = max(length - size, -pitch) // pitch + 1
+        start = (length - (count - 1) * pitch - size) // 2 // GRID * GRID
         for index in range(count):
             step = start + index * pitch
             if area.width() > area.height():
@@ -180,10 +184,10 @@ class Cell:
             else:
                 self.add(kind, db.Box(area.left, area.bottom + step, area.right, area.bottom + step + size))
 
-    def via_stack(self, area):
+    def via_stack(self, area, pitch=0):
         self.add("met1", area)
         self.add("met2", area)
-        self.cuts("via1", area)
+        self.cuts("via1", area, pitch)
 
     def finish(self, path):
         bounds = self.top.bbox()
@@ -206,7 +210,7 @@ def gate_bar(cell, device, port, top):
     """join the gate pads on met1 and take the gate up to met2 at the top edge"""
     pads = device.gates()
     bar = db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].bottom + GATE_BAR_HEIGHT)
-    cell.via_stack(bar)
+    cell.via_stack(bar, GATE_VIA_PITCH)
     riser = db.Box(bar.left, bar.bottom, bar.right, top)
     cell.add("met2", riser)
     cell.label("met2", port, riser.center())
@@ -332,12 +336,13 @@ def rails(cell, width):
 
     # rails and their cuts
     # The li and met1 of a rail run out to the cell's edge, and their mcons keep to its inner side.
+    # The rails carry only tap current, so their cuts are spread wide to keep the extraction small.
     for tap, rail, bottom in ((ptap, vss, vss.top - across - size), (ntap, vdd, vdd.bottom + across)):
         cell.add("tap", tap)
         cell.add("li", rail)
         cell.add("met1", rail)
-        cell.cut_line("licon", db.Box(tap.left + CUT_INSET, tap.bottom, tap.right - CUT_INSET, tap.top))
-        cell.cut_line("mcon", db.Box(CUT_INSET, bottom, width - CUT_INSET, bottom + size))
+        cell.cut_line("licon", db.Box(tap.left + CUT_INSET, tap.bottom, tap.right - CUT_INSET, tap.top), RAIL_CUT_PITCH)
+        cell.cut_line("mcon", db.Box(CUT_INSET, bottom, width - CUT_INSET, bottom + size), RAIL_CUT_PITCH)
 
     # implants and well
     psdm = ptap.top + IMPLANT_ENCLOSURE
