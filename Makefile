@@ -99,11 +99,15 @@ break: build/schematic/amux8.spice
 compare:
 	$(PYTHON) -m switch_sizer compare --out build/compare --doc doc/comparison.md
 
+# rc extraction of the block, which the bench tests simulate
+build/extracted/amux8.spice: build/layout/amux8.gds build/schematic/amux8.spice
+	signoff extract signoff/amux8.toml amux8
+
 # sign-off
 signoff: schematic layout
 	signoff run signoff/amux8.toml
 
-test: setup
+test: setup build/extracted/amux8.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:

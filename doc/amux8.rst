@@ -129,6 +129,53 @@ Ring check
 
 ``make check-rings`` runs ``layout/check_rings.py`` on ``build/layout/amux8.gds``. A switch device is a transistor whose source or drain is connected to the net labelled out, so the check finds the devices from the layout's connectivity, not from the rings. For each such device it looks for a ring of tap diffusion that forms one closed loop whose hole holds the device's whole diffusion, with at least one licon and one mcon on each of its four sides and a closed met1 loop over it, p+ implant outside the n-well for an nfet and n+ implant inside the n-well for a pfet, and a net that carries the vss or vdd label respectively and no other. It prints one line per ring and the count against ``--expect`` (16 for eight channels), and exits non-zero on any failure, including a file that is missing, empty or not GDS, a missing layer and a missing out label. On the committed layout it prints 16 rings, each closed, holding its device and tied to its rail, and PASS.
 
+Extraction cost
+---------------
+
+The sign-off simulates amux8 as Magic extracts it with wire resistance, and that netlist sets the cost of every bench. ``probes/extraction_cost.py`` counts the devices, nodes and resistors of ``build/extracted/amux8.spice`` by net and times the load of models and netlist, one operating point, one point of a dc sweep and one 80 ns transient with one en edge and ``.option klu``, on one core at tt 27 C and 3.0 V. It also reads the on-resistance of channels 0 and 7 at ss -40 C and 2.7 V with the input at 1.35 V, so that a layout change can be shown not to raise the signal path's resistance.
+
+Most of the resistors came from the tap rings and the n-well under each pfet, because every contact of a ring ties each finger's bulk contact to every other through the well, and from the gate bar of each pfet. The rings now take a licon and an mcon every 5 um (at least one of each on every side, with a closed met1 loop), the pfet gate bar a via1 every 10 um and the logic rails a cut every 3.4 um. The source and drain straps, the input straps and the output bus are drawn as before. The table gives two runs of the probe, on the layout of commit e5b02eb and on the layout of commit 744fc53.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - quantity
+     - e5b02eb
+     - 744fc53
+   * - resistors
+     - 16011
+     - 7650
+   * - resistors on vdd, vss, gb0 to gb7
+     - 9520, 1843, 2424
+     - 2898, 1360, 1168
+   * - resistors on in0 to in7, out, other nets
+     - 896, 893, 435
+     - 896, 893, 435
+   * - resistors above 1 MOhm
+     - 2209
+     - 920
+   * - devices, nodes
+     - 546, 3089
+     - 546, 2826
+   * - load of models and netlist
+     - 6.6 s
+     - 5.2 s
+   * - operating point
+     - 0.85 s
+     - 0.93 s
+   * - dc sweep point, default solver
+     - 720 ms
+     - 750 ms
+   * - 80 ns transient, ``.option klu``
+     - 30.0 s
+     - 19.3 s
+   * - channel 0 and channel 7 at ss -40 C, 2.7 V, 1.35 V input
+     - 1077.5 and 1057.4 Ohm
+     - 1077.5 and 1057.4 Ohm
+
+The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper. A dc point of this block takes about 50 Newton iterations at every step of a sweep, as many as an operating point from scratch, and the schematic netlist behaves the same way (54 iterations a point), so the cost is set by the iteration count, not by the size of the network. The wider pfet fingers that would remove most of the remaining well network were not drawn, because 235 um in whole fingers of 5 to 14 um has no other finger width than 5 um, and the sizer would have to choose it.
+
 Sign-off
 --------
 

@@ -175,3 +175,53 @@ The drawn block was given, as its schematic netlist with the requirements and th
      - switching bench (open, step 5)
 
 What held when checked: with 0.2 ns edges the least break over 26 steps was 4.52 ns at ff -40 C and 10.25 ns at ss 125 C at 3.0 V, 3.32 ns at ff -40 C and 3.6 V and 5.50 ns at ff -40 C and 2.7 V, and no step missed a crossing. An address that changes back before the delay has run out, en falling with an a0 step and a 0.3 ns pulse on en left no overlap. With the real drivers and en falling, the injected charge was at most 0.252 pC at 3.0 V (ff 125 C, input 2.5 V) and 0.304 pC at 3.6 V. Leakage at 125 C was at most 7.89 nA at 3.0 V and 9.33 nA at 3.6 V, without the junctions that extraction adds. The peak on-resistance was at most 437 Ohm at 3.0 V and 1209 Ohm at 2.7 V, the noise at most 2.13 nV per root hertz, the off-isolation at least 94.5 dB, and a static decode found no error at any corner.
+
+Third review
+------------
+
+After the tool and the whole amux8 were built, the cost of simulating the block as extracted with wire resistance was measured, and the changed plan (budget, bench forms, Schmitt-trigger address inputs, the sizer's command-line spec, the noise study, Monte Carlo on dask.distributed) was given with the requirements to one reviewer who had no part in it. The reviewer ran two cases in ngspice on the extracted netlist and at schematic level, and read the sign-off command's fault runner. The cases C1 and C2 are the measurements that started the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - C1
+     - The benches as first planned cost about 15 CPU-hours per CI run on the rc extraction of 16011 resistors: 80 ms a dc point, 69 s an 80 ns transient with the default solver, 8 to 12 s to load, a 25-level injection sweep, every switching step at every level pair, and 1200 ron_mc runs.
+     - high
+     - Cost rules and a CPU allowance for each bench. Transient decks set ``.option klu``. One run per corner holds every case of a bench. The layout is made to extract to fewer resistors.
+     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron bench is over its allowance and ron_mc is not in the sign-off yet (``signoff/pending``)
+   * - C2
+     - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
+     - high
+     - The budget is 60 minutes on 8 cores, and the README states that a 2-core machine cannot hold the locked rows in that time.
+     - whole ``.ci/run`` timed on 8 cores (README, Tests)
+   * - B1
+     - signoff plants each fault on one core (8 cores among 8 faults) and simulates its row whole under a 60-minute time-out. nfet_half_yield then needs 600 ron_mc runs on one core, about 2 hours, and would fail CI on every landing as a time-out.
+     - high
+     - Faults are budgeted on one core each. nfet_half_yield is planted only with ``--release`` and stands in a 'tool:' row, and in every CI the same patch is caught by the Monte Carlo driver at ss_m40 and 2.7 V.
+     - nfet_half_lowvdd is planted in CI; nfet_half_yield is not planted yet and stands in ``signoff/pending``, since its bench is not in the sign-off (open, issue of the Monte Carlo driver)
+   * - B2
+     - A whole CI of 94 minutes on 8 cores takes over 6 hours on 2 cores.
+     - high
+     - Same as C2.
+     - README, Tests
+   * - B3
+     - One ron_mc sample at ss -40 C and 2.7 V with a 100 mV coarse sweep and nine 5 mV points per channel took 64 CPU-seconds, because every new address or sweep start costs an operating point of 2 to 3 s. Its 20 mV window around the coarse maximum at 1.40 V missed channel 7's peak at 1.365 V and read 1019 Ohm against 1044 Ohm (2.4 % low).
+     - high
+     - One state source steps every address and level in one dc sweep, and each window is centred on the sizer's predicted peak level and spans at least half the coarse step on each side of the coarse maximum.
+     - the search of ``switch_sizer.ron`` centres each channel's coarse window on the model's peak level and refines over 25 mV on each side of the coarse maximum (``tests/test_ron.py``); the single state source was tried and dropped, see the amux8 reference, section "Benches"; the comparison with a dense sweep of the same draw is open with the bench
+   * - B4
+     - The least break of the committed schematic is on the step from channel 4 to 5, because a0's true literal decodes before its complement releases. Schmitt triggers that give the complement first reverse that order, so a CI subset argued on today's block would miss the new least break.
+     - medium
+     - The CI switching bench may drop level combinations but never an address step, and ``make switching-full`` runs whenever the address path changes.
+     - switching bench and ``make switching-full`` (open, step 5)
+   * - B5
+     - At sf 125 C the committed gate leaks 7.33, 8.02, 8.73 and 9.47 nA at 2.7, 3.0, 3.3 and 3.6 V, so a gate accepted at the 15 % margin at 3.0 V reaches the 10 nA limit at 3.6 V. A single worst-case supply on the command line judges leakage and charge at the low end of a sagging rail, where both are least, and a supply above the fitted grid is used without notice.
+     - medium
+     - The sizer's command line takes the least and the greatest supply, judges on-resistance at the least and leakage and charge at the greatest, and refuses a supply or input range outside the fitted grid.
+     - ``switch-sizer size`` (open, step 8)
