@@ -179,6 +179,83 @@ The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the sche
 Sign-off
 --------
 
-``signoff run signoff/amux8.toml`` judges drc, lvs, pex and lef on every cell and on amux8, whose netlist is extracted with wire resistance (``parasitics = "rc"``). The project adds one row of its own, ``decode``, held at every corner on the extracted netlist. Its bench ``benches/decode.sp`` sets every address with en high and with en low and takes two operating points each, with every input at 0 V and the output held 0.1 V above, so that the nfets carry any current, and with every input at VDD and the output 0.1 V below, so that the pfets do. A channel counts as conducting when its input current exceeds 0.1 V over 100 kOhm. A channel in the wrong state in either operating point counts as one error, and ``decode.errors`` must be 0.
+``signoff run signoff/amux8.toml`` judges drc, lvs, pex and lef on every cell and on amux8, whose netlist is extracted with wire resistance (``parasitics = "rc"``), and the rows of the specification on that netlist at every corner. The project's own row ``decode`` is held at every corner too. Its bench ``benches/decode.sp`` sets every address with en high and with en low and takes two operating points each, with every input at 0 V and the output held 0.1 V above, so that the nfets carry any current, and with every input at VDD and the output 0.1 V below, so that the pfets do. A channel counts as conducting when its input current exceeds 0.1 V over 100 kOhm. A channel in the wrong state in either operating point counts as one error, and ``decode.errors`` must be 0.
 
-Two faults of the plan guard the layout. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8. In the whole sign-off run of the committed layout, decode read 0 errors at all 15 corners, and both faults were caught together with the two noise faults of ``make compare``. The sign-off's decode deck of tt 27 C, with its extracted netlist of 16011 resistors, took 22 s when run alone in ngspice on one core.
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 16 16 16
+
+   * - bench
+     - conditions
+     - figures
+     - rows
+     - time per run
+   * - ron
+     - en high, each channel addressed in turn through a0 to a2, every input from one source through its own ammeter, the output forced 1 mV below the input; each channel swept from 0 to VDD at 50 mV, then at 11 levels 5 mV apart centred on its coarse maximum
+     - peak_ohm of the worst channel, flatness_pct of that channel
+     - ron_peak (3.0 V), ron_lowvdd (2.7 V), ron_flatness (stretch)
+     - 114 to 187 s
+   * - noise
+     - en high, channel 0 addressed, every input at VDD/2 from an ideal source, output open, 1 A of AC current into out; Re Z_out at 100 kHz and the corner's temperature
+     - spot_nv = sqrt(4 k T Re Z_out)
+     - noise_100k
+     - 4 to 5 s
+   * - decode
+     - every address with en high and low, inputs at 0 V and at VDD
+     - errors
+     - decode
+     - 24 to 34 s
+
+The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
+
+A dc point of this netlist takes about 50 Newton iterations whatever the step, as many as an operating point from scratch, so sweeping every channel and level from one state source (as ``benches/decode.sp`` does) saves nothing here. ``.option klu`` makes each iteration about five times cheaper than the default solver on this netlist, for the same resistance to six digits, but it is fragile. With the address and input sources written before the block's instance, a deck of the ron_mc search at ss -40 C and 2.7 V had swept only channel 0 and the coarse levels of channel 1 after ten minutes, and with them after the instance the whole deck ran in 45 s, so the deck writes them after it. A single state source with KLU ran past ten minutes, and a transient sweep of the levels with KLU, about five times cheaper a level than the dc sweep, stalled for minutes on some address changes, so both were dropped.
+
+The noise bench drives 1 A of AC current into the open output and reads Re Z_out at 100 kHz, with the temperature taken from a B-source of ``temper``, since the control section cannot read ``.temp``. It prints nothing when Re Z_out is not positive, so a deck that lost its drive fails. At tt 27 C ``tests/test_noise_bench.py`` compares spot_nv with sqrt(4 k T R), R being channel 0's on-resistance at VDD/2 from an operating point of the same netlist, within 5 %. They read 1.7752 and 1.7760 nV per root hertz, with R = 190.3 Ohm.
+
+The search of the ron_mc bench is ``python3 -m switch_sizer.ron yield``. Each channel's coarse window is 7 levels 50 mV apart centred on the model's peak level for the corner and supply (``switch.peak`` on the fit tables and ``sizes.toml``), the fine window is the same as the ron bench's, and a coarse maximum on the edge of its window fails the run. The bench is not listed in ``signoff/amux8.toml``. One run of its deck at ss -40 C and 2.7 V, on nominal devices, took about 45 s on one core, against an allowance of 13 s, so the 600 runs of the row would take about 56 minutes on 8 cores on their own, and ron_yield_lowvdd stands in ``signoff/pending``.
+
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit 20f47ba, where each run had a core of its own on the 8 cores. The ron bench is over its allowance of 40 s, since its 528 or 576 dc points take about 0.3 s each, and ``signoff/pending`` lists it.
+
+The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - row
+     - limit
+     - worst
+     - corner
+     - best
+   * - ron_peak
+     - 1000 Ohm
+     - 467.0 Ohm (53 % under)
+     - ss 125 C
+     - 294.3 Ohm at ff -40 C
+   * - ron_lowvdd
+     - 1500 Ohm
+     - 1089.1 Ohm (27 % under)
+     - ss -40 C, 2.7 V
+     - 415.1 Ohm
+   * - noise_100k
+     - 5 nV per root hertz
+     - 2.111 (58 % under)
+     - ss -40 C
+     - 1.487
+   * - ron_flatness (stretch)
+     - 20 %
+     - 684.8 %, missed
+     - ss -40 C
+     - 441.6 % at ff 27 C
+   * - decode
+     - 0
+     - 0
+     - every corner
+     - 0
+
+At ss -40 C and 2.7 V the peak lies at 1.365 V on every channel, and it falls by about 2.9 Ohm from channel 0 to each next channel up to 1069.0 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus. The sizer predicted 1138 Ohm there with its 50 Ohm wiring allowance. The flatness row misses because the least on-resistance, with the input at a rail, is 34 to 72 Ohm over the channels and corners at 3.0 V, against a peak of 294 to 467 Ohm.
+
+The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-off of commit 20f47ba it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.

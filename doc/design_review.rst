@@ -199,7 +199,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
      - high
      - The budget is 60 minutes on 8 cores, and the README states that a 2-core machine cannot hold the locked rows in that time.
-     - whole ``.ci/run`` timed on 8 cores (README, Tests)
+     - a whole ``.ci/run`` of commit 20f47ba took 3629 s on 8 cores, just over the budget, which stands in ``signoff/pending`` (README, Tests)
    * - B1
      - signoff plants each fault on one core (8 cores among 8 faults) and simulates its row whole under a 60-minute time-out. nfet_half_yield then needs 600 ron_mc runs on one core, about 2 hours, and would fail CI on every landing as a time-out.
      - high

@@ -88,6 +88,7 @@ def deck(header, netlist, vdd, levels, title):
         *(f"vi{channel} input in{channel} 0" for channel in range(CHANNELS)),
         f"vforce input out {HOLD_V:g}",
         f"xdut {' '.join(f'in{channel}' for channel in range(CHANNELS))} out a0 a1 a2 en vdd 0 amux8",
+        # KLU stalled for minutes on the rc extraction with these sources ahead of the instance, so they follow it
         f"vinput input 0 {levels[0]:g}",
         *(f"va{bit} a{bit} 0 0" for bit in range(3)),
         ".control",
