@@ -82,7 +82,8 @@ def deck(header, netlist, vdd, levels, title):
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        ".option klu",
+        # the fine pass reads one coarse level again from another start, so newton stops ten times tighter
+        ".option klu reltol=1e-4",
         f"vsupply vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *(f"vi{channel} input in{channel} 0" for channel in range(CHANNELS)),
@@ -217,9 +218,9 @@ def number(name):
     return value
 
 
-def run(folder, text):
+def run(folder, text, spiceinit=spice.SWEEP_SPICEINIT):
     """the deck in its own folder under the run's, where it writes its sweeps"""
-    spice.run_one("ron", text, [], folder)
+    spice.run_one("ron", text, [], folder, spiceinit=spiceinit)
     return Path(folder) / "ron"
 
 

@@ -12,6 +12,9 @@ TIMEOUT_S = 900
 # the kit's own ngspice set-up, read from the run folder
 # ngspice sets its own OpenMP thread count (two by default) and ignores OMP_NUM_THREADS, so one is asked for here.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# ngspice 45 in hspice mode solves every point of a dc sweep from scratch, as an operating point;
+# sweep decks leave that mode and keep the one part of it these models need, binning by width per finger
+SWEEP_SPICEINIT = "set ng_nomodcheck\nset num_threads=1\nset wnflag=1\n"
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(
@@ -80,12 +83,12 @@ def parse(text, expected, deck, log, may_be_nan=()):
     return values
 
 
-def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None, may_be_nan=()):
+def run_one(name, deck, expected, root, timeout=TIMEOUT_S, core=None, may_be_nan=(), spiceinit=SPICEINIT):
     folder = Path(root) / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

@@ -8,6 +8,7 @@ from switch_sizer import ron, spice, switch, fit, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "schematic" / "amux8.spice"
+NETLIST = ROOT / "build" / "extracted" / "amux8.spice"
 
 
 def curve(levels, peak_v, peak_ohm=1000.0, width_v=0.2, floor_ohm=50.0):
@@ -27,6 +28,15 @@ def readings(levels, vdd, peaks):
         fine = start + ron.FINE_STEP_V * np.arange(2 * ron.FINE_SIDE + 1)
         found.append((np.array(levels), coarse, fine, curve(fine, peak_v, peak_ohm)))
     return found
+
+
+def ss_m40_header(folder, section="ss", seed=None):
+    header = folder / "header.spice"
+    lines = [f'.lib "{spice.kit_library()}" {section}', ".temp -40"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    header.write_text("\n".join(lines) + "\n")
+    return header
 
 
 def test_full_levels_span_the_supply():
@@ -130,10 +140,8 @@ def test_unknown_corner_fails():
 def test_deck_on_the_schematic_reads_the_model_peak(tmp_path):
     """at schematic level every channel is the same gate, and the model is within the comparison's 10 %"""
     assert SCHEMATIC.is_file(), f"no schematic netlist at {SCHEMATIC}: run make schematic"
-    header = tmp_path / "header.spice"
-    header.write_text(f'.lib "{spice.kit_library()}" ss\n.temp -40\n')
     levels = ron.centred_levels(1.365, 2.7)
-    sweeps = ron.run(tmp_path, ron.deck(header, SCHEMATIC, 2.7, levels, "ron on the schematic"))
+    sweeps = ron.run(tmp_path, ron.deck(ss_m40_header(tmp_path), SCHEMATIC, 2.7, levels, "ron on the schematic"))
     found = ron.search(ron.read_run(sweeps, len(levels)), levels, 2.7, centred=True)
     corners = fit.corners(ROOT / ron.LIMITS)
     rows = fit.read_table(ROOT / ron.TABLES / "ss_m40.csv", corners["ss_m40"])
@@ -141,3 +149,37 @@ def test_deck_on_the_schematic_reads_the_model_peak(tmp_path):
     assert max(channel.peak_ohm for channel in found) == pytest.approx(min(channel.peak_ohm for channel in found),
                                                                        rel=1e-4)
     assert found[0].peak_ohm == pytest.approx(model, rel=0.10)
+
+
+def test_sweep_mode_reads_as_the_kits_hspice_mode(tmp_path):
+    """the benches leave ngspice's hspice mode, in which every dc point is solved from scratch"""
+    assert SCHEMATIC.is_file(), f"no schematic netlist at {SCHEMATIC}: run make schematic"
+    levels = ron.centred_levels(1.365, 2.7)
+    text = ron.deck(ss_m40_header(tmp_path), SCHEMATIC, 2.7, levels, "ron on the schematic")
+    sweep = ron.read_run(ron.run(tmp_path / "sweep", text), len(levels))
+    kit = ron.read_run(ron.run(tmp_path / "kit", text, spice.SPICEINIT), len(levels))
+    for channel, (ours, theirs) in enumerate(zip(sweep, kit)):
+        for index in (0, 2):
+            assert ours[index] == pytest.approx(theirs[index], abs=1e-9), f"channel {channel} levels"
+        for index in (1, 3):
+            assert ours[index] == pytest.approx(theirs[index], rel=3e-4), f"channel {channel} currents"
+
+
+def test_mismatch_search_matches_a_dense_sweep_of_the_same_draw(tmp_path):
+    """one ss -40 C draw at 2.7 V: each channel's peak from the centred search and from 5 mV steps over 0 to VDD"""
+    assert NETLIST.is_file(), f"no extracted netlist at {NETLIST}: run make build/extracted/amux8.spice"
+    vdd = 2.7
+    levels = ron.centred_levels(ron.predicted_peak_v("ss_m40", vdd, ROOT / ron.LIMITS, ROOT / ron.TABLES,
+                                                     ROOT / ron.SIZES), vdd)
+    text = ron.deck(ss_m40_header(tmp_path, "ss_mm", seed=11), NETLIST, vdd, levels, "ron_mc against a dense sweep")
+    dense = []
+    for channel in range(ron.CHANNELS):
+        dense += [*(f"alter va{bit} dc = {vdd * ((channel >> bit) & 1):g}" for bit in range(3)),
+                  f"dc vinput 0 {vdd + ron.FINE_STEP_V / 10:g} {ron.FINE_STEP_V:g}",
+                  f"wrdata dense{channel}.txt i(vi{channel})"]
+    sweeps = ron.run(tmp_path, text.replace(".endc\n", "\n".join(dense) + "\n.endc\n"))
+    found = ron.search(ron.read_run(sweeps, len(levels)), levels, vdd, centred=True)
+    count = int(round(vdd / ron.FINE_STEP_V)) + 1
+    peaks = [float(np.max(ron.HOLD_V / ron.read_data(sweeps / f"dense{channel}.txt", count)[1]))
+             for channel in range(ron.CHANNELS)]
+    assert [channel.peak_ohm for channel in found] == pytest.approx(peaks, rel=5e-3)
