@@ -13,8 +13,8 @@ TIMEOUT_S = 900
 # ngspice sets its own OpenMP thread count (two by default) and ignores OMP_NUM_THREADS, so one is asked for here.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # ngspice 45 in hspice mode solves every point of a dc sweep from scratch, as an operating point;
-# sweep decks leave that mode and keep the one part of it these models need, binning by width per finger
-SWEEP_SPICEINIT = "set ng_nomodcheck\nset num_threads=1\nset wnflag=1\n"
+# spectre mode keeps what these models need of it, binning by width per finger and dropping unused bins
+SWEEP_SPICEINIT = "set ngbehavior=spe\nset ng_nomodcheck\nset num_threads=1\n"
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(
