@@ -3,7 +3,15 @@ from pathlib import Path
 
 import pytest
 
-SIZES = Path(__file__).resolve().parents[1] / "design" / "amux8" / "sizes.toml"
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "amux8" / "sizes.toml"
+EXTRACTED = ROOT / "build" / "extracted" / "amux8.spice"
+
+
+@pytest.fixture
+def extracted_netlist():
+    assert EXTRACTED.is_file(), f"no extracted netlist at {EXTRACTED}: run signoff extract signoff/amux8.toml amux8"
+    return EXTRACTED
 
 
 @pytest.fixture

@@ -8,7 +8,6 @@ from switch_sizer import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "noise.sp"
-NETLIST = ROOT / "build" / "extracted" / "amux8.spice"
 BOLTZMANN = 1.380649e-23
 KELVIN = 27 + 273.15
 TOLERANCE = 0.05
@@ -60,24 +59,18 @@ def agree(first, second, tolerance=TOLERANCE):
     return abs(first - second) <= tolerance * min(first, second)
 
 
-@pytest.fixture
-def netlist():
-    assert NETLIST.is_file(), f"no extracted netlist at {NETLIST}: run signoff extract signoff/amux8.toml amux8"
-    return NETLIST
-
-
-def test_spot_noise_is_4ktr(netlist, tmp_path):
-    measured = spot_noise(netlist, tmp_path)
-    ohms = resistance(netlist, tmp_path)
+def test_spot_noise_is_4ktr(extracted_netlist, tmp_path):
+    measured = spot_noise(extracted_netlist, tmp_path)
+    ohms = resistance(extracted_netlist, tmp_path)
     expected = 1e9 * math.sqrt(4 * BOLTZMANN * KELVIN * ohms)
     print(f"spot_nv = {measured:.4f}, sqrt(4kTR) = {expected:.4f} nV/sqrt(Hz), R = {ohms:.2f} Ohm")
     assert agree(measured, expected), f"spot_nv {measured} against sqrt(4kTR) {expected} with R {ohms} Ohm"
 
 
-def test_missing_drive_fails(netlist, edited_copy, tmp_path):
+def test_missing_drive_fails(extracted_netlist, edited_copy, tmp_path):
     deck = edited_copy(DECK, "iprobe 0 out dc 0 ac 1\n", "")
     with pytest.raises(spice.SpiceError):
-        spot_noise(netlist, tmp_path / "run", deck)
+        spot_noise(extracted_netlist, tmp_path / "run", deck)
 
 
 @pytest.mark.parametrize("apart, expected", [(1.051, False), (1.049, True)])
