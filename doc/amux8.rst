@@ -174,7 +174,7 @@ Most of the resistors came from the tap rings and the n-well under each pfet, be
      - 1077.5 and 1057.4 Ohm
      - 1077.5 and 1057.4 Ohm
 
-The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper. A dc point of this block takes about 50 Newton iterations at every step of a sweep, as many as an operating point from scratch, and the schematic netlist behaves the same way (54 iterations a point), so the cost is set by the iteration count, not by the size of the network. The wider pfet fingers that would remove most of the remaining well network were not drawn, because 235 um in whole fingers of 5 to 14 um has no other finger width than 5 um, and the sizer would have to choose it.
+The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper, because under the kit's ngspice set-up every point of a dc sweep takes as many Newton iterations as an operating point from scratch, on this netlist and on the schematic alike. That comes from ngspice's HSPICE mode, which the sweep benches leave (section "Benches"). The wider pfet fingers that would remove most of the remaining well network were not drawn, because 235 um in whole fingers of 5 to 14 um has no other finger width than 5 um, and the sizer would have to choose it.
 
 Sign-off
 --------
@@ -197,27 +197,87 @@ Benches
      - en high, each channel addressed in turn through a0 to a2, every input from one source through its own ammeter, the output forced 1 mV below the input; each channel swept from 0 to VDD at 50 mV, then at 11 levels 5 mV apart centred on its coarse maximum
      - peak_ohm of the worst channel, flatness_pct of that channel
      - ron_peak (3.0 V), ron_lowvdd (2.7 V), ron_flatness (stretch)
-     - 114 to 187 s
+     - 23 to 76 s, median 36 s
+   * - ron_mc
+     - as ron, at 2.7 V under one mismatch draw a run; each channel over 7 levels 50 mV apart centred on the model's peak level, then 11 levels 5 mV apart about its coarse maximum
+     - within_limit, 1 when every channel's peak is at most ron_limit; peak_ohm of the worst channel
+     - ron_yield_lowvdd (40 samples at every corner)
+     - 14 to 55 s, median 21 s
    * - noise
      - en high, channel 0 addressed, every input at VDD/2 from an ideal source, output open, 1 A of AC current into out; Re Z_out at 100 kHz and the corner's temperature
      - spot_nv = sqrt(4 k T Re Z_out)
      - noise_100k
-     - 4 to 5 s
+     - 4 to 6 s
+   * - isolation
+     - en low at address 0, every input at VDD/2 from an ideal source, output into 1 kOhm to VDD/2; 1 V of AC on each input in turn, one ac analysis at 10 MHz a channel, ``.option klu``
+     - off_db, the least isolation over the channels, and off_channel, its channel
+     - off_isolation
+     - 3.8 to 5.2 s of CPU, each run alone
+   * - leakage
+     - 125 C corners, every input and out from its own source; for each channel k, input k at one rail with out and the other inputs at the other, with en low and with channel k + 1 (mod 8) addressed; out with every channel off; channel 0 on with in0 and out at one rail
+     - off_na, the largest input current of an off channel; out_na; on_na
+     - leakage_125c
+     - 11 to 18 s of CPU, each run alone
    * - decode
      - every address with en high and low, inputs at 0 V and at VDD
      - errors
      - decode
-     - 24 to 34 s
+     - 25 to 40 s
 
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
-A dc point of this netlist takes about 50 Newton iterations whatever the step, as many as an operating point from scratch, so sweeping every channel and level from one state source (as ``benches/decode.sp`` does) saves nothing here. ``.option klu`` makes each iteration about five times cheaper than the default solver on this netlist, for the same resistance to six digits, but it is fragile. With the address and input sources written before the block's instance, a deck of the ron_mc search at ss -40 C and 2.7 V had swept only channel 0 and the coarse levels of channel 1 after ten minutes, and with them after the instance the whole deck ran in 45 s, so the deck writes them after it. A single state source with KLU ran past ten minutes, and a transient sweep of the levels with KLU, about five times cheaper a level than the dc sweep, stalled for minutes on some address changes, so both were dropped.
+The deck sets ``.option klu reltol=1e-4``. The fine sweep reaches the coarse maximum from another level than the coarse sweep did, and at the default reltol of 1e-3 the two readings of one level can differ by up to 0.1 %, the tolerance of the repeat check.
+
+The ron_mc bench is the command ``python3 -m switch_sizer.ron yield``, run at 2.7 V under one mismatch draw a run. Each channel's coarse window is 7 levels 50 mV apart centred on the model's peak level for the corner and supply (``switch.peak`` on the fit tables and ``sizes.toml``), the fine window is the same as the ron bench's, and a coarse maximum on the edge of its window fails the run. within_limit is 1 only when every channel's peak is at most ron_limit, and peak_ohm is the largest. ``tests/test_ron.py`` runs the deck on the extraction at ss -40 C and 2.7 V under one draw (section ss_mm of the kit's library, seed 11) and, in the same ngspice run, sweeps each channel from 0 to VDD in 5 mV steps; every channel's peak from the search must lie within 0.5 % of the dense sweep's. In a run of the test on commit e98179b the two agreed exactly on all eight channels, 1026.2 to 1110.9 Ohm at 1.360 or 1.365 V.
+
+The kit's ngspice set-up (``set ngbehavior=hsa``) selects ngspice's HSPICE compatibility mode, in which ngspice 45 solves every point of a dc sweep as an operating point from scratch. Its Spectre compatibility mode (``set ngbehavior=spe``) solves each point from the last one, bins a device of nf fingers by its width per finger as the HSPICE mode does, and drops the model bins that no device uses. The ron and ron_mc decks therefore run in Spectre mode with one thread (``spice.SWEEP_SPICEINIT``), and the other benches keep the sign-off's set-up. ``tests/test_ron.py`` runs the ron_mc deck on the schematic at ss -40 C and 2.7 V in both modes and requires every current within 0.03 %.
+
+``probes/sweep_mode.py`` compares the modes, and the table gives one run of it on commit e98179b, on one core while CI ran on the others. The plain set-up has no compatibility mode and sets ``wnflag``. The iterations are those of the schematic at ss -40 C and 2.7 V with channel 0's input swept from 1.0 V to 1.5 V in 50 mV steps. The ron deck is the bench's deck on the extraction at ss -40 C and 2.7 V, and the thresholds are those of 200 switch nfets (14/0.5) under one ss mismatch draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - HSPICE mode
+     - Spectre mode
+     - plain
+   * - Newton iterations, operating point
+     - 54
+     - 54
+     - 54
+   * - Newton iterations, each dc point
+     - 54.0
+     - 14.0
+     - 14.0
+   * - ron deck, CPU
+     - 135.0 s
+     - 27.4 s
+     - not run
+   * - ron deck, worst peak
+     - 1089.09 Ohm
+     - 1089.09 Ohm
+     - not run
+   * - load of the mismatch models and the extraction, CPU
+     - 6.54 s
+     - 6.64 s
+     - 8.63 s
+   * - threshold, mean and sigma
+     - 0.9675 V, 3.10 mV
+     - 0.9675 V, 3.10 mV
+     - not run
+
+Every current of the ron deck agrees between the two modes to 0.0001 %, and Spectre mode draws the same threshold for every one of the 200 devices (largest difference 0.000 mV), so a sample's seed gives the same draw in both. Without ``wnflag`` the switch pfet of 47 fingers falls in another bin, and the schematic's currents differ from the HSPICE mode's by up to 19.6 %.
+
+``.option klu`` makes each Newton iteration about five times cheaper than the default solver on the extraction, for the same resistance to six digits, but it is fragile. With the address and input sources written before the block's instance, a deck of the ron_mc search stalled for minutes, so the deck writes them after it. One state source driving the address and the input through B-sources, as ``benches/decode.sp`` steps its states, was tried again outside the HSPICE mode, in decks on commit 097978e that are not kept. With KLU the first operating point took 1905 to 7403 Newton iterations in four arrangements of the elements, against 47 with plain sources, or fell back to ngspice's transient operating point in a fifth, and without KLU the coarse sweep of the eight channels alone took 16.1 s. So each channel keeps two dc sweeps of its own, and their 16 operating points take about 750 of the 1870 iterations of a ron_mc run at ss -40 C. A transient sweep of the levels with KLU stalled for minutes on some address changes and was dropped.
 
 The noise bench drives 1 A of AC current into the open output and reads Re Z_out at 100 kHz, with the temperature taken from a B-source of ``temper``, since the control section cannot read ``.temp``. It prints nothing when Re Z_out is not positive, so a deck that lost its drive fails. At tt 27 C ``tests/test_noise_bench.py`` compares spot_nv with sqrt(4 k T R), R being channel 0's on-resistance at VDD/2 from an operating point of the same netlist, within 5 %. They read 1.7752 and 1.7760 nV per root hertz, with R = 190.3 Ohm.
 
-The search of the ron_mc bench is ``python3 -m switch_sizer.ron yield``. Each channel's coarse window is 7 levels 50 mV apart centred on the model's peak level for the corner and supply (``switch.peak`` on the fit tables and ``sizes.toml``), the fine window is the same as the ron bench's, and a coarse maximum on the edge of its window fails the run. The bench is not listed in ``signoff/amux8.toml``. One run of its deck at ss -40 C and 2.7 V, on nominal devices, took about 45 s on one core, against an allowance of 13 s, so the 600 runs of the row would take about 56 minutes on 8 cores on their own, and ron_yield_lowvdd stands in ``signoff/pending``.
+The isolation bench turns every channel off with en low and holds every input at VDD/2, with the output loaded by 1 kOhm to VDD/2. Each input in turn carries 1 V of AC in its own ac analysis at 10 MHz, all in one ngspice run, and off_db is the least isolation over the eight channels. Each ac analysis solves its own operating point, which ``.option klu`` makes about twice as cheap for the same figures to six digits, with the sources written after the block's instance. The deck prints nothing unless all eight channels read an output, so a deck that lost its drive fails. At tt 27 C ``tests/test_isolation_bench.py`` compares off_db with the capacitive divider that the worst input's coupling to out forms with the 1 kOhm load, both read from the extracted netlist by ``switch_sizer.extracted``, within 1 dB. They read 52.087 and 52.066 dB, with 39.70 fF from in1 to out and 493 fF on out in all. Channels 1 to 6 read within 0.001 dB of each other, so the coupling is that of the layout. ``signoff sim signoff/amux8.toml isolation`` on commit e98179b with the bench added read 52.086 dB at fs 125 C, the least, to 52.089 dB at sf -40 C, and each run, repeated alone with ``/usr/bin/time``, took 3.8 to 5.2 s of CPU against an allowance of 15 s.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit 20f47ba, where each run had a core of its own on the 8 cores. The ron bench is over its allowance of 40 s, since its 528 or 576 dc points take about 0.3 s each, and ``signoff/pending`` lists it.
+The leakage bench drives every input and the output from its own voltage source at the five 125 C corners. For each channel k, input k is held at VDD with the output and the other inputs at 0 V, and then at 0 V with the others at VDD, each with en low and with channel k + 1 (mod 8) addressed. The on channel's input sits at the output's level, so it carries no current. off_na is the largest magnitude of input k's current over these 32 points, and off_channel, off_in_v and off_en name the point that sets it. out_na is the output's current with en low, every input at one rail and the output at the other, and on_na the current into channel 0's on path (vin0 and vout together) with in0 and the output at one rail and the other inputs at the other, each the larger of the two levels. The deck prints nothing when a point is missing, when a pin is away from its level or when a reading is not positive. In the sign-off's HSPICE mode every dc point is solved from scratch, so en is stepped by one two-point dc sweep for each channel and polarity and only the pins are saved. ``tests/test_leakage_bench.py`` compares off_na at sf 125 C with the tgate cell's own devices at the same biases, within 10 %. On commit e98179b with the bench added they read 8.1002 and 7.9556 nA. About 0.14 nA of the difference is ngspice's gmin of 1 pS across each of the 47 reverse-biased pfet fingers of the extraction, which the schematic's single device of 47 fingers carries once. ``signoff sim signoff/amux8.toml leakage`` on the same read off_na from 1.29 nA at ss 125 C to 8.10 nA at sf 125 C, where out_na is 64.8 nA and on_na 57.0 nA. Every channel reads the same within 0.0001 nA, so the worst channel is set by the sixth digit.
+
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit e98179b. The 8 cores were shared with other work during that run, one run of the release sign-off among it, so the times are longer than a run with a core of its own. Run again alone on one core of the same, still busy machine, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 14520 s of the spec rows' 2074 s on 8 cores, and ``signoff/pending`` lists the ron_mc allowance as missed.
 
 The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
 
@@ -240,6 +300,11 @@ The same sign-off read the figures below. Each margin is taken against the limit
      - 1089.1 Ohm (27 % under)
      - ss -40 C, 2.7 V
      - 415.1 Ohm
+   * - ron_yield_lowvdd
+     - 38 of 40 samples within 1500 Ohm
+     - 40 of 40 at every corner, the largest peak 1142.8 Ohm (24 % under)
+     - ss -40 C, 2.7 V
+     - largest peak 419.5 Ohm at ff 27 C
    * - noise_100k
      - 5 nV per root hertz
      - 2.111 (58 % under)
@@ -258,4 +323,4 @@ The same sign-off read the figures below. Each margin is taken against the limit
 
 At ss -40 C and 2.7 V the peak lies at 1.365 V on every channel, and it falls by about 2.9 Ohm from channel 0 to each next channel up to 1069.0 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus. The sizer predicted 1138 Ohm there with its 50 Ohm wiring allowance. The flatness row misses because the least on-resistance, with the input at a rail, is 34 to 72 Ohm over the channels and corners at 3.0 V, against a peak of 294 to 467 Ohm.
 
-The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-off of commit 20f47ba it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.
+The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-offs of commits 20f47ba and e98179b it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.

@@ -194,17 +194,17 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The benches as first planned cost about 15 CPU-hours per CI run on the rc extraction of 16011 resistors: 80 ms a dc point, 69 s an 80 ns transient with the default solver, 8 to 12 s to load, a 25-level injection sweep, every switching step at every level pair, and 1200 ron_mc runs.
      - high
      - Cost rules and a CPU allowance for each bench. Transient decks set ``.option klu``. One run per corner holds every case of a bench. The layout is made to extract to fewer resistors.
-     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron bench is over its allowance and ron_mc is not in the sign-off yet (``signoff/pending``)
+     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the ron and ron_mc decks leave ngspice's HSPICE mode, in which every dc point was an operating point from scratch, and the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron_mc and leakage runs are over their allowances of 13 s and 15 s (``signoff/pending``)
    * - C2
      - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
      - high
      - The budget is 60 minutes on 8 cores, and the README states that a 2-core machine cannot hold the locked rows in that time.
-     - a whole ``.ci/run`` of commit 20f47ba took 3629 s on 8 cores, just over the budget, which stands in ``signoff/pending`` (README, Tests)
+     - a whole ``.ci/run`` of commit e98179b took 3018 s on 8 cores with other work on the same cores (README, Tests)
    * - B1
      - signoff plants each fault on one core (8 cores among 8 faults) and simulates its row whole under a 60-minute time-out. nfet_half_yield then needs 600 ron_mc runs on one core, about 2 hours, and would fail CI on every landing as a time-out.
      - high
      - Faults are budgeted on one core each. nfet_half_yield is planted only with ``--release`` and stands in a 'tool:' row, and in every CI the same patch is caught by the Monte Carlo driver at ss_m40 and 2.7 V.
-     - nfet_half_lowvdd is planted in CI; nfet_half_yield is not planted yet and stands in ``signoff/pending``, since its bench is not in the sign-off (open, issue of the Monte Carlo driver)
+     - nfet_half_lowvdd is planted in CI; nfet_half_yield has ``release = true``, and its release run is recorded in its row of ``signoff/pending``; its CI stand-in comes with the Monte Carlo driver (open)
    * - B2
      - A whole CI of 94 minutes on 8 cores takes over 6 hours on 2 cores.
      - high
@@ -214,7 +214,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - One ron_mc sample at ss -40 C and 2.7 V with a 100 mV coarse sweep and nine 5 mV points per channel took 64 CPU-seconds, because every new address or sweep start costs an operating point of 2 to 3 s. Its 20 mV window around the coarse maximum at 1.40 V missed channel 7's peak at 1.365 V and read 1019 Ohm against 1044 Ohm (2.4 % low).
      - high
      - One state source steps every address and level in one dc sweep, and each window is centred on the sizer's predicted peak level and spans at least half the coarse step on each side of the coarse maximum.
-     - the search of ``switch_sizer.ron`` centres each channel's coarse window on the model's peak level and refines over 25 mV on each side of the coarse maximum (``tests/test_ron.py``); the single state source was tried and dropped, see the amux8 reference, section "Benches"; the comparison with a dense sweep of the same draw is open with the bench
+     - the ron_mc bench centres each channel's coarse window on the model's peak level and refines over 25 mV on each side of the coarse maximum; ``tests/test_ron.py`` compares every channel's peak under one ss -40 C draw with a 5 mV sweep from 0 to VDD of the same draw, within 0.5 %; the single state source was tried twice and dropped, and each channel pays two operating points (amux8 reference, section "Benches")
    * - B4
      - The least break of the committed schematic is on the step from channel 4 to 5, because a0's true literal decodes before its complement releases. Schmitt triggers that give the complement first reverse that order, so a CI subset argued on today's block would miss the new least break.
      - medium
