@@ -100,7 +100,7 @@ The first sizing with the abrupt-edge bound of injected charge (half of each cha
      - With slow edges the worst input level lies inside the range. With the 2 ns ramp it is at 2.25 to 2.5 V at every corner and reads 6 % to 17 % above the largest of 0, VDD/2 and VDD (0.330 pC at 2.25 V against 0.297 pC at VDD, fs 125 C).
      - high
      - The model takes the largest magnitude over 25 levels from 0 to VDD in the sizer and in ``make compare``, which also simulates the model's worst levels. The injection bench must sweep the input.
-     - ``tests/test_sizing.py``; ``make compare``; injection bench (open, step 5)
+     - ``tests/test_sizing.py``; ``make compare``; the injection bench steps in0 over 25 levels from 0 to VDD and refines about the largest (amux8 reference, section "Benches")
    * - I2
      - "Edges no faster than 2 ns" has no defined measure and nothing checks it. A real inverter's edge at the pfet gate varies with the input level and spans 2.1 to 3.4 ns over the corners, yet such a driver injected less than the 2 ns ramp at every corner.
      - high
@@ -199,7 +199,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
      - high
      - The budget is 60 minutes on 8 cores, and the README states that a 2-core machine cannot hold the locked rows in that time.
-     - a whole ``.ci/run`` of commit e98179b took 3018 s on 8 cores with other work on the same cores (README, Tests)
+     - a whole ``.ci/run`` of commit b4ccc45 took 2840 s on 8 cores with other work on three of them (README, Tests)
    * - B1
      - signoff plants each fault on one core (8 cores among 8 faults) and simulates its row whole under a 60-minute time-out. nfet_half_yield then needs 600 ron_mc runs on one core, about 2 hours, and would fail CI on every landing as a time-out.
      - high
