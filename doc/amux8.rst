@@ -227,7 +227,7 @@ Benches
      - en high at address 0, channel 0 into 10 pF, every other input at VDD/2; in0 stepped from 0 to VDD at 0.125 V, then over 7 levels 0.025 V apart centred on the coarse maximum, one en edge a level in a chained transient, ``.option klu trtol=1``
      - charge_pc, the largest magnitude of 10 pF times the output's step, and level_v, its level
      - charge_injection
-     - 89 to 99 s of CPU, each run alone
+     - 129 to 149 s
 
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
@@ -286,7 +286,7 @@ The injection bench addresses channel 0, loads out with 10 pF and holds every ot
 
 ``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. The cause is not analysed. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on the same read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of its decks run alone.
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists.
 
 The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
 
