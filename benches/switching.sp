@@ -1,0 +1,289 @@
+* amux8 break-before-make on every address step between neighbouring and between opposite channels, and enable times
+.param vdd=3.0
+.csparam vdd={vdd}
+
+* full=1 adds the level pairs that cannot hold the least break, for make switching-full
+.param full=0
+.csparam full={full}
+
+xdut in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd 0 amux8
+
+.option klu trtol=2
+
+vsupply vdd 0 {vdd}
+ven en 0 pwl(0 {vdd} 1n {vdd})
+
+* address and inputs written as staircases in the control section
+va0 a0 0 pwl(0 0 1n 0)
+va1 a1 0 pwl(0 0 1n 0)
+va2 a2 0 pwl(0 0 1n 0)
+vi0 in0 0 pwl(0 0 1n 0)
+vi1 in1 0 pwl(0 0 1n 0)
+vi2 in2 0 pwl(0 0 1n 0)
+vi3 in3 0 pwl(0 0 1n 0)
+vi4 in4 0 pwl(0 0 1n 0)
+vi5 in5 0 pwl(0 0 1n 0)
+vi6 in6 0 pwl(0 0 1n 0)
+vi7 in7 0 pwl(0 0 1n 0)
+
+* 100 Ohm to VDD/2 for the breaks; 300 Ohm and 35 pF to ground for the enable times
+vmid mid 0 {vdd / 2}
+rload out mid 100
+cload out mid 1f
+
+.control
+save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7) v(out) v(en)
+
+* a closed walk that takes each step between neighbours and between opposite channels once
+compose walk values 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0
+let steps = 20
+
+* old and new inputs of each pass of the walk: both at VDD, then 0 and VDD; with full=1 also 0 and 0, VDD and 0,
+* and 2.0 V and 1.0 V, which the amux8 reference shows cannot hold the least break (section "Switching")
+let old_of_pass = vector(5)
+let new_of_pass = vector(5)
+let old_of_pass[0] = vdd
+let new_of_pass[0] = vdd
+let old_of_pass[1] = 0
+let new_of_pass[1] = vdd
+let old_of_pass[2] = 0
+let new_of_pass[2] = 0
+let old_of_pass[3] = vdd
+let new_of_pass[3] = 0
+let old_of_pass[4] = 2.0
+let new_of_pass[4] = 1.0
+let passes = 2 + 3 * (full ne 0)
+let count = passes * steps
+
+* each step takes one period: the address moves at its start, and the next step's inputs a lead before its end
+let start = 20n
+let period = 40n
+let edge = 0.1n
+let lead = 6n
+let ramp = 0.5n
+let before = 0.2n
+let old_span = 3n
+let new_span = 5n
+let settle_limit = 0.01
+let share = 0.1
+let stop = start + (count - 1) * period + period - lead
+
+let old_channel = vector(count)
+let new_channel = vector(count)
+let old_level = vector(count)
+let new_level = vector(count)
+let k = 0
+while k lt count
+  let j = k - steps * floor(k / steps)
+  let old_channel[k] = walk[j]
+  let new_channel[k] = walk[j + 1]
+  let old_level[k] = old_of_pass[floor(k / steps)]
+  let new_level[k] = new_of_pass[floor(k / steps)]
+  let k = k + 1
+end
+
+* address bits: edges of 0.1 ns at the start of each step
+foreach bit 0 1 2
+  let wave = vector(4 * count + 2)
+  let scale = 2 ^ $bit
+  let wave[1] = vdd * (floor(walk[0] / scale) - 2 * floor(walk[0] / scale / 2))
+  let k = 0
+  while k lt count
+    let at = start + k * period
+    let wave[4 * k + 2] = at
+    let wave[4 * k + 3] = vdd * (floor(old_channel[k] / scale) - 2 * floor(old_channel[k] / scale / 2))
+    let wave[4 * k + 4] = at + edge
+    let wave[4 * k + 5] = vdd * (floor(new_channel[k] / scale) - 2 * floor(new_channel[k] / scale / 2))
+    let k = k + 1
+  end
+  alter @va{$bit}[pwl] = wave
+end
+
+* inputs: a step's old and new inputs move a lead before it where their levels differ; the others keep theirs
+foreach channel 0 1 2 3 4 5 6 7
+  let wave = vector(4 * count + 2)
+  let level = old_level[0]
+  let wave[1] = level
+  let n = 2
+  let k = 0
+  while k lt count
+    let wanted = level
+    if old_channel[k] eq $channel
+      let wanted = old_level[k]
+    end
+    if new_channel[k] eq $channel
+      let wanted = new_level[k]
+    end
+    if wanted ne level
+      let at = start + k * period - lead
+      let wave[n] = at
+      let wave[n + 1] = level
+      let wave[n + 2] = at + ramp
+      let wave[n + 3] = wanted
+      let n = n + 4
+      let level = wanted
+    end
+    let k = k + 1
+  end
+  let wave = wave[0, n - 1]
+  alter @vi{$channel}[pwl] = wave
+end
+
+tran 0.1n $&stop 0 5n
+
+* every step: the old channel's current falls below a tenth of its settled value, the new one's rises above a tenth
+let bbm_ns = 0
+let least_step = -1
+let voids = 0
+let k = 0
+while k lt count
+  let old_v = old_channel[k]
+  let new_v = new_channel[k]
+  set old = "$&old_v"
+  set new = "$&new_v"
+  let at = start + k * period
+  let old_at = at - before
+  let old_earlier_at = old_at - old_span
+  let new_at = at + period - lead - before
+  let new_earlier_at = new_at - new_span
+  let old_settled = 0
+  let old_earlier = 0
+  let new_settled = 0
+  let new_earlier = 0
+  let off_at = -1
+  let on_at = -1
+  meas tran old_settled find i(vi$old) at=$&old_at
+  meas tran old_earlier find i(vi$old) at=$&old_earlier_at
+  meas tran new_settled find i(vi$new) at=$&new_at
+  meas tran new_earlier find i(vi$new) at=$&new_earlier_at
+  let old_share = i(vi$old) / old_settled
+  let new_share = i(vi$new) / new_settled
+  meas tran off_at when old_share=$&share fall=1 td=$&at
+  meas tran on_at when new_share=$&share rise=1 td=$&at
+  let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled)
+  let crossed = off_at gt at & off_at lt new_earlier_at & on_at gt at & on_at lt new_earlier_at
+  if settled & crossed
+    let gap = (on_at - off_at) / 1n
+    let off_ns = (off_at - at) / 1n
+    let on_ns = (on_at - at) / 1n
+    let v_old = old_level[k]
+    let v_new = new_level[k]
+    echo "step $&k: channel $old at $&v_old V to $new at $&v_new V, off $&off_ns ns, on $&on_ns ns, break $&gap ns"
+    if least_step lt 0 | gap lt bbm_ns
+      let bbm_ns = gap
+      let least_step = k
+      let least_old = old_v
+      let least_new = new_v
+      let least_old_v = old_level[k]
+      let least_new_v = new_level[k]
+      let least_off_ns = (off_at - at) / 1n
+      let least_on_ns = (on_at - at) / 1n
+    end
+  else
+    echo "step $&k from channel $old to $new: no crossing inside the step, or a current not settled"
+    print old_settled old_earlier new_settled new_earlier off_at on_at at
+    let voids = voids + 1
+  end
+  let k = k + 1
+end
+
+* a step that gives no break voids the run
+if voids eq 0
+  print bbm_ns least_old least_new least_old_v least_new_v least_off_ns least_on_ns
+else
+  echo "$&voids of $&count steps gave no break, so bbm_ns is not printed"
+end
+
+* enable times of every channel into 300 Ohm and 35 pF to ground, input at 2.0 V: from en crossing VDD/2 to out
+* crossing 90 % of its settled level, rising after en rises and falling after en falls
+let segment = 120n
+let rise_at = 10n
+let fall_at = 80n
+let hold = 0.2n
+let source_v = 2.0
+let mark = 0.9
+alter rload 300
+alter cload 35p
+alter vmid dc = 0
+compose flat values 0 2.0 1n 2.0
+foreach channel 0 1 2 3 4 5 6 7
+  alter @vi{$channel}[pwl] = flat
+end
+let enable = vector(8 * 8)
+let k = 0
+while k lt 8
+  let enable[8 * k] = k * segment + rise_at
+  let enable[8 * k + 1] = 0
+  let enable[8 * k + 2] = k * segment + rise_at + edge
+  let enable[8 * k + 3] = vdd
+  let enable[8 * k + 4] = k * segment + fall_at
+  let enable[8 * k + 5] = vdd
+  let enable[8 * k + 6] = k * segment + fall_at + edge
+  let enable[8 * k + 7] = 0
+  let k = k + 1
+end
+alter @ven[pwl] = enable
+foreach bit 0 1 2
+  let wave = vector(4 * 8)
+  let scale = 2 ^ $bit
+  let k = 0
+  while k lt 8
+    let wave[4 * k] = k * segment + rise_at / 2
+    let wave[4 * k + 1] = vdd * (floor((k + 7) / scale) - 2 * floor((k + 7) / scale / 2))
+    let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
+    let wave[4 * k + 3] = vdd * (floor(k / scale) - 2 * floor(k / scale / 2))
+    let k = k + 1
+  end
+  alter @va{$bit}[pwl] = wave
+end
+let enable_stop = 8 * segment
+set walks = $curplot
+tran 0.1n $&enable_stop 0 5n
+foreach name segment rise_at fall_at hold mark new_span settle_limit
+  let $name = {$walks}.$name
+end
+
+let t_on_ns = 0
+let t_off_ns = 0
+let unread = 0
+let k = 0
+while k lt 8
+  let begin = k * segment
+  let on_at = begin + fall_at - hold
+  let on_earlier_at = on_at - new_span
+  let out_on = 0
+  let out_earlier = 0
+  let en_up = -1
+  let en_down = -1
+  let out_up = -1
+  let out_down = -1
+  meas tran out_on find v(out) at=$&on_at
+  meas tran out_earlier find v(out) at=$&on_earlier_at
+  let out_mark = mark * out_on
+  let half = vdd / 2
+  meas tran en_up when v(en)=$&half rise=1 td=$&begin
+  meas tran en_down when v(en)=$&half fall=1 td=$&begin
+  meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin
+  meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at
+  let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
+  let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
+  if settled & read
+    let on_ns = (out_up - en_up) / 1n
+    let off_ns = (out_down - en_down) / 1n
+    echo "channel $&k: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
+    let t_on_ns = max(t_on_ns, on_ns)
+    let t_off_ns = max(t_off_ns, off_ns)
+  else
+    echo "channel $&k: out does not settle or does not cross 90 % of its level"
+    let unread = unread + 1
+  end
+  let k = k + 1
+end
+if unread eq 0
+  print t_on_ns t_off_ns
+else
+  echo "$&unread of 8 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
+end
+.endc
+
+.end
