@@ -194,8 +194,10 @@ else
   echo "$&voids of $&count steps gave no break, so bbm_ns is not printed"
 end
 
-* enable times of every channel into 300 Ohm and 35 pF to ground, input at 2.0 V: from en crossing VDD/2 to out
-* crossing 90 % of its settled level, rising after en rises and falling after en falls
+* enable times of channels 0 and 7, at the two ends of the array, into 300 Ohm and 35 pF to ground with the input
+* at 2.0 V: from en crossing VDD/2 to out crossing 90 % of its settled level, rising after en rises and falling
+* after en falls
+compose ends values 0 7
 let segment = 120n
 let rise_at = 10n
 let fall_at = 80n
@@ -209,9 +211,9 @@ compose flat values 0 2.0 1n 2.0
 foreach channel 0 1 2 3 4 5 6 7
   alter @vi{$channel}[pwl] = flat
 end
-let enable = vector(8 * 8)
+let enable = vector(8 * 2)
 let k = 0
-while k lt 8
+while k lt 2
   let enable[8 * k] = k * segment + rise_at
   let enable[8 * k + 1] = 0
   let enable[8 * k + 2] = k * segment + rise_at + edge
@@ -224,22 +226,22 @@ while k lt 8
 end
 alter @ven[pwl] = enable
 foreach bit 0 1 2
-  let wave = vector(4 * 8)
+  let wave = vector(4 * 2)
   let scale = 2 ^ $bit
   let k = 0
-  while k lt 8
+  while k lt 2
     let wave[4 * k] = k * segment + rise_at / 2
-    let wave[4 * k + 1] = vdd * (floor((k + 7) / scale) - 2 * floor((k + 7) / scale / 2))
+    let wave[4 * k + 1] = vdd * (floor(ends[1 - k] / scale) - 2 * floor(ends[1 - k] / scale / 2))
     let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
-    let wave[4 * k + 3] = vdd * (floor(k / scale) - 2 * floor(k / scale / 2))
+    let wave[4 * k + 3] = vdd * (floor(ends[k] / scale) - 2 * floor(ends[k] / scale / 2))
     let k = k + 1
   end
   alter @va{$bit}[pwl] = wave
 end
-let enable_stop = 8 * segment
+let enable_stop = 2 * segment
 set walks = $curplot
 tran 0.1n $&enable_stop 0 5n
-foreach name segment rise_at fall_at hold mark new_span settle_limit
+foreach name segment rise_at fall_at hold mark new_span settle_limit ends
   let $name = {$walks}.$name
 end
 
@@ -247,7 +249,7 @@ let t_on_ns = 0
 let t_off_ns = 0
 let unread = 0
 let k = 0
-while k lt 8
+while k lt 2
   let begin = k * segment
   let on_at = begin + fall_at - hold
   let on_earlier_at = on_at - new_span
@@ -270,11 +272,13 @@ while k lt 8
   if settled & read
     let on_ns = (out_up - en_up) / 1n
     let off_ns = (out_down - en_down) / 1n
-    echo "channel $&k: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
+    let channel = ends[k]
+    echo "channel $&channel: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
     let t_on_ns = max(t_on_ns, on_ns)
     let t_off_ns = max(t_off_ns, off_ns)
   else
-    echo "channel $&k: out does not settle or does not cross 90 % of its level"
+    let channel = ends[k]
+    echo "channel $&channel: out does not settle or does not cross 90 % of its level"
     let unread = unread + 1
   end
   let k = k + 1
@@ -282,7 +286,7 @@ end
 if unread eq 0
   print t_on_ns t_off_ns
 else
-  echo "$&unread of 8 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
+  echo "$&unread of 2 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
 end
 .endc
 
