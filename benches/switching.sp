@@ -57,9 +57,9 @@ let count = passes * steps
 
 * each step takes one period: the address moves at its start, and the next step's inputs a lead before its end
 let start = 20n
-let period = 40n
+let period = 45n
 let edge = 0.1n
-let lead = 6n
+let lead = 12n
 let ramp = 0.5n
 let before = 0.2n
 let old_span = 3n
@@ -152,14 +152,14 @@ while k lt count
   let new_earlier = 0
   let off_at = -1
   let on_at = -1
-  meas tran old_settled find i(vi$old) at=$&old_at
-  meas tran old_earlier find i(vi$old) at=$&old_earlier_at
-  meas tran new_settled find i(vi$new) at=$&new_at
-  meas tran new_earlier find i(vi$new) at=$&new_earlier_at
+  meas tran old_settled find i(vi$old) at=$&old_at > /dev/null
+  meas tran old_earlier find i(vi$old) at=$&old_earlier_at > /dev/null
+  meas tran new_settled find i(vi$new) at=$&new_at > /dev/null
+  meas tran new_earlier find i(vi$new) at=$&new_earlier_at > /dev/null
   let old_share = i(vi$old) / old_settled
   let new_share = i(vi$new) / new_settled
-  meas tran off_at when old_share=$&share fall=1 td=$&at
-  meas tran on_at when new_share=$&share rise=1 td=$&at
+  meas tran off_at when old_share=$&share fall=1 td=$&at > /dev/null
+  meas tran on_at when new_share=$&share rise=1 td=$&at > /dev/null
   let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled)
   let crossed = off_at gt at & off_at lt new_earlier_at & on_at gt at & on_at lt new_earlier_at
   if settled & crossed
@@ -180,8 +180,7 @@ while k lt count
       let least_on_ns = (on_at - at) / 1n
     end
   else
-    echo "step $&k from channel $old to $new: no crossing inside the step, or a current not settled"
-    print old_settled old_earlier new_settled new_earlier off_at on_at at
+    echo "step $&k from channel $old to $new gives no break: old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, crossings at $&off_at s and $&on_at s after a step at $&at s"
     let voids = voids + 1
   end
   let k = k + 1
@@ -259,14 +258,14 @@ while k lt 2
   let en_down = -1
   let out_up = -1
   let out_down = -1
-  meas tran out_on find v(out) at=$&on_at
-  meas tran out_earlier find v(out) at=$&on_earlier_at
+  meas tran out_on find v(out) at=$&on_at > /dev/null
+  meas tran out_earlier find v(out) at=$&on_earlier_at > /dev/null
   let out_mark = mark * out_on
   let half = vdd / 2
-  meas tran en_up when v(en)=$&half rise=1 td=$&begin
-  meas tran en_down when v(en)=$&half fall=1 td=$&begin
-  meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin
-  meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at
+  meas tran en_up when v(en)=$&half rise=1 td=$&begin > /dev/null
+  meas tran en_down when v(en)=$&half fall=1 td=$&begin > /dev/null
+  meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin > /dev/null
+  meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at > /dev/null
   let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
   let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
   if settled & read
