@@ -8,7 +8,8 @@
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd 0 amux8
 
-.option klu trtol=2
+* gear rather than trapezoidal integration, which rings on this extraction and unsettles the read currents by 1 %
+.option klu method=gear trtol=4
 
 vsupply vdd 0 {vdd}
 ven en 0 pwl(0 {vdd} 1n {vdd})
@@ -38,8 +39,8 @@ save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7) v(out) v(en)
 compose walk values 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0
 let steps = 20
 
-* old and new inputs of each pass of the walk: both at VDD, then 0 and VDD; with full=1 also 0 and 0, VDD and 0,
-* and 2.0 V and 1.0 V, which the amux8 reference shows cannot hold the least break (section "Switching")
+* old and new inputs of each pass of the walk: both at VDD; with full=1 also 0 and VDD, 0 and 0, VDD and 0, and
+* 2.0 V and 1.0 V, which the amux8 reference shows cannot hold the least break (section "Switching")
 let old_of_pass = vector(5)
 let new_of_pass = vector(5)
 let old_of_pass[0] = vdd
@@ -52,7 +53,7 @@ let old_of_pass[3] = vdd
 let new_of_pass[3] = 0
 let old_of_pass[4] = 2.0
 let new_of_pass[4] = 1.0
-let passes = 2 + 3 * (full ne 0)
+let passes = 1 + 4 * (full ne 0)
 let count = passes * steps
 
 * each step takes one period: the address moves at its start, and the next step's inputs a lead before its end
@@ -135,6 +136,7 @@ tran 0.1n $&stop 0 5n
 let bbm_ns = 0
 let least_step = -1
 let voids = 0
+let pass_least = vector(5)
 let k = 0
 while k lt count
   let old_v = old_channel[k]
@@ -169,6 +171,10 @@ while k lt count
     let v_old = old_level[k]
     let v_new = new_level[k]
     echo "step $&k: channel $old at $&v_old V to $new at $&v_new V, off $&off_ns ns, on $&on_ns ns, break $&gap ns"
+    let pass = floor(k / steps)
+    if k eq pass * steps | gap lt pass_least[pass]
+      let pass_least[pass] = gap
+    end
     if least_step lt 0 | gap lt bbm_ns
       let bbm_ns = gap
       let least_step = k
@@ -187,6 +193,14 @@ while k lt count
 end
 
 * a step that gives no break voids the run
+let pass = 0
+while pass lt passes
+  let v_old = old_of_pass[pass]
+  let v_new = new_of_pass[pass]
+  let gap = pass_least[pass]
+  echo "pass $&pass, old at $&v_old V and new at $&v_new V: least break $&gap ns"
+  let pass = pass + 1
+end
 if voids eq 0
   print bbm_ns least_old least_new least_old_v least_new_v least_off_ns least_on_ns
 else
