@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break compare signoff test clean
+.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare signoff test clean
 
 all: setup signoff
 
@@ -94,6 +94,15 @@ size-check:
 # break-before-make of the schematic at every corner, outside CI
 break: build/schematic/amux8.spice
 	$(PYTHON) -m switch_sizer break --corners all
+
+# every step and level pair of the switching bench against its CI subset, outside CI
+SWITCHING_FULL := build/switching-full
+
+switching-full: layout
+	signoff sim signoff/amux8.toml switching --out $(SWITCHING_FULL)/ci
+	signoff sim signoff/amux8.toml switching --at full=1 --out $(SWITCHING_FULL)/full
+	$(PYTHON) -m switch_sizer.switching compare $(SWITCHING_FULL)/ci $(SWITCHING_FULL)/full \
+		--csv $(SWITCHING_FULL)/compare.csv
 
 # model against ngspice
 compare:
