@@ -3,9 +3,23 @@ from pathlib import Path
 
 import pytest
 
+from switch_sizer import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "amux8.spice"
+
+
+def standalone(netlist, deck, corner="tt", temperature=27, models=True):
+    """the deck with the models, the netlist and the temperature that signoff would supply"""
+    title, *body = deck.splitlines()
+    library = [f'.lib "{spice.kit_library()}" {corner}'] if models else []
+    return "\n".join([title, *library, f'.include "{netlist}"', f".temp {temperature:g}", *body]) + "\n"
+
+
+def agree(first, second, tolerance):
+    """within the tolerance of the smaller figure, so the order does not matter"""
+    return abs(first - second) <= tolerance * min(first, second)
 
 
 @pytest.fixture

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import agree, standalone
 from switch_sizer import spice
-from test_isolation_bench import PORTS, standalone
+from test_isolation_bench import PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "injection.sp"
@@ -53,18 +54,12 @@ cshape shape out 1p
 
 
 def injection(netlist, folder, deck=DECK, models=True):
-    return spice.run_one("injection", standalone(netlist, deck, models), FIGURES, folder)
+    return spice.run_one("injection", standalone(netlist, Path(deck).read_text(), models=models), FIGURES, folder)
 
 
 def held_charge(netlist, folder, level):
-    deck = Path(folder) / "held.sp"
-    deck.write_text(HELD_DECK.replace("LEVEL", f"{level:.4f}"))
+    deck = HELD_DECK.replace("LEVEL", f"{level:.4f}")
     return spice.run_one("held", standalone(netlist, deck), ["held_pc"], folder)["held_pc"]
-
-
-def agree(first, second, tolerance=TOLERANCE):
-    """within the tolerance of the smaller figure, so the order does not matter"""
-    return abs(first - second) <= tolerance * min(first, second)
 
 
 def stub(folder, shape, ron=1):
@@ -80,7 +75,7 @@ def test_charge_matches_held_output(extracted_netlist, tmp_path):
     level = figures["level_v"]
     held = held_charge(extracted_netlist, tmp_path, level)
     print(f"charge_pc = {figures['charge_pc']:.4f} pC at {level:.3f} V, held output {held:.4f} pC")
-    assert agree(figures["charge_pc"], held), f"charge_pc {figures['charge_pc']} against {held} pC held"
+    assert agree(figures["charge_pc"], held, TOLERANCE), f"charge_pc {figures['charge_pc']} against {held} pC held"
 
 
 @pytest.mark.parametrize("shape, value, level", [
@@ -114,5 +109,5 @@ def test_unsettled_output_fails(tmp_path):
 
 @pytest.mark.parametrize("apart, expected", [(1.101, False), (1.099, True)])
 def test_tolerance_edge(apart, expected):
-    assert agree(0.3 * apart, 0.3) is expected
-    assert agree(0.3, 0.3 * apart) is expected
+    assert agree(0.3 * apart, 0.3, TOLERANCE) is expected
+    assert agree(0.3, 0.3 * apart, TOLERANCE) is expected

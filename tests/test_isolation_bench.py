@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import standalone
 from switch_sizer import extracted, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,15 +16,8 @@ FIGURES = ["off_db", "off_channel"]
 PORTS = "in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd vss"
 
 
-def standalone(netlist, deck, models=True):
-    """the deck with the models, the netlist and the temperature that signoff would supply"""
-    title, *body = Path(deck).read_text().splitlines()
-    library = [f'.lib "{spice.kit_library()}" tt'] if models else []
-    return "\n".join([title, *library, f'.include "{netlist}"', ".temp 27", *body]) + "\n"
-
-
 def isolation(netlist, folder, deck=DECK, models=True):
-    return spice.run_one("isolation", standalone(netlist, deck, models), FIGURES, folder)
+    return spice.run_one("isolation", standalone(netlist, Path(deck).read_text(), models=models), FIGURES, folder)
 
 
 def divider_db(coupling, output):

@@ -3,15 +3,17 @@ from pathlib import Path
 
 import pytest
 
+from conftest import standalone
 from switch_sizer import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "leakage.sp"
-NETLIST = ROOT / "build" / "extracted" / "amux8.spice"
 TGATE = ROOT / "build" / "schematic" / "tgate.spice"
 FIGURES = ["off_na", "off_channel", "off_in_v", "off_en", "out_na", "on_na"]
 VDD = 3.0
 TOLERANCE = 0.10
+CORNER = "sf"
+TEMPERATURE = 125
 
 # one channel's switch with both gates off and each bulk on its rail
 DEVICES_DECK = """* tgate off: nfet gate at 0 V, pfet gate at VDD
@@ -39,20 +41,14 @@ STAND_IN = """* amux8 of resistors and current sources
 """
 
 
-def standalone(netlist, deck, models=True):
-    """the deck with the models, the netlist and the temperature that signoff would supply at sf_125"""
-    title, *body = deck.splitlines()
-    header = [f'.lib "{spice.kit_library()}" sf'] if models else []
-    return "\n".join([title, *header, f'.include "{netlist}"', ".temp 125", *body]) + "\n"
-
-
 def bench(netlist, folder, deck=DECK, models=True):
-    return spice.run_one("leakage", standalone(netlist, Path(deck).read_text(), models), FIGURES, folder)
+    text = standalone(netlist, Path(deck).read_text(), CORNER, TEMPERATURE, models)
+    return spice.run_one("leakage", text, FIGURES, folder)
 
 
 def devices_alone(input_v, folder):
     deck = DEVICES_DECK.format(input_v=input_v, out_v=VDD - input_v)
-    return spice.run_one("devices", standalone(TGATE, deck), ["off_na"], folder)["off_na"]
+    return spice.run_one("devices", standalone(TGATE, deck, CORNER, TEMPERATURE), ["off_na"], folder)["off_na"]
 
 
 def agree(measured, reference, tolerance=TOLERANCE):
@@ -78,10 +74,9 @@ def stand_in(folder, extra=(), bare=()):
 
 
 @pytest.fixture
-def netlist():
-    assert NETLIST.is_file(), f"no extracted netlist at {NETLIST}: run signoff extract signoff/amux8.toml amux8"
+def netlist(extracted_netlist):
     assert TGATE.is_file(), f"no switch netlist at {TGATE}: run make schematic"
-    return NETLIST
+    return extracted_netlist
 
 
 def test_off_leakage_is_the_devices_alone(netlist, tmp_path):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import agree, standalone
 from switch_sizer import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,12 +41,6 @@ print resistance
 """
 
 
-def standalone(netlist, deck):
-    """the deck with the models, the netlist and the temperature that signoff would supply"""
-    title, *body = deck.splitlines()
-    return "\n".join([title, f'.lib "{spice.kit_library()}" tt', f'.include "{netlist}"', ".temp 27", *body]) + "\n"
-
-
 def spot_noise(netlist, folder, deck=DECK):
     return spice.run_one("noise", standalone(netlist, Path(deck).read_text()), ["spot_nv"], folder)["spot_nv"]
 
@@ -54,17 +49,12 @@ def resistance(netlist, folder):
     return spice.run_one("ron", standalone(netlist, RESISTANCE_DECK), ["resistance"], folder)["resistance"]
 
 
-def agree(first, second, tolerance=TOLERANCE):
-    """within the tolerance of the smaller figure, so the order does not matter"""
-    return abs(first - second) <= tolerance * min(first, second)
-
-
 def test_spot_noise_is_4ktr(extracted_netlist, tmp_path):
     measured = spot_noise(extracted_netlist, tmp_path)
     ohms = resistance(extracted_netlist, tmp_path)
     expected = 1e9 * math.sqrt(4 * BOLTZMANN * KELVIN * ohms)
     print(f"spot_nv = {measured:.4f}, sqrt(4kTR) = {expected:.4f} nV/sqrt(Hz), R = {ohms:.2f} Ohm")
-    assert agree(measured, expected), f"spot_nv {measured} against sqrt(4kTR) {expected} with R {ohms} Ohm"
+    assert agree(measured, expected, TOLERANCE), f"spot_nv {measured} against sqrt(4kTR) {expected} with R {ohms} Ohm"
 
 
 def test_missing_drive_fails(extracted_netlist, edited_copy, tmp_path):
@@ -75,5 +65,5 @@ def test_missing_drive_fails(extracted_netlist, edited_copy, tmp_path):
 
 @pytest.mark.parametrize("apart, expected", [(1.051, False), (1.049, True)])
 def test_tolerance_edge(apart, expected):
-    assert agree(2.0 * apart, 2.0) is expected
-    assert agree(2.0, 2.0 * apart) is expected
+    assert agree(2.0 * apart, 2.0, TOLERANCE) is expected
+    assert agree(2.0, 2.0 * apart, TOLERANCE) is expected

@@ -8,7 +8,6 @@ from switch_sizer import ron, spice, switch, fit, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "build" / "schematic" / "amux8.spice"
-NETLIST = ROOT / "build" / "extracted" / "amux8.spice"
 
 
 def curve(levels, peak_v, peak_ohm=1000.0, width_v=0.2, floor_ohm=50.0):
@@ -165,13 +164,12 @@ def test_sweep_mode_reads_as_the_kits_hspice_mode(tmp_path):
             assert ours[index] == pytest.approx(theirs[index], rel=3e-4), f"channel {channel} currents"
 
 
-def test_mismatch_search_matches_a_dense_sweep_of_the_same_draw(tmp_path):
+def test_mismatch_search_matches_a_dense_sweep_of_the_same_draw(extracted_netlist, tmp_path):
     """one ss -40 C draw at 2.7 V: each channel's peak from the centred search and from 5 mV steps over 0 to VDD"""
-    assert NETLIST.is_file(), f"no extracted netlist at {NETLIST}: run make build/extracted/amux8.spice"
     vdd = 2.7
     levels = ron.centred_levels(ron.predicted_peak_v("ss_m40", vdd, ROOT / ron.LIMITS, ROOT / ron.TABLES,
                                                      ROOT / ron.SIZES), vdd)
-    text = ron.deck(ss_m40_header(tmp_path, "ss_mm", seed=11), NETLIST, vdd, levels, "ron_mc against a dense sweep")
+    text = ron.deck(ss_m40_header(tmp_path, "ss_mm", seed=11), extracted_netlist, vdd, levels, "ron_mc against a dense sweep")
     dense = []
     for channel in range(ron.CHANNELS):
         dense += [*(f"alter va{bit} dc = {vdd * ((channel >> bit) & 1):g}" for bit in range(3)),
