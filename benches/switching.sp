@@ -133,6 +133,8 @@ end
 tran 0.1n $&stop 0 5n
 
 * every step: the old channel's current falls below a tenth of its settled value, the new one's rises above a tenth
+let point = vector(length(time))
+let last_point = length(time) - 1
 let bbm_ns = 0
 let least_step = -1
 let voids = 0
@@ -152,18 +154,30 @@ while k lt count
   let old_earlier = 0
   let new_settled = 0
   let new_earlier = 0
-  let off_at = -1
-  let on_at = -1
+  let off_at = 0
+  let on_at = 0
   meas tran old_settled find i(vi$old) at=$&old_at > /dev/null
   meas tran old_earlier find i(vi$old) at=$&old_earlier_at > /dev/null
   meas tran new_settled find i(vi$new) at=$&new_at > /dev/null
   meas tran new_earlier find i(vi$new) at=$&new_earlier_at > /dev/null
   let old_share = i(vi$old) / old_settled
   let new_share = i(vi$new) / new_settled
-  meas tran off_at when old_share=$&share fall=1 td=$&at > /dev/null
-  meas tran on_at when new_share=$&share rise=1 td=$&at > /dev/null
+
+  * the old channel is off from its first fall below a tenth, the new one on from its last rise above a tenth;
+  * the address edge couples into the new input a current that can cross a tenth well before the channel conducts
+  let inside = (time gt at) & (time lt new_earlier_at)
+  let fall = vecmin(point + last_point * (1 - inside * (old_share lt share)))
+  let rise = vecmax(point * inside * (new_share lt share))
+  let first_rise = vecmin(point + last_point * (1 - inside * (new_share ge share)))
+  let crossed = fall lt last_point & fall gt 0 & rise gt 0 & rise lt last_point
+  if crossed
+    let crossed = inside[rise + 1] & old_share[fall - 1] ge share & new_share[rise + 1] ge share
+  end
+  if crossed
+    let off_at = time[fall - 1] + (share - old_share[fall - 1]) * (time[fall] - time[fall - 1]) / (old_share[fall] - old_share[fall - 1])
+    let on_at = time[rise] + (share - new_share[rise]) * (time[rise + 1] - time[rise]) / (new_share[rise + 1] - new_share[rise])
+  end
   let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled)
-  let crossed = off_at gt at & off_at lt new_earlier_at & on_at gt at & on_at lt new_earlier_at
   if settled & crossed
     let gap = (on_at - off_at) / 1n
     let off_ns = (off_at - at) / 1n
@@ -171,6 +185,10 @@ while k lt count
     let v_old = old_level[k]
     let v_new = new_level[k]
     echo "step $&k: channel $old at $&v_old V to $new at $&v_new V, off $&off_ns ns, on $&on_ns ns, break $&gap ns"
+    if first_rise lt rise
+      let early_ns = (time[first_rise] - at) / 1n
+      echo "step $&k: the new current first passed a tenth $&early_ns ns after the step and fell back before the channel turned on"
+    end
     let pass = floor(k / steps)
     if k eq pass * steps | gap lt pass_least[pass]
       let pass_least[pass] = gap
@@ -186,7 +204,7 @@ while k lt count
       let least_on_ns = (on_at - at) / 1n
     end
   else
-    echo "step $&k from channel $old to $new gives no break: old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, crossings at $&off_at s and $&on_at s after a step at $&at s"
+    echo "step $&k from channel $old to $new gives no break: old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, no crossings inside the step or a current not settled"
     let voids = voids + 1
   end
   let k = k + 1
@@ -220,7 +238,10 @@ let mark = 0.9
 alter rload 300
 alter cload 35p
 alter vmid dc = 0
-compose flat values 0 2.0 1n 2.0
+let flat = vector(4)
+let flat[1] = source_v
+let flat[2] = 1n
+let flat[3] = source_v
 foreach channel 0 1 2 3 4 5 6 7
   alter @vi{$channel}[pwl] = flat
 end
