@@ -69,7 +69,7 @@ Break-before-make
 
 ``break_delay`` is two inverters of long-channel devices in series, so delb\ *k* is a delayed copy of selb\ *k*. The channel's enable is on\ *k* = ``nor2``\ (selb\ *k*, delb\ *k*), the AND of the decoded select and its delayed copy. When selb\ *k* rises, on\ *k* falls through one gate. When selb\ *k* falls, on\ *k* rises only after delb\ *k* has fallen too. A decode glitch shorter than the delay never turns a channel on.
 
-The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents (the old one below 10 % of its settled value, the new one above 10 % of its settled value). The plan asks for at least 2 ns of break at ff -40 C on the least break. On the committed schematic, ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores.
+The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents (the old one below 10 % of its settled value, the new one above 10 % of its settled value). The plan asks for at least 2 ns of break at ff -40 C on the least break. On the committed schematic, ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores. On the extracted block the switching bench reads a least break of 6.84 ns at ff -40 C and 7.47 to 13.75 ns at the other 14 corners, with the old channel off 2.52 ns and the new one on 9.36 ns after the step at ff -40 C (section "Benches").
 
 Gate drivers
 ~~~~~~~~~~~~
@@ -228,6 +228,11 @@ Benches
      - charge_pc, the largest magnitude of 10 pF times the output's step, and level_v, its level
      - charge_injection
      - 129 to 149 s
+   * - switching
+     - en high, every input from its own source, the output held by 100 Ohm to VDD/2; the address stepped with 0.1 ns edges along a walk of the 20 steps between neighbouring and between opposite channels, both inputs of a step at VDD, one 45 ns period a step in a chained transient, ``.option klu method=gear trtol=4``; then en switching channels 0 and 7 into 300 Ohm and 35 pF to ground with the inputs at 2.0 V
+     - bbm_ns, the least break, with its step, levels and crossings; t_on_ns and t_off_ns, the greater of channels 0 and 7
+     - break_before_make
+     - 34 to 37 s
 
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
@@ -286,7 +291,120 @@ The injection bench addresses channel 0, loads out with 10 pF and holds every ot
 
 ``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. The cause is not analysed. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on the same read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists.
+The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, which takes each of the 20 steps between neighbouring channels and between opposite channels once. Each step takes one 45 ns period of a chained transient. The three address bits move together with 0.1 ns edges at the start of the period, the old channel's input current is read 0.2 ns before the edge and the new channel's 12.2 ns before the end of the period, and each reading must lie within 1 % of the current 3 ns (old) or 5 ns (new) earlier. The old channel is off from the first time its current falls below a tenth of its reading, the new one is on from the last time its current rises above a tenth of its reading, both inside the period, and the step's break runs from the one to the other, so an overlap is negative. A step with a crossing missing from its period or with an unsettled current gives no break, and the deck then prints no bbm_ns, so the row fails. bbm_ns is the least break over the steps, and least_old, least_new, least_old_v, least_new_v, least_off_ns and least_on_ns give its step, its levels and its two crossings after the edge. The deck prints each step's break and each pass's least in the run's log.
+
+In CI the walk runs once with every input at VDD. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at 0 V and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V, and each input moves 12 ns before its step. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges, and it carries 47 fingers, so it moves more slowly than the nfet gate. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise. A new input at 0 V conducts through the nfet alone, which waits for g to rise by a threshold. An old input at VDD conducts until gb has risen to within a threshold of VDD, while an old input at 0 V stops once g, which falls quickly after gb passes the second inverter's switching point, drops below a threshold. So a new input at VDD turns on first and an old input at VDD turns off last, and the pair at VDD holds the least break of every step. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, and the old one stops when gb is still below about 1 V, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
+
+``make switching-full`` on commit 513faca ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 8 minutes 5 seconds on 8 cores for the second. The two least breaks were equal at every corner, since the pass at VDD came first in both runs and held the least. The table gives the least of the four passes left out, which was the pass with the old input at VDD and the new at 0 V at every corner. In that run the new channel's turn-on of a step differed by at most 0.098 ns between the two passes with its input at the same level, and the old channel's turn-off by at most 0.009 ns. Over every step and corner a new input at 0 V turned on at least 0.337 ns after one at VDD, and an old input at VDD turned off at least 0.426 ns after one at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - corner
+     - least break
+     - its step
+     - least left out
+     - margin
+     - t_on, t_off
+   * - ff -40 C
+     - 6.839 ns
+     - 0 to 1
+     - 7.191 ns
+     - 0.352 ns
+     - 19.42, 2.39 ns
+   * - ff 27 C
+     - 8.681 ns
+     - 0 to 1
+     - 9.117 ns
+     - 0.436 ns
+     - 21.96, 2.58 ns
+   * - ff 125 C
+     - 10.931 ns
+     - 2 to 3
+     - 11.448 ns
+     - 0.517 ns
+     - 24.97, 2.85 ns
+   * - fs -40 C
+     - 7.466 ns
+     - 0 to 1
+     - 7.843 ns
+     - 0.377 ns
+     - 20.20, 2.47 ns
+   * - fs 27 C
+     - 9.522 ns
+     - 0 to 1
+     - 9.938 ns
+     - 0.416 ns
+     - 23.12, 2.66 ns
+   * - fs 125 C
+     - 12.000 ns
+     - 0 to 1
+     - 12.544 ns
+     - 0.544 ns
+     - 26.57, 2.97 ns
+   * - sf -40 C
+     - 7.958 ns
+     - 0 to 1
+     - 8.317 ns
+     - 0.359 ns
+     - 22.97, 2.48 ns
+   * - sf 27 C
+     - 10.024 ns
+     - 2 to 3
+     - 10.455 ns
+     - 0.431 ns
+     - 25.67, 2.66 ns
+   * - sf 125 C
+     - 12.481 ns
+     - 0 to 1
+     - 13.028 ns
+     - 0.548 ns
+     - 28.61, 2.93 ns
+   * - ss -40 C
+     - 8.701 ns
+     - 2 to 3
+     - 9.094 ns
+     - 0.393 ns
+     - 24.19, 2.54 ns
+   * - ss 27 C
+     - 10.995 ns
+     - 0 to 1
+     - 11.432 ns
+     - 0.437 ns
+     - 26.90, 2.74 ns
+   * - ss 125 C
+     - 13.752 ns
+     - 2 to 3
+     - 14.284 ns
+     - 0.531 ns
+     - 30.40, 3.04 ns
+   * - tt -40 C
+     - 7.690 ns
+     - 2 to 3
+     - 8.051 ns
+     - 0.360 ns
+     - 21.54, 2.46 ns
+   * - tt 27 C
+     - 9.751 ns
+     - 4 to 5
+     - 10.171 ns
+     - 0.420 ns
+     - 24.26, 2.65 ns
+   * - tt 125 C
+     - 12.219 ns
+     - 2 to 3
+     - 12.765 ns
+     - 0.546 ns
+     - 27.58, 2.94 ns
+
+The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting.
+
+Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks, an early displacement current and the enable times.
+
+After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
+
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s.
 
 The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
 
@@ -334,6 +452,11 @@ The same sign-off read the figures below. Each margin is taken against the limit
      - 684.8 %, missed
      - ss -40 C
      - 441.6 % at ff 27 C
+   * - break_before_make (``make switching-full`` on commit 513faca)
+     - 1 ns
+     - 6.839 ns (5.8 ns over)
+     - ff -40 C
+     - 13.752 ns at ss 125 C
    * - decode
      - 0
      - 0
@@ -342,4 +465,4 @@ The same sign-off read the figures below. Each margin is taken against the limit
 
 At ss -40 C and 2.7 V the peak lies at 1.365 V on every channel, and it falls by about 2.9 Ohm from channel 0 to each next channel up to 1069.0 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus. The sizer predicted 1138 Ohm there with its 50 Ohm wiring allowance. The flatness row misses because the least on-resistance, with the input at a rail, is 34 to 72 Ohm over the channels and corners at 3.0 V, against a peak of 294 to 467 Ohm.
 
-The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-offs of commits 20f47ba, e98179b and b4ccc45 it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.
+The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-offs of commits 20f47ba, e98179b and b4ccc45 it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. The fault ``no_break_delay`` plants ``tests/faults/no_break_delay.patch``, which takes the b input of every channel's ``nor2`` from selb\ *k* in place of delb\ *k* in the schematic and in the layout, so that each channel turns on as fast as it turns off, and must fail break_before_make. In a run of the faults alone on commit 975b33c (``signoff run signoff/amux8.toml --only faults``, stopped once this fault had run), break_before_make read -0.56 to -1.05 ns at all 15 corners, the least at fs 125 C, and the fault's build and 15 runs took 14 minutes on one core while ``make switching-full`` ran on the others. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.

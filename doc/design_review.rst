@@ -31,7 +31,7 @@ First review
      - A switching bench with a 300 Ohm and 35 pF load that reads break-before-make from the output voltage never sees a 2 ns break cross 80 % of the settled output, and shows a 2 ns overlap as it shows a 2 ns break.
      - high
      - bbm_ns is taken from the two channels' currents, with different input levels and a 100 Ohm load. An overlap gives a negative figure and a step with no crossing voids the run. The delay must leave 2 ns at ff -40 C, and a fault bypasses it.
-     - switching bench at 15 corners and fault no_break_delay (open, step 5); the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` reads a stand-in of known timing
+     - switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, ``make switching-full`` on commit 513faca), and fault no_break_delay, which read -0.56 to -1.05 ns at every corner; the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` and ``tests/test_switching_bench.py`` read stand-ins of known timing
    * - R4
      - The ron bench at 10 mV steps over eight channels took 66 s a run, and the plan ran it about 137 times, over 150 CPU-minutes against 27 minutes of budget.
      - high
@@ -64,7 +64,7 @@ Second review
      - Break-before-make is measured with the old input at 2.0 V and the new at 1.0 V. With the old input at VDD its pfet conducts until its gate is about 1 V higher, and with the new input at 0 V its nfet starts about 1 V lower, so with rail inputs the break is about 1 ns shorter. A bench reading of 1.3 ns could pass the 1 ns row while the real break is 0.3 ns.
      - high
      - The switching bench also runs every combination of 0 and VDD on the old and new inputs and reports the least break over all. The break-before-make delay is sized for 2 ns at ff -40 C on that least break.
-     - ``switch-sizer break`` on the schematic (every combination of 0 and VDD and the plan's pair; least 4.52 ns at ff -40 C, both inputs at VDD) and ``tests/test_bbm.py``; switching bench (open, step 5); probe run below
+     - ``switch-sizer break`` on the schematic (every combination of 0 and VDD and the plan's pair; least 4.52 ns at ff -40 C, both inputs at VDD) and ``tests/test_bbm.py``; the switching bench runs the pair at VDD in CI and every pair in ``make switching-full``, where the pair at VDD held the least at all 15 corners, 0.35 to 0.55 ns under the others (amux8 reference, section "Benches"); probe run below
    * - S3
      - ``make compare`` checks only on-resistance and noise, at the 3.0 V corners, so leakage, off capacitance, injected charge, mismatch spread and the binding 2.7 V peak are never compared with a simulation. Leakage is not proportional to the nfet width: a per-um figure taken from a 13 um gate predicts too little for a 6.5 um one.
      - high
@@ -110,7 +110,7 @@ The first sizing with the abrupt-edge bound of injected charge (half of each cha
      - Slow drivers cost break-before-make, most at the slow corners. With zero delay the break of a gate whose drivers were slowed read -2.22 ns at ff -40 C and -4.86 ns at ss 125 C.
      - high
      - The delay is sized with the real drivers on the least break over every rail combination at all 15 corners, not at ff -40 C alone.
-     - ``switch-sizer break`` at all 15 corners on the schematic with the real drivers (least 4.52 ns at ff -40 C, 9.81 ns at ss 125 C); switching bench at 15 corners and fault no_break_delay (open, step 5)
+     - ``switch-sizer break`` at all 15 corners on the schematic with the real drivers (least 4.52 ns at ff -40 C, 9.81 ns at ss 125 C); switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, 13.75 ns at ss 125 C) and fault no_break_delay
    * - I4
      - Only the pfet gate's edge matters for this gate. A 0.1 ns nfet-gate edge with a 2 ns pfet-gate edge raised the worst charge by at most 2 %.
      - medium
@@ -162,7 +162,7 @@ The drawn block was given, as its schematic netlist with the requirements and th
      - The planned checks cannot see A1 or A2. The switching bench as written steps the address with sharp edges and read 4.52 ns at ff -40 C, and a static decode at the rails reads no error.
      - medium
      - The switching bench gains a case with a 1 us address ramp on each bit in both directions at ff -40 C and at 3.6 V, and a DC sweep of each bit must find no level at which two channels conduct, with a fault that removes the Schmitt trigger. Open until the fix of A1 is built.
-     - ``tests/test_address_edges.py`` for now; switching bench (open, step 5)
+     - ``tests/test_address_edges.py`` for now; the 1 us ramps join the switching bench with the Schmitt triggers (open)
    * - A4
      - A skew or glitch of the address longer than the delay lets an unaddressed channel conduct. From channel 3 to 4 with a2 late by 8 ns, channel 0 reached its full current for 3.35 ns, and a 4.5 ns pulse on a0 at 3.6 V brought channel 1 to 0.79 of its settled current. A 2 ns glitch on the address holds the selected channel off for about 6 ns.
      - low
@@ -172,7 +172,7 @@ The drawn block was given, as its schematic netlist with the requirements and th
      - Near VDD/2 the 10 % current threshold is crossed by the charge that the gate edge pushes through the input source, before the new channel conducts. With inputs of 1.55 V and 1.45 V at ff -40 C the break reads 3.88 ns, against 4.52 ns at the bench levels. At the rail levels the break is 4.52 ns (VDD and VDD), 4.84 ns (0 and VDD) and 5.42 ns at 2.0 V and 1.0 V, so rail inputs shorten it by about 0.9 ns, not 1.2 ns as the plan says.
      - low
      - The bench levels stay as planned, since the error makes the figure shorter.
-     - switching bench (open, step 5)
+     - switching bench; the bench takes the new channel's last rise above a tenth, because in ``make switching-full`` on commit 975b33c the address edge's displacement current into a new input at 1.0 V passed a tenth 0.11 ns after the step from channel 7 to 0 at ss 27 C and the first rise read an overlap of 0.87 ns (amux8 reference, section "Benches")
 
 What held when checked: with 0.2 ns edges the least break over 26 steps was 4.52 ns at ff -40 C and 10.25 ns at ss 125 C at 3.0 V, 3.32 ns at ff -40 C and 3.6 V and 5.50 ns at ff -40 C and 2.7 V, and no step missed a crossing. An address that changes back before the delay has run out, en falling with an a0 step and a 0.3 ns pulse on en left no overlap. With the real drivers and en falling, the injected charge was at most 0.252 pC at 3.0 V (ff 125 C, input 2.5 V) and 0.304 pC at 3.6 V. Leakage at 125 C was at most 7.89 nA at 3.0 V and 9.33 nA at 3.6 V, without the junctions that extraction adds. The peak on-resistance was at most 437 Ohm at 3.0 V and 1209 Ohm at 2.7 V, the noise at most 2.13 nV per root hertz, the off-isolation at least 94.5 dB, and a static decode found no error at any corner.
 
@@ -194,7 +194,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The benches as first planned cost about 15 CPU-hours per CI run on the rc extraction of 16011 resistors: 80 ms a dc point, 69 s an 80 ns transient with the default solver, 8 to 12 s to load, a 25-level injection sweep, every switching step at every level pair, and 1200 ron_mc runs.
      - high
      - Cost rules and a CPU allowance for each bench. Transient decks set ``.option klu``. One run per corner holds every case of a bench. The layout is made to extract to fewer resistors.
-     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the ron and ron_mc decks leave ngspice's HSPICE mode, in which every dc point was an operating point from scratch, and the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron_mc, leakage and injection runs are over their allowances of 13 s, 15 s and 100 s (``signoff/pending``)
+     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the ron and ron_mc decks leave ngspice's HSPICE mode, in which every dc point was an operating point from scratch, and the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron_mc, leakage and injection runs are over their allowances of 13 s, 15 s and 100 s (``signoff/pending``); the switching bench keeps its 20 steps in one chained transient with gear integration and takes 34 to 37 s of CPU a run against 60 s
    * - C2
      - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
      - high
@@ -219,7 +219,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The least break of the committed schematic is on the step from channel 4 to 5, because a0's true literal decodes before its complement releases. Schmitt triggers that give the complement first reverse that order, so a CI subset argued on today's block would miss the new least break.
      - medium
      - The CI switching bench may drop level combinations but never an address step, and ``make switching-full`` runs whenever the address path changes.
-     - switching bench and ``make switching-full`` (open, step 5)
+     - switching bench and ``make switching-full``, which must be run again whenever the address path, the gate drivers or the switch change; on commit 513faca the CI subset and every step and level pair agreed exactly at all 15 corners (amux8 reference, section "Benches")
    * - B5
      - At sf 125 C the committed gate leaks 7.33, 8.02, 8.73 and 9.47 nA at 2.7, 3.0, 3.3 and 3.6 V, so a gate accepted at the 15 % margin at 3.0 V reaches the 10 nA limit at 3.6 V. A single worst-case supply on the command line judges leakage and charge at the low end of a sagging rail, where both are least, and a supply above the fitted grid is used without notice.
      - medium

@@ -13,8 +13,9 @@ TOLERANCE_NS = 0.1
 BENCH = "switching"
 FIGURES = ("bbm_ns", "least_old", "least_new", "least_old_v", "least_new_v", "least_off_ns", "least_on_ns")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PASS = re.compile(rf"^pass (\d+), old at ({NUMBER}) V and new at ({NUMBER}) V: least break ({NUMBER}) ns$", re.M)
 CSV_COLUMNS = ("corner", "ci_bbm_ns", "full_bbm_ns", "difference_ns", "ci_step", "full_step", "ci_levels_v",
-               "full_levels_v", "agrees")
+               "full_levels_v", "left_out_ns", "left_out_levels_v", "agrees")
 
 
 class SwitchingError(ValueError):
@@ -30,6 +31,7 @@ class Least:
     v_new: float
     off_ns: float
     on_ns: float
+    passes: tuple = ()
 
     @property
     def step(self):
@@ -38,6 +40,12 @@ class Least:
     @property
     def levels(self):
         return f"{self.v_old:g} -> {self.v_new:g}"
+
+    def left_out(self):
+        """the least break of the passes after the first, with their levels"""
+        if len(self.passes) < 2:
+            raise SwitchingError("the run holds one pass, so it left no level pair out")
+        return min(self.passes[1:], key=lambda one: one[2])
 
 
 def read_log(path):
@@ -59,8 +67,9 @@ def read_log(path):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SwitchingError(f"{path}: no {', '.join(missing)} printed, so the run gave no least break")
+    passes = [(float(old), float(new), float(gap)) for _, old, new, gap in PASS.findall(path.read_text(errors="replace"))]
     return Least(found["bbm_ns"], round(found["least_old"]), round(found["least_new"]), found["least_old_v"],
-                 found["least_new_v"], found["least_off_ns"], found["least_on_ns"])
+                 found["least_new_v"], found["least_off_ns"], found["least_on_ns"], tuple(passes))
 
 
 def read_runs(out, corners):
@@ -98,17 +107,22 @@ def write_csv(path, rows):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(CSV_COLUMNS)
         for corner, ci, full, same in rows:
+            v_old, v_new, gap = full.left_out()
             writer.writerow([corner, f"{ci.bbm_ns:.4f}", f"{full.bbm_ns:.4f}", f"{ci.bbm_ns - full.bbm_ns:.4f}",
-                             ci.step, full.step, ci.levels, full.levels, "yes" if same else "no"])
+                             ci.step, full.step, ci.levels, full.levels, f"{gap:.4f}", f"{v_old:g} -> {v_new:g}",
+                             "yes" if same else "no"])
 
 
 def compare_command(args):
     corners = list(fit.corners(args.limits))
     rows = compare(read_runs(args.ci, corners), read_runs(args.full, corners), corners, args.tolerance)
-    print(f"{'corner':8} {'CI ns':>8} {'full ns':>8} {'diff ns':>8}  CI step, levels  /  full step, levels")
+    print(f"{'corner':8} {'CI ns':>8} {'full ns':>8} {'diff ns':>8} {'left out':>9}  CI step, levels  /  full step, "
+          "levels  /  levels of the least pass left out")
     for corner, ci, full, same in rows:
-        print(f"{corner:8} {ci.bbm_ns:8.3f} {full.bbm_ns:8.3f} {ci.bbm_ns - full.bbm_ns:+8.3f}  "
-              f"{ci.step} at {ci.levels} V  /  {full.step} at {full.levels} V{'' if same else '  DIFFERS'}")
+        v_old, v_new, gap = full.left_out()
+        print(f"{corner:8} {ci.bbm_ns:8.3f} {full.bbm_ns:8.3f} {ci.bbm_ns - full.bbm_ns:+8.3f} {gap:9.3f}  "
+              f"{ci.step} at {ci.levels} V  /  {full.step} at {full.levels} V  /  {v_old:g} -> {v_new:g} V"
+              f"{'' if same else '  DIFFERS'}")
     if args.csv:
         write_csv(args.csv, rows)
     apart = [corner for corner, _, _, same in rows if not same]

@@ -5,10 +5,13 @@ import pytest
 from switch_sizer import switching
 
 CORNERS = ["tt_27", "ff_m40"]
+LEFT_OUT = [(0, 3, 11.6), (0, 0, 12.0), (3, 0, 11.4), (2, 1, 12.7)]
 
 
-def log_text(bbm_ns, old=4, new=5, extra=""):
-    return (f"pass 0, old at 3 V and new at 3 V: least break {bbm_ns} ns\n"
+def log_text(bbm_ns, old=4, new=5, extra="", left_out=()):
+    passes = [(3, 3, bbm_ns), *left_out]
+    return ("".join(f"pass {index}, old at {v_old} V and new at {v_new} V: least break {gap} ns\n"
+                    for index, (v_old, v_new, gap) in enumerate(passes)) +
             f"bbm_ns = {bbm_ns}\nleast_old = {old}\nleast_new = {new}\nleast_old_v = 3\nleast_new_v = 3\n"
             f"least_off_ns = 2.5\nleast_on_ns = {bbm_ns + 2.5}\nt_on_ns = 20\n{extra}")
 
@@ -18,7 +21,7 @@ def runs(folder, figures, suffix=""):
     for corner, text in figures.items():
         path = Path(folder) / "spec" / "switching" / f"{corner}{suffix}" / "run.log"
         path.parent.mkdir(parents=True)
-        path.write_text(text if isinstance(text, str) else log_text(text))
+        path.write_text(text if isinstance(text, str) else log_text(text, left_out=LEFT_OUT if suffix else ()))
     return folder
 
 
@@ -90,3 +93,20 @@ def test_command_fails_when_the_full_run_differs(tmp_path, ci, full, status):
     assert switching.main(["compare", str(tmp_path / "ci"), str(tmp_path / "full"), "--limits", str(limits),
                            "--csv", str(table)]) == status
     assert table.read_text().splitlines()[2].startswith(f"ff_m40,{ci:.4f},{full:.4f}")
+
+
+@pytest.mark.parametrize("left_out, expected", [
+    ([(0, 3, 11.6), (3, 0, 11.4)], (3.0, 0.0, 11.4)),
+    ([(3, 0, 11.4), (0, 3, 11.6)], (3.0, 0.0, 11.4)),
+])
+def test_least_pass_left_out_in_either_order(tmp_path, left_out, expected):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(11.0, left_out=left_out))
+    assert switching.read_log(path).left_out() == expected
+
+
+def test_run_of_one_pass_left_nothing_out(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(11.0))
+    with pytest.raises(switching.SwitchingError, match="left no level pair out"):
+        switching.read_log(path).left_out()
