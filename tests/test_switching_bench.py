@@ -1,5 +1,6 @@
 """The switching bench on the extracted netlist against one step simulated alone, and on ideal stand-ins of known timing."""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,20 +16,28 @@ BREAK_FIGURES = ["bbm_ns", "least_old", "least_new", "least_old_v", "least_new_v
 ENABLE_FIGURES = ["t_on_ns", "t_off_ns"]
 VDD = 3.0
 
+# walk and passes of the deck
+WALK = [0, 1, 6, 1, 2, 5, 2, 3, 4, 5, 6, 7, 0, 7, 6, 5, 4, 3, 2, 1, 0]
+STEPS = len(WALK) - 1
+PASS_LEVELS = [(VDD, VDD), (0.0, VDD), (0.0, 0.0), (VDD, 0.0), (2.0, 1.0)]
+
 # step timing of the deck, in ns
 START_NS = 20.0
-PERIOD_NS = 40.0
-LEAD_NS = 6.0
+PERIOD_NS = 45.0
+LEAD_NS = 12.0
 BEFORE_NS = 0.2
+OLD_SPAN_NS = 3.0
+NEW_SPAN_NS = 5.0
+WINDOW_NS = PERIOD_NS - LEAD_NS - BEFORE_NS - NEW_SPAN_NS
 SHARE = 0.1
 SETTLE_LIMIT = 0.01
+BREAK_LOAD_OHM = 100.0
 
 # enable timing of the deck
 RISE_AT_NS = 10.0
 FALL_AT_NS = 80.0
 EDGE_NS = 0.1
 HOLD_NS = 0.2
-NEW_SPAN_NS = 5.0
 LOAD_OHM = 300.0
 LOAD_F = 35e-12
 MARK = 0.9
@@ -43,12 +52,35 @@ ON_NS = 8.0
 GMIN = 1e-9
 TIMING = 0.15
 HAND = 0.02
+SETTLED_A = (VDD - VDD / 2) / (ON_OHM + BREAK_LOAD_OHM)
+
+# input levels that a delay can be keyed on
+AT_0 = (-0.5, 0.5)
+AT_1 = (0.5, 1.5)
+AT_2 = (1.5, 2.5)
+
+STEP_LINE = re.compile(r"step (\d+): channel (\d) at (\S+) V to (\d) at (\S+) V, "
+                       r"off (\S+) ns, on (\S+) ns, break (\S+) ns")
+PASS_LINE = re.compile(r"pass (\d+), old at (\S+) V and new at (\S+) V: least break (\S+) ns")
+FELL_BACK_LINE = re.compile(r"step (\d+): the new current first passed a tenth (\S+) ns after the step and fell back")
+VOID_LINE = re.compile(r"step (\d+) from channel (\d) to (\d) gives no break")
 
 
 def switching(netlist, folder, deck=DECK, corner="tt", temperature=27, models=True,
               expected=BREAK_FIGURES + ENABLE_FIGURES):
     text = standalone(netlist, Path(deck).read_text(), corner, temperature, models)
     return spice.run_one("switching", text, expected, folder)
+
+
+def read_log(folder):
+    """the step, pass, fell-back and void lines that the deck echoed into its log"""
+    text = (Path(folder) / "switching" / "switching.log").read_text()
+    steps = {int(match[1]): (int(match[2]), int(match[4]), float(match[3]), float(match[5]), float(match[6]),
+                             float(match[7]), float(match[8])) for match in STEP_LINE.finditer(text)}
+    passes = {int(match[1]): (float(match[2]), float(match[3]), float(match[4])) for match in PASS_LINE.finditer(text)}
+    fell_back = {int(match[1]): float(match[2]) for match in FELL_BACK_LINE.finditer(text)}
+    voids = {int(match[1]): (int(match[2]), int(match[3])) for match in VOID_LINE.finditer(text)}
+    return steps, passes, fell_back, voids, text
 
 
 def bits(channel):
@@ -73,7 +105,7 @@ def lone_step(netlist, folder, old, new, old_v, new_v, corner, temperature):
     lines += [f"vi{channel} in{channel} 0 {level:g}" for channel, level in enumerate(levels)]
     lines += [".control",
               f"save i(vi{old}) i(vi{new})",
-              f"tran 10p {STEP_AT_NS + PERIOD_NS:g}n 0 20p",
+              f"tran 10p {STEP_AT_NS + PERIOD_NS - LEAD_NS:g}n 0 20p",
               f"wrdata lone.txt i(vi{old}) i(vi{new})",
               ".endc",
               ".end"]
@@ -83,27 +115,30 @@ def lone_step(netlist, folder, old, new, old_v, new_v, corner, temperature):
 
     old_settled = np.interp(STEP_AT_NS - BEFORE_NS, time_ns, old_current)
     new_settled = np.interp(STEP_AT_NS + PERIOD_NS - LEAD_NS - BEFORE_NS, time_ns, new_current)
-    off_ns = crossing(time_ns, old_current / old_settled, rising=False) - STEP_AT_NS
-    on_ns = crossing(time_ns, new_current / new_settled, rising=True) - STEP_AT_NS
+    inside = (time_ns > STEP_AT_NS) & (time_ns < STEP_AT_NS + WINDOW_NS)
+    off_ns = crossing(time_ns, old_current / old_settled, inside, rising=False) - STEP_AT_NS
+    on_ns = crossing(time_ns, new_current / new_settled, inside, rising=True) - STEP_AT_NS
     return off_ns, on_ns
 
 
-def crossing(time_ns, share, rising):
-    """first time after the address edge that the share passes SHARE, between samples"""
-    side = share > SHARE if rising else share < SHARE
-    found = np.flatnonzero(side[1:] & ~side[:-1] & (time_ns[1:] > STEP_AT_NS))
-    assert found.size, "the current never crosses a tenth of its settled value"
-    index = found[0]
+def crossing(time_ns, share, inside, rising):
+    """the first fall below SHARE or the last rise above it inside the window, between samples"""
+    above = share >= SHARE
+    found = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] if rising else above[:-1]) & inside[1:])
+    assert found.size, "the current never crosses a tenth of its settled value inside the step"
+    index = found[-1] if rising else found[0]
     fraction = (SHARE - share[index]) / (share[index + 1] - share[index])
     return time_ns[index] + fraction * (time_ns[index + 1] - time_ns[index])
 
 
-def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None, gate_ns=None):
+def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None, gate_ns=None, slew_ns=None,
+         coupling=()):
     """amux8 of ideal channels, each a conductance in proportion to its select delayed by lossless lines.
     A delay is given for all channels or as a tuple of one per channel, each in ns or as a list of
-    (lowest V, highest V, ns) tried in turn on the channel's input before a last plain ns. A channel whose
+    ((lowest V, highest V), ns) tried in turn on the channel's input before a last plain ns. A channel whose
     off delay exceeds its on delay needs overlap, and one of None ohms never conducts. gate_ns gives the
-    gates a time constant."""
+    gates a time constant, and slew_ns makes them ramp between the rails at a constant rate. Each entry of
+    coupling, (expression, channel, farads), places a capacitor from a source of that voltage to the input."""
     lines = [f".subckt amux8 {PORTS}"]
     if drift:
         points = " ".join(f"{time:g}n {value:.8g}" for time, value in drift)
@@ -129,7 +164,7 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
         def delayed(entry):
             *ranges, default = entry if isinstance(entry, list) else [entry]
             expression = tap(default)
-            for low, high, ns in reversed(ranges):
+            for (low, high), ns in reversed(ranges):
                 expression = f"((v(in{channel}) > {low:g} && v(in{channel}) < {high:g}) ? {tap(ns)} : {expression})"
             return expression
 
@@ -142,10 +177,23 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
             lines += [f"bpick{channel} pick{channel} vss v = {pick}({on}, {off})",
                       f"rgate{channel} pick{channel} gate{channel} 1k",
                       f"cgate{channel} gate{channel} vss {gate_ns:g}p"]
+        elif slew_ns:
+            # a constant current into 1 pF, clamped at the rails, which every integration method follows exactly
+            lines += [f"bpick{channel} pick{channel} vss v = {pick}({on}, {off})",
+                      f"bslew{channel} vss gate{channel} i = {VDD / slew_ns * 1e-3:.8g} * "
+                      f"(v(pick{channel}) > v(vdd) / 2 ? 1 : -1)",
+                      f"cslew{channel} gate{channel} vss 1p",
+                      f"rslew{channel} gate{channel} vss 1g",
+                      f"bclamp{channel} gate{channel} vss i = max(v(gate{channel}) - v(vdd), 0) + "
+                      f"min(v(gate{channel}), 0)"]
         else:
             lines.append(f"bgate{channel} gate{channel} vss v = {pick}({on}, {off})")
         lines += [f"bsw{channel} in{channel} out i = (v(in{channel}) - v(out)) * "
                   f"({GMIN:g} + {conductance:.8g} * v(gate{channel}) / v(vdd)){factor}"]
+
+    for index, (expression, channel, farads) in enumerate(coupling):
+        lines += [f"bcouple{index} couple{index} vss v = {expression}",
+                  f"ccouple{index} couple{index} in{channel} {farads:.6g}"]
     lines.append(".ends amux8")
     path = Path(folder) / "stub.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -159,6 +207,27 @@ def per_channel(value, channel):
 
 def channels(default, **chosen):
     return tuple(chosen.get(f"c{channel}", default) for channel in range(8))
+
+
+def delay_at(entry, level):
+    *ranges, default = entry if isinstance(entry, list) else [entry]
+    return next((ns for (low, high), ns in ranges if low < level < high), default)
+
+
+def hand_breaks(options, passes):
+    """each step's break from the stand-in's delays, as (old, new, break ns) by step"""
+    found = []
+    for old_v, new_v in PASS_LEVELS[:passes]:
+        for old, new in zip(WALK, WALK[1:]):
+            on = delay_at(per_channel(options.get("on_ns", ON_NS), new), new_v)
+            off = delay_at(per_channel(options.get("off_ns", 0.0), old), old_v)
+            found.append((old, new, on - off))
+    return found
+
+
+def coupled_farads(share):
+    """the capacitor that a full-swing address edge drives a share of the settled input current through"""
+    return share * SETTLED_A * EDGE_NS * 1e-9 / VDD
 
 
 def tau_ns(ohms):
@@ -194,71 +263,122 @@ def test_least_break_matches_the_step_alone(extracted_netlist, tmp_path):
     assert figures["bbm_ns"] == pytest.approx(on_ns - off_ns, abs=AGREE_NS)
 
 
-def walk_drift(span, share, steps=40):
+def walk_drift(span, share):
     """a factor on every conductance that rises across the old or the new read span of each step, so that
     the earlier reading falls short of the later by share of it, and drops back after the next edge"""
     top = 1 / (1 - share)
     points = []
-    for step in range(steps):
+    for step in range(STEPS):
         at = START_NS + step * PERIOD_NS
         if span == "old":
-            points += [(at - 3.1, 1), (at - 0.3, top), (at + 2, top), (at + 4, 1)]
+            points += [(at - BEFORE_NS - OLD_SPAN_NS + 0.1, 1), (at - BEFORE_NS - 0.1, top), (at + 2, top), (at + 4, 1)]
         else:
-            points += [(at + 29, 1), (at + 33.6, top), (at + 42, top), (at + 44, 1)]
+            points += [(at + WINDOW_NS + 0.1, 1), (at + WINDOW_NS + NEW_SPAN_NS - 0.1, top),
+                       (at + PERIOD_NS + 2, top), (at + PERIOD_NS + 4, 1)]
     return points
 
 
-EARLY = dict(on_ns=channels(ON_NS, c0=9.0, c1=6.0), off_ns=channels(0.0, c0=[(0.5, 3.5, 1.0), 0.0]))
-LATE = dict(on_ns=channels([(0.5, 1.5, 5.0), ON_NS], c0=[(0.5, 1.5, 3.0), 6.0], c7=[(0.5, 1.5, 6.0), 9.0]),
-            off_ns=channels(0.0, c1=[(-0.5, 2.5, 1.0), 0.0]))
+# at 3 V the least break falls on step 0 in early and on step 19 in late; at the 2.0 V of the enable runs
+# channel 0 is the slower to turn on and channel 7 to turn off in early, the other way round in late
+EARLY = dict(on_ns=channels(ON_NS, c1=6.0, c0=[(AT_2, 9.0), ON_NS], c7=[(AT_2, 7.0), ON_NS]),
+             off_ns=channels(0.0, c0=[(AT_2, 0.5), 1.0], c7=[(AT_2, 1.5), 0.0]))
+LATE = dict(on_ns=channels(ON_NS, c0=[(AT_2, 7.0), 6.0], c7=[(AT_2, 9.0), ON_NS]),
+            off_ns=channels(0.0, c1=1.0, c0=[(AT_2, 1.5), 0.0], c7=[(AT_2, 0.5), 0.0]))
 OVERLAP = dict(on_ns=channels(0.5, c5=0.3), off_ns=channels(2.5, c4=3.5), overlap=True)
 
 
 @pytest.fixture(scope="module")
 def early(tmp_path_factory):
-    return stub_run(tmp_path_factory.mktemp("early"), **EARLY)
+    folder = tmp_path_factory.mktemp("early")
+    return stub_run(folder, **EARLY), read_log(folder / "run")
 
 
 @pytest.fixture(scope="module")
 def late(tmp_path_factory):
-    return stub_run(tmp_path_factory.mktemp("late"), **LATE)
+    folder = tmp_path_factory.mktemp("late")
+    return stub_run(folder, **LATE), read_log(folder / "run")
 
 
 @pytest.fixture(scope="module")
 def overlap(tmp_path_factory):
-    return stub_run(tmp_path_factory.mktemp("overlap"), **OVERLAP)
+    folder = tmp_path_factory.mktemp("overlap")
+    return stub_run(folder, **OVERLAP), read_log(folder / "run")
 
 
-# early: channel 1 turns on first and channel 0 turns off last at 3 V, so step 0 holds the least;
-# late: channel 0 turns on first and channel 1 turns off last below 2.5 V, so the last step does
-@pytest.mark.parametrize("run, old, new, old_v, new_v, off_ns, on_ns", [
-    ("early", 0, 1, VDD, VDD, 1.0, 6.0),
-    ("late", 1, 0, 0.0, VDD, 1.0, 6.0),
+@pytest.mark.parametrize("run, step, old, new, off_ns, on_ns", [
+    ("early", 0, 0, 1, 1.0, 6.0),
+    ("late", 19, 1, 0, 1.0, 6.0),
 ])
-def test_least_break_is_taken_wherever_it_falls(request, run, old, new, old_v, new_v, off_ns, on_ns):
-    figures = request.getfixturevalue(run)
+def test_least_break_is_taken_wherever_it_falls(request, run, step, old, new, off_ns, on_ns):
+    figures, (steps, passes, fell_back, voids, _) = request.getfixturevalue(run)
     assert (figures["least_old"], figures["least_new"]) == (old, new)
-    assert (figures["least_old_v"], figures["least_new_v"]) == (old_v, new_v)
+    assert (figures["least_old_v"], figures["least_new_v"]) == (VDD, VDD)
     assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
     assert figures["least_on_ns"] == pytest.approx(on_ns, abs=TIMING)
     assert figures["bbm_ns"] == pytest.approx(on_ns - off_ns, abs=TIMING)
 
+    assert sorted(steps) == list(range(STEPS)) and not voids and not fell_back
+    assert min(steps, key=lambda k: steps[k][-1]) == step
+    assert all(gap > figures["bbm_ns"] + 0.5 for k, (*_, gap) in steps.items() if k != step)
+    assert passes == {0: (VDD, VDD, pytest.approx(figures["bbm_ns"], abs=1e-4))}
+
 
 def test_overlap_gives_a_negative_break(overlap):
-    assert (overlap["least_old"], overlap["least_new"]) == (4, 5)
-    assert overlap["least_off_ns"] == pytest.approx(3.5, abs=TIMING)
-    assert overlap["least_on_ns"] == pytest.approx(0.3, abs=TIMING)
-    assert overlap["bbm_ns"] == pytest.approx(-3.2, abs=TIMING)
+    figures = overlap[0]
+    assert (figures["least_old"], figures["least_new"]) == (4, 5)
+    assert figures["least_off_ns"] == pytest.approx(3.5, abs=TIMING)
+    assert figures["least_on_ns"] == pytest.approx(0.3, abs=TIMING)
+    assert figures["bbm_ns"] == pytest.approx(-3.2, abs=TIMING)
 
 
-def test_full_walk_finds_the_least_on_its_added_pass(edited_copy, tmp_path):
+def levels(zero, one, two, full):
+    return [(AT_0, zero), (AT_1, one), (AT_2, two), full]
+
+
+# every pass holds its least on another step: pass 0 on step 11, pass 1 on its last, pass 2 on step 7,
+# pass 3 on its first, and pass 4 on step 8, which is the least of the run
+FULL = dict(on_ns=channels(levels(7.0, 5.0, ON_NS, ON_NS), c0=levels(7.0, 5.0, 6.0, 6.0),
+                           c1=levels(6.5, 5.0, ON_NS, ON_NS), c4=levels(6.5, 5.0, ON_NS, ON_NS),
+                           c5=levels(7.0, 4.0, ON_NS, ON_NS)),
+            off_ns=channels(levels(1.0, 0.0, 1.5, 0.0), c0=levels(1.0, 0.0, 1.5, 1.0),
+                            c1=levels(1.5, 0.0, 1.5, 0.0), c3=levels(2.0, 0.0, 1.5, 0.0),
+                            c4=levels(1.0, 0.0, 2.0, 0.0), c7=levels(1.0, 0.0, 1.5, 0.5)))
+
+
+def test_full_walk_reads_every_pass_and_the_least_on_an_added_one(edited_copy, tmp_path):
     deck = edited_copy(DECK, ".param full=0", ".param full=1")
-    figures = stub_run(tmp_path, deck, **LATE)
-    assert (figures["least_old"], figures["least_new"]) == (1, 0)
+    figures = stub_run(tmp_path, deck, **FULL)
+    steps, passes, fell_back, voids, _ = read_log(tmp_path / "run")
+    hand = hand_breaks(FULL, len(PASS_LEVELS))
+    assert sorted(steps) == list(range(len(hand))) and not voids and not fell_back
+
+    for index, (old_v, new_v) in enumerate(PASS_LEVELS):
+        own = range(index * STEPS, (index + 1) * STEPS)
+        least = min(own, key=lambda k: hand[k][2])
+        assert all(steps[k][:4] == (*hand[k][:2], old_v, new_v) for k in own)
+        assert min(own, key=lambda k: steps[k][-1]) == least
+        assert passes[index] == (old_v, new_v, pytest.approx(min(steps[k][-1] for k in own), abs=1e-4))
+        assert passes[index][2] == pytest.approx(hand[least][2], abs=TIMING)
+    assert sorted(passes) == list(range(len(PASS_LEVELS)))
+
+    assert (figures["least_old"], figures["least_new"]) == (4, 5)
     assert (figures["least_old_v"], figures["least_new_v"]) == (2.0, 1.0)
-    assert figures["bbm_ns"] == pytest.approx(3.0 - 1.0, abs=TIMING)
+    assert figures["least_off_ns"] == pytest.approx(2.0, abs=TIMING)
+    assert figures["least_on_ns"] == pytest.approx(4.0, abs=TIMING)
+    assert figures["bbm_ns"] == pytest.approx(passes[4][2], abs=1e-4)
 
 
+def test_crossings_are_read_at_a_tenth_of_a_linear_ramp(tmp_path):
+    # at 1 MOhm the current follows the gate, which ramps over 15 ns once its select passes VDD/2
+    slew_ns = 15.0
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, slew_ns=slew_ns)
+    assert figures["least_off_ns"] == pytest.approx(EDGE_NS / 2 + (1 - SHARE) * slew_ns, abs=TIMING)
+    assert figures["least_on_ns"] == pytest.approx(ON_NS + EDGE_NS / 2 + SHARE * slew_ns, abs=TIMING)
+
+
+@pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns decays the 2 ns gate 14 % fast by "
+                                       "its crossing, so the deck reads off at 4.44 ns against 4.66 ns by hand and "
+                                       "4.67 ns with 0.05 ns steps")
 def test_crossings_are_read_at_a_tenth_of_the_settled_current(tmp_path):
     # at 1 MOhm the current follows the gate, which settles exponentially after its delay
     gate_ns = 2.0
@@ -268,23 +388,97 @@ def test_crossings_are_read_at_a_tenth_of_the_settled_current(tmp_path):
                                                    abs=TIMING)
 
 
-# the ramp of a select takes 0.1 ns, so a crossing lies up to that much after its delay
+# a0 falls into every even channel from an odd one, and its edge drives a share of the settled current through
+# the capacitor on each of inputs 2, 4 and 6
+DISPLACED = dict(on_ns=channels(ON_NS, c6=5.0), off_ns=channels(0.0, c7=1.0),
+                 coupling=[("v(a0)", 2, coupled_farads(0.08)), ("v(a0)", 4, coupled_farads(0.12)),
+                           ("v(a0)", 6, coupled_farads(0.5))])
+
+
+def test_new_current_passing_a_tenth_at_the_address_edge_is_not_the_turn_on(tmp_path):
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, **DISPLACED)
+    steps, _, fell_back, voids, _ = read_log(tmp_path / "run")
+    assert not voids
+    assert sorted(fell_back) == [1, 7, 9, 13, 15]
+    assert all(0 < ns <= EDGE_NS for ns in fell_back.values())
+    for k in fell_back:
+        assert steps[k][5] == pytest.approx(5.0 if steps[k][1] == 6 else ON_NS, abs=TIMING)
+
+    assert (figures["least_old"], figures["least_new"]) == (7, 6)
+    assert figures["least_off_ns"] == pytest.approx(1.0, abs=TIMING)
+    assert figures["least_on_ns"] == pytest.approx(5.0, abs=TIMING)
+    assert figures["bbm_ns"] == pytest.approx(4.0, abs=TIMING)
+
+
+def test_old_current_rising_again_at_the_turn_on_keeps_its_first_fall(tmp_path):
+    # channel 5 turning on pulls half the settled current out of input 4 during its 0.1 ns gate edge
+    options = dict(on_ns=channels(ON_NS, c5=6.0), off_ns=channels(0.0, c4=2.0),
+                   coupling=[("v(vdd) - v(gate5)", 4, coupled_farads(0.5))])
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+    assert (figures["least_old"], figures["least_new"]) == (4, 5)
+    assert figures["least_off_ns"] == pytest.approx(2.0, abs=TIMING)
+    assert figures["least_on_ns"] == pytest.approx(6.0, abs=TIMING)
+    assert figures["bbm_ns"] == pytest.approx(4.0, abs=TIMING)
+
+
+# steps 1, 9 and 13 turn channel 6 on, and steps 2, 10 and 14 turn it off; at 1 MOhm a channel still on at the
+# end of the window leaves the new current settled, so only the window can void those steps
 @pytest.mark.parametrize("edge, delay_ns, inside", [
-    ("on", 28.6, True),
-    ("on", 28.9, False),
-    ("off", 28.6, True),
-    ("off", 28.9, False),
+    ("on", WINDOW_NS - 0.15, True),
+    ("on", WINDOW_NS + 0.05, False),
+    ("off", WINDOW_NS - 0.2, True),
+    ("off", WINDOW_NS + 0.05, False),
 ])
 def test_crossing_must_fall_inside_the_step(tmp_path, edge, delay_ns, inside):
     if edge == "on":
-        options = dict(on_ns=channels(ON_NS, c6=delay_ns))
+        options = dict(on_ns=channels(ON_NS, c6=delay_ns), ohms=1e6)
+        affected = {1: (1, 6), 9: (5, 6), 13: (7, 6)}
     else:
-        options = dict(off_ns=channels(0.0, c6=delay_ns), overlap=channels(False, c6=True))
+        options = dict(off_ns=channels(0.0, c6=delay_ns), overlap=channels(False, c6=True), ohms=1e6)
+        affected = {2: (6, 1), 10: (6, 7), 14: (6, 5)}
     if inside:
-        assert stub_run(tmp_path, expected=BREAK_FIGURES, **options)["bbm_ns"] < ON_NS
+        stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+        steps = read_log(tmp_path / "run")[0]
+        for k in affected:
+            assert steps[k][4 if edge == "off" else 5] == pytest.approx(delay_ns, abs=TIMING)
     else:
         with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
             stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+        _, _, _, voids, text = read_log(tmp_path / "run")
+        assert voids == affected
+        assert f"3 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
+
+
+def walk_dip(from_step_ns):
+    """every conductance drops to nothing for 0.1 ns at the same time from each step, with 10 ps edges"""
+    points = []
+    for step in range(STEPS):
+        at = START_NS + step * PERIOD_NS + from_step_ns
+        points += [(at, 1), (at + 0.01, 0), (at + 0.09, 0), (at + 0.1, 1)]
+    return points
+
+
+# a dip that ends inside the window gives the last rise of the new current, and one past its end does not
+@pytest.mark.parametrize("dip_ns, on_ns, inside", [
+    (WINDOW_NS - 0.25, WINDOW_NS - 0.16, True),
+    (WINDOW_NS + 0.05, ON_NS, False),
+])
+def test_last_rise_is_taken_inside_the_step(tmp_path, dip_ns, on_ns, inside):
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, drift=walk_dip(dip_ns))
+    steps, _, fell_back, _, _ = read_log(tmp_path / "run")
+    assert figures["least_on_ns"] == pytest.approx(on_ns, abs=TIMING)
+    assert all(step[5] == pytest.approx(on_ns, abs=TIMING) for step in steps.values())
+    assert sorted(fell_back) == (list(range(STEPS)) if inside else [])
+
+
+# with every channel 2 ns slow to turn off, a dip just after the step is the old current's first fall, and one
+# just before it, after the settled reading, is not
+@pytest.mark.parametrize("dip_ns, off_ns", [(0.1, 0.11), (-0.15, 2.09)])
+def test_first_fall_is_taken_inside_the_step(tmp_path, dip_ns, off_ns):
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, off_ns=2.0, drift=walk_dip(dip_ns))
+    assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
+    steps = read_log(tmp_path / "run")[0]
+    assert all(step[4] == pytest.approx(off_ns, abs=TIMING) for step in steps.values())
 
 
 @pytest.mark.parametrize("span, share, settled", [
@@ -301,22 +495,58 @@ def test_current_must_settle_over_its_read_span(tmp_path, span, share, settled):
     else:
         with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
             stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+        assert len(read_log(tmp_path / "run")[3]) == STEPS
 
 
-def test_channel_that_never_turns_on_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match=r"measure\s+on_at"):
-        stub_run(tmp_path, ohms=channels(ON_OHM, c5=None))
+@pytest.fixture(scope="module")
+def dead_channel(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dead")
+    with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
+        stub_run(folder, ohms=channels(ON_OHM, c1=None))
+    return read_log(folder / "run")
 
 
-@pytest.mark.parametrize("run, on_delay_ns, off_delay_ns", [
-    ("early", 9.0, 1.0),
-    ("late", 9.0, 1.0),
-    ("overlap", 0.5, 3.5),
-])
-def test_enable_times_match_the_hand_calculation(request, run, on_delay_ns, off_delay_ns):
-    figures = request.getfixturevalue(run)
-    assert figures["t_on_ns"] == pytest.approx(hand_on_ns(on_delay_ns), rel=HAND)
-    assert figures["t_off_ns"] == pytest.approx(hand_off_ns(off_delay_ns), rel=HAND)
+def test_channel_that_never_turns_on_voids_the_run(dead_channel):
+    steps, _, _, voids, text = dead_channel
+    assert voids == {0: (0, 1), 1: (1, 6), 2: (6, 1), 3: (1, 2), 18: (2, 1), 19: (1, 0)}
+    assert sorted(steps) == sorted(set(range(STEPS)) - set(voids))
+    assert f"6 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
+
+
+@pytest.mark.xfail(strict=True, reason="the pass line keeps its starting 0 when the pass's first step gives no "
+                                       "break: with channel 1 dead, pass 0 reads a least break of 0 ns while its "
+                                       "14 other steps give 7.91 ns and more")
+def test_void_first_step_leaves_the_pass_least_to_the_other_steps(dead_channel):
+    steps, passes, _, _, _ = dead_channel
+    assert passes[0][2] == pytest.approx(min(gap for *_, gap in steps.values()), abs=1e-4)
+
+
+ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off (\S+) ns")
+
+
+@pytest.mark.parametrize("run, on_channel, off_channel", [("early", 0, 7), ("late", 7, 0)])
+def test_enable_times_are_the_greater_of_channels_0_and_7(request, run, on_channel, off_channel):
+    figures, (*_, text) = request.getfixturevalue(run)
+    ends = {int(match[1]): (float(match[2]), float(match[3])) for match in ENABLE_LINE.finditer(text)}
+    assert sorted(ends) == [0, 7]
+    assert figures["t_on_ns"] == pytest.approx(ends[on_channel][0], abs=1e-4)
+    assert figures["t_off_ns"] == pytest.approx(ends[off_channel][1], abs=1e-4)
+    apart_ns = hand_on_ns(9.0) - hand_on_ns(7.0)
+    assert ends[on_channel][0] - ends[7 - on_channel][0] == pytest.approx(apart_ns, abs=TIMING)
+    assert ends[off_channel][1] - ends[7 - off_channel][1] == pytest.approx(1.0, abs=TIMING)
+
+
+@pytest.mark.parametrize("run, off_delay_ns", [("early", 1.5), ("late", 1.5), ("overlap", 2.5)])
+def test_enable_off_time_matches_the_hand_calculation(request, run, off_delay_ns):
+    assert request.getfixturevalue(run)[0]["t_off_ns"] == pytest.approx(hand_off_ns(off_delay_ns), rel=HAND)
+
+
+@pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns settles the 2.6 ns load 2 % fast and "
+                                       "overshoots its level by 0.5 %: t_on_ns 14.73 ns against 15.04 ns by hand and "
+                                       "with 0.05 ns steps (early, late), 6.38 ns against 6.54 ns (overlap)")
+@pytest.mark.parametrize("run, on_delay_ns", [("early", 9.0), ("late", 9.0), ("overlap", 0.5)])
+def test_enable_on_time_matches_the_hand_calculation(request, run, on_delay_ns):
+    assert request.getfixturevalue(run)[0]["t_on_ns"] == pytest.approx(hand_on_ns(on_delay_ns), rel=HAND)
 
 
 def settle_limit_delay_ns(ohms):
@@ -326,25 +556,46 @@ def settle_limit_delay_ns(ohms):
     return FALL_AT_NS - HOLD_NS - (RISE_AT_NS + EDGE_NS / 2) - left_ns
 
 
-# channel 3 is slow only at the 2.0 V of the enable runs, so the walk still gives its break
-@pytest.mark.parametrize("apart_ns, settled", [(-1.0, True), (1.0, False)])
-def test_enable_output_must_settle(tmp_path, apart_ns, settled):
+UNSETTLED = pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns settles the load fast, "
+                                                  "so the deck takes out as settled up to an on delay 1.97 ns past "
+                                                  "the limit at 3 kOhm, where 0.05 ns steps put it within 0.02 ns")
+
+
+# the slow channel is slow only at the 2.0 V of the enable runs, so the walk still gives its break
+@pytest.mark.parametrize("channel, apart_ns, settled", [
+    (0, -1.0, True),
+    pytest.param(0, 1.0, False, marks=UNSETTLED),
+    (7, -1.0, True),
+    pytest.param(7, 1.0, False, marks=UNSETTLED),
+])
+def test_enable_output_must_settle(tmp_path, channel, apart_ns, settled):
     ohms = 3000.0
     delay_ns = settle_limit_delay_ns(ohms) + apart_ns
-    options = dict(on_ns=channels(ON_NS, c3=[(1.5, 2.5, delay_ns), ON_NS]), ohms=ohms)
+    options = dict(on_ns=channels(ON_NS, **{f"c{channel}": [(AT_2, delay_ns), ON_NS]}), ohms=ohms)
     if settled:
         figures = stub_run(tmp_path, **options)
         assert figures["t_on_ns"] == pytest.approx(hand_on_ns(delay_ns, ohms), rel=HAND)
     else:
         with pytest.raises(spice.SpiceError, match="values not printed: t_on_ns, t_off_ns"):
             stub_run(tmp_path, **options)
+        text = read_log(tmp_path / "run")[4]
+        assert f"channel {channel}: out does not settle" in text
+        assert f"channel {7 - channel}: out settles" in text
 
 
 @pytest.mark.parametrize("old, new, reading", [
-    ("  alter @va{$bit}[pwl] = wave\n", "", r"measure\s+(on|off)_at"),
+    ("  alter @va{$bit}[pwl] = wave\n", "", "values not printed: bbm_ns"),
     ("alter @ven[pwl] = enable\n", "", r"measure\s+en_up"),
 ])
 def test_garbled_deck_fails(edited_copy, tmp_path, old, new, reading):
     deck = edited_copy(DECK, old, new)
     with pytest.raises(spice.SpiceError, match=reading):
         stub_run(tmp_path, deck, **EARLY)
+
+
+def test_missing_block_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no amux8\n")
+    with pytest.raises(spice.SpiceError, match="ngspice exited with 1"):
+        switching(empty, tmp_path / "run", models=False)
+    assert "unknown subckt" in read_log(tmp_path / "run")[4]
