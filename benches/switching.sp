@@ -138,7 +138,8 @@ let last_point = length(time) - 1
 let bbm_ns = 0
 let least_step = -1
 let voids = 0
-let pass_least = vector(5)
+let pass_least = 0 * vector(5)
+let pass_breaks = 0 * vector(5)
 let k = 0
 while k lt count
   let old_v = old_channel[k]
@@ -190,9 +191,10 @@ while k lt count
       echo "step $&k: the new current first passed a tenth $&early_ns ns after the step and fell back before the channel turned on"
     end
     let pass = floor(k / steps)
-    if k eq pass * steps | gap lt pass_least[pass]
+    if pass_breaks[pass] eq 0 | gap lt pass_least[pass]
       let pass_least[pass] = gap
     end
+    let pass_breaks[pass] = pass_breaks[pass] + 1
     if least_step lt 0 | gap lt bbm_ns
       let bbm_ns = gap
       let least_step = k
@@ -216,7 +218,12 @@ while pass lt passes
   let v_old = old_of_pass[pass]
   let v_new = new_of_pass[pass]
   let gap = pass_least[pass]
-  echo "pass $&pass, old at $&v_old V and new at $&v_new V: least break $&gap ns"
+  let given = pass_breaks[pass]
+  if given eq 0
+    echo "pass $&pass, old at $&v_old V and new at $&v_new V: no step gave a break"
+  else
+    echo "pass $&pass, old at $&v_old V and new at $&v_new V: least break $&gap ns over $&given of $&steps steps"
+  end
   let pass = pass + 1
 end
 if voids eq 0
@@ -274,7 +281,8 @@ foreach bit 0 1 2
 end
 let enable_stop = 2 * segment
 set walks = $curplot
-tran 0.1n $&enable_stop 0 5n
+* steps of at most 1 ns, since with 5 ns gear read t_on 0.8 % short of a fine-step run at ff -40 C
+tran 0.1n $&enable_stop 0 1n
 foreach name segment rise_at fall_at hold mark new_span settle_limit ends
   let $name = {$walks}.$name
 end

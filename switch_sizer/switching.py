@@ -13,7 +13,8 @@ TOLERANCE_NS = 0.1
 BENCH = "switching"
 FIGURES = ("bbm_ns", "least_old", "least_new", "least_old_v", "least_new_v", "least_off_ns", "least_on_ns")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PASS = re.compile(rf"^pass (\d+), old at ({NUMBER}) V and new at ({NUMBER}) V: least break ({NUMBER}) ns$", re.M)
+PASS = re.compile(rf"^pass (\d+), old at ({NUMBER}) V and new at ({NUMBER}) V: least break ({NUMBER}) ns over "
+                  r"(\d+) of (\d+) steps$", re.M)
 CSV_COLUMNS = ("corner", "ci_bbm_ns", "full_bbm_ns", "difference_ns", "ci_step", "full_step", "ci_levels_v",
                "full_levels_v", "left_out_ns", "left_out_levels_v", "agrees")
 
@@ -67,7 +68,11 @@ def read_log(path):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SwitchingError(f"{path}: no {', '.join(missing)} printed, so the run gave no least break")
-    passes = [(float(old), float(new), float(gap)) for _, old, new, gap in PASS.findall(path.read_text(errors="replace"))]
+    passes = []
+    for _, old, new, gap, given, total in PASS.findall(path.read_text(errors="replace")):
+        if given != total:
+            raise SwitchingError(f"{path}: a pass gave {given} breaks of {total} steps")
+        passes.append((float(old), float(new), float(gap)))
     return Least(found["bbm_ns"], round(found["least_old"]), round(found["least_new"]), found["least_old_v"],
                  found["least_new_v"], found["least_off_ns"], found["least_on_ns"], tuple(passes))
 

@@ -10,7 +10,7 @@ LEFT_OUT = [(0, 3, 11.6), (0, 0, 12.0), (3, 0, 11.4), (2, 1, 12.7)]
 
 def log_text(bbm_ns, old=4, new=5, extra="", left_out=()):
     passes = [(3, 3, bbm_ns), *left_out]
-    return ("".join(f"pass {index}, old at {v_old} V and new at {v_new} V: least break {gap} ns\n"
+    return ("".join(f"pass {index}, old at {v_old} V and new at {v_new} V: least break {gap} ns over 20 of 20 steps\n"
                     for index, (v_old, v_new, gap) in enumerate(passes)) +
             f"bbm_ns = {bbm_ns}\nleast_old = {old}\nleast_new = {new}\nleast_old_v = 3\nleast_new_v = 3\n"
             f"least_off_ns = 2.5\nleast_on_ns = {bbm_ns + 2.5}\nt_on_ns = 20\n{extra}")
@@ -110,3 +110,10 @@ def test_run_of_one_pass_left_nothing_out(tmp_path):
     path.write_text(log_text(11.0))
     with pytest.raises(switching.SwitchingError, match="left no level pair out"):
         switching.read_log(path).left_out()
+
+
+def test_pass_short_of_breaks_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(11.0, left_out=[(0, 3, 11.6)]).replace("11.6 ns over 20 of 20", "11.6 ns over 19 of 20"))
+    with pytest.raises(switching.SwitchingError, match="gave 19 breaks of 20 steps"):
+        switching.read_log(path)

@@ -513,9 +513,6 @@ def test_channel_that_never_turns_on_voids_the_run(dead_channel):
     assert f"6 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
 
 
-@pytest.mark.xfail(strict=True, reason="the pass line keeps its starting 0 when the pass's first step gives no "
-                                       "break: with channel 1 dead, pass 0 reads a least break of 0 ns while its "
-                                       "14 other steps give 7.91 ns and more")
 def test_void_first_step_leaves_the_pass_least_to_the_other_steps(dead_channel):
     steps, passes, _, _, _ = dead_channel
     assert passes[0][2] == pytest.approx(min(gap for *_, gap in steps.values()), abs=1e-4)
@@ -541,9 +538,6 @@ def test_enable_off_time_matches_the_hand_calculation(request, run, off_delay_ns
     assert request.getfixturevalue(run)[0]["t_off_ns"] == pytest.approx(hand_off_ns(off_delay_ns), rel=HAND)
 
 
-@pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns settles the 2.6 ns load 2 % fast and "
-                                       "overshoots its level by 0.5 %: t_on_ns 14.73 ns against 15.04 ns by hand and "
-                                       "with 0.05 ns steps (early, late), 6.38 ns against 6.54 ns (overlap)")
 @pytest.mark.parametrize("run, on_delay_ns", [("early", 9.0), ("late", 9.0), ("overlap", 0.5)])
 def test_enable_on_time_matches_the_hand_calculation(request, run, on_delay_ns):
     assert request.getfixturevalue(run)[0]["t_on_ns"] == pytest.approx(hand_on_ns(on_delay_ns), rel=HAND)
@@ -556,17 +550,12 @@ def settle_limit_delay_ns(ohms):
     return FALL_AT_NS - HOLD_NS - (RISE_AT_NS + EDGE_NS / 2) - left_ns
 
 
-UNSETTLED = pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns settles the load fast, "
-                                                  "so the deck takes out as settled up to an on delay 1.97 ns past "
-                                                  "the limit at 3 kOhm, where 0.05 ns steps put it within 0.02 ns")
-
-
 # the slow channel is slow only at the 2.0 V of the enable runs, so the walk still gives its break
 @pytest.mark.parametrize("channel, apart_ns, settled", [
     (0, -1.0, True),
-    pytest.param(0, 1.0, False, marks=UNSETTLED),
+    (0, 1.0, False),
     (7, -1.0, True),
-    pytest.param(7, 1.0, False, marks=UNSETTLED),
+    (7, 1.0, False),
 ])
 def test_enable_output_must_settle(tmp_path, channel, apart_ns, settled):
     ohms = 3000.0
