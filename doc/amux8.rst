@@ -295,7 +295,7 @@ The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 
 
 In CI the walk runs once with every input at VDD. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at 0 V and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V, and each input moves 12 ns before its step. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges, and it carries 47 fingers, so it moves more slowly than the nfet gate. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise. A new input at 0 V conducts through the nfet alone, which waits for g to rise by a threshold. An old input at VDD conducts until gb has risen to within a threshold of VDD, while an old input at 0 V stops once g, which falls quickly after gb passes the second inverter's switching point, drops below a threshold. So a new input at VDD turns on first and an old input at VDD turns off last, and the pair at VDD holds the least break of every step. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, and the old one stops when gb is still below about 1 V, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
-``make switching-full`` on commit 513faca ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 8 minutes 5 seconds on 8 cores for the second. The two least breaks were equal at every corner, since the pass at VDD came first in both runs and held the least. The table gives the least of the four passes left out, which was the pass with the old input at VDD and the new at 0 V at every corner. In that run the new channel's turn-on of a step differed by at most 0.098 ns between the two passes with its input at the same level, and the old channel's turn-off by at most 0.009 ns. Over every step and corner a new input at 0 V turned on at least 0.337 ns after one at VDD, and an old input at VDD turned off at least 0.426 ns after one at 0 V.
+``make switching-full`` on commit 925c8b1 ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 8 minutes 50 seconds on 8 cores for both. The two least breaks were equal at every corner, since the pass at VDD came first in both runs and held the least. The table gives the least of the four passes left out, which was the pass with the old input at VDD and the new at 0 V at every corner. In that run the new channel's turn-on of a step differed by at most 0.098 ns between the two passes with its input at the same level, and the old channel's turn-off by at most 0.009 ns. Over every step and corner a new input at 0 V turned on at least 0.337 ns after one at VDD, and an old input at VDD turned off at least 0.426 ns after one at 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -312,99 +312,99 @@ In CI the walk runs once with every input at VDD. With ``full=1``, which ``make 
      - 0 to 1
      - 7.191 ns
      - 0.352 ns
-     - 19.42, 2.39 ns
+     - 19.51, 2.39 ns
    * - ff 27 C
      - 8.681 ns
      - 0 to 1
      - 9.117 ns
      - 0.436 ns
-     - 21.96, 2.58 ns
+     - 22.00, 2.58 ns
    * - ff 125 C
      - 10.931 ns
      - 2 to 3
      - 11.448 ns
      - 0.517 ns
-     - 24.97, 2.85 ns
+     - 25.14, 2.85 ns
    * - fs -40 C
      - 7.466 ns
      - 0 to 1
      - 7.843 ns
      - 0.377 ns
-     - 20.20, 2.47 ns
+     - 20.44, 2.47 ns
    * - fs 27 C
      - 9.522 ns
      - 0 to 1
      - 9.938 ns
      - 0.416 ns
-     - 23.12, 2.66 ns
+     - 23.13, 2.66 ns
    * - fs 125 C
      - 12.000 ns
      - 0 to 1
      - 12.544 ns
      - 0.544 ns
-     - 26.57, 2.97 ns
+     - 26.66, 2.96 ns
    * - sf -40 C
      - 7.958 ns
      - 0 to 1
      - 8.317 ns
      - 0.359 ns
-     - 22.97, 2.48 ns
+     - 23.38, 2.48 ns
    * - sf 27 C
      - 10.024 ns
      - 2 to 3
      - 10.455 ns
      - 0.431 ns
-     - 25.67, 2.66 ns
+     - 25.92, 2.66 ns
    * - sf 125 C
      - 12.481 ns
      - 0 to 1
      - 13.028 ns
      - 0.548 ns
-     - 28.61, 2.93 ns
+     - 28.84, 2.93 ns
    * - ss -40 C
      - 8.701 ns
      - 2 to 3
      - 9.094 ns
      - 0.393 ns
-     - 24.19, 2.54 ns
+     - 24.47, 2.55 ns
    * - ss 27 C
      - 10.995 ns
      - 0 to 1
      - 11.432 ns
      - 0.437 ns
-     - 26.90, 2.74 ns
+     - 27.23, 2.74 ns
    * - ss 125 C
      - 13.752 ns
      - 2 to 3
      - 14.284 ns
      - 0.531 ns
-     - 30.40, 3.04 ns
+     - 30.52, 3.04 ns
    * - tt -40 C
      - 7.690 ns
      - 2 to 3
      - 8.051 ns
      - 0.360 ns
-     - 21.54, 2.46 ns
+     - 21.90, 2.46 ns
    * - tt 27 C
      - 9.751 ns
      - 4 to 5
      - 10.171 ns
      - 0.420 ns
-     - 24.26, 2.65 ns
+     - 24.42, 2.65 ns
    * - tt 125 C
      - 12.219 ns
      - 2 to 3
      - 12.765 ns
      - 0.546 ns
-     - 27.58, 2.94 ns
+     - 27.61, 2.94 ns
 
-The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting.
+The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting. The choice has a cost: a dip of the new current below a tenth after it turned on would move the on time to the dip and lengthen the break, and a disturbance that took the old current below a tenth at the edge would shorten its off time. In the full run the deck noted a new current falling back at that one step alone, and the old current is not checked for such a disturbance.
 
-Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks, an early displacement current and the enable times.
+Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. On commit 6139a04 the deck's least step, from channel 0 to channel 1 with both inputs at VDD, read off 2.517 ns, on 9.356 ns and a break of 6.839 ns, and the step alone 2.502, 9.369 and 6.867 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks, an early displacement current and the enable times.
 
 After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s.
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
 
 The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
 
@@ -452,7 +452,7 @@ The same sign-off read the figures below. Each margin is taken against the limit
      - 684.8 %, missed
      - ss -40 C
      - 441.6 % at ff 27 C
-   * - break_before_make (``make switching-full`` on commit 513faca)
+   * - break_before_make (``make switching-full`` on commit 925c8b1)
      - 1 ns
      - 6.839 ns (5.8 ns over)
      - ff -40 C

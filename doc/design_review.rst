@@ -31,7 +31,7 @@ First review
      - A switching bench with a 300 Ohm and 35 pF load that reads break-before-make from the output voltage never sees a 2 ns break cross 80 % of the settled output, and shows a 2 ns overlap as it shows a 2 ns break.
      - high
      - bbm_ns is taken from the two channels' currents, with different input levels and a 100 Ohm load. An overlap gives a negative figure and a step with no crossing voids the run. The delay must leave 2 ns at ff -40 C, and a fault bypasses it.
-     - switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, ``make switching-full`` on commit 513faca), and fault no_break_delay, which read -0.56 to -1.05 ns at every corner; the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` and ``tests/test_switching_bench.py`` read stand-ins of known timing
+     - switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, ``make switching-full`` on commit 925c8b1), and fault no_break_delay, which read -0.56 to -1.05 ns at every corner; the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` and ``tests/test_switching_bench.py`` read stand-ins of known timing
    * - R4
      - The ron bench at 10 mV steps over eight channels took 66 s a run, and the plan ran it about 137 times, over 150 CPU-minutes against 27 minutes of budget.
      - high
@@ -219,7 +219,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The least break of the committed schematic is on the step from channel 4 to 5, because a0's true literal decodes before its complement releases. Schmitt triggers that give the complement first reverse that order, so a CI subset argued on today's block would miss the new least break.
      - medium
      - The CI switching bench may drop level combinations but never an address step, and ``make switching-full`` runs whenever the address path changes.
-     - switching bench and ``make switching-full``, which must be run again whenever the address path, the gate drivers or the switch change; on commit 513faca the CI subset and every step and level pair agreed exactly at all 15 corners (amux8 reference, section "Benches")
+     - switching bench and ``make switching-full``, which must be run again whenever the address path, the gate drivers or the switch change; on commit 925c8b1 the CI subset and every step and level pair agreed exactly at all 15 corners (amux8 reference, section "Benches")
    * - B5
      - At sf 125 C the committed gate leaks 7.33, 8.02, 8.73 and 9.47 nA at 2.7, 3.0, 3.3 and 3.6 V, so a gate accepted at the 15 % margin at 3.0 V reaches the 10 nA limit at 3.6 V. A single worst-case supply on the command line judges leakage and charge at the low end of a sagging rail, where both are least, and a supply above the fitted grid is used without notice.
      - medium
