@@ -197,42 +197,42 @@ Benches
      - en high, each channel addressed in turn through a0 to a2, every input from one source through its own ammeter, the output forced 1 mV below the input; each channel swept from 0 to VDD at 50 mV, then at 11 levels 5 mV apart centred on its coarse maximum
      - peak_ohm of the worst channel, flatness_pct of that channel
      - ron_peak (3.0 V), ron_lowvdd (2.7 V), ron_flatness (stretch)
-     - 23 to 39 s, median 28 s
+     - 16.6 to 23.3 s, median 20.0 s
    * - ron_mc
      - as ron, at 2.7 V under one mismatch draw a run; each channel over 7 levels 50 mV apart centred on the model's peak level, then 11 levels 5 mV apart about its coarse maximum
      - within_limit, 1 when every channel's peak is at most ron_limit; peak_ohm of the worst channel
      - ron_yield_lowvdd (40 samples at every corner)
-     - 14 to 39 s, median 21 s
+     - 9.7 to 17.9 s, median 12.0 s
    * - noise
      - en high, channel 0 addressed, every input at VDD/2 from an ideal source, output open, 1 A of AC current into out; Re Z_out at 100 kHz and the corner's temperature
      - spot_nv = sqrt(4 k T Re Z_out)
      - noise_100k
-     - 4 to 6 s
+     - 3.0 to 4.5 s
    * - isolation
      - en low at address 0, every input at VDD/2 from an ideal source, output into 1 kOhm to VDD/2; 1 V of AC on each input in turn, one ac analysis at 10 MHz a channel, ``.option klu``
      - off_db, the least isolation over the channels, and off_channel, its channel
      - off_isolation
-     - 5 to 8 s
+     - 3.9 to 5.2 s
    * - leakage
      - 125 C corners, every input and out from its own source; for each channel k, input k at one rail with out and the other inputs at the other, with en low and with channel k + 1 (mod 8) addressed; out with every channel off; channel 0 on with in0 and out at one rail
      - off_na, the largest input current of an off channel; out_na; on_na
      - leakage_125c
-     - 13 to 15 s
+     - 9.2 to 11.1 s
    * - decode
      - every address with en high and low, inputs at 0 V and at VDD
      - errors
      - decode
-     - 24 to 35 s
+     - 20.0 to 27.3 s
    * - injection
      - en high at address 0, channel 0 into 10 pF, every other input at VDD/2; in0 stepped from 0 to VDD at 0.125 V, then over 7 levels 0.025 V apart centred on the coarse maximum, one en edge a level in a chained transient, ``.option klu trtol=1``
      - charge_pc, the largest magnitude of 10 pF times the output's step, and level_v, its level
      - charge_injection
-     - 129 to 149 s
+     - 81.0 to 96.7 s
    * - switching
      - en high, every input from its own source, the output held by 100 Ohm to VDD/2; the address stepped with 0.1 ns edges along a walk of the 20 steps between neighbouring and between opposite channels, both inputs of a step at VDD, one 45 ns period a step in a chained transient, ``.option klu method=gear trtol=4``; then en switching channels 0 and 7 into 300 Ohm and 35 pF to ground with the inputs at 2.0 V
      - bbm_ns, the least break, with its step, levels and crossings; t_on_ns and t_off_ns, the greater of channels 0 and 7
      - break_before_make
-     - 34 to 37 s
+     - 36.9 to 51.1 s
 
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
@@ -404,7 +404,7 @@ Trapezoidal integration rings on this extraction: after an input moved, the read
 
 After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit b4ccc45. The 8 cores were shared with other work during that run, one run of the release sign-off on one core and a bench being written on two, so the times are longer than those of a run with a core of its own. Run again alone on one core of the same, still busy machine on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice, against an allowance of 13 s, and the ron decks of ss 125 C and of ss -40 C at 2.7 V took 25.7 and 25.3 s against 40 s. The ron_mc runs took 12970 s of the spec rows' 1848 s on 8 cores, and ``signoff/pending`` lists the ron_mc and leakage allowances as missed. The injection bench joined after that run, and its time is that of the sign-off of ``.ci/run`` on commit 21d24a4, under the same sharing; it is over its allowance of 100 s, which ``signoff/pending`` lists. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit 372c6a2, with nothing else running on the 8 cores, so that eight runs shared the machine at a time. The ron_mc runs took 7335 s of the spec rows' 1338 s, and some of them are over their allowance of 13 s, which ``signoff/pending`` lists. On a busier machine the same benches took longer. Run alone on one core while other work used the rest, on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice and the leakage decks 11 to 18 s, and in the sign-off of ``.ci/run`` on commit 21d24a4, with a release sign-off and a bench being written on three of the cores, the injection runs took 128.6 to 149.3 s. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
 
 The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
 
@@ -452,7 +452,7 @@ The same sign-off read the figures below. Each margin is taken against the limit
      - 684.8 %, missed
      - ss -40 C
      - 441.6 % at ff 27 C
-   * - break_before_make (``make switching-full`` on commit 925c8b1)
+   * - break_before_make
      - 1 ns
      - 6.839 ns (5.8 ns over)
      - ff -40 C

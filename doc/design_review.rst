@@ -194,7 +194,7 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - The benches as first planned cost about 15 CPU-hours per CI run on the rc extraction of 16011 resistors: 80 ms a dc point, 69 s an 80 ns transient with the default solver, 8 to 12 s to load, a 25-level injection sweep, every switching step at every level pair, and 1200 ron_mc runs.
      - high
      - Cost rules and a CPU allowance for each bench. Transient decks set ``.option klu``. One run per corner holds every case of a bench. The layout is made to extract to fewer resistors.
-     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the ron and ron_mc decks leave ngspice's HSPICE mode, in which every dc point was an operating point from scratch, and the CPU per run of each bench is given in the amux8 reference, section "Benches"; the ron_mc, leakage and injection runs are over their allowances of 13 s, 15 s and 100 s (``signoff/pending``); the switching bench keeps its 20 steps in one chained transient with gear integration and takes 34 to 37 s of CPU a run against 60 s
+     - the layout now extracts to 7650 resistors (amux8 reference, section "Extraction cost"); the ron and ron_mc decks leave ngspice's HSPICE mode, in which every dc point was an operating point from scratch, and the CPU per run of each bench is given in the amux8 reference, section "Benches"; in the CI of commit 372c6a2 the leakage and injection runs kept inside their allowances of 15 s and 100 s and some ron_mc runs took up to 17.9 s against 13 s (``signoff/pending``); the switching bench keeps its 20 steps in one chained transient with gear integration and takes 34 to 37 s of CPU a run against 60 s
    * - C2
      - The first rewrite of the budget allowed 100 minutes of CI, which breaks the requirement that CI ends within 60 minutes.
      - high

@@ -377,8 +377,8 @@ def test_crossings_are_read_at_a_tenth_of_a_linear_ramp(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="gear with trtol=4 and steps up to 5 ns decays the 2 ns gate 14 % fast by "
-                                       "its crossing, so the deck reads off at 4.44 ns against 4.66 ns by hand and "
-                                       "4.67 ns with 0.05 ns steps")
+                                       "its crossing, so the deck reads off at 4.44 ns against 4.66 ns from the time "
+                                       "constant and 4.67 ns with 0.05 ns steps")
 def test_crossings_are_read_at_a_tenth_of_the_settled_current(tmp_path):
     # at 1 MOhm the current follows the gate, which settles exponentially after its delay
     gate_ns = 2.0

@@ -54,7 +54,7 @@ This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml
 
 The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching and decode benches on the extracted block at every corner, ron_mc under 40 mismatch draws, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, and every channel's break-before-make delay bypassed, which the row break_before_make must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
 
-A whole run on this machine's 8 cores, of commit b4ccc45 with an empty HOME, took 2840 s, inside the 60 minutes that CI is allowed, while one core ran a release sign-off and two others a bench being written: install 7 s, size-check 12 s, schematic 1 s, layout 8 s, rings 0 s, fit-check 45 s, compare 53 s, test 348 s and signoff 2366 s. Of the sign-off, the spec rows took 1848 s, most of it the 600 runs of ron_mc, and the five faults 517 s. The injection bench joined after that run and adds 15 runs of about 100 s of CPU each, and the switching bench adds 15 runs of about 36 s, with the fault no_break_delay, whose build and 15 runs took 14 minutes on one core of a busy machine. The time of each bench's runs is given in the amux8 reference, section "Benches". A 2-core machine cannot hold the locked rows in 60 minutes. The runs of the spec rows took 14494 s in that sign-off, 12970 s of it ron_mc, and even at the 13 s a run that ron_mc is allowed its 600 runs alone take 65 minutes on 2 cores.
+A whole run on this machine's 8 cores, of commit 372c6a2 with an empty HOME and nothing else running, took 2491 s, inside the 60 minutes that CI is allowed: install 6 s, size-check 10 s, schematic 1 s, layout 6 s, rings 1 s, fit-check 36 s, compare 44 s, test 442 s and signoff 1946 s. Of the sign-off, the spec rows took 1338 s, most of it the 600 runs of ron_mc, and the six faults 607 s, the longest of them no_break_delay, whose build and 15 switching runs share one core. The time of each bench's runs is given in the amux8 reference, section "Benches". A 2-core machine cannot hold the locked rows in 60 minutes. The runs of the spec rows took 10490 s in that sign-off, 7335 s of it ron_mc, and even at the 13 s a run that ron_mc is allowed its 600 runs alone take 65 minutes on 2 cores.
 
 ## Files
 
