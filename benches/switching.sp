@@ -200,10 +200,10 @@ while k lt count
       let least_step = k
       let least_old = old_v
       let least_new = new_v
-      let least_old_v = old_level[k]
-      let least_new_v = new_level[k]
-      let least_off_ns = (off_at - at) / 1n
-      let least_on_ns = (on_at - at) / 1n
+      let least_old_v = v_old
+      let least_new_v = v_new
+      let least_off_ns = off_ns
+      let least_on_ns = on_ns
     end
   else
     echo "step $&k from channel $old to $new gives no break: old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, no crossings inside the step or a current not settled"

@@ -54,22 +54,23 @@ def read_log(path):
     path = Path(path)
     if not path.is_file():
         raise SwitchingError(f"no run log at {path}")
+    text = path.read_text(errors="replace")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(rf"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match or match.group(1) not in FIGURES:
             continue
-        name, text = match.groups()
-        if not re.fullmatch(NUMBER, text):
-            raise SwitchingError(f"{path}: {name} reads '{text}', not a number")
+        name, value = match.groups()
+        if not re.fullmatch(NUMBER, value):
+            raise SwitchingError(f"{path}: {name} reads '{value}', not a number")
         if name in found:
             raise SwitchingError(f"{path}: {name} is printed twice")
-        found[name] = float(text)
+        found[name] = float(value)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SwitchingError(f"{path}: no {', '.join(missing)} printed, so the run gave no least break")
     passes = []
-    for _, old, new, gap, given, total in PASS.findall(path.read_text(errors="replace")):
+    for _, old, new, gap, given, total in PASS.findall(text):
         if given != total:
             raise SwitchingError(f"{path}: a pass gave {given} breaks of {total} steps")
         passes.append((float(old), float(new), float(gap)))
