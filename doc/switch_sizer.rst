@@ -29,7 +29,7 @@ Below threshold the smooth overdrive falls as :math:`e^{(V_{GS} - V_T)/(2 n U_T)
 Data and fit
 ~~~~~~~~~~~~
 
-``switch-sizer fit`` writes one deck per corner and device. Each deck holds eight geometries, L = 0.5, 0.6, 0.8 and 1.0 um at W = 5 and 14 um, each a single finger with 0.29 um of diffusion at both ends. For every geometry, one device has its drain at +10 mV and a twin at -10 mV, and :math:`g_{d0}` is the difference of their drain currents over 20 mV. A nested DC sweep takes Vgs from 0 to 3.6 V in 50 mV steps and Vsb from 0 to 3.0 V in 250 mV steps.
+``switch-sizer fit`` writes one deck per corner and device. Each deck holds twelve geometries, L = 0.5, 0.6, 0.8 and 1.0 um at W = 5, 14 and 30 um, each a single finger with 0.29 um of diffusion at both ends. For every geometry, one device has its drain at +10 mV and a twin at -10 mV, and :math:`g_{d0}` is the difference of their drain currents over 20 mV. A nested DC sweep takes Vgs from 0 to 3.6 V in 50 mV steps and Vsb from 0 to 3.0 V in 250 mV steps.
 
 The six parameters are fitted by least squares on the logarithm of :math:`g_{d0}`, so that every point weighs by its relative error. The fitted range holds the points with Vgs at least 0.2 V below the fitted threshold and with Vgs + Vsb at most 3.6 V. The range is taken again from each new threshold until it no longer changes. Points further below threshold are left out because their conductance is under 1 % of the value 0.5 V above threshold, which is too small to move the on-resistance of a gate whose other device conducts.
 
@@ -37,7 +37,7 @@ The same decks take the other columns from ngspice's operating point:
 
 * the channel capacitance ``cgg`` of a device at Vgs = 3.0 V and Vds = 0, divided by the drawn area W L (ngspice's ``cgg`` holds no overlap, and the value per drawn area rises with L because the effective length is shorter than the drawn one);
 * the overlap capacitance ``cgso`` per um of width;
-* the drain junction capacitance ``capbd`` at zero bias, split into area and sidewall terms by a least-squares solve over the two widths of each length;
+* the drain junction capacitance ``capbd`` at zero bias, split into area and sidewall terms by a least-squares solve over the three widths of each length;
 * the drain current of a device at Vgs = 0 and Vds = 3.0 V per um of width, at the 125 C corners only;
 * the flicker coefficient from ``.noise`` of a device at Vgs = 1.5 V and Vds = 2.0 V. The drain current noise density is read at 1 Hz and 10 Hz (ngspice prints it per root hertz, so it is squared), the difference of the two powers over 1/(1 Hz) - 1/(10 Hz) removes the white part, and it is referred to the gate by :math:`g_m^2` and multiplied by ``cox_f_per_um2`` W L, so that the input-referred density is k / (Cox W L f) as in the lecture's section "Flicker Noise".
 
@@ -236,7 +236,7 @@ The gate's figures are taken as follows, with v the level of the input and the o
    * - mismatch spread of the peak
      - R_peak^2 sqrt(sum of (dg_d0/dVT sigma_VT)^2) over both devices at the peak, with sigma_VT = A / sqrt(W L). A is read from the kit's ``sw_mm_vth0`` parameters (8.2 mV um for the nfet and 12 mV um for the pfet), whose mismatch moves the threshold only.
 
-A device's per-um figures are those of its finger width, taken linearly in 1/W between the two fitted widths, 5 and 14 um. A figure linear in 1/W is a per-finger edge term plus a per-um term, which is how the off current behaves. In the committed fit tables at sf 125 C and L = 0.5 um, the nfet leaks 0.81 nA per um at 5 um and 0.56 nA per um at 14 um, so two fingers of 6 um leak 9.0 nA and one finger of 12 um leaks 7.0 nA. A finger width outside the fitted widths is refused.
+A device's per-um figures are those of its finger width, taken linearly in 1/W between the two fitted widths on either side of it, 5 and 14 um or 14 and 30 um. A figure linear in 1/W is a per-finger edge term plus a per-um term, which is how the off current behaves. In the committed fit tables at sf 125 C and L = 0.5 um, the nfet leaks 0.81 nA per um at 5 um and 0.56 nA per um at 14 um, so two fingers of 6 um leak 9.0 nA and one finger of 12 um leaks 7.0 nA. A finger width outside the fitted widths is refused. The 30 um width was added so that the switches can be drawn in fewer fingers (section "Sizing"). Wide fingers conduct less per um near threshold, because the kit's threshold magnitude grows with the finger width. At ss -40 C and L = 0.5 um the fitted pfet threshold is 1.096 V at 5 um, 1.116 V at 14 um and 1.123 V at 30 um.
 
 Injected charge
 ~~~~~~~~~~~~~~~
@@ -254,7 +254,7 @@ The edge of 2 ns is an assumption about the channel's drivers. With slow edges t
 Sizing
 ------
 
-``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 14 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 307 200 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below, and the kept pairing of least gate area (W L summed over both devices) is chosen. A tie goes to the lower leakage and then to fewer fingers. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit. The sizes of the logic cells and gate drivers of ``amux8`` (``inv33``, ``nand2``, ``nand3``, ``nor2``, ``nor3`` and ``break_delay``) are fixed, not searched, and are written to ``sizes.toml`` beside the chosen gate, each entry giving the size of every nfet or every pfet of its cell.
+``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 30 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 2 076 672 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below. The kept pairing with the fewest device instances is chosen, a tie going to the least gate area (W L summed over both devices) and then to the lower leakage. Each finger extracts as a device instance of its own, and every instance costs load time, memory and Newton iterations in every bench of the extracted block (amux8 reference, section "Extraction cost"), so the switches are drawn in the widest fingers that meet the rows. ``sizes.toml`` gives the instances of one gate and of the eight switches. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit. The sizes of the logic cells and gate drivers of ``amux8`` (``inv33``, ``nand2``, ``nand3``, ``nor2``, ``nor3`` and ``break_delay``) are fixed, not searched, and are written to ``sizes.toml`` beside the chosen gate, each entry giving the size of every nfet or every pfet of its cell.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +289,7 @@ The fast path combines per-um conductance, slope and charge series of every fing
 Chosen gate
 ~~~~~~~~~~~
 
-``make size`` on the committed tables chose nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um, 124.5 um^2 of gate area. 22 pairings meet every row.
+``make size`` on the committed tables chose nfet 4 x 30/1 um and pfet 25 x 17/0.5 um, 332.5 um^2 of gate area and 29 device instances a gate, 232 in the eight switches. 109 pairings meet every row. The least-area pairing of the earlier rule, nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um, needs 48 instances a gate.
 
 .. list-table::
    :header-rows: 1
@@ -303,49 +303,49 @@ Chosen gate
      - corner
      - supply
    * - ron_peak
-     - 480 Ohm
+     - 230 Ohm
      - 1000
      - 15 %
-     - 52.0 %
-     - ss_125
+     - 77.0 %
+     - ss_m40
      - 3.0 V
    * - noise_100k
-     - 2.19 nV
+     - 1.73 nV
      - 5
      - 30 %
-     - 56.1 %
+     - 65.5 %
      - ss_125
      - 3.0 V
    * - leakage_125c
-     - 8.23 nA
+     - 8.15 nA
      - 10
      - 15 %
-     - 17.8 %
+     - 18.5 %
      - sf_125
      - 3.0 V
    * - charge_injection
-     - 0.274 pC
+     - 0.347 pC
      - 0.5
      - 30 %
-     - 45.3 %
-     - ff_125
+     - 30.6 %
+     - sf_125
      - 3.0 V
    * - ron_lowvdd
-     - 1138 Ohm
+     - 1154 Ohm
      - 1500
      - 20 %
-     - 24.1 %
+     - 23.1 %
      - ss_m40
      - 2.7 V
    * - ron_yield_lowvdd
-     - 1198 Ohm
+     - 1186 Ohm
      - 1500
      - 20 %
-     - 20.2 %
+     - 20.9 %
      - ss_m40
      - 2.7 V
 
-The yield row binds, 2 Ohm inside its margin, and leakage is next. The 14 um nfet finger and the 5 um pfet finger are the widest and the narrowest fitted widths. Halving the nfet width (1 x 7/0.5 um) gives 1855 Ohm at ss -40 C and 2.7 V on ron_lowvdd and 1968 Ohm on the yield row, so both nfet faults fail at that corner. The sizer records these figures in ``sizes.toml`` and never chooses by them. ``build/size/pareto.png`` plots the peak at 2.7 V against leakage and against gate area over the whole grid.
+The injected charge binds, 0.003 pC inside the 0.35 pC that its margin allows, and the yield row is next, 14 Ohm inside its margin. At L = 1 um the nfet leaks less per um than at 0.5 um, so the rows allow a wide nfet, which lowers the peak at every supply and lets the pfet take fewer, wider fingers. Halving the nfet width (4 x 15/1 um) gives 1666 Ohm at ss -40 C and 2.7 V on ron_lowvdd and 1722 Ohm on the yield row, so both nfet faults fail at that corner. The sizer records these figures in ``sizes.toml`` and never chooses by them. ``build/size/pareto.png`` plots the peak at 2.7 V against leakage and against gate area over the whole grid.
 
 Comparison with ngspice
 -----------------------

@@ -11,7 +11,7 @@ from .sizes import DEVICES
 
 KIT = "sky130"
 LENGTHS_UM = (0.5, 0.6, 0.8, 1.0)
-WIDTHS_UM = (5.0, 14.0)
+WIDTHS_UM = (5.0, 14.0, 30.0)
 VGS_STEP_V = 0.05
 VGS_MAX_V = 3.6
 VSB_STEP_V = 0.25

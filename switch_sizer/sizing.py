@@ -12,7 +12,7 @@ from .sizes import DEVICES
 
 WIRING_OHM = 50.0
 CHANNELS = 8
-FINGER_WIDTHS_UM = tuple(float(width) for width in range(5, 15))
+FINGER_WIDTHS_UM = tuple(float(width) for width in range(5, 31))
 NFET_FINGERS = tuple(range(1, 5))
 PFET_FINGERS = tuple(range(1, 49))
 # logic cells and gate drivers are fixed sizes, not searched; each entry is one device of the cell
@@ -264,7 +264,8 @@ class Search:
             self.length[kind] = np.array([device.l_um for device in devices])
         self.area = (self.width["nfet"] * self.length["nfet"])[:, None] + \
             (self.width["pfet"] * self.length["pfet"])[None, :]
-        self.fingers = np.array([device.fingers for device in self.devices["nfet"]])[:, None] + \
+        # each finger extracts as a device instance of its own, and instances set the cost of every bench
+        self.instances = np.array([device.fingers for device in self.devices["nfet"]])[:, None] + \
             np.array([device.fingers for device in self.devices["pfet"]])[None, :]
         self._cache = {}
 
@@ -487,17 +488,17 @@ def search(limits, tables, coefficients=None, grid=Grid()):
     for row in injection:
         feasible &= largest[row.name] <= row.allowed
     leakage = found.leakage()
-    chosen = choose(feasible, found.area, leakage, found.fingers)
+    chosen = choose(feasible, found.instances, found.area, leakage)
     return Result(found, largest, where, feasible, leakage, chosen, evaluated, time.process_time() - start)
 
 
-def choose(feasible, area, leakage, fingers):
-    """index of the least area among the feasible pairings; a tie goes to less leakage, then fewer fingers"""
+def choose(feasible, instances, area, leakage):
+    """index of the feasible pairing of fewest device instances; a tie goes to less area, then less leakage"""
     if not feasible.any():
         return None
     candidates = np.flatnonzero(feasible)
-    order = np.lexsort((fingers.ravel()[candidates], leakage.ravel()[candidates],
-                        np.round(area.ravel()[candidates], 6)))
+    order = np.lexsort((leakage.ravel()[candidates], np.round(area.ravel()[candidates], 6),
+                        instances.ravel()[candidates]))
     index = np.unravel_index(candidates[order[0]], feasible.shape)
     return int(index[0]), int(index[1])
 
@@ -574,6 +575,11 @@ def summary(limits, exact):
     return found
 
 
+def instances(gate):
+    """device instances of one gate as extracted, one a finger"""
+    return sum(device.fingers for device in gate.devices())
+
+
 def describe(device):
     return f"{device.fingers} x {device.finger_um:g}/{device.l_um:g} um"
 
@@ -608,7 +614,8 @@ def text(limits, result, chosen, halved_gate, halved_figures, how, command):
         for kind, (width, length, fingers) in devices.items():
             lines += _device_lines(f"{cell}.{kind}", kind, width, length, fingers)
 
-    lines += ["[sizing]", f"area_um2 = {_round(gate.area_um2)!r}", f"wiring_ohm = {WIRING_OHM!r}",
+    lines += ["[sizing]", f"area_um2 = {_round(gate.area_um2)!r}", f"instances = {instances(gate)}",
+              f"switch_instances = {CHANNELS * instances(gate)}", f"wiring_ohm = {WIRING_OHM!r}",
               f"channels = {CHANNELS}", f"candidates = {result.feasible.size}",
               f"feasible = {int(result.feasible.sum())}", ""]
     for row in limits.rows:
@@ -630,7 +637,8 @@ def text(limits, result, chosen, halved_gate, halved_figures, how, command):
 
 def table(limits, gate, chosen, halved_gate=None, halved_figures=None, how=None):
     lines = [f"tgate nfet {describe(gate.nfet)} ({gate.nfet.w_um:g} um), pfet {describe(gate.pfet)} "
-             f"({gate.pfet.w_um:g} um), area {gate.area_um2:.4g} um2",
+             f"({gate.pfet.w_um:g} um), area {gate.area_um2:.4g} um2, {instances(gate)} device instances "
+             f"({CHANNELS * instances(gate)} in the {CHANNELS} switches)",
              f"{'row':<18} {'predicted':>10} {'limit':>8} {'margin':>7} {'headroom':>9}  "
              f"{'corner':<7} {'vdd':>4}  unit"]
     for row in limits.rows:

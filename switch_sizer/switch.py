@@ -64,18 +64,20 @@ def levels(vdd):
 
 
 def _pair(rows, device):
+    """the two fitted widths about the device's finger width, and its weight between them"""
     picked = sorted(fit.lookup(rows, device.kind, device.l_um), key=lambda row: row["w_um"])
     widths = [row["w_um"] for row in picked]
     if len(set(widths)) != len(widths):
         raise SwitchError(f"the {device.kind} at L = {device.l_um:g} um has a fitted width twice "
                           f"({', '.join(f'{width:g}' for width in widths)} um)")
     if len(picked) < 2:
-        raise SwitchError(f"the {device.kind} at L = {device.l_um:g} um has {len(picked)} fitted width, not 2")
-    narrow, wide = picked[0], picked[-1]
+        raise SwitchError(f"the {device.kind} at L = {device.l_um:g} um has {len(picked)} fitted width, not 2 or more")
     finger = device.finger_um
-    if not narrow["w_um"] - 1e-9 <= finger <= wide["w_um"] + 1e-9:
+    if not widths[0] - 1e-9 <= finger <= widths[-1] + 1e-9:
         raise SwitchError(f"{device.kind} finger width {finger:g} um lies outside the fitted widths "
-                          f"{narrow['w_um']:g} to {wide['w_um']:g} um")
+                          f"{widths[0]:g} to {widths[-1]:g} um")
+    upper = next(index for index in range(1, len(widths)) if finger <= widths[index] + 1e-9)
+    narrow, wide = picked[upper - 1], picked[upper]
     weight = (1 / finger - 1 / narrow["w_um"]) / (1 / wide["w_um"] - 1 / narrow["w_um"])
     return narrow, wide, weight
 

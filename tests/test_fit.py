@@ -75,7 +75,7 @@ def test_errors_take_the_largest(near_pct, strong_pct):
 
 def test_committed_table_loads(all_corners):
     rows = fit.read_table(TABLES / "tt_27.csv", all_corners["tt_27"])
-    assert len(rows) == 16
+    assert len(rows) == 24
     assert {row["device"] for row in rows} == {"nfet", "pfet"}
     assert all(row["leak_a_per_um"] is None for row in rows)
 
@@ -140,7 +140,7 @@ def test_differences_missing_row(committed):
     fresh = copy.deepcopy(committed)
     del fresh["tt_27"][3]
     assert fit.differences(committed, fresh, cli.CHECK_TOLERANCE_PCT) == [
-        "tt_27 ('nfet', 0.6, 14.0): missing from the refit"]
+        "tt_27 ('nfet', 0.6, 5.0): missing from the refit"]
 
 
 def test_differences_missing_corner(committed):

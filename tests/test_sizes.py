@@ -10,6 +10,7 @@ SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 NFET = sizes.load(SIZES)["tgate"]["nfet"]
 # the first width, length and finger count of the file are the switch nfet's
 WIDTH = f"w_um = {NFET['w_um']:.1f}"
+LENGTH = f"l_um = {NFET['l_um']:.1f}"
 FINGERS = f"fingers = {NFET['fingers']}"
 
 
@@ -62,7 +63,7 @@ def test_unknown_kit_fails(edited_sizes):
 
 @pytest.mark.parametrize("length, good", [(0.5, True), (0.495, False), (0.5025, False)])
 def test_length_limit(edited_sizes, length, good):
-    path = edited_sizes(f"{WIDTH}\nl_um = 0.5", f"{WIDTH}\nl_um = {length}")
+    path = edited_sizes(f"{WIDTH}\n{LENGTH}", f"{WIDTH}\nl_um = {length}")
     if good:
         assert sizes.load(path)["tgate"]["nfet"]["l_um"] == length
     else:

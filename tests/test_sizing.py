@@ -50,13 +50,13 @@ def test_worst_corner_in_either_order(values):
 
 
 @pytest.mark.parametrize("flip", [False, True], ids=["forward", "reversed"])
-@pytest.mark.parametrize("area, leakage, fingers, expected", [
-    ([[9.0, 7.0, 8.0]], [[1.0, 3.0, 2.0]], [[2, 2, 2]], 1),
-    ([[7.0, 7.0, 8.0]], [[3.0, 2.0, 1.0]], [[2, 2, 2]], 1),
-    ([[7.0, 7.0, 8.0]], [[2.0, 2.0, 1.0]], [[3, 2, 2]], 1),
-], ids=["area", "leakage", "fingers"])
-def test_choice_in_either_order(area, leakage, fingers, expected, flip):
-    arrays = [np.array(values) for values in (area, leakage, fingers)]
+@pytest.mark.parametrize("instances, area, leakage, expected", [
+    ([[30, 29, 31]], [[7.0, 9.0, 6.0]], [[1.0, 3.0, 2.0]], 1),
+    ([[29, 29, 30]], [[9.0, 7.0, 6.0]], [[1.0, 3.0, 2.0]], 1),
+    ([[29, 29, 29]], [[7.0, 7.0, 8.0]], [[3.0, 2.0, 1.0]], 1),
+], ids=["instances", "area", "leakage"])
+def test_choice_in_either_order(instances, area, leakage, expected, flip):
+    arrays = [np.array(values) for values in (instances, area, leakage)]
     feasible = np.ones((1, 3), dtype=bool)
     if flip:
         arrays = [values[:, ::-1] for values in arrays]
@@ -147,7 +147,7 @@ def test_injection_is_exact_where_it_counts(kit, edited_copy, monkeypatch, old, 
     brute.worst[row.name], brute.corner[row.name] = every, corner
     meets = np.logical_and.reduce([brute.worst[each.name] <= each.allowed for each in limits.rows])
     assert (meets == result.feasible).all() and meets.any() == feasible
-    assert sizing.choose(meets, result.search.area, result.leakage, result.search.fingers) == result.chosen
+    assert sizing.choose(meets, result.search.instances, result.search.area, result.leakage) == result.chosen
     assert sizing.closest(brute) == sizing.closest(result)
     assert evaluated.sum() < evaluated.size
 
@@ -174,7 +174,11 @@ def test_written_file_loads(kit, tmp_path):
     assert "# Widths are totals over the fingers." in text.splitlines()
     loaded = sizes.load(out)
     gate = result.search.gate(result.chosen)
-    assert result.search.area[result.chosen] == result.search.area[result.feasible].min()
+    fewest = result.search.instances[result.feasible].min()
+    assert result.search.instances[result.chosen] == fewest
+    same = result.feasible & (result.search.instances == fewest)
+    assert result.search.area[result.chosen] == result.search.area[same].min()
+    assert loaded_instances(text) == (sizing.instances(gate), sizing.CHANNELS * sizing.instances(gate))
     for kind, device in zip(("nfet", "pfet"), gate.devices()):
         assert loaded["tgate"][kind]["w_um"] == pytest.approx(device.w_um, rel=1e-12, abs=0)
         assert loaded["tgate"][kind]["fingers"] == device.fingers
@@ -191,6 +195,18 @@ def test_written_file_loads(kit, tmp_path):
     assert injection["assumes"].startswith("both switch gates ramp over the full swing in 2 ns")
     assert "injects at most 5 % more" in injection["assumes"]
     assert "ron_lowvdd" in report and "full swing in 2 ns" in report
+
+
+def loaded_instances(text):
+    data = tomllib.loads(text)["sizing"]
+    return data["instances"], data["switch_instances"]
+
+
+def test_instances_count_every_finger():
+    gate = switch.Gate(switch.Device("nfet", 1.0, 30.0, 4), switch.Device("pfet", 0.5, 17.0, 25))
+    assert sizing.instances(gate) == 29
+    assert loaded_instances(SIZES.read_text()) == (sizing.instances(switch.gate_from_sizes(sizes.load(SIZES))),
+                                                   8 * sizing.instances(switch.gate_from_sizes(sizes.load(SIZES))))
 
 
 def test_committed_choice_is_inside_the_grid():
@@ -238,7 +254,8 @@ def test_limit_near_the_chosen_peak(kit, edited_copy, tmp_path, factor, larger):
     first, row, predicted, limit, path = near_chosen(edited_copy, tmp_path, "ron_lowvdd", factor)
     second, _ = run(path, tmp_path / "second.toml")
     if larger:
-        assert second.search.area[second.chosen] > first.search.area[first.chosen]
+        assert (second.search.instances[second.chosen], second.search.area[second.chosen]) > \
+            (first.search.instances[first.chosen], first.search.area[first.chosen])
         assert second.worst[row.name][second.chosen] <= (1 - row.margin) * limit < predicted
     else:
         assert second.chosen == first.chosen
@@ -253,19 +270,23 @@ def test_limit_near_the_chosen_injection(kit, edited_copy, tmp_path, factor, fea
     if feasible:
         assert second.chosen == first.chosen
         return
-    # the chosen gate injects the least charge of the gates that meet the other rows, so a limit 1 % past
-    # its figure leaves none of them
-    assert second.chosen is None and not second.feasible[first.chosen]
+    # a limit 1 % past the chosen gate's figure rules it out, and any next choice meets the new limit
+    # with at least as many instances
+    assert not second.feasible[first.chosen]
     assert second.worst[row.name][first.chosen] > (1 - row.margin) * limit
     out = tmp_path / "second.toml"
-    with pytest.raises(sizing.Infeasible, match="no candidate meets every row"):
-        run(path, out)
-    assert not out.exists()
+    if second.chosen is None:
+        with pytest.raises(sizing.Infeasible, match="no candidate meets every row"):
+            run(path, out)
+        assert not out.exists()
+        return
+    assert second.worst[row.name][second.chosen] <= (1 - row.margin) * limit
+    assert second.search.instances[second.chosen] >= first.search.instances[first.chosen]
 
 
 @pytest.mark.parametrize("old, new, blocked", [
     ("max = 1500\n", "max = 400\n", "ron_lowvdd at ss_m40"),
-    ("max = 10\n", "max = 5\n", "leakage_125c at fs_125"),
+    ("max = 10\n", "max = 5\n", "leakage_125c at ff_125"),
 ], ids=["ron_lowvdd", "leakage"])
 def test_infeasible_names_row_and_corner(kit, edited_copy, tmp_path, capsys, old, new, blocked):
     limits = edited_copy(LIMITS, old, new)

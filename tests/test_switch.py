@@ -47,8 +47,14 @@ def row_at(rows, device, length, width):
     return picked[0]
 
 
+def bracket(finger_um):
+    """the fitted widths on either side of a finger"""
+    return (5.0, 14.0) if finger_um <= 14.0 else (14.0, 30.0)
+
+
 def weight(finger_um):
-    return (1 / finger_um - 1 / 5) / (1 / 14 - 1 / 5)
+    narrow, wide = bracket(finger_um)
+    return (1 / finger_um - 1 / narrow) / (1 / wide - 1 / narrow)
 
 
 def between(narrow, wide, finger_um):
@@ -78,7 +84,7 @@ def alone(rows, kind):
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
-@pytest.mark.parametrize("width", [5.0, 14.0])
+@pytest.mark.parametrize("width", [5.0, 14.0, 30.0])
 def test_blend_at_fitted_width_is_the_row(tables, kind, width):
     rows = tables["tt_27"]
     device = switch.Device(kind, 0.5, width, 3)
@@ -103,7 +109,7 @@ def test_blend_is_linear_in_inverse_width(tables):
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
-@pytest.mark.parametrize("finger_um, good", [(5.0, True), (4.99, False), (14.0, True), (14.01, False)])
+@pytest.mark.parametrize("finger_um, good", [(5.0, True), (4.99, False), (30.0, True), (30.01, False)])
 def test_finger_width_limits(tables, kind, finger_um, good):
     device = switch.Device(kind, 0.5, finger_um, 1)
     if good:
@@ -115,16 +121,29 @@ def test_finger_width_limits(tables, kind, finger_um, good):
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_missing_width_fails(tables, kind):
-    rows = without(tables["tt_27"], kind, 14.0)
+    rows = without(without(tables["tt_27"], kind, 14.0), kind, 30.0)
     device = switch.Device(kind, 0.5, 6.0, 1)
-    with pytest.raises(switch.SwitchError, match=f"the {kind} at L = 0.5 um has 1 fitted width, not 2"):
+    with pytest.raises(switch.SwitchError, match=f"the {kind} at L = 0.5 um has 1 fitted width, not 2 or more"):
         switch.conductance(rows, device, 3.0, 27, 1.5)
+
+
+@pytest.mark.parametrize("finger_um, pair", [(13.0, (5.0, 14.0)), (14.0, (5.0, 14.0)), (15.0, (14.0, 30.0)),
+                                             (29.0, (14.0, 30.0))])
+def test_blend_takes_the_widths_either_side(tables, finger_um, pair):
+    # a 15 um finger blends the 14 and 30 um rows and never reaches back to 5 um
+    rows = tables["sf_125"]
+    device = switch.Device("pfet", 0.5, finger_um, 1)
+    narrow, wide = (row_at(rows, "pfet", 0.5, width)["vt0_v"] for width in pair)
+    share = (1 / finger_um - 1 / pair[0]) / (1 / pair[1] - 1 / pair[0])
+    for ordered in (rows, rows[::-1]):
+        blended = switch.blend(ordered, device, lambda row: row["vt0_v"])
+        assert blended == pytest.approx(narrow + share * (wide - narrow), rel=1e-12, abs=0)
 
 
 def test_width_given_twice_fails(tables):
     rows = copy.deepcopy(tables["tt_27"])
     row_at(rows, "nfet", 0.5, 14.0)["w_um"] = 5.0
-    with pytest.raises(switch.SwitchError, match=r"has a fitted width twice \(5, 5 um\)"):
+    with pytest.raises(switch.SwitchError, match=r"has a fitted width twice \(5, 5, 30 um\)"):
         switch.peak(rows, GATE, 3.0, 27)
 
 
@@ -181,13 +200,13 @@ def test_off_capacitance_by_hand(tables, committed_gate):
 
 
 def channel_by_hand(rows, device, vgs, vsb):
-    narrow, wide = (row_at(rows, device.kind, device.l_um, width) for width in (5.0, 14.0))
+    narrow, wide = (row_at(rows, device.kind, device.l_um, width) for width in bracket(device.finger_um))
     per_um = [row["cox_f_per_um2"] * device.l_um * overdrive(row, vgs, vsb, 27) for row in (narrow, wide)]
     return device.w_um * between(*per_um, device.finger_um)
 
 
 def overlap_by_hand(rows, device):
-    narrow, wide = (row_at(rows, device.kind, device.l_um, width) for width in (5.0, 14.0))
+    narrow, wide = (row_at(rows, device.kind, device.l_um, width) for width in bracket(device.finger_um))
     return device.w_um * between(narrow["cov_f_per_um"], wide["cov_f_per_um"], device.finger_um)
 
 
@@ -263,7 +282,8 @@ def test_leakage_by_hand(tables, committed_gate):
     loaded = sizes.load(SIZES)["tgate"]
     total = 0.0
     for kind, device in loaded.items():
-        narrow, wide = (row_at(rows, kind, device["l_um"], width)["leak_a_per_um"] for width in (5.0, 14.0))
+        narrow, wide = (row_at(rows, kind, device["l_um"], width)["leak_a_per_um"]
+                        for width in bracket(device["finger_um"]))
         total += device["w_um"] * between(narrow, wide, device["finger_um"])
     assert switch.leakage(rows, committed_gate) == pytest.approx(total, rel=1e-9, abs=0)
 

@@ -40,7 +40,7 @@ This runs `switch-sizer fit`, which fits the compact model of both 5 V devices t
 
     make size
 
-This runs `switch-sizer size`, which searches the sizes of the transmission gate (whole fingers of 5 to 14 um, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the fitted lengths) against every row of `signoff/amux8.limits.toml` that the gate sets, at every corner, with the design margins of the architecture. It writes the gate of least area to `design/amux8/sizes.toml` with its predicted figures, the corner that binds each row, and the figures of a copy with the nfet width halved, and plots the searched grid into `build/size/pareto.png`. When no size meets every row, it prints the closest candidate with the rows and corners that it fails and exits with an error. `make size-check` runs the sizer into `build/size/sizes.toml` and fails if the result differs from the committed file below its first line.
+This runs `switch-sizer size`, which searches the sizes of the transmission gate (whole fingers of 5 to 30 um, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the fitted lengths) against every row of `signoff/amux8.limits.toml` that the gate sets, at every corner, with the design margins of the architecture. It writes the gate of fewest device instances, and of least area among those, to `design/amux8/sizes.toml` with its predicted figures, its instance count, the corner that binds each row, and the figures of a copy with the nfet width halved, and plots the searched grid into `build/size/pareto.png`. When no size meets every row, it prints the closest candidate with the rows and corners that it fails and exits with an error. `make size-check` runs the sizer into `build/size/sizes.toml` and fails if the result differs from the committed file below its first line.
 
 ## Comparison with ngspice
 
