@@ -33,12 +33,13 @@ save v(out) v(en)
 * each level takes one period: in0 steps as en rises, out settles through channel 0, en falls, out is read
 * en stays high for 60 ns, because the channel turns on about 15 ns after en rises and out then settles
 * with a time constant of about 3 ns near 0 V at fs 125 C
-let period = 74n
+* out is read 14 ns after en falls, since the tail of the pfet gate's edge still couples into it at 10 ns
+let period = 78n
 let rise = 2n
 let ramp = 1n
 let fall = 62n
 let edge = 0.2n
-let after = 10n
+let after = 14n
 let window = 5n
 let grid = 0.5n
 let load = 10p
