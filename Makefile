@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare signoff test clean
+.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare cost signoff test clean
 
 all: setup signoff
 
@@ -111,6 +111,10 @@ compare:
 # rc extraction of the block, which the bench tests simulate
 build/extracted/amux8.spice: build/layout/amux8.gds build/schematic/amux8.spice
 	signoff extract signoff/amux8.toml amux8
+
+# cpu, peak memory and load of one run of each bench, outside CI
+cost: build/extracted/amux8.spice
+	$(PYTHON) -m switch_sizer.cost
 
 # sign-off
 signoff: schematic layout

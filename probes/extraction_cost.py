@@ -5,7 +5,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from switch_sizer import spice
+from switch_sizer import extracted, spice
 
 EXTRACTED = Path("build/extracted/amux8.spice")
 SCHEMATIC = Path("build/schematic/amux8.spice")
@@ -17,16 +17,10 @@ INPUTS = [f"in{index}" for index in range(8)]
 
 
 def read(path):
-    if not path.is_file():
-        sys.exit(f"error: no netlist at {path}; run make schematic layout and "
-                 "signoff extract signoff/amux8.toml amux8 first")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
+    try:
+        return extracted.cards(path)
+    except extracted.NetlistError as error:
+        sys.exit(f"error: {error}; run make schematic layout and signoff extract signoff/amux8.toml amux8 first")
 
 
 def net(node):
@@ -39,13 +33,16 @@ def family(name):
 
 
 def count(lines):
-    devices, nodes = 0, set()
+    try:
+        devices = extracted.census(lines).instances
+    except extracted.NetlistError as error:
+        sys.exit(f"error: {error}")
+    nodes = set()
     resistors, high, nets = Counter(), Counter(), {}
     for line in lines:
         words = line.split()
         kind = words[0][0].upper()
         if kind == "X":
-            devices += 1
             nodes.update(word for word in words[1:-1] if "=" not in word)
         elif kind in "RC":
             nodes.update(words[1:3])
@@ -55,8 +52,6 @@ def count(lines):
             nets.setdefault(name, set()).add(net(words[1]))
             if float(words[3]) > HIGH_OHM:
                 high[name] += 1
-    if devices == 0:
-        sys.exit("error: the netlist holds no devices")
     return devices, len(nodes), resistors, high, nets
 
 

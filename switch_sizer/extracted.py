@@ -1,4 +1,4 @@
-"""Capacitors of a netlist extracted by Magic, summed between nets."""
+"""Capacitors and element counts of a netlist extracted by Magic."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +9,13 @@ PIECE = "__"
 
 class NetlistError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Census:
+    instances: int
+    resistors: int
+    capacitors: int
 
 
 @dataclass(frozen=True)
@@ -96,3 +103,26 @@ def total(found, net):
     if farads == 0:
         raise NetlistError(f"no capacitor joins {net} to another net")
     return farads
+
+
+def cards(path):
+    """the netlist's cards, with continuations joined and comments dropped"""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    found = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            found.append(line.strip())
+    return found
+
+
+def census(lines):
+    """device instances, resistors and capacitors among the cards"""
+    kinds = [line[0].upper() for line in lines]
+    result = Census(kinds.count("X"), kinds.count("R"), kinds.count("C"))
+    if result.instances == 0:
+        raise NetlistError("the netlist holds no device instances")
+    return result

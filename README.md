@@ -56,6 +56,10 @@ The command first extracts the block with `signoff extract signoff/amux8.toml am
 
 A whole run on this machine's 8 cores, of commit 372c6a2 with an empty HOME and nothing else running, took 2491 s, inside the 60 minutes that CI is allowed: install 6 s, size-check 10 s, schematic 1 s, layout 6 s, rings 1 s, fit-check 36 s, compare 44 s, test 442 s and signoff 1946 s. Of the sign-off, the spec rows took 1338 s, most of it the 600 runs of ron_mc, and the six faults 607 s, the longest of them no_break_delay, whose build and 15 switching runs share one core. The time of each bench's runs is given in the amux8 reference, section "Benches". A 2-core machine cannot hold the locked rows in 60 minutes. The runs of the spec rows took 10490 s in that sign-off, 7335 s of it ron_mc, and even at the 13 s a run that ron_mc is allowed its 600 runs alone take 65 minutes on 2 cores.
 
+    make cost
+
+This runs `python3 -m switch_sizer.cost`, which simulates each bench of `signoff/amux8.toml` with `signoff sim` on the current `build/extracted/amux8.spice` at ss -40 C (the leakage bench at ss 125 C, since its rows hold only at 125 C), takes one run of each supply that the bench's rows ask for and the first of two mismatch samples, and repeats every such run alone on one core under `/usr/bin/time`, in the sign-off's environment, and checks that the repeat prints the same figures. It prints for each run the time and memory that ngspice needs to load the sign-off's models and the netlist, the CPU seconds (user and system), the peak memory and the wall time, together with the device instances, resistors and capacitors of the extraction, and writes them to `build/cost/cost.csv`. A missing extraction, a run that fails or cannot be measured, and a bench without a run fail the command. It runs outside CI on the first two cores that it may use (`taskset -c` chooses them), one for `signoff sim` and one for the measured runs. `.ci/run` prints below the stage times the CPU-minutes of the whole run, the user and system time of the script and of every process it has waited for, as a line `cpu  M min  (user U, system S)`.
+
 ## Files
 
 | path | contents |
