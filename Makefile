@@ -17,7 +17,7 @@ all: setup signoff
 # the package with its test extra, and a settings folder for xschem
 setup:
 	@$(PYTHON) -c "import importlib.metadata as meta; [meta.version(name) for name in \
-		('switch_sizer', 'pytest', 'klayout', 'numpy', 'scipy', 'pandas', 'matplotlib')]" 2>/dev/null \
+		('switch_sizer', 'pytest', 'pytest-xdist', 'klayout', 'numpy', 'scipy', 'pandas', 'matplotlib')]" 2>/dev/null \
 		|| $(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	@mkdir -p "$(HOME)/.xschem"
 
@@ -116,8 +116,12 @@ build/extracted/amux8.spice: build/layout/amux8.gds build/schematic/amux8.spice
 signoff: schematic layout
 	signoff run signoff/amux8.toml
 
+# one pytest-xdist worker per core that this process may use (nproc would give 1 under OMP_NUM_THREADS=1);
+# loadgroup keeps the tests of a module with a simulating module-scoped fixture on one worker
+TEST_WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 test: setup build/extracted/amux8.spice
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadgroup tests
 
 clean:
 	rm -rf build

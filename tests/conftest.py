@@ -8,6 +8,27 @@ from switch_sizer import spice
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "amux8.spice"
+# modules whose module-scoped fixtures run ngspice or xschem: under xdist with --dist loadgroup each runs
+# on one worker, so that those runs are not repeated on every worker
+GROUPED = {"test_fit_cross", "test_schematic", "test_switching_bench"}
+
+
+def pytest_configure(config):
+    """an xdist worker keeps to its own share of the cores, since spice.run pins its first run to the first
+    core it may use, and the pinned runs of every worker would otherwise share that one core"""
+    worker, count = os.environ.get("PYTEST_XDIST_WORKER"), os.environ.get("PYTEST_XDIST_WORKER_COUNT")
+    if worker and count:
+        allowed = sorted(os.sched_getaffinity(0))
+        index = int(worker.removeprefix("gw"))
+        os.sched_setaffinity(0, allowed[index % len(allowed)::int(count)])
+
+
+def pytest_collection_modifyitems(items):
+    if not os.environ.get("PYTEST_XDIST_WORKER"):
+        return
+    for item in items:
+        if item.path.stem in GROUPED:
+            item.add_marker(pytest.mark.xdist_group(item.path.stem))
 
 
 def standalone(netlist, deck, corner="tt", temperature=27, models=True):
