@@ -39,13 +39,13 @@ save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7) v(out) v(en)
 compose walk values 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0
 let steps = 20
 
-* old and new inputs of each pass of the walk: both at VDD; with full=1 also 0 and VDD, 0 and 0, VDD and 0, and
+* old and new inputs of each pass of the walk: 0 and VDD; with full=1 also VDD and VDD, 0 and 0, VDD and 0, and
 * 2.0 V and 1.0 V, which the amux8 reference shows cannot hold the least break (section "Benches")
 let old_of_pass = vector(5)
 let new_of_pass = vector(5)
-let old_of_pass[0] = vdd
+let old_of_pass[0] = 0
 let new_of_pass[0] = vdd
-let old_of_pass[1] = 0
+let old_of_pass[1] = vdd
 let new_of_pass[1] = vdd
 let old_of_pass[2] = 0
 let new_of_pass[2] = 0

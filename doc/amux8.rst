@@ -122,7 +122,7 @@ Floorplan
 
 The block is built by ``layout/amux8.py`` from the cell layouts in ``build/layout/`` and from one switch per channel drawn by ``layout/cells.py``. The eight channels are stacked from channel 0 at the bottom, each a row with its switch on the left and its cells on the right in signal order from the switch outwards: nfet-gate driver, pfet-gate driver, ``nor2``, ``break_delay`` and ``nand3``. Above each row a band of horizontal met3 tracks joins the pins, reached by met2 stubs with via1 and via2 and by the switch's gate risers carried up on met2. The address row and its band sit on top, with the pins a0, a1, a2 and en leaving the top edge on met2.
 
-Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 77.9 um by 218.2 um, 17009 um2 by the lvs figure of ``signoff run signoff/amux8.toml``, against 20000 um2 in the stretch row area. It holds 178 devices in the schematic, which extraction reports as 546 because each pfet finger of a switch is a device of its own.
+Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 64.9 um by 346.2 um, 22480 um2 by the figure of ``signoff run signoff/amux8.toml`` on commit 589fae1, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 178 devices in the schematic, which extraction reports as 394 because each finger of a switch is a device of its own, 29 a channel. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
 
 Ring check
 ----------
@@ -229,7 +229,7 @@ Benches
      - charge_injection
      - 81.0 to 96.7 s
    * - switching
-     - en high, every input from its own source, the output held by 100 Ohm to VDD/2; the address stepped with 0.1 ns edges along a walk of the 20 steps between neighbouring and between opposite channels, both inputs of a step at VDD, one 45 ns period a step in a chained transient, ``.option klu method=gear trtol=4``; then en switching channels 0 and 7 into 300 Ohm and 35 pF to ground with the inputs at 2.0 V
+     - en high, every input from its own source, the output held by 100 Ohm to VDD/2; the address stepped with 0.1 ns edges along a walk of the 20 steps between neighbouring and between opposite channels, the old input of a step at 0 V and the new at VDD, one 45 ns period a step in a chained transient, ``.option klu method=gear trtol=4``; then en switching channels 0 and 7 into 300 Ohm and 35 pF to ground with the inputs at 2.0 V
      - bbm_ns, the least break, with its step, levels and crossings; t_on_ns and t_off_ns, the greater of channels 0 and 7
      - break_before_make
      - 36.9 to 51.1 s
@@ -287,13 +287,13 @@ The isolation bench turns every channel off with en low and holds every input at
 
 The leakage bench drives every input and the output from its own voltage source at the five 125 C corners. For each channel k, input k is held at VDD with the output and the other inputs at 0 V, and then at 0 V with the others at VDD, each with en low and with channel k + 1 (mod 8) addressed. The on channel's input sits at the output's level, so it carries no current. off_na is the largest magnitude of input k's current over these 32 points, and off_channel, off_in_v and off_en name the point that sets it. out_na is the output's current with en low, every input at one rail and the output at the other, and on_na the current into channel 0's on path (vin0 and vout together) with in0 and the output at one rail and the other inputs at the other, each the larger of the two levels. The deck prints nothing when a point is missing, when a pin is away from its level or when a reading is not positive. In the sign-off's HSPICE mode every dc point is solved from scratch, so en is stepped by one two-point dc sweep for each channel and polarity and only the pins are saved. ``tests/test_leakage_bench.py`` compares off_na at sf 125 C with the tgate cell's own devices at the same biases, within 10 %. On commit e98179b with the bench added they read 8.1002 and 7.9556 nA. About 0.14 nA of the difference is ngspice's gmin of 1 pS across each of the 47 reverse-biased pfet fingers of the extraction, which the schematic's single device of 47 fingers carries once. ``signoff sim signoff/amux8.toml leakage`` on the same read off_na from 1.29 nA at ss 125 C to 8.10 nA at sf 125 C, where out_na is 64.8 nA and on_na 57.0 nA. Every channel reads the same within 0.0001 nA, so the worst channel is set by the sixth digit.
 
-The injection bench addresses channel 0, loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 74 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 10 ns after the edge. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
+The injection bench addresses channel 0, loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 78 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 14 ns after the edge. The reading was moved from 10 to 14 ns after the edge when the switches were drawn in wider fingers. The pfet gate then carries 25 x 17/0.5 um, and at tt 27 C its edge still rose from 2.971 to 2.997 V between 8 and 10 ns after en fell, which coupled 0.07 to 0.28 mV into out through the overlap capacitance in those 2 ns and voided every level above 2 V. At 14 ns the drift over 2 ns read 0.006 to 0.011 mV at tt 27 C. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
 
 ``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. The cause is not analysed. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on the same read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
 
 The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, which takes each of the 20 steps between neighbouring channels and between opposite channels once. Each step takes one 45 ns period of a chained transient. The three address bits move together with 0.1 ns edges at the start of the period, the old channel's input current is read 0.2 ns before the edge and the new channel's 12.2 ns before the end of the period, and each reading must lie within 1 % of the current 3 ns (old) or 5 ns (new) earlier. The old channel is off from the first time its current falls below a tenth of its reading, the new one is on from the last time its current rises above a tenth of its reading, both inside the period, and the step's break runs from the one to the other, so an overlap is negative. A step with a crossing missing from its period or with an unsettled current gives no break, and the deck then prints no bbm_ns, so the row fails. bbm_ns is the least break over the steps, and least_old, least_new, least_old_v, least_new_v, least_off_ns and least_on_ns give its step, its levels and its two crossings after the edge. The deck prints each step's break and each pass's least in the run's log.
 
-In CI the walk runs once with every input at VDD. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at 0 V and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V, and each input moves 12 ns before its step. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges, and it carries 47 fingers, so it moves more slowly than the nfet gate. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise. A new input at 0 V conducts through the nfet alone, which waits for g to rise by a threshold. An old input at VDD conducts until gb has risen to within a threshold of VDD, while an old input at 0 V stops once g, which falls quickly after gb passes the second inverter's switching point, drops below a threshold. So a new input at VDD turns on first and an old input at VDD turns off last, and the pair at VDD holds the least break of every step. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, and the old one stops when gb is still below about 1 V, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
+In CI the walk runs once with the old input at 0 V and the new at VDD, each input moving 12 ns before its step. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at VDD and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise, so a new input at VDD turns on first. An old input at VDD conducts until gb has risen to within a threshold of VDD. An old input at 0 V conducts until g has fallen below a threshold, and g starts to fall only once gb passes the second inverter's switching point and then takes its own edge into the gate of the 4 x 30/1 um nfet, 368 fF in the review's run (Design review, case E2). So an old input at 0 V turns off last, and the pair of 0 V and VDD holds the least break of every step. Before the switches were drawn in wider fingers the nfet gate carried 14/0.5 um, g fell quickly after gb, and the pair at VDD and VDD held the least, which is why the CI pass changed with the sizes. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
 ``make switching-full`` on commit 925c8b1 ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 8 minutes 50 seconds on 8 cores for both. The two least breaks were equal at every corner, since the pass at VDD came first in both runs and held the least. The table gives the least of the four passes left out, which was the pass with the old input at VDD and the new at 0 V at every corner. In that run the new channel's turn-on of a step differed by at most 0.098 ns between the two passes with its input at the same level, and the old channel's turn-off by at most 0.009 ns. Over every step and corner a new input at 0 V turned on at least 0.337 ns after one at VDD, and an old input at VDD turned off at least 0.426 ns after one at 0 V.
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed. The cases A1 to A5 come from a review of the drawn amux8 at schematic level.
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed. The cases A1 to A5 come from a review of the drawn amux8 at schematic level. The cases E1 to E12 come from a review of the switches redrawn in fewer, wider fingers.
 
 First review
 ------------
@@ -225,3 +225,80 @@ After the tool and the whole amux8 were built, the cost of simulating the block 
      - medium
      - The sizer's command line takes the least and the greatest supply, judges on-resistance at the least and leakage and charge at the greatest, and refuses a supply or input range outside the fitted grid.
      - ``switch-sizer size`` (open, step 8)
+
+Review of the wider switch fingers
+----------------------------------
+
+The switches were redrawn in fewer, wider fingers to cut the cost of simulating the extracted block (Design review of the plan, case D2), with a fitted width of 30 um beside 5 and 14 um and a sizer that takes the gate of fewest device instances. The plan, the sizes before and after and the cost figures of the change were given to one reviewer who had no part in it. The reviewer ran single gates in ngspice 45 at schematic level with the combined sky130A models, each finger an instance of its own, and had no extracted netlist. The switch gates were driven by two ``inv33`` in series, as the reviewer assumed the drivers to be wired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - E1
+     - From the given figures alone, a ron_mc run 29 % cheaper leaves the whole CI at about 236 CPU-minutes, over the 180 allowed, since the CI of bb4352a took 283 CPU-minutes with 161 of them in ron_mc. One deck run alone also read 10.6 s where the CI's runs took 16.1 s.
+     - high
+     - A whole CI run on a clean clone of the new sizes is measured, and ``.ci/run`` prints its CPU-minutes beside the stage times.
+     - CPU_LINE_E1
+   * - E2
+     - On one channel with the bench's load at ff -40 C and 3.0 V, the nfet gate load rose from 23 to 368 fF and the pfet gate load from 317 to 564 fF on the same ``inv33`` drivers. The old channel's last fall below a tenth came 2.08 ns after its select edge with its input at 0 V (1.03 ns before), so the least break falls by about 0.8 ns and the worst old input moves from VDD to 0 V, against the argument by which the CI bench leaves out level pairs.
+     - high
+     - ``make switching-full`` is run on the new block and the argument is checked against it.
+     - SWITCHING_E2
+   * - E3
+     - With the ``inv33`` drivers at sf 125 C and 3.0 V the pfet gate rises in 1.97 ns and the nfet gate falls in 2.45 ns and settles 3.8 ns after the select edge. The worst charge is 0.266 pC with the drivers against 0.335 pC for the sizer's 2 ns ramp, but at an input of 0 V the drivers give -0.26 pC against -0.15 pC, 70 % more. The gate sits 0.6 % above its injection margin.
+     - medium
+     - None in this change. The worst level is what the row and ``make compare`` judge, and the drivers inject 31 % less than the estimate there at every corner. A check level by level needs a driver model in the sizer.
+     - ``make compare`` (injection_driver, worst level); open
+   * - E4
+     - The halved nfet (4 x 15/1 um) peaks at 1573 Ohm at ss -40 C and 2.7 V at schematic level, about 1590 Ohm with wiring, only 6 % over 1500 Ohm, while the sizer predicts 1666 Ohm. An nfet at 54 % of its width passes the row.
+     - medium
+     - None to the sizer, which never chooses by the fault. The fault is planted in CI and its figure is recorded.
+     - NFET_E4
+   * - E5
+     - The kit's models are binned. At the peak the pfet conducts 12 % less per um at 20 um than at 14 um and the same from 20 to 30 um, so the 1/W blend between 14 and 30 um reads the peak 1.3 % low for the chosen 17 um finger and up to 2.9 % low at 20 um. For the nfet at L = 1 um the blend between 5 and 14 um reads up to 9.8 % low at 7 um.
+     - medium
+     - None in this change. ``make compare`` holds the chosen gate within 10 % at every corner. Fits at the kit's bin edges come with the fits that cover narrow fingers (issue 19).
+     - ``make compare``; open
+   * - E6
+     - The given figures do not separate instances from resistors as the cost, since both fell by 29 % with the deck time. The instance-first rule took 2.7 times the gate area and gate capacitance for 19 instances less a channel.
+     - medium
+     - None. ``make cost`` gives the instances, resistors and CPU of each bench before and after, and the amux8 reference gives both.
+     - ``make cost`` (amux8 reference, section "Extraction cost")
+   * - E7
+     - The block grew from 17009 to 22480 um2 and from an aspect of 2.8 to 5.3, over the 20000 um2 of the stretch row area.
+     - low
+     - None in this change. The stretch row stands unmet in ``signoff/pending``.
+     - stretch row area; open
+   * - E8
+     - At sf 125 C and 3.0 V the output's leakage per off channel rose from 4.76 to 6.95 nA, so the 41 nA of the plan becomes about 60 nA, and isolation through the devices with their drivers fell from 94.5 to 83.3 dB.
+     - low
+     - The amux8 reference gives the new figures of the sign-off. The datasheet is not built yet.
+     - leakage and isolation benches; datasheet (open, step 10)
+   * - E9
+     - One instance with nf= reads the peak 1 % lower than separate finger instances, with means of 1069 and 1079 Ohm in 100 mismatch samples.
+     - low
+     - None. ``make compare`` draws every finger as an instance of its own.
+     - ``make compare``
+   * - E10
+     - From 3.0 to 3.6 V an L = 0.5 um gate leaks 18 % more at sf 125 C and the L = 1 um gate 2.7 % more, while the leakage fit is taken at 3.0 V.
+     - low
+     - Same as case B5.
+     - ``switch-sizer size`` (open, step 8)
+   * - E11
+     - The sizer's grid grew 6.8 times and the size check in CI was not timed.
+     - low
+     - The stage times of ``.ci/run`` give it.
+     - SIZE_E11
+   * - E12
+     - The kit marks the pfet's matching coefficient as estimated, and the pfet's share of the conductance at the peak rose from 27 to 54 %.
+     - low
+     - The datasheet states it.
+     - datasheet (open, step 10)
+
+What held when checked: at ss -40 C and 2.7 V the new gate peaked at 1079 Ohm without wiring against the sizer's 1104 Ohm, and at 3.0 V at 179 Ohm against 180 Ohm. In 100 mismatch samples the sigma of the peak was 12.4 Ohm against the sizer's 12.9 Ohm. At sf 125 C the gate leaked 8.28 nA at 3.0 V and 8.50 nA at 3.6 V, where the old gate leaked 9.61 nA. With the drivers the injected charge stayed at or below 0.266 pC over the 13 corners whose runs finished. In 200 mismatch samples of the halved gate the least peak was 1510 Ohm, so no sample passes. At ss 125 C and 2.7 V t_on fell from 7.9 to 6.8 ns and t_off rose from 2.1 to 3.1 ns.

@@ -19,7 +19,7 @@ VDD = 3.0
 # walk and passes of the deck
 WALK = [0, 1, 6, 1, 2, 5, 2, 3, 4, 5, 6, 7, 0, 7, 6, 5, 4, 3, 2, 1, 0]
 STEPS = len(WALK) - 1
-PASS_LEVELS = [(VDD, VDD), (0.0, VDD), (0.0, 0.0), (VDD, 0.0), (2.0, 1.0)]
+PASS_LEVELS = [(0.0, VDD), (VDD, VDD), (0.0, 0.0), (VDD, 0.0), (2.0, 1.0)]
 
 # step timing of the deck, in ns
 START_NS = 20.0
@@ -312,7 +312,7 @@ def overlap(tmp_path_factory):
 def test_least_break_is_taken_wherever_it_falls(request, run, step, old, new, off_ns, on_ns):
     figures, (steps, passes, fell_back, voids, _) = request.getfixturevalue(run)
     assert (figures["least_old"], figures["least_new"]) == (old, new)
-    assert (figures["least_old_v"], figures["least_new_v"]) == (VDD, VDD)
+    assert (figures["least_old_v"], figures["least_new_v"]) == PASS_LEVELS[0]
     assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
     assert figures["least_on_ns"] == pytest.approx(on_ns, abs=TIMING)
     assert figures["bbm_ns"] == pytest.approx(on_ns - off_ns, abs=TIMING)
@@ -320,7 +320,7 @@ def test_least_break_is_taken_wherever_it_falls(request, run, step, old, new, of
     assert sorted(steps) == list(range(STEPS)) and not voids and not fell_back
     assert min(steps, key=lambda k: steps[k][-1]) == step
     assert all(gap > figures["bbm_ns"] + 0.5 for k, (*_, gap) in steps.items() if k != step)
-    assert passes == {0: (VDD, VDD, pytest.approx(figures["bbm_ns"], abs=1e-4))}
+    assert passes == {0: (*PASS_LEVELS[0], pytest.approx(figures["bbm_ns"], abs=1e-4))}
 
 
 def test_overlap_gives_a_negative_break(overlap):
