@@ -69,12 +69,12 @@ Break-before-make
 
 ``break_delay`` is two inverters of long-channel devices in series, so delb\ *k* is a delayed copy of selb\ *k*. The channel's enable is on\ *k* = ``nor2``\ (selb\ *k*, delb\ *k*), the AND of the decoded select and its delayed copy. When selb\ *k* rises, on\ *k* falls through one gate. When selb\ *k* falls, on\ *k* rises only after delb\ *k* has fallen too. A decode glitch shorter than the delay never turns a channel on.
 
-The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents (the old one below 10 % of its settled value, the new one above 10 % of its settled value). The plan asks for at least 2 ns of break at ff -40 C on the least break. On the committed schematic, ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores. On the extracted block the switching bench reads a least break of 6.84 ns at ff -40 C and 7.47 to 13.75 ns at the other 14 corners, with the old channel off 2.52 ns and the new one on 9.36 ns after the step at ff -40 C (section "Benches").
+The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents (the old one below 10 % of its settled value, the new one above 10 % of its settled value). The plan asks for at least 2 ns of break at ff -40 C on the least break. On the schematic with the earlier switch (nfet 1 x 14/0.5 um, pfet 47 x 5/0.5 um), ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores. ``make break`` was not run again on the wider fingers. On the extracted block with the wider fingers the switching bench of commit c8f637d reads a least break of 6.21 ns at ff -40 C and 6.81 to 13.28 ns at the other 14 corners, with the old channel off 3.96 ns and the new one on 10.17 ns after the step at ff -40 C (section "Benches").
 
 Gate drivers
 ~~~~~~~~~~~~
 
-on\ *k* drives an ``inv33`` whose output is the pfet gate gb\ *k*, and a second ``inv33`` takes gb\ *k* to the nfet gate g\ *k*. On turn-off the pfet gate moves first and the nfet gate one inverter later. ``make compare`` drives the same gate through the same pair at every corner and checks that it injects no more than the 2 ns ramp of the sizer's estimate, with 5 % allowed (see the Switch sizer reference, section "Injected charge"). In the ``switch-sizer break --corners all`` run above, the pfet gate of the new channel falls from 90 % to 10 % of VDD in 1.35 to 2.50 ns. At ss -40 C and 2.7 V (``switch-sizer break --corners ss_m40 --vdd 2.7``) it falls in 0.85 ns with the new input at 0 V and in 1.59 ns with it at VDD.
+on\ *k* drives an ``inv33`` whose output is the pfet gate gb\ *k*, and a second ``inv33`` takes gb\ *k* to the nfet gate g\ *k*. On turn-off the pfet gate moves first and the nfet gate one inverter later. ``make compare`` drives the same gate through the same pair at every corner and checks that it injects no more than the 2 ns ramp of the sizer's estimate, with 5 % allowed (see the Switch sizer reference, section "Injected charge"). In the ``switch-sizer break --corners all`` run above, on the earlier switch, the pfet gate of the new channel falls from 90 % to 10 % of VDD in 1.35 to 2.50 ns. At ss -40 C and 2.7 V (``switch-sizer break --corners ss_m40 --vdd 2.7``) it falls in 0.85 ns with the new input at 0 V and in 1.59 ns with it at VDD.
 
 Address inputs
 ~~~~~~~~~~~~~~
@@ -174,7 +174,7 @@ Most of the resistors came from the tap rings and the n-well under each pfet, be
      - 1077.5 and 1057.4 Ohm
      - 1077.5 and 1057.4 Ohm
 
-The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper, because under the kit's ngspice set-up every point of a dc sweep takes as many Newton iterations as an operating point from scratch, on this netlist and on the schematic alike. That comes from ngspice's HSPICE mode, which the sweep benches leave (section "Benches"). The wider pfet fingers that would remove most of the remaining well network were not drawn, because 235 um in whole fingers of 5 to 14 um has no other finger width than 5 um, and the sizer would have to choose it.
+The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper, because under the kit's ngspice set-up every point of a dc sweep takes as many Newton iterations as an operating point from scratch, on this netlist and on the schematic alike. That comes from ngspice's HSPICE mode, which the sweep benches leave (section "Benches"). The two layouts of the table have the earlier switch of nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um. The switches in fewer, wider fingers came later, when the sizer took the count of device instances as a figure of a candidate (below).
 
 Sign-off
 --------
@@ -295,108 +295,124 @@ The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 
 
 In CI the walk runs once with the old input at 0 V and the new at VDD, each input moving 12 ns before its step. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at VDD and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise, so a new input at VDD turns on first. An old input at VDD conducts until gb has risen to within a threshold of VDD. An old input at 0 V conducts until g has fallen below a threshold, and g starts to fall only once gb passes the second inverter's switching point and then takes its own edge into the gate of the 4 x 30/1 um nfet, 368 fF in the review's run (Design review, case E2). So an old input at 0 V turns off last, and the pair of 0 V and VDD holds the least break of every step. Before the switches were drawn in wider fingers the nfet gate carried 14/0.5 um, g fell quickly after gb, and the pair at VDD and VDD held the least, which is why the CI pass changed with the sizes. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
-``make switching-full`` on commit 925c8b1 ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 8 minutes 50 seconds on 8 cores for both. The two least breaks were equal at every corner, since the pass at VDD came first in both runs and held the least. The table gives the least of the four passes left out, which was the pass with the old input at VDD and the new at 0 V at every corner. In that run the new channel's turn-on of a step differed by at most 0.098 ns between the two passes with its input at the same level, and the old channel's turn-off by at most 0.009 ns. Over every step and corner a new input at 0 V turned on at least 0.337 ns after one at VDD, and an old input at VDD turned off at least 0.426 ns after one at 0 V.
+``make switching-full`` was run on the block with the wider switch fingers: the pass with ``full=1`` of commit f2494fb, which holds the same five level pairs as today's deck in another order, and the CI bench of commit c8f637d, at all 15 corners. ``make switching-full`` took 10 min 9 s on 8 cores shared with other runs, and the CI bench of c8f637d 1 min 32 s. The two least breaks agree within 0.063 ns at every corner, the largest difference at ff 125 C, where the pass at VDD and VDD read 0.063 ns less than the pair of 0 V and VDD. At every other corner the least lay in the pass of 0 V and VDD, and the two differ by -0.049 to +0.025 ns, since the chained transient reaches each step from another state in the two runs. The CI bench of commit f2494fb, whose pass had both inputs at VDD, read 0.10 to 0.44 ns more than the full run at 11 corners, and its pass was changed for that reason. The table gives the least break before the change (the CI bench of commit 925c8b1), the CI bench and the full run after it, and the enable times of the CI bench. At ff -40 C the old channel is off 3.96 ns and the new one on 10.17 ns after the step, against 2.52 and 9.36 ns before, so the heavier nfet gate delays the turn-off by 1.4 ns and the break shrinks by 0.6 ns.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 18 18 16 16
+   :widths: 14 14 14 12 14 14 18
 
    * - corner
-     - least break
+     - before
+     - CI bench
      - its step
-     - least left out
-     - margin
+     - every step and level
+     - CI less full
      - t_on, t_off
    * - ff -40 C
      - 6.839 ns
+     - 6.214 ns
      - 0 to 1
-     - 7.191 ns
-     - 0.352 ns
-     - 19.51, 2.39 ns
+     - 6.221 ns
+     - -0.007 ns
+     - 18.27, 2.79 ns
    * - ff 27 C
      - 8.681 ns
+     - 8.167 ns
      - 0 to 1
-     - 9.117 ns
-     - 0.436 ns
-     - 22.00, 2.58 ns
+     - 8.183 ns
+     - -0.015 ns
+     - 20.97, 3.05 ns
    * - ff 125 C
      - 10.931 ns
+     - 10.491 ns
      - 2 to 3
-     - 11.448 ns
-     - 0.517 ns
-     - 25.14, 2.85 ns
+     - 10.428 ns
+     - +0.063 ns
+     - 24.60, 3.49 ns
    * - fs -40 C
      - 7.466 ns
+     - 6.806 ns
      - 0 to 1
-     - 7.843 ns
-     - 0.377 ns
-     - 20.44, 2.47 ns
+     - 6.816 ns
+     - -0.009 ns
+     - 19.33, 2.91 ns
    * - fs 27 C
      - 9.522 ns
+     - 8.936 ns
      - 0 to 1
-     - 9.938 ns
-     - 0.416 ns
-     - 23.13, 2.66 ns
+     - 8.942 ns
+     - -0.006 ns
+     - 22.37, 3.18 ns
    * - fs 125 C
      - 12.000 ns
+     - 11.555 ns
      - 0 to 1
-     - 12.544 ns
-     - 0.544 ns
-     - 26.66, 2.96 ns
+     - 11.563 ns
+     - -0.007 ns
+     - 26.37, 3.61 ns
    * - sf -40 C
      - 7.958 ns
-     - 0 to 1
-     - 8.317 ns
-     - 0.359 ns
-     - 23.38, 2.48 ns
+     - 7.348 ns
+     - 2 to 3
+     - 7.323 ns
+     - +0.025 ns
+     - 20.60, 2.82 ns
    * - sf 27 C
      - 10.024 ns
+     - 9.463 ns
      - 2 to 3
-     - 10.455 ns
-     - 0.431 ns
-     - 25.92, 2.66 ns
+     - 9.461 ns
+     - +0.002 ns
+     - 23.39, 3.12 ns
    * - sf 125 C
      - 12.481 ns
+     - 12.051 ns
      - 0 to 1
-     - 13.028 ns
-     - 0.548 ns
-     - 28.84, 2.93 ns
+     - 12.063 ns
+     - -0.012 ns
+     - 27.17, 3.57 ns
    * - ss -40 C
      - 8.701 ns
-     - 2 to 3
-     - 9.094 ns
-     - 0.393 ns
-     - 24.47, 2.55 ns
+     - 8.032 ns
+     - 0 to 1
+     - 8.037 ns
+     - -0.005 ns
+     - 22.08, 2.91 ns
    * - ss 27 C
      - 10.995 ns
+     - 10.437 ns
      - 0 to 1
-     - 11.432 ns
-     - 0.437 ns
-     - 27.23, 2.74 ns
+     - 10.438 ns
+     - -0.002 ns
+     - 25.09, 3.21 ns
    * - ss 125 C
      - 13.752 ns
-     - 2 to 3
-     - 14.284 ns
-     - 0.531 ns
-     - 30.52, 3.04 ns
+     - 13.284 ns
+     - 0 to 1
+     - 13.286 ns
+     - -0.002 ns
+     - 29.13, 3.69 ns
    * - tt -40 C
      - 7.690 ns
-     - 2 to 3
-     - 8.051 ns
-     - 0.360 ns
-     - 21.90, 2.46 ns
+     - 7.042 ns
+     - 0 to 1
+     - 7.043 ns
+     - -0.000 ns
+     - 19.99, 2.84 ns
    * - tt 27 C
      - 9.751 ns
-     - 4 to 5
-     - 10.171 ns
-     - 0.420 ns
-     - 24.42, 2.65 ns
+     - 9.156 ns
+     - 0 to 1
+     - 9.205 ns
+     - -0.049 ns
+     - 22.87, 3.13 ns
    * - tt 125 C
      - 12.219 ns
-     - 2 to 3
-     - 12.765 ns
-     - 0.546 ns
-     - 27.61, 2.94 ns
+     - 11.728 ns
+     - 0 to 1
+     - 11.755 ns
+     - -0.027 ns
+     - 26.71, 3.58 ns
 
 The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting. The choice has a cost: a dip of the new current below a tenth after it turned on would move the on time to the dip and lengthen the break, and a disturbance that took the old current below a tenth at the edge would shorten its off time. In the full run the deck noted a new current falling back at that one step alone, and the old current is not checked for such a disturbance.
 

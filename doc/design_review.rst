@@ -248,8 +248,8 @@ The switches were redrawn in fewer, wider fingers to cut the cost of simulating 
    * - E2
      - On one channel with the bench's load at ff -40 C and 3.0 V, the nfet gate load rose from 23 to 368 fF and the pfet gate load from 317 to 564 fF on the same ``inv33`` drivers. The old channel's last fall below a tenth came 2.08 ns after its select edge with its input at 0 V (1.03 ns before), so the least break falls by about 0.8 ns and the worst old input moves from VDD to 0 V, against the argument by which the CI bench leaves out level pairs.
      - high
-     - ``make switching-full`` is run on the new block and the argument is checked against it.
-     - SWITCHING_E2
+     - ``make switching-full`` was run on the new block. The CI pass now takes the old input at 0 V and the new at VDD, and the argument for the pairs it leaves out was written again.
+     - ``make switching-full``: the former CI pass at VDD and VDD read 0.10 to 0.44 ns above the least of every step and level at 11 corners, and the new CI pass agrees with it within 0.063 ns at all 15; the least break is 6.21 ns at ff -40 C against 6.84 ns before (amux8 reference, section "Benches")
    * - E3
      - With the ``inv33`` drivers at sf 125 C and 3.0 V the pfet gate rises in 1.97 ns and the nfet gate falls in 2.45 ns and settles 3.8 ns after the select edge. The worst charge is 0.266 pC with the drivers against 0.335 pC for the sizer's 2 ns ramp, but at an input of 0 V the drivers give -0.26 pC against -0.15 pC, 70 % more. The gate sits 0.6 % above its injection margin.
      - medium

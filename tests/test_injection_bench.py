@@ -62,7 +62,9 @@ def held_charge(netlist, folder, level):
     return spice.run_one("held", standalone(netlist, deck), ["held_pc"], folder)["held_pc"]
 
 
-def stub(folder, shape, ron=1):
+# A 1 Ohm switch into 11 pF rings from point to point under the deck's trapezoidal steps of up to 5 ns, by 0.1 mV
+# and more, so the stand-in's switch is 100 Ohm, which still settles within the 59 ns before each edge.
+def stub(folder, shape, ron=100):
     path = Path(folder) / "stub.spice"
     path.write_text(STUB.replace("SHAPE", shape).replace("RON", str(ron)))
     return path

@@ -28,7 +28,7 @@ This runs `switch-sizer break --corners all`, which steps the address of the `am
 
     make switching-full
 
-This runs the sign-off's switching bench on the extracted block at every corner twice with `signoff sim`, once as CI runs it and once with `full=1`, which adds every combination of 0 and VDD and the pair of 2.0 V and 1.0 V on the old and new inputs to the pass with both at VDD. `python3 -m switch_sizer.switching compare` then prints both least breaks of each corner, writes them to `build/switching-full/compare.csv` and exits with an error unless they agree within 0.1 ns at every corner. The run is outside CI and must be repeated whenever the address path, the gate drivers or the switch change, since the CI bench leaves those level pairs out on an argument about them (amux8 reference, section "Benches").
+This runs the sign-off's switching bench on the extracted block at every corner twice with `signoff sim`, once as CI runs it and once with `full=1`, which adds the other combinations of 0 and VDD and the pair of 2.0 V and 1.0 V on the old and new inputs to the CI pass, whose old input is at 0 V and new input at VDD. `python3 -m switch_sizer.switching compare` then prints both least breaks of each corner, writes them to `build/switching-full/compare.csv` and exits with an error unless they agree within 0.1 ns at every corner. The run is outside CI and must be repeated whenever the address path, the gate drivers or the switch change, since the CI bench leaves those level pairs out on an argument about them (amux8 reference, section "Benches").
 
 ## Device fit
 
