@@ -176,6 +176,56 @@ Most of the resistors came from the tap rings and the n-well under each pfet, be
 
 The wiring adds 43.9 Ohm to channel 0 and 23.8 Ohm to channel 7 against the schematic (1033.6 Ohm) in both layouts. Fewer resistors did not make a dc point cheaper, because under the kit's ngspice set-up every point of a dc sweep takes as many Newton iterations as an operating point from scratch, on this netlist and on the schematic alike. That comes from ngspice's HSPICE mode, which the sweep benches leave (section "Benches"). The two layouts of the table have the earlier switch of nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um. The switches in fewer, wider fingers came later, when the sizer took the count of device instances as a figure of a candidate (below).
 
+Switch fingers and cost
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each finger of a switch extracts as a device instance of its own, and every instance costs load time, memory and Newton iterations in every bench. The sizer therefore takes the gate of fewest instances that meets every row (Switch sizer reference, section "Sizing"), and the switches are now drawn as an nfet of 4 x 30/1 um and a pfet of 25 x 17/0.5 um, 29 instances a channel, in place of an nfet of 1 x 14/0.5 um and a pfet of 47 x 5/0.5 um, 48 a channel. The 162 devices of the decoder, the delays and the gate drivers are unchanged.
+
+``make cost`` measured one run of each bench at ss -40 C (the leakage bench at ss 125 C) on both extractions on 2026-12-26, the two runs side by side on their own pairs of cores with the machine otherwise idle: on a clone of commit bb4352a with ``make cost`` added (224113c), and on commit 672cea9. CPU is user and system time of the run, which for ron and ron_mc includes the Python that writes and reads the deck. The injection deck of 672cea9 takes 4 ns more a level, and its switching deck moves the inputs before every step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - bb4352a
+     - 672cea9
+   * - device instances, resistors, capacitors
+     - 546, 7650, 2017
+     - 394, 5421, 2060
+   * - load of models and netlist, memory
+     - 1.54 to 1.64 s, 338 MiB
+     - 1.10 to 1.18 s, 241 MiB
+   * - ron at 3.0 V, CPU and peak memory
+     - 19.03 s, 927 MiB
+     - 13.37 s, 660 MiB
+   * - ron at 2.7 V
+     - 15.06 s, 928 MiB
+     - 11.64 s, 660 MiB
+   * - ron_mc, one mismatch sample at 2.7 V
+     - 11.45 s, 927 MiB
+     - 8.19 s, 659 MiB
+   * - decode
+     - 21.95 s, 418 MiB
+     - 22.70 s, 297 MiB
+   * - noise
+     - 3.30 s, 414 MiB
+     - 2.85 s, 295 MiB
+   * - isolation
+     - 3.96 s, 886 MiB
+     - 2.45 s, 630 MiB
+   * - leakage, at ss 125 C
+     - 9.23 s, 349 MiB
+     - 6.73 s, 249 MiB
+   * - injection
+     - 87.87 s, 346 MiB
+     - 67.83 s, 247 MiB
+   * - switching
+     - 43.91 s, 346 MiB
+     - 42.54 s, 247 MiB
+
+The ron, ron_mc, isolation, leakage and injection runs are 23 to 38 % cheaper. The decode and switching runs cost within 3 % of what they did before, and why the smaller extraction did not make them cheaper was not measured.
+
 Sign-off
 --------
 
@@ -197,42 +247,42 @@ Benches
      - en high, each channel addressed in turn through a0 to a2, every input from one source through its own ammeter, the output forced 1 mV below the input; each channel swept from 0 to VDD at 50 mV, then at 11 levels 5 mV apart centred on its coarse maximum
      - peak_ohm of the worst channel, flatness_pct of that channel
      - ron_peak (3.0 V), ron_lowvdd (2.7 V), ron_flatness (stretch)
-     - 16.6 to 23.3 s, median 20.0 s
+     - 10.8 to 15.6 s, median 12.5 s (16.6 to 23.3 s before)
    * - ron_mc
      - as ron, at 2.7 V under one mismatch draw a run; each channel over 7 levels 50 mV apart centred on the model's peak level, then 11 levels 5 mV apart about its coarse maximum
      - within_limit, 1 when every channel's peak is at most ron_limit; peak_ohm of the worst channel
      - ron_yield_lowvdd (40 samples at every corner)
-     - 9.7 to 17.9 s, median 12.0 s
+     - 7.0 to 12.2 s, median 8.8 s (9.7 to 17.9 s before)
    * - noise
      - en high, channel 0 addressed, every input at VDD/2 from an ideal source, output open, 1 A of AC current into out; Re Z_out at 100 kHz and the corner's temperature
      - spot_nv = sqrt(4 k T Re Z_out)
      - noise_100k
-     - 3.0 to 4.5 s
+     - 2.5 to 3.8 s (3.0 to 4.5 s before)
    * - isolation
      - en low at address 0, every input at VDD/2 from an ideal source, output into 1 kOhm to VDD/2; 1 V of AC on each input in turn, one ac analysis at 10 MHz a channel, ``.option klu``
      - off_db, the least isolation over the channels, and off_channel, its channel
      - off_isolation
-     - 3.9 to 5.2 s
+     - 2.4 to 2.9 s (3.9 to 5.2 s before)
    * - leakage
      - 125 C corners, every input and out from its own source; for each channel k, input k at one rail with out and the other inputs at the other, with en low and with channel k + 1 (mod 8) addressed; out with every channel off; channel 0 on with in0 and out at one rail
      - off_na, the largest input current of an off channel; out_na; on_na
      - leakage_125c
-     - 9.2 to 11.1 s
+     - 5.5 to 6.7 s (9.2 to 11.1 s before)
    * - decode
      - every address with en high and low, inputs at 0 V and at VDD
      - errors
      - decode
-     - 20.0 to 27.3 s
+     - 19.0 to 26.5 s (20.0 to 27.3 s before)
    * - injection
      - en high at address 0, channel 0 into 10 pF, every other input at VDD/2; in0 stepped from 0 to VDD at 0.125 V, then over 7 levels 0.025 V apart centred on the coarse maximum, one en edge a level in a chained transient, ``.option klu trtol=1``
      - charge_pc, the largest magnitude of 10 pF times the output's step, and level_v, its level
      - charge_injection
-     - 81.0 to 96.7 s
+     - 56.7 to 71.8 s (81.0 to 96.7 s before)
    * - switching
      - en high, every input from its own source, the output held by 100 Ohm to VDD/2; the address stepped with 0.1 ns edges along a walk of the 20 steps between neighbouring and between opposite channels, the old input of a step at 0 V and the new at VDD, one 45 ns period a step in a chained transient, ``.option klu method=gear trtol=4``; then en switching channels 0 and 7 into 300 Ohm and 35 pF to ground with the inputs at 2.0 V
      - bbm_ns, the least break, with its step, levels and crossings; t_on_ns and t_off_ns, the greater of channels 0 and 7
      - break_before_make
-     - 36.9 to 51.1 s
+     - 33.1 to 49.9 s (36.9 to 51.1 s before)
 
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
@@ -295,7 +345,7 @@ The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 
 
 In CI the walk runs once with the old input at 0 V and the new at VDD, each input moving 12 ns before its step. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at VDD and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise, so a new input at VDD turns on first. An old input at VDD conducts until gb has risen to within a threshold of VDD. An old input at 0 V conducts until g has fallen below a threshold, and g starts to fall only once gb passes the second inverter's switching point and then takes its own edge into the gate of the 4 x 30/1 um nfet, 368 fF in the review's run (Design review, case E2). So an old input at 0 V turns off last, and the pair of 0 V and VDD holds the least break of every step. Before the switches were drawn in wider fingers the nfet gate carried 14/0.5 um, g fell quickly after gb, and the pair at VDD and VDD held the least, which is why the CI pass changed with the sizes. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
-``make switching-full`` was run on the block with the wider switch fingers: the pass with ``full=1`` of commit f2494fb, which holds the same five level pairs as today's deck in another order, and the CI bench of commit c8f637d, at all 15 corners. ``make switching-full`` took 10 min 9 s on 8 cores shared with other runs, and the CI bench of c8f637d 1 min 32 s. The two least breaks agree within 0.063 ns at every corner, the largest difference at ff 125 C, where the pass at VDD and VDD read 0.063 ns less than the pair of 0 V and VDD. At every other corner the least lay in the pass of 0 V and VDD, and the two differ by -0.049 to +0.025 ns, since the chained transient reaches each step from another state in the two runs. The CI bench of commit f2494fb, whose pass had both inputs at VDD, read 0.10 to 0.44 ns more than the full run at 11 corners, and its pass was changed for that reason. The table gives the least break before the change (the CI bench of commit 925c8b1), the CI bench and the full run after it, and the enable times of the CI bench. At ff -40 C the old channel is off 3.96 ns and the new one on 10.17 ns after the step, against 2.52 and 9.36 ns before, so the heavier nfet gate delays the turn-off by 1.4 ns and the break shrinks by 0.6 ns.
+``make switching-full`` on commit 672cea9 ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 11 min 32 s on 6 cores. The two least breaks were equal at 14 corners. At ff 125 C the pass with both inputs at VDD read 10.439 ns, 0.051 ns below the CI pass, which is within the 0.1 ns that the plan allows. The least of the four passes left out was the pass at VDD and VDD at every corner, 0.07 to 0.45 ns above the CI figure except at ff 125 C. In an earlier run on commit f2494fb, whose CI pass had both inputs at VDD, that pass read 0.10 to 0.44 ns above the least of every step and level at 11 corners, so the CI pass was changed to the old input at 0 V and the new at VDD. The table gives the least break before the change (the CI bench of commit 925c8b1) and after it, the least of every step and level, the least of the passes left out, and the enable times of the CI bench. At ff -40 C the old channel is off 3.96 ns and the new one on 10.17 ns after the step, against 2.52 and 9.36 ns before, so the heavier nfet gate delays the turn-off by 1.4 ns and the break shrinks by 0.6 ns.
 
 .. list-table::
    :header-rows: 1
@@ -306,112 +356,112 @@ In CI the walk runs once with the old input at 0 V and the new at VDD, each inpu
      - CI bench
      - its step
      - every step and level
-     - CI less full
+     - least left out
      - t_on, t_off
    * - ff -40 C
      - 6.839 ns
      - 6.214 ns
      - 0 to 1
-     - 6.221 ns
-     - -0.007 ns
+     - 6.214 ns
+     - 6.440 ns
      - 18.27, 2.79 ns
    * - ff 27 C
      - 8.681 ns
      - 8.167 ns
      - 0 to 1
-     - 8.183 ns
-     - -0.015 ns
+     - 8.167 ns
+     - 8.287 ns
      - 20.97, 3.05 ns
    * - ff 125 C
      - 10.931 ns
      - 10.491 ns
      - 2 to 3
-     - 10.428 ns
-     - +0.063 ns
+     - 10.440 ns
+     - 10.440 ns
      - 24.60, 3.49 ns
    * - fs -40 C
      - 7.466 ns
      - 6.806 ns
      - 0 to 1
-     - 6.816 ns
-     - -0.009 ns
+     - 6.806 ns
+     - 7.147 ns
      - 19.33, 2.91 ns
    * - fs 27 C
      - 9.522 ns
      - 8.936 ns
      - 0 to 1
-     - 8.942 ns
-     - -0.006 ns
+     - 8.936 ns
+     - 9.188 ns
      - 22.37, 3.18 ns
    * - fs 125 C
      - 12.000 ns
      - 11.555 ns
      - 0 to 1
-     - 11.563 ns
-     - -0.007 ns
+     - 11.555 ns
+     - 11.625 ns
      - 26.37, 3.61 ns
    * - sf -40 C
      - 7.958 ns
      - 7.348 ns
      - 2 to 3
-     - 7.323 ns
-     - +0.025 ns
+     - 7.348 ns
+     - 7.656 ns
      - 20.60, 2.82 ns
    * - sf 27 C
      - 10.024 ns
      - 9.463 ns
      - 2 to 3
-     - 9.461 ns
-     - +0.002 ns
+     - 9.463 ns
+     - 9.715 ns
      - 23.39, 3.12 ns
    * - sf 125 C
      - 12.481 ns
      - 12.051 ns
      - 0 to 1
-     - 12.063 ns
-     - -0.012 ns
+     - 12.051 ns
+     - 12.132 ns
      - 27.17, 3.57 ns
    * - ss -40 C
      - 8.701 ns
      - 8.032 ns
      - 0 to 1
-     - 8.037 ns
-     - -0.005 ns
+     - 8.032 ns
+     - 8.478 ns
      - 22.08, 2.91 ns
    * - ss 27 C
      - 10.995 ns
      - 10.437 ns
      - 0 to 1
-     - 10.438 ns
-     - -0.002 ns
+     - 10.437 ns
+     - 10.799 ns
      - 25.09, 3.21 ns
    * - ss 125 C
      - 13.752 ns
      - 13.284 ns
      - 0 to 1
-     - 13.286 ns
-     - -0.002 ns
+     - 13.284 ns
+     - 13.515 ns
      - 29.13, 3.69 ns
    * - tt -40 C
      - 7.690 ns
      - 7.042 ns
      - 0 to 1
-     - 7.043 ns
-     - -0.000 ns
+     - 7.042 ns
+     - 7.401 ns
      - 19.99, 2.84 ns
    * - tt 27 C
      - 9.751 ns
      - 9.156 ns
      - 0 to 1
-     - 9.205 ns
-     - -0.049 ns
+     - 9.156 ns
+     - 9.430 ns
      - 22.87, 3.13 ns
    * - tt 125 C
      - 12.219 ns
      - 11.728 ns
      - 0 to 1
-     - 11.755 ns
-     - -0.027 ns
+     - 11.728 ns
+     - 11.814 ns
      - 26.71, 3.58 ns
 
 The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting. The choice has a cost: a dip of the new current below a tenth after it turned on would move the on time to the dip and lengthen the break, and a disturbance that took the old current below a tenth at the edge would shorten its off time. In the full run the deck noted a new current falling back at that one step alone, and the old current is not checked for such a disturbance.
@@ -420,65 +470,75 @@ Trapezoidal integration rings on this extraction: after an input moved, the read
 
 After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
 
-The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit 372c6a2, with nothing else running on the 8 cores, so that eight runs shared the machine at a time. The ron_mc runs took 7335 s of the spec rows' 1338 s, and some of them are over their allowance of 13 s, which ``signoff/pending`` lists. On a busier machine the same benches took longer. Run alone on one core while other work used the rest, on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice and the leakage decks 11 to 18 s, and in the sign-off of ``.ci/run`` on commit 21d24a4, with a release sign-off and a bench being written on three of the cores, the injection runs took 128.6 to 149.3 s. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
+The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit c8f637d with the wider switch fingers, with nothing else running on the 8 cores, so that eight runs shared the machine at a time. The figures in brackets are those of the CI of commit 372c6a2 before the change. The 600 ron_mc runs took 5304 s in all, against 7335 s before, and every one of them kept inside its allowance of 13 s. The injection runs are longer by the 4 ns added to each level's period, and cheaper on the smaller extraction. On a busier machine the same benches took longer. Run alone on one core while other work used the rest, on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice and the leakage decks 11 to 18 s, and in the sign-off of ``.ci/run`` on commit 21d24a4, with a release sign-off and a bench being written on three of the cores, the injection runs took 128.6 to 149.3 s. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
 
-The same sign-off read the figures below. Each margin is taken against the limit at the worst corner.
+The sign-off in the CI of commit c8f637d read the figures below, beside those of the CI of commit 372c6a2, which had the switch of nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um. Each margin is taken against the limit at the worst corner, and the last column gives the best corner after the change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 20 20 20
+   :widths: 16 14 26 26 18
 
    * - row
      - limit
-     - worst
-     - corner
-     - best
+     - before
+     - after
+     - best after
    * - ron_peak
      - 1000 Ohm
-     - 467.0 Ohm (53 % under)
-     - ss 125 C
-     - 294.3 Ohm at ff -40 C
+     - 467.0 Ohm (53 % under), ss 125 C
+     - 223.6 Ohm (78 % under), ss -40 C
+     - 144.6 Ohm at ff -40 C
    * - ron_lowvdd
      - 1500 Ohm
-     - 1089.1 Ohm (27 % under)
-     - ss -40 C, 2.7 V
-     - 415.1 Ohm
+     - 1089.1 Ohm (27 % under), ss -40 C
+     - 1121.6 Ohm (25 % under), ss -40 C
+     - 188.0 Ohm at ff 125 C
    * - ron_yield_lowvdd
      - 38 of 40 samples within 1500 Ohm
-     - 40 of 40 at every corner, the largest peak 1142.8 Ohm (24 % under)
-     - ss -40 C, 2.7 V
-     - largest peak 419.5 Ohm at ff 27 C
+     - 40 of 40 at every corner, largest peak 1142.8 Ohm (24 % under), ss -40 C
+     - 40 of 40 at every corner, largest peak 1144.5 Ohm (24 % under), ss -40 C
+     - largest peak 188.4 Ohm at ff 125 C
    * - noise_100k
      - 5 nV per root hertz
-     - 2.111 (58 % under)
-     - ss -40 C
-     - 1.487
+     - 2.111 (58 % under), ss -40 C
+     - 1.676 (66 % under), ss -40 C
+     - 1.249 at ff -40 C
    * - off_isolation
      - 40 dB
-     - 52.086 dB (12.1 dB over)
-     - fs 125 C
-     - 52.089 dB
+     - 52.086 dB (12.1 dB over), fs 125 C
+     - 46.137 dB (6.1 dB over), fs 125 C
+     - 46.145 dB at sf -40 C
    * - leakage_125c
      - 10 nA
-     - 8.100 nA (19 % under)
-     - sf 125 C
-     - 1.290 nA at ss 125 C
-   * - ron_flatness (stretch)
-     - 20 %
-     - 684.8 %, missed
-     - ss -40 C
-     - 441.6 % at ff 27 C
+     - 8.100 nA (19 % under), sf 125 C
+     - 7.744 nA (23 % under), sf 125 C
+     - 2.486 nA at ss 125 C
+   * - charge_injection
+     - 0.5 pC
+     - 0.2378 pC (52 % under), ff 125 C, from ``signoff sim`` on commit b4ccc45
+     - 0.2183 pC (56 % under), fs 125 C
+     - 0.2057 pC at ss -40 C
    * - break_before_make
      - 1 ns
-     - 6.839 ns (5.8 ns over)
-     - ff -40 C
-     - 13.752 ns at ss 125 C
+     - 6.839 ns (5.8 ns over), ff -40 C
+     - 6.214 ns (5.2 ns over), ff -40 C
+     - 13.284 ns at ss 125 C
    * - decode
      - 0
+     - 0 at every corner
+     - 0 at every corner
      - 0
-     - every corner
-     - 0
+   * - ron_flatness (stretch)
+     - 20 %
+     - 684.8 %, missed, ss -40 C
+     - 311.0 %, missed, ss -40 C
+     - 159.7 % at ff 125 C
+   * - area (stretch)
+     - 20000 um2
+     - 17009 um2
+     - 22480 um2, missed
+     - one figure
 
-At ss -40 C and 2.7 V the peak lies at 1.365 V on every channel, and it falls by about 2.9 Ohm from channel 0 to each next channel up to 1069.0 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus. The sizer predicted 1138 Ohm there with its 50 Ohm wiring allowance. The flatness row misses because the least on-resistance, with the input at a rail, is 34 to 72 Ohm over the channels and corners at 3.0 V, against a peak of 294 to 467 Ohm.
+At ss -40 C and 2.7 V the peak lies at 1.375 V on every channel, and it falls by about 4.8 Ohm from channel 0 to each next channel down to 1088.3 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus, which is now 346 um long. The sizer predicted 1154 Ohm there with its 50 Ohm wiring allowance. Before the change the peak lay at 1.365 V and fell by 2.9 Ohm a channel, from 1089.1 to 1069.0 Ohm. The flatness row misses because the least on-resistance, with the input at a rail, is 20 to 62 Ohm over the channels and corners at 3.0 V, against a peak of 111 to 224 Ohm. Off-isolation fell by 6 dB with the larger switch and holds 6.1 dB above its limit. Which part of the layout adds the coupling from an off input to out was not broken down.
 
 The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-offs of commits 20f47ba, e98179b and b4ccc45 it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. The fault ``no_break_delay`` plants ``tests/faults/no_break_delay.patch``, which takes the b input of every channel's ``nor2`` from selb\ *k* in place of delb\ *k* in the schematic and in the layout, so that each channel turns on as fast as it turns off, and must fail break_before_make. In a run of the faults alone on commit 975b33c (``signoff run signoff/amux8.toml --only faults``, stopped once this fault had run), break_before_make read -0.56 to -1.05 ns at all 15 corners, the least at fs 125 C, and the fault's build and 15 runs took 14 minutes on one core while ``make switching-full`` ran on the others. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.

@@ -244,12 +244,12 @@ The switches were redrawn in fewer, wider fingers to cut the cost of simulating 
      - From the given figures alone, a ron_mc run 29 % cheaper leaves the whole CI at about 236 CPU-minutes, over the 180 allowed, since the CI of bb4352a took 283 CPU-minutes with 161 of them in ron_mc. One deck run alone also read 10.6 s where the CI's runs took 16.1 s.
      - high
      - A whole CI run on a clean clone of the new sizes is measured, and ``.ci/run`` prints its CPU-minutes beside the stage times.
-     - CPU_LINE_E1
+     - ``.ci/run`` on a clean clone of commit c8f637d took 167.8 CPU-minutes and 1851 s on 8 cores, in which the 600 ron_mc runs took 5304 s at a median of 8.8 s (README, Tests); the aim of 120 CPU-minutes is not met
    * - E2
      - On one channel with the bench's load at ff -40 C and 3.0 V, the nfet gate load rose from 23 to 368 fF and the pfet gate load from 317 to 564 fF on the same ``inv33`` drivers. The old channel's last fall below a tenth came 2.08 ns after its select edge with its input at 0 V (1.03 ns before), so the least break falls by about 0.8 ns and the worst old input moves from VDD to 0 V, against the argument by which the CI bench leaves out level pairs.
      - high
      - ``make switching-full`` was run on the new block. The CI pass now takes the old input at 0 V and the new at VDD, and the argument for the pairs it leaves out was written again.
-     - ``make switching-full``: the former CI pass at VDD and VDD read 0.10 to 0.44 ns above the least of every step and level at 11 corners, and the new CI pass agrees with it within 0.063 ns at all 15; the least break is 6.21 ns at ff -40 C against 6.84 ns before (amux8 reference, section "Benches")
+     - ``make switching-full``: the former CI pass at VDD and VDD read 0.10 to 0.44 ns above the least of every step and level at 11 corners, and on commit 672cea9 the new CI pass equals the least of every step and level at 14 corners and lies 0.051 ns above it at ff 125 C; the least break is 6.21 ns at ff -40 C against 6.84 ns before (amux8 reference, section "Benches")
    * - E3
      - With the ``inv33`` drivers at sf 125 C and 3.0 V the pfet gate rises in 1.97 ns and the nfet gate falls in 2.45 ns and settles 3.8 ns after the select edge. The worst charge is 0.266 pC with the drivers against 0.335 pC for the sizer's 2 ns ramp, but at an input of 0 V the drivers give -0.26 pC against -0.15 pC, 70 % more. The gate sits 0.6 % above its injection margin.
      - medium
@@ -259,7 +259,7 @@ The switches were redrawn in fewer, wider fingers to cut the cost of simulating 
      - The halved nfet (4 x 15/1 um) peaks at 1573 Ohm at ss -40 C and 2.7 V at schematic level, about 1590 Ohm with wiring, only 6 % over 1500 Ohm, while the sizer predicts 1666 Ohm. An nfet at 54 % of its width passes the row.
      - medium
      - None to the sizer, which never chooses by the fault. The fault is planted in CI and its figure is recorded.
-     - NFET_E4
+     - fault nfet_half_lowvdd in the CI of commit c8f637d read 1604.9 Ohm at ss -40 C and 2.7 V against 1500 Ohm, 7 % over, and was caught at that corner alone; the sizer predicts 1666 Ohm
    * - E5
      - The kit's models are binned. At the peak the pfet conducts 12 % less per um at 20 um than at 14 um and the same from 20 to 30 um, so the 1/W blend between 14 and 30 um reads the peak 1.3 % low for the chosen 17 um finger and up to 2.9 % low at 20 um. For the nfet at L = 1 um the blend between 5 and 14 um reads up to 9.8 % low at 7 um.
      - medium
@@ -294,7 +294,7 @@ The switches were redrawn in fewer, wider fingers to cut the cost of simulating 
      - The sizer's grid grew 6.8 times and the size check in CI was not timed.
      - low
      - The stage times of ``.ci/run`` give it.
-     - SIZE_E11
+     - size-check took 59 s in the CI of commit c8f637d, against 10 s before the grid grew
    * - E12
      - The kit marks the pfet's matching coefficient as estimated, and the pfet's share of the conductance at the peak rose from 27 to 54 %.
      - low

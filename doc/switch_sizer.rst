@@ -284,7 +284,7 @@ Sizing
 
 The rows off_isolation and break_before_make are not set by the gate's sizes. Isolation is set by layout coupling, since the devices alone give over 90 dB, and break-before-make by the delay. Stretch rows are not sizing targets. A row with any other figure is an error. When no pairing meets every row, the command prints the pairing that comes closest, with the rows and corners that it fails, and exits with an error.
 
-The fast path combines per-um conductance, slope and charge series of every finger width with numpy, and evaluates the injected charge only where the choice, the infeasibility report and the plot depend on it. Each run checks the chosen gate and three other pairings against the model. ``make size`` took 13.5 s on one core.
+The fast path combines per-um conductance, slope and charge series of every finger width with numpy, and evaluates the injected charge only where the choice, the infeasibility report and the plot depend on it. Each run checks the chosen gate and three other pairings against the model. On the grid of 307 200 pairings ``make size`` took 13.5 s on one core. On the grid of 2 076 672 pairings the size-check stage of the CI of commit c8f637d took 59 s.
 
 Chosen gate
 ~~~~~~~~~~~
