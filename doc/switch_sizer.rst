@@ -384,8 +384,8 @@ Comparison with ngspice
      - sample standard deviation of the 40 peaks
      - 35 %
 
-Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. In a run of ``make compare`` on the start sizes (nfet 2 x 6/0.5 um, pfet 20 x 14/0.5 um), before the sizer rewrote ``sizes.toml``, the off capacitance read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The chosen gate reads within 7.2 %.
+Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. In a run of ``make compare`` on the start sizes (nfet 2 x 6/0.5 um, pfet 20 x 14/0.5 um), before the sizer rewrote ``sizes.toml``, the off capacitance read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The gate of 1 x 14/0.5 um and 47 x 5/0.5 um read within 7.2 %, and the gate of 4 x 30/1 um and 25 x 17/0.5 um reads within 14.6 % in the run of ``make compare`` on commit 589fae1.
 
-``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 14 % to 96 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (19 of them NaN). Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
+``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 15 % to 99 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (8 of them NaN) in the run of ``switch-sizer compare --record`` on commit 589fae1. Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
 
 The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change ``switch_sizer/noise.py`` in a copy, and ``signoff`` runs ``make compare`` on that copy, which must print "noise_zout points miss 4kT Re(Zout)". ``tests/test_compare.py`` applies the gamma = 2/3 patch to a copy of the package and shows that all six points of ff 27 C miss Re(Z_out).
