@@ -317,6 +317,13 @@ def load(header, cells, ports, environment, folder, core, cell=CELL):
     return usage
 
 
+@dataclass(frozen=True)
+class Extraction:
+    path: Path
+    text: str
+    ports: list
+
+
 def repeat(point, config, extraction, core):
     """the run alone on one core, under signoff's environment, and its load of models and netlist"""
     out = point.folder.parents[2]
@@ -327,8 +334,9 @@ def repeat(point, config, extraction, core):
     cells = point.folder / "cells.spice"
     if not cells.is_file():
         raise CostError(f"{point.folder}: no cells.spice")
-    if cells.read_text().split("\n", 1)[-1] != extraction.read_text():
-        raise CostError(f"{cells} is not {extraction}: signoff sim extracted another layout, so rebuild the extraction")
+    if cells.read_text().split("\n", 1)[-1] != extraction.text:
+        raise CostError(f"{cells} is not {extraction.path}: signoff sim extracted another layout, so rebuild the "
+                        f"extraction")
     shutil.copy(cells, folder / "cells.spice")
     environment = signoff_environment(out)
 
@@ -354,8 +362,7 @@ def repeat(point, config, extraction, core):
     same_figures(original, log, point)
 
     header = header_of(point)
-    ports = subcircuit_ports(extracted.cards(extraction), CELL)
-    loaded = load(header, (folder / "cells.spice").resolve(), ports, environment, folder / "load", core)
+    loaded = load(header, (folder / "cells.spice").resolve(), extraction.ports, environment, folder / "load", core)
     return Row(point, loaded, usage)
 
 
@@ -443,9 +450,12 @@ def simulations(jobs, cores, stop):
 def run(benches, config_path=CONFIG, extraction=EXTRACTED, out=OUT, corner=CORNER):
     extraction = Path(extraction)
     try:
-        count = extracted.census(extracted.cards(extraction))
+        cards = extracted.cards(extraction)
+        count = extracted.census(cards)
     except extracted.NetlistError as error:
         raise CostError(f"{error}; run make build/extracted/amux8.spice first") from None
+    # read once, since every measured run is checked against it and loads its ports
+    netlist = Extraction(extraction, extraction.read_text(), subcircuit_ports(cards, CELL))
     config = configuration(config_path)
     names = [entry["name"] for entry in config.get("bench", [])]
     unknown = [name for name in benches if name not in names]
@@ -466,7 +476,7 @@ def run(benches, config_path=CONFIG, extraction=EXTRACTED, out=OUT, corner=CORNE
         for found in simulated:
             for point in found:
                 print(f"measuring {point.bench} {point.name}", file=sys.stderr, flush=True)
-                rows.append(repeat(point, config, extraction, run_core))
+                rows.append(repeat(point, config, netlist, run_core))
                 if alone is None:
                     alone = header_alone(point, run_core)
     write_csv(out / "cost.csv", rows, count)
