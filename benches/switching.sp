@@ -132,9 +132,21 @@ end
 
 tran 0.1n $&stop 0 5n
 
-* every step: the old channel's current falls below a tenth of its settled value, the new one's rises above a tenth
+* every step: the old channel is off after its last fall below a tenth of its settled current and the new one on
+* from its first rise above a tenth. A pulse above a tenth apart from the settled conduction is judged by the
+* charge it keeps, in ns of the settled current: the running charge from its start, or from its highest point in
+* the span before it, to its lowest point in the span after it. A glitch of a gate gives its charge back and an
+* edge coupled from the address or a gate keeps at most its capacitance times VDD, so a pulse is set aside when
+* it keeps at most set_aside_share of what it carried or at most coupled_ns, and conducts when it keeps
+* kept_share or more and conducting_ns or more. Any other pulse voids the run.
 let point = vector(length(time))
 let last_point = length(time) - 1
+let return_span = 1n
+let set_aside_share = 0.25
+let kept_share = 0.75
+let coupled_ns = 0.05
+let conducting_ns = 0.1
+let most_pulses = 40
 let bbm_ns = 0
 let least_step = -1
 let voids = 0
@@ -155,41 +167,120 @@ while k lt count
   let old_earlier = 0
   let new_settled = 0
   let new_earlier = 0
-  let off_at = 0
-  let on_at = 0
   meas tran old_settled find i(vi$old) at=$&old_at > /dev/null
   meas tran old_earlier find i(vi$old) at=$&old_earlier_at > /dev/null
   meas tran new_settled find i(vi$new) at=$&new_at > /dev/null
   meas tran new_earlier find i(vi$new) at=$&new_earlier_at > /dev/null
-  let old_share = i(vi$old) / old_settled
-  let new_share = i(vi$new) / new_settled
-
-  * the old channel is off from its first fall below a tenth, the new one on from its last rise above a tenth;
-  * the address edge couples into the new input a current that can cross a tenth well before the channel conducts
-  let inside = (time gt at) & (time lt new_earlier_at)
-  let fall = vecmin(point + last_point * (1 - inside * (old_share lt share)))
-  let rise = vecmax(point * inside * (new_share lt share))
-  let first_rise = vecmin(point + last_point * (1 - inside * (new_share ge share)))
-  let crossed = fall lt last_point & fall gt 0 & rise gt 0 & rise lt last_point
-  if crossed
-    let crossed = inside[rise + 1] & old_share[fall - 1] ge share & new_share[rise + 1] ge share
-  end
-  if crossed
-    let off_at = time[fall - 1] + (share - old_share[fall - 1]) * (time[fall] - time[fall - 1]) / (old_share[fall] - old_share[fall - 1])
-    let on_at = time[rise] + (share - new_share[rise]) * (time[rise + 1] - time[rise]) / (new_share[rise + 1] - new_share[rise])
-  end
   let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled)
-  if settled & crossed
+  let inside = (time gt at) & (time lt new_earlier_at)
+  let first_in = vecmin(point + last_point * (1 - inside))
+  let last_in = vecmax(point * inside)
+  let undecided = 1 - settled
+  set why = "old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, not settled"
+  if settled
+    let old_share = i(vi$old) / old_settled
+    let new_share = i(vi$new) / new_settled
+    let old_charge = integ(old_share) / 1n
+    let new_charge = integ(new_share) / 1n
+    let old_on = inside * (old_share ge share)
+    let new_on = inside * (new_share ge share)
+    if old_on[first_in] eq 0 | old_on[last_in] ne 0 | new_on[last_in] eq 0
+      let undecided = 1
+      set why = "the old channel does not conduct at the step or still conducts at the end of the step, or the new one does not conduct at the end"
+    end
+  end
+
+  * old channel, from its last pulse back to its settled conduction
+  let off_index = -1
+  let pulses = 0
+  while off_index lt 0 & undecided eq 0
+    let pulse_stop = vecmax(point * old_on)
+    let pulse_start = 1 + vecmax(point * inside * (point lt pulse_stop) * (1 - old_on))
+    if pulse_start le first_in
+      let off_index = pulse_stop
+    else
+      let span = (time ge time[pulse_start - 1] - return_span) & (point le pulse_start - 1)
+      let base = vecmax(old_charge * span - 1e12 * (1 - span))
+      let across = (point ge pulse_start - 1) & (point le pulse_stop + 1)
+      let carried = vecmax(old_charge * across - 1e12 * (1 - across)) - vecmin(old_charge * across + 1e12 * (1 - across))
+      let span = (point ge pulse_stop + 1) & (time le time[pulse_stop + 1] + return_span)
+      let kept = vecmin(old_charge * span + 1e12 * (1 - span)) - base
+      let held = kept / carried
+      let from_ns = (time[pulse_start - 1] + (share - old_share[pulse_start - 1]) * (time[pulse_start] - time[pulse_start - 1]) / (old_share[pulse_start] - old_share[pulse_start - 1]) - at) / 1n
+      let to_ns = (time[pulse_stop] + (share - old_share[pulse_stop]) * (time[pulse_stop + 1] - time[pulse_stop]) / (old_share[pulse_stop + 1] - old_share[pulse_stop]) - at) / 1n
+      if held ge kept_share & kept ge conducting_ns
+        echo "step $&k: the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, so the channel conducts"
+        let off_index = pulse_stop
+      else
+        if held le set_aside_share | kept le coupled_ns
+          echo "step $&k: the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, so the pulse is set aside"
+          let old_on = old_on * (point lt pulse_start)
+        else
+          let undecided = 1
+          set why = "the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, which is undecided"
+        end
+      end
+      let pulses = pulses + 1
+      if pulses ge most_pulses & off_index lt 0
+        let undecided = 1
+        set why = "the old current holds more than $&most_pulses pulses"
+      end
+    end
+  end
+
+  * new channel, from its first pulse on to its settled conduction
+  let on_index = -1
+  let pulses = 0
+  while on_index lt 0 & undecided eq 0
+    let pulse_start = vecmin(point + last_point * (1 - new_on))
+    let pulse_after = vecmin(point + last_point * (1 - inside * (point gt pulse_start) * (1 - new_on)))
+    if new_share[pulse_start - 1] ge share
+      let undecided = 1
+      set why = "the new current is above a tenth before the step"
+    else
+      if pulse_after ge last_point
+        let on_index = pulse_start
+      else
+        let pulse_stop = pulse_after - 1
+        let span = (time ge time[pulse_start - 1] - return_span) & (point le pulse_start - 1)
+        let base = vecmax(new_charge * span - 1e12 * (1 - span))
+        let across = (point ge pulse_start - 1) & (point le pulse_stop + 1)
+        let carried = vecmax(new_charge * across - 1e12 * (1 - across)) - vecmin(new_charge * across + 1e12 * (1 - across))
+        let span = (point ge pulse_stop + 1) & (time le time[pulse_stop + 1] + return_span)
+        let kept = vecmin(new_charge * span + 1e12 * (1 - span)) - base
+        let held = kept / carried
+        let from_ns = (time[pulse_start - 1] + (share - new_share[pulse_start - 1]) * (time[pulse_start] - time[pulse_start - 1]) / (new_share[pulse_start] - new_share[pulse_start - 1]) - at) / 1n
+        let to_ns = (time[pulse_stop] + (share - new_share[pulse_stop]) * (time[pulse_stop + 1] - time[pulse_stop]) / (new_share[pulse_stop + 1] - new_share[pulse_stop]) - at) / 1n
+        if held ge kept_share & kept ge conducting_ns
+          echo "step $&k: the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, so the channel conducts"
+          let on_index = pulse_start
+        else
+          if held le set_aside_share | kept le coupled_ns
+            echo "step $&k: the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, so the pulse is set aside"
+            let new_on = new_on * (point gt pulse_stop)
+          else
+            let undecided = 1
+            set why = "the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, which is undecided"
+          end
+        end
+        let pulses = pulses + 1
+        if pulses ge most_pulses & on_index lt 0
+          let undecided = 1
+          set why = "the new current holds more than $&most_pulses pulses"
+        end
+      end
+    end
+  end
+
+  if undecided eq 0
+    let off_at = time[off_index] + (share - old_share[off_index]) * (time[off_index + 1] - time[off_index]) / (old_share[off_index + 1] - old_share[off_index])
+    let on_at = time[on_index - 1] + (share - new_share[on_index - 1]) * (time[on_index] - time[on_index - 1]) / (new_share[on_index] - new_share[on_index - 1])
     let gap = (on_at - off_at) / 1n
     let off_ns = (off_at - at) / 1n
     let on_ns = (on_at - at) / 1n
     let v_old = old_level[k]
     let v_new = new_level[k]
     echo "step $&k: channel $old at $&v_old V to $new at $&v_new V, off $&off_ns ns, on $&on_ns ns, break $&gap ns"
-    if first_rise lt rise
-      let early_ns = (time[first_rise] - at) / 1n
-      echo "step $&k: the new current first passed a tenth $&early_ns ns after the step and fell back before the channel turned on"
-    end
     let pass = floor(k / steps)
     if pass_breaks[pass] eq 0 | gap lt pass_least[pass]
       let pass_least[pass] = gap
@@ -206,7 +297,7 @@ while k lt count
       let least_on_ns = on_ns
     end
   else
-    echo "step $&k from channel $old to $new gives no break: old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, no crossings inside the step or a current not settled"
+    echo "step $&k from channel $old to $new gives no break: $why"
     let voids = voids + 1
   end
   let k = k + 1

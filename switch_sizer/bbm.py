@@ -35,20 +35,33 @@ class BbmError(ValueError):
 
 
 @dataclasses.dataclass(frozen=True)
-class Break:
-    corner: str
-    vdd: float
+class Step:
+    """one address step's crossings, in ns after the address edge"""
     old: int
     new: int
     v_old: float
     v_new: float
     off_ns: float
     on_ns: float
-    gate_fall_ns: float
 
     @property
     def bbm_ns(self):
         return self.on_ns - self.off_ns
+
+    @property
+    def step(self):
+        return f"{self.old} -> {self.new}"
+
+    @property
+    def levels(self):
+        return f"{self.v_old:g} -> {self.v_new:g}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Break(Step):
+    corner: str
+    vdd: float
+    gate_fall_ns: float
 
 
 def steps():
@@ -111,7 +124,7 @@ def deck(netlist, corner, old, new, vdd, edge_s=EDGE_S):
         f"meas tran new_earlier find i(vi{new}) at={stop - SETTLE_SPAN_S:g}",
         f"let old_share = i(vi{old}) / old_settled",
         f"let new_share = i(vi{new}) / new_settled",
-        f"meas tran off_at when old_share={SHARE:g} fall=1 td={STEP_AT_S:g}",
+        f"meas tran off_at when old_share={SHARE:g} fall=last td={STEP_AT_S:g}",
         f"meas tran on_at when new_share={SHARE:g} rise=1 td={STEP_AT_S:g}",
         f"meas tran gate_high_at when v(xdut.gb{new})={EDGE_HIGH * vdd:g} fall=1 td={STEP_AT_S:g}",
         f"meas tran gate_low_at when v(xdut.gb{new})={EDGE_LOW * vdd:g} fall=1 td={STEP_AT_S:g}",
@@ -131,9 +144,9 @@ def readings(values, corner, old, new, vdd, where):
         shown = f"{where}: step {old} -> {new} at {v_old:g} V -> {v_new:g} V"
         if value["new_settled"] == 0 or abs(value["new_earlier"] / value["new_settled"] - 1) > SETTLE_TOLERANCE:
             raise BbmError(f"{shown}: the new channel's current has not settled {WINDOW_S * 1e9:g} ns after the step")
-        found.append(Break(corner["name"], vdd, old, new, v_old, v_new,
-                           (value["off_at"] - STEP_AT_S) * 1e9, (value["on_at"] - STEP_AT_S) * 1e9,
-                           (value["gate_low_at"] - value["gate_high_at"]) * 1e9))
+        found.append(Break(old=old, new=new, v_old=v_old, v_new=v_new, off_ns=(value["off_at"] - STEP_AT_S) * 1e9,
+                           on_ns=(value["on_at"] - STEP_AT_S) * 1e9, corner=corner["name"], vdd=vdd,
+                           gate_fall_ns=(value["gate_low_at"] - value["gate_high_at"]) * 1e9))
     return found
 
 

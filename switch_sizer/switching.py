@@ -7,9 +7,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import fit
+from . import bbm, fit
 
 TOLERANCE_NS = 0.1
+# printed figures carry seven digits
+CONSISTENT_NS = 1e-4
 BENCH = "switching"
 FIGURES = ("bbm_ns", "least_old", "least_new", "least_old_v", "least_new_v", "least_off_ns", "least_on_ns")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,23 +26,8 @@ class SwitchingError(ValueError):
 
 
 @dataclasses.dataclass(frozen=True)
-class Least:
-    bbm_ns: float
-    old: int
-    new: int
-    v_old: float
-    v_new: float
-    off_ns: float
-    on_ns: float
+class Least(bbm.Step):
     passes: tuple = ()
-
-    @property
-    def step(self):
-        return f"{self.old} -> {self.new}"
-
-    @property
-    def levels(self):
-        return f"{self.v_old:g} -> {self.v_new:g}"
 
     def left_out(self):
         """the least break of the passes after the first, with their levels"""
@@ -69,13 +56,15 @@ def read_log(path):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise SwitchingError(f"{path}: no {', '.join(missing)} printed, so the run gave no least break")
+    if abs(found["least_on_ns"] - found["least_off_ns"] - found["bbm_ns"]) > CONSISTENT_NS:
+        raise SwitchingError(f"{path}: bbm_ns {found['bbm_ns']:g} is not least_on_ns less least_off_ns")
     passes = []
     for _, old, new, gap, given, total in PASS.findall(text):
         if given != total:
             raise SwitchingError(f"{path}: a pass gave {given} breaks of {total} steps")
         passes.append((float(old), float(new), float(gap)))
-    return Least(found["bbm_ns"], round(found["least_old"]), round(found["least_new"]), found["least_old_v"],
-                 found["least_new_v"], found["least_off_ns"], found["least_on_ns"], tuple(passes))
+    return Least(round(found["least_old"]), round(found["least_new"]), found["least_old_v"], found["least_new_v"],
+                 found["least_off_ns"], found["least_on_ns"], tuple(passes))
 
 
 def read_runs(out, corners):

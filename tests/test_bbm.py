@@ -20,10 +20,11 @@ def kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def stand_in(folder, old_opens=True, model="ideal", late=False):
+def stand_in(folder, old_opens=True, model="ideal", late=False, again_ns=None):
     """amux8 of ideal switches whose gates ignore the address: channel 3 opens OFF_NS after the
     address step and channel 4 closes BREAK_NS later, while gb4 falls linearly over GATE_RAMP_NS;
-    a late second switch on channel 4 closes 5 ns before the end of the run"""
+    a late second switch on channel 4 closes 5 ns before the end of the run, and a second switch on
+    channel 3 conducts again for again_ns from 1 ns after it opened"""
     step = bbm.STEP_AT_S * 1e9
     off, on = step + OFF_NS, step + OFF_NS + BREAK_NS
     old_end = 0 if old_opens else 1
@@ -41,6 +42,9 @@ def stand_in(folder, old_opens=True, model="ideal", late=False):
     if late:
         second = (bbm.STEP_AT_S + bbm.WINDOW_S) * 1e9 - 5
         lines += [f"vlate late vss pwl(0 0 {second:g}n 0 {second + 0.1:g}n 1)", f"s4late in4 out late vss {model}"]
+    if again_ns:
+        lines += [f"vagain again vss pwl(0 0 {off + 1:g}n 0 {off + 1.1:g}n 1 {off + 1 + again_ns:g}n 1 "
+                  f"{off + 1.1 + again_ns:g}n 0)", f"s3again in3 out again vss {model}"]
     path = folder / "amux8.spice"
     path.write_text("\n".join([*lines, ".ends", ""]))
     return path
@@ -82,7 +86,8 @@ def test_target_is_judged(bbm_ns, passing):
 
 
 def breaks_of(*figures):
-    return [bbm.Break("ff_m40", 3.0, old, new, 2.0, 1.0, 1.0, 1.0 + figure, 0.7)
+    return [bbm.Break(old=old, new=new, v_old=2.0, v_new=1.0, off_ns=1.0, on_ns=1.0 + figure, corner="ff_m40", vdd=3.0,
+                      gate_fall_ns=0.7)
             for (old, new), figure in zip([(0, 1), (5, 2)], figures)]
 
 
@@ -91,6 +96,14 @@ def test_least_is_picked(figures):
     found = bbm.least(breaks_of(*figures))
     assert found.bbm_ns == pytest.approx(1.5, abs=1e-9)
     assert (found.old, found.new) == ((5, 2) if figures[0] > figures[1] else (0, 1))
+
+
+def test_old_channel_conducting_again_is_off_at_its_last_fall(tmp_path):
+    again_ns = 1.5
+    breaks = bbm.measure(stand_in(tmp_path, again_ns=again_ns), [CORNER], tmp_path / "runs", chosen_steps=[STEP])
+    for one in breaks:
+        assert one.off_ns == pytest.approx(OFF_NS + 1 + again_ns, abs=TOLERANCE_NS)
+        assert one.bbm_ns == pytest.approx(BREAK_NS - 1 - again_ns, abs=TOLERANCE_NS)
 
 
 def test_no_break_is_an_error():

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import standalone
 from switch_sizer import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,14 +11,8 @@ DECK = ROOT / "benches" / "decode.sp"
 NETLIST = ROOT / "build" / "schematic" / "amux8.spice"
 
 
-def standalone(netlist, deck=DECK):
-    """the deck with the models and the netlist that signoff would supply"""
-    title, *body = Path(deck).read_text().splitlines()
-    return "\n".join([title, f'.lib "{spice.kit_library()}" tt', f'.include "{netlist}"', *body]) + "\n"
-
-
 def errors(netlist, folder, deck=DECK):
-    return spice.run_one("decode", standalone(netlist, deck), ["errors"], folder)["errors"]
+    return spice.run_one("decode", standalone(netlist, Path(deck).read_text()), ["errors"], folder)["errors"]
 
 
 @pytest.fixture

@@ -37,12 +37,19 @@ def test_least_is_read(tmp_path):
     (log_text(6.8).replace("bbm_ns = 6.8", "bbm_ns = nan"), "not a number"),
     (log_text(6.8).replace("least_new = 5\n", ""), "no least_new"),
     (log_text(6.8, extra="bbm_ns = 7.0\n"), "printed twice"),
+    (log_text(6.8).replace("least_off_ns = 2.5\n", "least_off_ns = 2.50015\n"), "not least_on_ns less least_off_ns"),
 ])
 def test_void_or_garbled_log_fails(tmp_path, text, message):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(switching.SwitchingError, match=message):
         switching.read_log(path)
+
+
+def test_break_within_print_rounding_of_its_crossings_is_read(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(6.8).replace("least_off_ns = 2.5\n", "least_off_ns = 2.50005\n"))
+    assert switching.read_log(path).bbm_ns == pytest.approx(6.79995, abs=1e-9)
 
 
 def test_missing_log_fails(tmp_path):

@@ -62,7 +62,9 @@ AT_2 = (1.5, 2.5)
 STEP_LINE = re.compile(r"step (\d+): channel (\d) at (\S+) V to (\d) at (\S+) V, "
                        r"off (\S+) ns, on (\S+) ns, break (\S+) ns")
 PASS_LINE = re.compile(r"pass (\d+), old at (\S+) V and new at (\S+) V: least break (\S+) ns")
-FELL_BACK_LINE = re.compile(r"step (\d+): the new current first passed a tenth (\S+) ns after the step and fell back")
+PULSE_LINE = re.compile(r"step (\d+): the (old|new) current is above a tenth (?:again )?from (\S+) to (\S+) ns "
+                        r"(?:before it settles )?and keeps (\S+) of its charge, (\S+) ns of the settled current, "
+                        r"so (the channel conducts|the pulse is set aside)")
 VOID_LINE = re.compile(r"step (\d+) from channel (\d) to (\d) gives no break")
 
 
@@ -73,14 +75,18 @@ def switching(netlist, folder, deck=DECK, corner="tt", temperature=27, models=Tr
 
 
 def read_log(folder):
-    """the step, pass, fell-back and void lines that the deck echoed into its log"""
+    """the step, pass, pulse and void lines that the deck echoed into its log; pulses by step as
+    (side, from ns, to ns, share of its charge kept, charge kept in ns of the settled current, conducts)"""
     text = (Path(folder) / "switching" / "switching.log").read_text()
     steps = {int(match[1]): (int(match[2]), int(match[4]), float(match[3]), float(match[5]), float(match[6]),
                              float(match[7]), float(match[8])) for match in STEP_LINE.finditer(text)}
     passes = {int(match[1]): (float(match[2]), float(match[3]), float(match[4])) for match in PASS_LINE.finditer(text)}
-    fell_back = {int(match[1]): float(match[2]) for match in FELL_BACK_LINE.finditer(text)}
+    pulses = {}
+    for match in PULSE_LINE.finditer(text):
+        pulses.setdefault(int(match[1]), []).append((match[2], float(match[3]), float(match[4]), float(match[5]),
+                                                     float(match[6]), match[7] == "the channel conducts"))
     voids = {int(match[1]): (int(match[2]), int(match[3])) for match in VOID_LINE.finditer(text)}
-    return steps, passes, fell_back, voids, text
+    return steps, passes, pulses, voids, text
 
 
 def bits(channel):
@@ -122,23 +128,25 @@ def lone_step(netlist, folder, old, new, old_v, new_v, corner, temperature):
 
 
 def crossing(time_ns, share, inside, rising):
-    """the first fall below SHARE or the last rise above it inside the window, between samples"""
+    """the last fall below SHARE or the first rise above it inside the window, between samples"""
     above = share >= SHARE
     found = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] if rising else above[:-1]) & inside[1:])
     assert found.size, "the current never crosses a tenth of its settled value inside the step"
-    index = found[-1] if rising else found[0]
+    index = found[0] if rising else found[-1]
     fraction = (SHARE - share[index]) / (share[index + 1] - share[index])
     return time_ns[index] + fraction * (time_ns[index + 1] - time_ns[index])
 
 
 def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None, gate_ns=None, slew_ns=None,
-         coupling=()):
+         coupling=(), shapes=None, kicks=()):
     """amux8 of ideal channels, each a conductance in proportion to its select delayed by lossless lines.
     A delay is given for all channels or as a tuple of one per channel, each in ns or as a list of
     ((lowest V, highest V), ns) tried in turn on the channel's input before a last plain ns. A channel whose
     off delay exceeds its on delay needs overlap, and one of None ohms never conducts. gate_ns gives the
     gates a time constant, and slew_ns makes them ramp between the rails at a constant rate. Each entry of
-    coupling, (expression, channel, farads), places a capacitor from a source of that voltage to the input."""
+    coupling, (expression, channel, farads), places a capacitor from a source of that voltage to the input.
+    shapes gives channels a gate of fixed pwl points (ns, share of VDD) in place of the address, and each
+    entry of kicks, (channel, pwl points in ns and V, farads), a capacitor from a pwl source to the input."""
     lines = [f".subckt amux8 {PORTS}"]
     if drift:
         points = " ".join(f"{time:g}n {value:.8g}" for time, value in drift)
@@ -173,7 +181,10 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
         pick = "max" if per_channel(overlap, channel) else "min"
         resistance = per_channel(ohms, channel)
         conductance = 0 if resistance is None else 1 / resistance
-        if gate_ns:
+        if shapes and channel in shapes:
+            points = " ".join(f"{time:g}n {share * VDD:.8g}" for time, share in shapes[channel])
+            lines.append(f"vshape{channel} gate{channel} vss pwl({points})")
+        elif gate_ns:
             lines += [f"bpick{channel} pick{channel} vss v = {pick}({on}, {off})",
                       f"rgate{channel} pick{channel} gate{channel} 1k",
                       f"cgate{channel} gate{channel} vss {gate_ns:g}p"]
@@ -194,6 +205,10 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
     for index, (expression, channel, farads) in enumerate(coupling):
         lines += [f"bcouple{index} couple{index} vss v = {expression}",
                   f"ccouple{index} couple{index} in{channel} {farads:.6g}"]
+    for index, (channel, points, farads) in enumerate(kicks):
+        wave = " ".join(f"{time:g}n {volts:.8g}" for time, volts in points)
+        lines += [f"vkick{index} kick{index} vss pwl(0 0 {wave})",
+                  f"ckick{index} kick{index} in{channel} {farads:.6g}"]
     lines.append(".ends amux8")
     path = Path(folder) / "stub.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -310,14 +325,14 @@ def overlap(tmp_path_factory):
     ("late", 19, 1, 0, 1.0, 6.0),
 ])
 def test_least_break_is_taken_wherever_it_falls(request, run, step, old, new, off_ns, on_ns):
-    figures, (steps, passes, fell_back, voids, _) = request.getfixturevalue(run)
+    figures, (steps, passes, pulses, voids, _) = request.getfixturevalue(run)
     assert (figures["least_old"], figures["least_new"]) == (old, new)
     assert (figures["least_old_v"], figures["least_new_v"]) == PASS_LEVELS[0]
     assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
     assert figures["least_on_ns"] == pytest.approx(on_ns, abs=TIMING)
     assert figures["bbm_ns"] == pytest.approx(on_ns - off_ns, abs=TIMING)
 
-    assert sorted(steps) == list(range(STEPS)) and not voids and not fell_back
+    assert sorted(steps) == list(range(STEPS)) and not voids and not pulses
     assert min(steps, key=lambda k: steps[k][-1]) == step
     assert all(gap > figures["bbm_ns"] + 0.5 for k, (*_, gap) in steps.items() if k != step)
     assert passes == {0: (*PASS_LEVELS[0], pytest.approx(figures["bbm_ns"], abs=1e-4))}
@@ -348,9 +363,9 @@ FULL = dict(on_ns=channels(levels(7.0, 5.0, ON_NS, ON_NS), c0=levels(7.0, 5.0, 6
 def test_full_walk_reads_every_pass_and_the_least_on_an_added_one(edited_copy, tmp_path):
     deck = edited_copy(DECK, ".param full=0", ".param full=1")
     figures = stub_run(tmp_path, deck, **FULL)
-    steps, passes, fell_back, voids, _ = read_log(tmp_path / "run")
+    steps, passes, pulses, voids, _ = read_log(tmp_path / "run")
     hand = hand_breaks(FULL, len(PASS_LEVELS))
-    assert sorted(steps) == list(range(len(hand))) and not voids and not fell_back
+    assert sorted(steps) == list(range(len(hand))) and not voids and not pulses
 
     for index, (old_v, new_v) in enumerate(PASS_LEVELS):
         own = range(index * STEPS, (index + 1) * STEPS)
@@ -389,25 +404,47 @@ def test_crossings_are_read_at_a_tenth_of_the_settled_current(tmp_path):
 
 
 # a0 falls into every even channel from an odd one, and its edge drives a share of the settled current through
-# the capacitor on each of inputs 2, 4 and 6
+# the capacitor on each of inputs 2, 4 and 6; the pulses above a tenth keep too little charge to be conduction
 DISPLACED = dict(on_ns=channels(ON_NS, c6=5.0), off_ns=channels(0.0, c7=1.0),
                  coupling=[("v(a0)", 2, coupled_farads(0.08)), ("v(a0)", 4, coupled_farads(0.12)),
-                           ("v(a0)", 6, coupled_farads(0.5))])
+                           ("v(a0)", 6, coupled_farads(0.3))])
 
 
 def test_new_current_passing_a_tenth_at_the_address_edge_is_not_the_turn_on(tmp_path):
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, **DISPLACED)
-    steps, _, fell_back, voids, _ = read_log(tmp_path / "run")
+    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
     assert not voids
-    assert sorted(fell_back) == [1, 7, 9, 13, 15]
-    assert all(0 < ns <= EDGE_NS for ns in fell_back.values())
-    for k in fell_back:
+    assert sorted(pulses) == [1, 7, 9, 13, 15]
+    for k, found in pulses.items():
+        (side, from_ns, to_ns, kept, _, conducts), = found
+        assert side == "new" and not conducts and kept > 0.9
+        assert 0 < from_ns < EDGE_NS and to_ns == pytest.approx(EDGE_NS, abs=0.02)
         assert steps[k][5] == pytest.approx(5.0 if steps[k][1] == 6 else ON_NS, abs=TIMING)
 
     assert (figures["least_old"], figures["least_new"]) == (7, 6)
     assert figures["least_off_ns"] == pytest.approx(1.0, abs=TIMING)
     assert figures["least_on_ns"] == pytest.approx(5.0, abs=TIMING)
     assert figures["bbm_ns"] == pytest.approx(4.0, abs=TIMING)
+
+
+# the a0 edge into input 6 keeps share times 0.1 ns of the settled current: 0.05 ns or less is set aside,
+# 0.1 ns or more conducts, and between voids the run
+@pytest.mark.parametrize("share, reading", [(0.45, "set aside"), (0.55, "void"), (0.95, "void"), (1.05, "conducts")])
+def test_coupled_edge_is_judged_by_the_charge_it_keeps(tmp_path, share, reading):
+    options = dict(on_ns=channels(ON_NS, c6=5.0), coupling=[("v(a0)", 6, coupled_farads(share))])
+    if reading == "void":
+        with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
+            stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+        _, _, pulses, voids, text = read_log(tmp_path / "run")
+        assert voids == {1: (1, 6), 9: (5, 6), 13: (7, 6)} and not pulses
+        assert f"3 of {STEPS} steps gave no break" in text
+        return
+    figures = stub_run(tmp_path, expected=BREAK_FIGURES, **options)
+    steps, _, pulses, _, _ = read_log(tmp_path / "run")
+    assert sorted(pulses) == [1, 9, 13]
+    assert all(found[0][5] == (reading == "conducts") for found in pulses.values())
+    assert all(steps[k][5] == pytest.approx(0.0 if reading == "conducts" else 5.0, abs=TIMING) for k in pulses)
+    assert figures["bbm_ns"] == pytest.approx(0.0 if reading == "conducts" else 5.0, abs=TIMING)
 
 
 def test_old_current_rising_again_at_the_turn_on_keeps_its_first_fall(tmp_path):
@@ -458,27 +495,26 @@ def walk_dip(from_step_ns):
     return points
 
 
-# a dip that ends inside the window gives the last rise of the new current, and one past its end does not
-@pytest.mark.parametrize("dip_ns, on_ns, inside", [
-    (WINDOW_NS - 0.25, WINDOW_NS - 0.16, True),
-    (WINDOW_NS + 0.05, ON_NS, False),
-])
-def test_last_rise_is_taken_inside_the_step(tmp_path, dip_ns, on_ns, inside):
+# a dip of the new current after it turns on, inside the window or past it, leaves its first rise
+@pytest.mark.parametrize("dip_ns, inside", [(WINDOW_NS - 0.25, True), (WINDOW_NS + 0.05, False)])
+def test_dip_after_the_turn_on_keeps_the_first_rise(tmp_path, dip_ns, inside):
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, drift=walk_dip(dip_ns))
-    steps, _, fell_back, _, _ = read_log(tmp_path / "run")
-    assert figures["least_on_ns"] == pytest.approx(on_ns, abs=TIMING)
-    assert all(step[5] == pytest.approx(on_ns, abs=TIMING) for step in steps.values())
-    assert sorted(fell_back) == (list(range(STEPS)) if inside else [])
+    steps, _, pulses, _, _ = read_log(tmp_path / "run")
+    assert figures["least_on_ns"] == pytest.approx(ON_NS, abs=TIMING)
+    assert all(step[5] == pytest.approx(ON_NS, abs=TIMING) for step in steps.values())
+    assert sorted(pulses) == (list(range(STEPS)) if inside else [])
+    assert all(found[0][0] == "new" and found[0][5] for found in pulses.values())
 
 
-# with every channel 2 ns slow to turn off, a dip just after the step is the old current's first fall, and one
-# just before it, after the settled reading, is not
-@pytest.mark.parametrize("dip_ns, off_ns", [(0.1, 0.11), (-0.15, 2.09)])
-def test_first_fall_is_taken_inside_the_step(tmp_path, dip_ns, off_ns):
+# with every channel 2 ns slow to turn off, a dip of the old current just after the step or just before it
+# leaves its last fall
+@pytest.mark.parametrize("dip_ns", [0.1, -0.15])
+def test_dip_before_the_turn_off_keeps_the_last_fall(tmp_path, dip_ns):
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, off_ns=2.0, drift=walk_dip(dip_ns))
-    assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
-    steps = read_log(tmp_path / "run")[0]
-    assert all(step[4] == pytest.approx(off_ns, abs=TIMING) for step in steps.values())
+    assert figures["least_off_ns"] == pytest.approx(2.09, abs=TIMING)
+    steps, _, pulses, _, _ = read_log(tmp_path / "run")
+    assert all(step[4] == pytest.approx(2.09, abs=TIMING) for step in steps.values())
+    assert sorted(pulses) == (list(range(STEPS)) if dip_ns > 0 else [])
 
 
 @pytest.mark.parametrize("span, share, settled", [
@@ -516,6 +552,151 @@ def test_channel_that_never_turns_on_voids_the_run(dead_channel):
 def test_void_first_step_leaves_the_pass_least_to_the_other_steps(dead_channel):
     steps, passes, _, _, _ = dead_channel
     assert passes[0][2] == pytest.approx(min(gap for *_, gap in steps.values()), abs=1e-4)
+
+
+# shaped stand-in: every conductance ramps over 1 ns, so a full rise crosses a tenth 0.1 ns after it starts and
+# a full fall 0.9 ns after; at 1 MOhm each input current follows its own conductance
+RAMP_NS = 1.0
+SHAPED_OFF_NS = 1.0
+SHAPED_ON_NS = 6.0
+SHAPED_SETTLED_A = (VDD - VDD / 2) / (1e6 + BREAK_LOAD_OHM)
+
+
+def walk_shapes(changes=None):
+    """every channel's gate over the walk: the old channel starts to ramp down and the new one up at fixed times
+    after each step; changes maps a step to its own ramp starts (off, on) and to added pulses of conduction,
+    each (old or new, ramp up ns, ramp down ns, share of the settled current)"""
+    changes = changes or {}
+    segments = {channel: [] for channel in range(8)}
+    opened = {WALK[0]: None}
+    for step, (old, new) in enumerate(zip(WALK, WALK[1:])):
+        at = START_NS + step * PERIOD_NS
+        change = changes.get(step, {})
+        segments[old].append((opened.pop(old), at + change.get("off", SHAPED_OFF_NS), 1.0))
+        for side, up_ns, down_ns, share in change.get("pulses", ()):
+            segments[old if side == "old" else new].append((at + up_ns, at + down_ns, share))
+        opened[new] = at + change.get("on", SHAPED_ON_NS)
+    for channel, up_ns in opened.items():
+        segments[channel].append((up_ns, None, 1.0))
+
+    shapes = {}
+    for channel, found in segments.items():
+        found.sort(key=lambda one: -1.0 if one[0] is None else one[0])
+        points = [(0.0, found[0][2] if found and found[0][0] is None else 0.0)]
+        for up_ns, down_ns, share in found:
+            if up_ns is not None:
+                points += [(up_ns, 0.0), (up_ns + RAMP_NS, share)]
+            if down_ns is not None:
+                points += [(down_ns, share), (down_ns + RAMP_NS, 0.0)]
+        shapes[channel] = points
+    return shapes
+
+
+def kick(channel, at_ns, share, back=1.0, width_ns=0.3, below_mid=True):
+    """a capacitor that drives share of the settled current into an input for width_ns and then draws back the
+    given share of that charge; the sign follows the input's level, so that the pulse reads above a tenth"""
+    volts = 1.0 if below_mid else -1.0
+    farads = share * SHAPED_SETTLED_A * width_ns * 1e-9
+    return (channel, [(at_ns, 0.0), (at_ns + width_ns, volts), (at_ns + width_ns * (1 + back), volts * (1 - back))],
+            farads)
+
+
+def shaped_run(folder, changes=None, kicks=(), deck=DECK):
+    return stub_run(folder, deck, expected=BREAK_FIGURES, ohms=1e6, shapes=walk_shapes(changes), kicks=kicks)
+
+
+def step_at(step):
+    return START_NS + step * PERIOD_NS
+
+
+# step 7 from channel 3 to 4; elsewhere every step breaks for 4.2 ns
+def test_old_channel_conducting_again_reads_overlap(tmp_path):
+    figures = shaped_run(tmp_path, {7: dict(off=11.0, on=16.0, pulses=[("old", 14.0, 20.0, 1.0)])})
+    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    assert not voids
+    assert (figures["least_old"], figures["least_new"]) == (3, 4)
+    assert figures["least_off_ns"] == pytest.approx(20.9, abs=0.2)
+    assert figures["least_on_ns"] == pytest.approx(16.1, abs=0.2)
+    assert figures["bbm_ns"] == pytest.approx(-4.8, abs=0.2)
+    (side, from_ns, to_ns, kept, _, conducts), = pulses[7]
+    assert side == "old" and conducts and kept > 0.9
+    assert (from_ns, to_ns) == (pytest.approx(14.1, abs=TIMING), pytest.approx(20.9, abs=TIMING))
+    assert sorted(pulses) == [7]
+    assert all(gap == pytest.approx(4.2, abs=TIMING) for k, (*_, gap) in steps.items() if k != 7)
+
+
+def test_early_new_conduction_reads_overlap(tmp_path):
+    # the new channel conducts from 3.1 to 5.1 ns, the old one until 10.0 ns, and the new one from 12.1 ns on
+    figures = shaped_run(tmp_path, {7: dict(off=9.1, on=12.0, pulses=[("new", 3.0, 4.2, 1.0)])})
+    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    assert not voids
+    assert (figures["least_old"], figures["least_new"]) == (3, 4)
+    assert figures["bbm_ns"] < 0
+    assert figures["least_on_ns"] == pytest.approx(3.1, abs=TIMING)
+    assert figures["least_off_ns"] == pytest.approx(10.0, abs=TIMING)
+    assert [(side, conducts) for side, *_, conducts in pulses[7]] == [("new", True)]
+
+
+# a pulse of 0.3 ns at half the settled current that gives its charge back at once, on the new input while the
+# old channel still conducts or on the old input inside the break, ahead of a 3 ns break
+@pytest.mark.parametrize("side, at_ns", [("new", 0.2), ("old", 3.0)])
+def test_gate_edge_pulse_reads_break(tmp_path, side, at_ns):
+    channel = 4 if side == "new" else 3
+    figures = shaped_run(tmp_path, {7: dict(off=1.1, on=4.9)},
+                         kicks=[kick(channel, step_at(7) + at_ns, 0.5, below_mid=side == "old")])
+    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    assert not voids
+    assert (figures["least_old"], figures["least_new"]) == (3, 4)
+    assert figures["bbm_ns"] == pytest.approx(3.0, abs=0.05)
+    (found_side, from_ns, _, kept, _, conducts), = pulses[7]
+    assert found_side == side and not conducts and abs(kept) < 0.1
+    assert from_ns == pytest.approx(at_ns, abs=TIMING)
+
+
+# the pulse keeps 1 - back of its charge: a quarter or less is set aside, three quarters or more conducts, and
+# a share between voids the run. The deck sums the square pulse by trapezoids over its time steps, which reads
+# the kept share up to 0.04 high.
+KEPT_READ = 0.04
+
+
+@pytest.mark.parametrize("back, reading", [(0.80, "set aside"), (0.76, "void"), (0.30, "void"), (0.20, "conducts")])
+def test_pulse_is_judged_by_the_charge_it_keeps(tmp_path, back, reading):
+    kicks = [kick(4, step_at(7) + 0.2, 1.0, back=back, below_mid=False)]
+    changes = {7: dict(off=1.1, on=4.9)}
+    if reading == "void":
+        with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
+            shaped_run(tmp_path, changes, kicks)
+        _, _, pulses, voids, text = read_log(tmp_path / "run")
+        assert voids == {7: (3, 4)} and not pulses
+        kept = float(re.search(r"keeps (\S+) of its charge, \S+ ns of the settled current, which is undecided", text)[1])
+        assert 0 <= kept - (1 - back) <= KEPT_READ
+        assert f"1 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
+        return
+    figures = shaped_run(tmp_path, changes, kicks)
+    (_, _, _, kept, _, conducts), = read_log(tmp_path / "run")[2][7]
+    assert 0 <= kept - (1 - back) <= KEPT_READ
+    assert conducts == (reading == "conducts")
+    assert figures["bbm_ns"] == pytest.approx(0.2 - 2.0 if conducts else 3.0, abs=0.05)
+
+
+# a second turn-on of the old channel from 14 to 21 ns on two steps, one at 11 % of the settled current and one
+# at 9 %, in both orders
+@pytest.mark.parametrize("shares", [(0.11, 0.09), (0.09, 0.11)])
+def test_second_turn_on_above_a_tenth_conducts_in_either_step(tmp_path, shares):
+    chosen = (3, 11)
+    changes = {step: dict(off=11.0, on=16.0, pulses=[("old", 14.0, 20.0, share)])
+               for step, share in zip(chosen, shares)}
+    figures = shaped_run(tmp_path, changes)
+    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    assert not voids
+    conducting = chosen[shares.index(0.11)]
+    quiet = chosen[shares.index(0.09)]
+    overlap_ns = 16.1 - (20.0 + RAMP_NS * (1 - SHARE / 0.11))
+    assert steps[conducting][-1] == pytest.approx(overlap_ns, abs=TIMING)
+    assert steps[quiet][-1] == pytest.approx(16.1 - 11.9, abs=TIMING)
+    assert sorted(pulses) == [conducting] and pulses[conducting][0][5]
+    assert (figures["least_old"], figures["least_new"]) == tuple(WALK[conducting:conducting + 2])
+    assert figures["bbm_ns"] == pytest.approx(steps[conducting][-1], abs=1e-4)
 
 
 ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off (\S+) ns")
