@@ -339,7 +339,75 @@ The leakage bench drives every input and the output from its own voltage source 
 
 The injection bench addresses channel 0, loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 78 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 14 ns after the edge. The reading was moved from 10 to 14 ns after the edge when the switches were drawn in wider fingers. The pfet gate then carries 25 x 17/0.5 um, and at tt 27 C its edge still rose from 2.971 to 2.997 V between 8 and 10 ns after en fell, which coupled 0.07 to 0.28 mV into out through the overlap capacitance in those 2 ns and voided every level above 2 V. At 14 ns the drift over 2 ns read 0.006 to 0.011 mV at tt 27 C. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
 
-``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. The cause is not analysed. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on the same read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
+``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added, on the earlier switch, they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart. In a run of the test on commit d71a05a they read 0.2130 pC at 2.075 V and 0.3061 pC, 44 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. Its cause is given below. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on commit b4ccc45 read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
+
+When en falls, gb0 rises and g0 falls, and channel 0 gives up its channel charge and the charge on its gate overlaps to in0 and to out. At 2.075 V the nfet holds no channel (Vgs = 0.925 V against a threshold of 1.391 V), so the charge is that of the pfet's holes and is positive. ``probes/injection_load.py`` turns channel 0 off once, from a settled output, at tt 27 C into loads of 1 to 1000 pF and into a source holding out at the input's level. It integrates the current into in0's source and into the load from the start of the en edge to the bench's reading 14 ns later, one ngspice run a case. The table gives its run on commit f1414c9 (``PYTHONPATH=. python3 probes/injection_load.py``, four runs at a time on one core each), at the bench's level on the committed layout and at the level of the earlier switch. The last row holds out on the schematic netlist instead of the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - load
+     - into load, 2.075 V
+     - into in0, 2.075 V
+     - together, 2.075 V
+     - into load, 2.45 V
+     - into in0, 2.45 V
+     - together, 2.45 V
+   * - 1 pF
+     - 0.0582 pC
+     - 0.5824 pC
+     - 0.6406 pC
+     - 0.0464 pC
+     - 0.8625 pC
+     - 0.9089 pC
+   * - 10 pF
+     - 0.2137 pC
+     - 0.5255 pC
+     - 0.7392 pC
+     - 0.1978 pC
+     - 0.7839 pC
+     - 0.9817 pC
+   * - 100 pF
+     - 0.2940 pC
+     - 0.4944 pC
+     - 0.7884 pC
+     - 0.3176 pC
+     - 0.7094 pC
+     - 1.0270 pC
+   * - 1000 pF
+     - 0.3052 pC
+     - 0.4902 pC
+     - 0.7954 pC
+     - 0.3382 pC
+     - 0.6966 pC
+     - 1.0348 pC
+   * - out held
+     - 0.3065 pC
+     - 0.4897 pC
+     - 0.7962 pC
+     - 0.3406 pC
+     - 0.6951 pC
+     - 1.0357 pC
+   * - out held, schematic
+     - 0.3648 pC
+     - 0.3648 pC
+     - 0.7296 pC
+     - 0.4846 pC
+     - 0.4846 pC
+     - 0.9691 pC
+
+The 10 pF case reads within 0.4 % of the bench's 0.2130 pC, and the held case reads 0.3062 pC at the test's reading 10.2 ns after the edge, against the test's 0.3061 pC. Every load has settled at the reading. In the 2 ns before it, 0.093 fC flows into 1000 pF at 2.075 V, 0.03 % of the reading and as much as into the held output, so it does not come from the load. With time steps of at most 0.01 ns instead of 0.1 ns, the 1 pF and 1000 pF cases at 2.075 V moved by at most 0.0004 pC on either side.
+
+While the channel still conducts, the charge that reaches out raises it, and the channel carries part of it back to in0. The charge returned is the rise of the in0 figure over the held output's. At 2.075 V it is 0.093 pC with 1 pF, 0.036 pC with 10 pF, 0.005 pC with 100 pF and 0.0005 pC with 1000 pF. R_on is 72.9 Ohm from an operating point of the held case, and R_on times the whole capacitance on out (the load and the block's own, below) is 0.27, 0.92, 7.5 and 73 ns, against 3.0 ns for gb0 to rise from 10 to 90 % of VDD. Once R_on C passes the edge, the charge returned falls as 1 / C. At 2.45 V the pfet turns off only once gb0 passes about 1.36 V (the input less its threshold magnitude of 1.09 V), against 0.90 V at 2.075 V, and R_on is 63.3 Ohm, so the channel conducts further into the edge and 10 pF returns 0.089 pC. With 1000 pF the load reads 0.3052 pC against 0.3065 pC held, so a large load takes its full share.
+
+Most of the bench's shortfall at 10 pF is not returned to in0, though. At every load the two sides together fall short of the held case by 2.67 pF times the step of out (2.73 pF at 2.45 V). That is the capacitance that out carries inside the block, in the eight switches (373 fF a gate in the sizer's model at zero junction bias) and the wiring. The bench counts 10 pF times the step, so the charge left on that capacitance is not read. At 2.075 V the 0.093 pC between the held output and 10 pF is thus 0.057 pC left on the block's own capacitance on out and 0.036 pC returned to in0.
+
+With out held, the two sides do not share the charge equally on the extraction. in0 takes 62 % of it at 2.075 V and 67 % at 2.45 V, where the schematic gives each side the same, so the layout sets the split. Which part of the wiring does so was not measured. Together the two sides take 0.067 pC more on the extraction than on the schematic at both levels, which matches the 0.067 pC that the extraction's wiring couples into in0 and out over the 3 V swing of the gates, 38.8 fF from gb0 less 16.7 fF from g0, summed from the capacitors of the extracted netlist.
+
+The sizer gives both sides together the channel charge Cox W L Vov and the overlap charge Cov W VDD of each gate on each side (Switch sizer reference, section "Injected charge"). At 2.075 V and tt 27 C the pfet (W = 425 um, L = 0.5 um, Cox = 2.321 fF/um2, a threshold magnitude of 1.179 V with 0.925 V of body bias) has Vov = 0.896 V and 0.442 pC of channel. The overlap charge on each side is 0.216 fF/um x 425 um x 3 V = 0.275 pC from the pfet gate less 0.320 fF/um x 120 um x 3 V = 0.115 pC from the nfet gate, so both sides together take 0.442 + 2 x 0.160 = 0.762 pC. The extraction reads 4.4 % above it and the schematic 4.3 % below. The channel charge alone would be 0.442 pC, which the two sides exceed by 80 %, so the overlap charge is not small beside it. ``tests/test_injection_bench.py`` requires the held case's two sides together on the extraction at 2.075 V to agree with the sizer's figure within 10 %, and the sizer's figure to agree with the hand figure within 1 %. In the run of the test on commit d71a05a they read 0.7957 pC (0.4896 pC into in0 and 0.3061 pC into out, 10.2 ns after the edge) against 0.7623 pC.
+
+The held-output test and the bench therefore measure different charges. The held output takes everything that leaves the block on out, and the bench takes the share of 10 pF in what stays on out, less what the channel has returned to in0. The comparison stays an expected failure.
 
 The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, which takes each of the 20 steps between neighbouring channels and between opposite channels once. Each step takes one 45 ns period of a chained transient. The three address bits move together with 0.1 ns edges at the start of the period, the old channel's input current is read 0.2 ns before the edge and the new channel's 12.2 ns before the end of the period, and each reading must lie within 1 % of the current 3 ns (old) or 5 ns (new) earlier. The old channel is off from the first time its current falls below a tenth of its reading, the new one is on from the last time its current rises above a tenth of its reading, both inside the period, and the step's break runs from the one to the other, so an overlap is negative. A step with a crossing missing from its period or with an unsettled current gives no break, and the deck then prints no bbm_ns, so the row fails. bbm_ns is the least break over the steps, and least_old, least_new, least_old_v, least_new_v, least_off_ns and least_on_ns give its step, its levels and its two crossings after the edge. The deck prints each step's break and each pass's least in the run's log.
 
