@@ -101,6 +101,7 @@ foreach bit 0 1 2
 end
 
 * inputs: a step's old and new inputs move a lead before it where their levels differ; the others keep theirs
+let level_at = vector(8 * count)
 foreach channel 0 1 2 3 4 5 6 7
   let wave = vector(4 * count + 2)
   let level = old_level[0]
@@ -124,6 +125,7 @@ foreach channel 0 1 2 3 4 5 6 7
       let n = n + 4
       let level = wanted
     end
+    let level_at[8 * k + $channel] = level
     let k = k + 1
   end
   let wave = wave[0, n - 1]
@@ -132,20 +134,24 @@ end
 
 tran 0.1n $&stop 0 5n
 
-* every step: the old channel is off after its last fall below a tenth of its settled current and the new one on
-* from its first rise above a tenth. A pulse above a tenth apart from the settled conduction is judged by the
-* charge it keeps, in ns of the settled current: the running charge from its start, or from its highest point in
-* the span before it, to its lowest point in the span after it. A glitch of a gate gives its charge back and an
-* edge coupled from the address or a gate keeps at most its capacitance times VDD, so a pulse is set aside when
-* it keeps at most set_aside_share of what it carried or at most coupled_ns, and conducts when it keeps
-* kept_share or more and conducting_ns or more. Any other pulse voids the run.
+* every step: a channel conducts while its current lies above a tenth of what it carries when on, and the break
+* is the least time between the conduction of any two channels. A pulse other than the old channel's conduction
+* from the step and the new one's to the end of the window is judged together with the lobes of either sign
+* that follow within the turnaround: it is coupled current and set aside when the group gives back three
+* quarters of the charge it carried, conducts when it keeps three quarters, and voids the run otherwise.
 let point = vector(length(time))
 let last_point = length(time) - 1
-let return_span = 1n
+
+* running charge through each input, both ways and each way
+foreach channel 0 1 2 3 4 5 6 7
+  let charge$channel = integ(i(vi$channel)) / 1n
+  let rising$channel = integ(i(vi$channel) * (i(vi$channel) gt 0)) / 1n
+  let falling$channel = integ(i(vi$channel) * (i(vi$channel) lt 0)) / 1n
+end
+let turnaround = 0.2n
 let set_aside_share = 0.25
 let kept_share = 0.75
-let coupled_ns = 0.05
-let conducting_ns = 0.1
+let least_current = 1e-10
 let most_pulses = 40
 let bbm_ns = 0
 let least_step = -1
@@ -171,116 +177,190 @@ while k lt count
   meas tran old_earlier find i(vi$old) at=$&old_earlier_at > /dev/null
   meas tran new_settled find i(vi$new) at=$&new_at > /dev/null
   meas tran new_earlier find i(vi$new) at=$&new_earlier_at > /dev/null
-  let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled)
-  let inside = (time gt at) & (time lt new_earlier_at)
-  let first_in = vecmin(point + last_point * (1 - inside))
-  let last_in = vecmax(point * inside)
+  let settled = abs(old_earlier - old_settled) le settle_limit * abs(old_settled) & abs(new_earlier - new_settled) le settle_limit * abs(new_settled) & abs(old_settled) gt least_current & abs(new_settled) gt least_current
   let undecided = 1 - settled
   set why = "old current $&old_earlier A then $&old_settled A, new current $&new_earlier A then $&new_settled A, not settled"
-  if settled
-    let old_share = i(vi$old) / old_settled
-    let new_share = i(vi$new) / new_settled
-    let old_charge = integ(old_share) / 1n
-    let new_charge = integ(new_share) / 1n
-    let old_on = inside * (old_share ge share)
-    let new_on = inside * (new_share ge share)
-    if old_on[first_in] eq 0 | old_on[last_in] ne 0 | new_on[last_in] eq 0
-      let undecided = 1
-      set why = "the old channel does not conduct at the step or still conducts at the end of the step, or the new one does not conduct at the end"
-    end
-  end
 
-  * old channel, from its last pulse back to its settled conduction
-  let off_index = -1
-  let pulses = 0
-  while off_index lt 0 & undecided eq 0
-    let pulse_stop = vecmax(point * old_on)
-    let pulse_start = 1 + vecmax(point * inside * (point lt pulse_stop) * (1 - old_on))
-    if pulse_start le first_in
-      let off_index = pulse_stop
-    else
-      let span = (time ge time[pulse_start - 1] - return_span) & (point le pulse_start - 1)
-      let base = vecmax(old_charge * span - 1e12 * (1 - span))
-      let across = (point ge pulse_start - 1) & (point le pulse_stop + 1)
-      let carried = vecmax(old_charge * across - 1e12 * (1 - across)) - vecmin(old_charge * across + 1e12 * (1 - across))
-      let span = (point ge pulse_stop + 1) & (time le time[pulse_stop + 1] + return_span)
-      let kept = vecmin(old_charge * span + 1e12 * (1 - span)) - base
-      let held = kept / carried
-      let from_ns = (time[pulse_start - 1] + (share - old_share[pulse_start - 1]) * (time[pulse_start] - time[pulse_start - 1]) / (old_share[pulse_start] - old_share[pulse_start - 1]) - at) / 1n
-      let to_ns = (time[pulse_stop] + (share - old_share[pulse_stop]) * (time[pulse_stop + 1] - time[pulse_stop]) / (old_share[pulse_stop + 1] - old_share[pulse_stop]) - at) / 1n
-      if held ge kept_share & kept ge conducting_ns
-        echo "step $&k: the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, so the channel conducts"
-        let off_index = pulse_stop
-      else
-        if held le set_aside_share | kept le coupled_ns
-          echo "step $&k: the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, so the pulse is set aside"
-          let old_on = old_on * (point lt pulse_start)
-        else
-          let undecided = 1
-          set why = "the old current is above a tenth again from $&from_ns to $&to_ns ns and keeps $&held of its charge, $&kept ns of the settled current, which is undecided"
+  * the step's window, with one point either side, indexed from its first point
+  let inside = (time gt at) & (time lt new_at)
+  let low = vecmin(point + last_point * (1 - inside)) - 1
+  let high = vecmax(point * inside) + 1
+  let window = time[low, high]
+  let place = vector(length(window))
+  let last_place = length(window) - 1
+  let within = (place gt 0) & (place lt last_place)
+  let first_in = 1
+  let last_in = last_place - 1
+  let starts = vector(8)
+  let ends = vector(8)
+  let conducting = 0 * vector(8)
+  let mid_level = vdd / 2
+
+  * each channel's conduction, against the current it carries at its level when on
+  foreach channel 0 1 2 3 4 5 6 7
+    if undecided eq 0
+      let reference = new_settled * (level_at[8 * k + $channel] - mid_level) / (new_level[k] - mid_level)
+      if $channel eq old_v
+        let reference = old_settled
+      end
+      if $channel eq new_v
+        let reference = new_settled
+      end
+      let flow = i(vi{$channel})[low, high] / reference
+      let on = within * (flow ge share)
+      let cursor = first_in - 1
+      let pulses = 0
+      if vecmax(on) gt 0
+        let quiet = (flow gt -share) & (flow lt share)
+      end
+      while undecided eq 0 & vecmax(on * (place gt cursor)) gt 0
+        let previous = cursor
+        let pulse_start = vecmin(place + last_place * (1 - on * (place gt cursor)))
+        let pulse_stop = vecmin(place + last_place * (1 - within * (place gt pulse_start) * (1 - on))) - 1
+        if pulse_stop ge last_place - 1
+          let pulse_stop = last_in
         end
-      end
-      let pulses = pulses + 1
-      if pulses ge most_pulses & off_index lt 0
-        let undecided = 1
-        set why = "the old current holds more than $&most_pulses pulses"
-      end
-    end
-  end
+        let cursor = pulse_stop
+        let settled_on = ($channel eq old_v & pulse_start le first_in) | ($channel eq new_v & pulse_stop ge last_in)
+        if settled_on eq 0
 
-  * new channel, from its first pulse on to its settled conduction
-  let on_index = -1
-  let pulses = 0
-  while on_index lt 0 & undecided eq 0
-    let pulse_start = vecmin(point + last_point * (1 - new_on))
-    let pulse_after = vecmin(point + last_point * (1 - inside * (point gt pulse_start) * (1 - new_on)))
-    if new_share[pulse_start - 1] ge share
-      let undecided = 1
-      set why = "the new current is above a tenth before the step"
-    else
-      if pulse_after ge last_point
-        let on_index = pulse_start
-      else
-        let pulse_stop = pulse_after - 1
-        let span = (time ge time[pulse_start - 1] - return_span) & (point le pulse_start - 1)
-        let base = vecmax(new_charge * span - 1e12 * (1 - span))
-        let across = (point ge pulse_start - 1) & (point le pulse_stop + 1)
-        let carried = vecmax(new_charge * across - 1e12 * (1 - across)) - vecmin(new_charge * across + 1e12 * (1 - across))
-        let span = (point ge pulse_stop + 1) & (time le time[pulse_stop + 1] + return_span)
-        let kept = vecmin(new_charge * span + 1e12 * (1 - span)) - base
-        let held = kept / carried
-        let from_ns = (time[pulse_start - 1] + (share - new_share[pulse_start - 1]) * (time[pulse_start] - time[pulse_start - 1]) / (new_share[pulse_start] - new_share[pulse_start - 1]) - at) / 1n
-        let to_ns = (time[pulse_stop] + (share - new_share[pulse_stop]) * (time[pulse_stop + 1] - time[pulse_stop]) / (new_share[pulse_stop + 1] - new_share[pulse_stop]) - at) / 1n
-        if held ge kept_share & kept ge conducting_ns
-          echo "step $&k: the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, so the channel conducts"
-          let on_index = pulse_start
-        else
-          if held le set_aside_share | kept le coupled_ns
-            echo "step $&k: the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, so the pulse is set aside"
-            let new_on = new_on * (point gt pulse_stop)
+          * lobes either side that follow within the turnaround
+          let group_stop = pulse_stop
+          let extending = 1
+          while extending
+            let group_stop = vecmin(place + last_place * (1 - (place gt group_stop) * quiet)) - 1
+            let extending = 0
+            let next_lobe = vecmin(place + last_place * (1 - (place gt group_stop) * (1 - quiet)))
+            if next_lobe le last_in & group_stop lt last_in
+              if window[next_lobe] - window[group_stop] le turnaround
+                let group_stop = next_lobe
+                let extending = 1
+              end
+            end
+          end
+          if group_stop gt last_in
+            let group_stop = last_in
+          end
+          let group_start = pulse_start
+          let extending = 1
+          while extending
+            let group_start = vecmax(place * (place lt group_start) * quiet) + 1
+            let extending = 0
+            let last_lobe = vecmax(place * (place lt group_start - 1) * (1 - quiet))
+            if last_lobe gt previous
+              if window[group_start] - window[last_lobe] le turnaround
+                let group_start = last_lobe
+                let extending = 1
+              end
+            end
+          end
+          if group_start le previous
+            let group_start = previous + 1
+          end
+
+          let carried = (rising{$channel}[low + group_stop + 1] - rising{$channel}[low + group_start - 1]) / reference
+          if reference lt 0
+            let carried = (falling{$channel}[low + group_stop + 1] - falling{$channel}[low + group_start - 1]) / reference
+          end
+          let kept = (charge{$channel}[low + group_stop + 1] - charge{$channel}[low + group_start - 1]) / reference / carried
+          let from_ns = (window[pulse_start] - at) / 1n
+          if flow[pulse_start - 1] lt share
+            let from_ns = (window[pulse_start - 1] + (share - flow[pulse_start - 1]) * (window[pulse_start] - window[pulse_start - 1]) / (flow[pulse_start] - flow[pulse_start - 1]) - at) / 1n
+          end
+          let to_ns = (window[pulse_stop] - at) / 1n
+          if flow[pulse_stop + 1] lt share
+            let to_ns = (window[pulse_stop] + (share - flow[pulse_stop]) * (window[pulse_stop + 1] - window[pulse_stop]) / (flow[pulse_stop + 1] - flow[pulse_stop]) - at) / 1n
+          end
+          set seen = "step $&k: channel $channel is above a tenth from $&from_ns to $&to_ns ns and with its lobes keeps $&kept of its charge"
+          if kept ge kept_share
+            echo "$seen, so it conducts"
           else
-            let undecided = 1
-            set why = "the new current is above a tenth from $&from_ns to $&to_ns ns before it settles and keeps $&held of its charge, $&kept ns of the settled current, which is undecided"
+            if kept le set_aside_share
+              echo "$seen, so the pulse is set aside"
+              let on = on * ((place lt group_start) | (place gt group_stop))
+            else
+              let undecided = 1
+              set why = "channel $channel is above a tenth from $&from_ns to $&to_ns ns and with its lobes keeps $&kept of its charge, which is undecided"
+            end
+          end
+          if group_stop gt cursor
+            let cursor = group_stop
           end
         end
         let pulses = pulses + 1
-        if pulses ge most_pulses & on_index lt 0
+        if pulses ge most_pulses
           let undecided = 1
-          set why = "the new current holds more than $&most_pulses pulses"
+          set why = "channel $channel holds more than $&most_pulses pulses"
         end
+      end
+
+      * first and last conduction, from the step or to the end of the window where it touches them
+      if undecided eq 0 & vecmax(on) gt 0
+        let first_on = vecmin(place + last_place * (1 - on))
+        let last_on = vecmax(place * on)
+        let starts[$channel] = at
+        if first_on gt first_in
+          let starts[$channel] = window[first_on]
+          if flow[first_on - 1] lt share
+            let starts[$channel] = window[first_on - 1] + (share - flow[first_on - 1]) * (window[first_on] - window[first_on - 1]) / (flow[first_on] - flow[first_on - 1])
+          end
+        end
+        let ends[$channel] = new_at
+        if last_on lt last_in
+          let ends[$channel] = window[last_on]
+          if flow[last_on + 1] lt share
+            let ends[$channel] = window[last_on] + (share - flow[last_on]) * (window[last_on + 1] - window[last_on]) / (flow[last_on + 1] - flow[last_on])
+          end
+        end
+        let conducting[$channel] = 1
+        if $channel eq old_v & (first_on gt first_in | last_on ge last_in)
+          let undecided = 1
+          set why = "the old channel does not conduct at the step or still conducts at the end of the window"
+        end
+        if $channel eq new_v & (last_on lt last_in | flow[first_in - 1] ge share)
+          let undecided = 1
+          set why = "the new channel conducts before the step or does not conduct at the end of the window"
+        end
+      end
+      if undecided eq 0 & vecmax(on) eq 0 & ($channel eq old_v | $channel eq new_v)
+        let undecided = 1
+        set why = "channel $channel never conducts inside the window"
       end
     end
   end
 
+  * least time between the conduction of any two channels
   if undecided eq 0
-    let off_at = time[off_index] + (share - old_share[off_index]) * (time[off_index + 1] - time[off_index]) / (old_share[off_index + 1] - old_share[off_index])
-    let on_at = time[on_index - 1] + (share - new_share[on_index - 1]) * (time[on_index] - time[on_index - 1]) / (new_share[on_index] - new_share[on_index - 1])
-    let gap = (on_at - off_at) / 1n
+    let gap = 1
+    let pair_first = old_v
+    let pair_second = new_v
+    let first = 0
+    while first lt 8
+      let second = first + 1
+      while second lt 8
+        if conducting[first] & conducting[second]
+          let apart = max(starts[first], starts[second]) - min(ends[first], ends[second])
+          if apart lt gap
+            let gap = apart
+            let off_at = min(ends[first], ends[second])
+            let on_at = max(starts[first], starts[second])
+            let pair_first = first
+            let pair_second = second
+          end
+        end
+        let second = second + 1
+      end
+      let first = first + 1
+    end
+    let gap = gap / 1n
     let off_ns = (off_at - at) / 1n
     let on_ns = (on_at - at) / 1n
     let v_old = old_level[k]
     let v_new = new_level[k]
     echo "step $&k: channel $old at $&v_old V to $new at $&v_new V, off $&off_ns ns, on $&on_ns ns, break $&gap ns"
+    if (pair_first ne old_v | pair_second ne new_v) & (pair_first ne new_v | pair_second ne old_v)
+      echo "step $&k: the least break lies between channels $&pair_first and $&pair_second"
+    end
     let pass = floor(k / steps)
     if pass_breaks[pass] eq 0 | gap lt pass_least[pass]
       let pass_least[pass] = gap

@@ -28,7 +28,8 @@ LEAD_NS = 12.0
 BEFORE_NS = 0.2
 OLD_SPAN_NS = 3.0
 NEW_SPAN_NS = 5.0
-WINDOW_NS = PERIOD_NS - LEAD_NS - BEFORE_NS - NEW_SPAN_NS
+WINDOW_NS = PERIOD_NS - LEAD_NS - BEFORE_NS
+SETTLING_NS = WINDOW_NS - NEW_SPAN_NS
 SHARE = 0.1
 SETTLE_LIMIT = 0.01
 BREAK_LOAD_OHM = 100.0
@@ -62,9 +63,9 @@ AT_2 = (1.5, 2.5)
 STEP_LINE = re.compile(r"step (\d+): channel (\d) at (\S+) V to (\d) at (\S+) V, "
                        r"off (\S+) ns, on (\S+) ns, break (\S+) ns")
 PASS_LINE = re.compile(r"pass (\d+), old at (\S+) V and new at (\S+) V: least break (\S+) ns")
-PULSE_LINE = re.compile(r"step (\d+): the (old|new) current is above a tenth (?:again )?from (\S+) to (\S+) ns "
-                        r"(?:before it settles )?and keeps (\S+) of its charge, (\S+) ns of the settled current, "
-                        r"so (the channel conducts|the pulse is set aside)")
+PULSE_LINE = re.compile(r"step (\d+): channel (\d) is above a tenth from (\S+) to (\S+) ns and with its lobes keeps "
+                        r"(\S+) of its charge, so (it conducts|the pulse is set aside)")
+PAIR_LINE = re.compile(r"step (\d+): the least break lies between channels (\d) and (\d)")
 VOID_LINE = re.compile(r"step (\d+) from channel (\d) to (\d) gives no break")
 
 
@@ -76,17 +77,19 @@ def switching(netlist, folder, deck=DECK, corner="tt", temperature=27, models=Tr
 
 def read_log(folder):
     """the step, pass, pulse and void lines that the deck echoed into its log; pulses by step as
-    (side, from ns, to ns, share of its charge kept, charge kept in ns of the settled current, conducts)"""
+    (channel, from ns, to ns, share of its charge kept, conducts), and the pair of channels where the least
+    break of a step lies elsewhere than between its old and new channel"""
     text = (Path(folder) / "switching" / "switching.log").read_text()
     steps = {int(match[1]): (int(match[2]), int(match[4]), float(match[3]), float(match[5]), float(match[6]),
                              float(match[7]), float(match[8])) for match in STEP_LINE.finditer(text)}
     passes = {int(match[1]): (float(match[2]), float(match[3]), float(match[4])) for match in PASS_LINE.finditer(text)}
     pulses = {}
     for match in PULSE_LINE.finditer(text):
-        pulses.setdefault(int(match[1]), []).append((match[2], float(match[3]), float(match[4]), float(match[5]),
-                                                     float(match[6]), match[7] == "the channel conducts"))
+        pulses.setdefault(int(match[1]), []).append((int(match[2]), float(match[3]), float(match[4]), float(match[5]),
+                                                     match[6] == "it conducts"))
+    pairs = {int(match[1]): (int(match[2]), int(match[3])) for match in PAIR_LINE.finditer(text)}
     voids = {int(match[1]): (int(match[2]), int(match[3])) for match in VOID_LINE.finditer(text)}
-    return steps, passes, pulses, voids, text
+    return steps, passes, pulses, voids, text, pairs
 
 
 def bits(channel):
@@ -288,7 +291,7 @@ def walk_drift(span, share):
         if span == "old":
             points += [(at - BEFORE_NS - OLD_SPAN_NS + 0.1, 1), (at - BEFORE_NS - 0.1, top), (at + 2, top), (at + 4, 1)]
         else:
-            points += [(at + WINDOW_NS + 0.1, 1), (at + WINDOW_NS + NEW_SPAN_NS - 0.1, top),
+            points += [(at + SETTLING_NS + 0.1, 1), (at + SETTLING_NS + NEW_SPAN_NS - 0.1, top),
                        (at + PERIOD_NS + 2, top), (at + PERIOD_NS + 4, 1)]
     return points
 
@@ -325,7 +328,7 @@ def overlap(tmp_path_factory):
     ("late", 19, 1, 0, 1.0, 6.0),
 ])
 def test_least_break_is_taken_wherever_it_falls(request, run, step, old, new, off_ns, on_ns):
-    figures, (steps, passes, pulses, voids, _) = request.getfixturevalue(run)
+    figures, (steps, passes, pulses, voids, _, _) = request.getfixturevalue(run)
     assert (figures["least_old"], figures["least_new"]) == (old, new)
     assert (figures["least_old_v"], figures["least_new_v"]) == PASS_LEVELS[0]
     assert figures["least_off_ns"] == pytest.approx(off_ns, abs=TIMING)
@@ -363,7 +366,7 @@ FULL = dict(on_ns=channels(levels(7.0, 5.0, ON_NS, ON_NS), c0=levels(7.0, 5.0, 6
 def test_full_walk_reads_every_pass_and_the_least_on_an_added_one(edited_copy, tmp_path):
     deck = edited_copy(DECK, ".param full=0", ".param full=1")
     figures = stub_run(tmp_path, deck, **FULL)
-    steps, passes, pulses, voids, _ = read_log(tmp_path / "run")
+    steps, passes, pulses, voids, _, _ = read_log(tmp_path / "run")
     hand = hand_breaks(FULL, len(PASS_LEVELS))
     assert sorted(steps) == list(range(len(hand))) and not voids and not pulses
 
@@ -403,66 +406,29 @@ def test_crossings_are_read_at_a_tenth_of_the_settled_current(tmp_path):
                                                    abs=TIMING)
 
 
-# a0 falls into every even channel from an odd one, and its edge drives a share of the settled current through
-# the capacitor on each of inputs 2, 4 and 6; the pulses above a tenth keep too little charge to be conduction
-DISPLACED = dict(on_ns=channels(ON_NS, c6=5.0), off_ns=channels(0.0, c7=1.0),
-                 coupling=[("v(a0)", 2, coupled_farads(0.08)), ("v(a0)", 4, coupled_farads(0.12)),
-                           ("v(a0)", 6, coupled_farads(0.3))])
-
-
-def test_new_current_passing_a_tenth_at_the_address_edge_is_not_the_turn_on(tmp_path):
-    figures = stub_run(tmp_path, expected=BREAK_FIGURES, **DISPLACED)
-    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
-    assert not voids
-    assert sorted(pulses) == [1, 7, 9, 13, 15]
-    for k, found in pulses.items():
-        (side, from_ns, to_ns, kept, _, conducts), = found
-        assert side == "new" and not conducts and kept > 0.9
-        assert 0 < from_ns < EDGE_NS and to_ns == pytest.approx(EDGE_NS, abs=0.02)
-        assert steps[k][5] == pytest.approx(5.0 if steps[k][1] == 6 else ON_NS, abs=TIMING)
-
-    assert (figures["least_old"], figures["least_new"]) == (7, 6)
-    assert figures["least_off_ns"] == pytest.approx(1.0, abs=TIMING)
-    assert figures["least_on_ns"] == pytest.approx(5.0, abs=TIMING)
-    assert figures["bbm_ns"] == pytest.approx(4.0, abs=TIMING)
-
-
-# the a0 edge into input 6 keeps share times 0.1 ns of the settled current: 0.05 ns or less is set aside,
-# 0.1 ns or more conducts, and between voids the run
-@pytest.mark.parametrize("share, reading", [(0.45, "set aside"), (0.55, "void"), (0.95, "void"), (1.05, "conducts")])
-def test_coupled_edge_is_judged_by_the_charge_it_keeps(tmp_path, share, reading):
-    options = dict(on_ns=channels(ON_NS, c6=5.0), coupling=[("v(a0)", 6, coupled_farads(share))])
-    if reading == "void":
-        with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
-            stub_run(tmp_path, expected=BREAK_FIGURES, **options)
-        _, _, pulses, voids, text = read_log(tmp_path / "run")
-        assert voids == {1: (1, 6), 9: (5, 6), 13: (7, 6)} and not pulses
-        assert f"3 of {STEPS} steps gave no break" in text
-        return
-    figures = stub_run(tmp_path, expected=BREAK_FIGURES, **options)
-    steps, _, pulses, _, _ = read_log(tmp_path / "run")
-    assert sorted(pulses) == [1, 9, 13]
-    assert all(found[0][5] == (reading == "conducts") for found in pulses.values())
-    assert all(steps[k][5] == pytest.approx(0.0 if reading == "conducts" else 5.0, abs=TIMING) for k in pulses)
-    assert figures["bbm_ns"] == pytest.approx(0.0 if reading == "conducts" else 5.0, abs=TIMING)
-
-
-def test_old_current_rising_again_at_the_turn_on_keeps_its_first_fall(tmp_path):
-    # channel 5 turning on pulls half the settled current out of input 4 during its 0.1 ns gate edge
+def test_coupled_edges_into_an_input_are_read_by_their_sign(tmp_path):
+    # channel 5's gate edges drive half the settled current through 0.1 ns into input 4: out of it as channel 5
+    # turns on in step 8, which is no conduction, and into it as channel 5 turns off in steps 5 and 9, where
+    # input 4 at 0 V keeps the charge and so conducts beside the old channel
     options = dict(on_ns=channels(ON_NS, c5=6.0), off_ns=channels(0.0, c4=2.0),
                    coupling=[("v(vdd) - v(gate5)", 4, coupled_farads(0.5))])
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, **options)
-    assert (figures["least_old"], figures["least_new"]) == (4, 5)
-    assert figures["least_off_ns"] == pytest.approx(2.0, abs=TIMING)
-    assert figures["least_on_ns"] == pytest.approx(6.0, abs=TIMING)
-    assert figures["bbm_ns"] == pytest.approx(4.0, abs=TIMING)
+    steps, _, pulses, voids, _, pairs = read_log(tmp_path / "run")
+    assert not voids
+    assert steps[8][4:] == (pytest.approx(2.0, abs=TIMING), pytest.approx(6.0, abs=TIMING),
+                            pytest.approx(4.0, abs=TIMING))
+    assert sorted(pulses) == [5, 9] and pairs == {5: (4, 5), 9: (4, 5)}
+    assert all(found == [(4, pytest.approx(0.0, abs=EDGE_NS / 2), pytest.approx(EDGE_NS, abs=EDGE_NS / 2),
+                          pytest.approx(1.0, abs=0.05), True)] for found in pulses.values())
+    assert figures["bbm_ns"] == pytest.approx(-EDGE_NS, abs=0.05)
+    assert figures["bbm_ns"] == pytest.approx(min(steps[5][-1], steps[9][-1]), abs=1e-4)
 
 
 # steps 1, 9 and 13 turn channel 6 on, and steps 2, 10 and 14 turn it off; at 1 MOhm a channel still on at the
 # end of the window leaves the new current settled, so only the window can void those steps
 @pytest.mark.parametrize("edge, delay_ns, inside", [
-    ("on", WINDOW_NS - 0.15, True),
-    ("on", WINDOW_NS + 0.05, False),
+    ("on", SETTLING_NS - 0.15, True),
+    ("on", SETTLING_NS + 0.05, False),
     ("off", WINDOW_NS - 0.2, True),
     ("off", WINDOW_NS + 0.05, False),
 ])
@@ -481,7 +447,7 @@ def test_crossing_must_fall_inside_the_step(tmp_path, edge, delay_ns, inside):
     else:
         with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
             stub_run(tmp_path, expected=BREAK_FIGURES, **options)
-        _, _, _, voids, text = read_log(tmp_path / "run")
+        _, _, _, voids, text, _ = read_log(tmp_path / "run")
         assert voids == affected
         assert f"3 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
 
@@ -499,11 +465,11 @@ def walk_dip(from_step_ns):
 @pytest.mark.parametrize("dip_ns, inside", [(WINDOW_NS - 0.25, True), (WINDOW_NS + 0.05, False)])
 def test_dip_after_the_turn_on_keeps_the_first_rise(tmp_path, dip_ns, inside):
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, drift=walk_dip(dip_ns))
-    steps, _, pulses, _, _ = read_log(tmp_path / "run")
+    steps, _, pulses, _, _, _ = read_log(tmp_path / "run")
     assert figures["least_on_ns"] == pytest.approx(ON_NS, abs=TIMING)
     assert all(step[5] == pytest.approx(ON_NS, abs=TIMING) for step in steps.values())
     assert sorted(pulses) == (list(range(STEPS)) if inside else [])
-    assert all(found[0][0] == "new" and found[0][5] for found in pulses.values())
+    assert all(found[0][0] == steps[k][1] and found[0][4] for k, found in pulses.items())
 
 
 # with every channel 2 ns slow to turn off, a dip of the old current just after the step or just before it
@@ -512,7 +478,7 @@ def test_dip_after_the_turn_on_keeps_the_first_rise(tmp_path, dip_ns, inside):
 def test_dip_before_the_turn_off_keeps_the_last_fall(tmp_path, dip_ns):
     figures = stub_run(tmp_path, expected=BREAK_FIGURES, ohms=1e6, off_ns=2.0, drift=walk_dip(dip_ns))
     assert figures["least_off_ns"] == pytest.approx(2.09, abs=TIMING)
-    steps, _, pulses, _, _ = read_log(tmp_path / "run")
+    steps, _, pulses, _, _, _ = read_log(tmp_path / "run")
     assert all(step[4] == pytest.approx(2.09, abs=TIMING) for step in steps.values())
     assert sorted(pulses) == (list(range(STEPS)) if dip_ns > 0 else [])
 
@@ -543,14 +509,14 @@ def dead_channel(tmp_path_factory):
 
 
 def test_channel_that_never_turns_on_voids_the_run(dead_channel):
-    steps, _, _, voids, text = dead_channel
+    steps, _, _, voids, text, _ = dead_channel
     assert voids == {0: (0, 1), 1: (1, 6), 2: (6, 1), 3: (1, 2), 18: (2, 1), 19: (1, 0)}
     assert sorted(steps) == sorted(set(range(STEPS)) - set(voids))
     assert f"6 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
 
 
 def test_void_first_step_leaves_the_pass_least_to_the_other_steps(dead_channel):
-    steps, passes, _, _, _ = dead_channel
+    steps, passes, _, _, _, _ = dead_channel
     assert passes[0][2] == pytest.approx(min(gap for *_, gap in steps.values()), abs=1e-4)
 
 
@@ -564,32 +530,26 @@ SHAPED_SETTLED_A = (VDD - VDD / 2) / (1e6 + BREAK_LOAD_OHM)
 
 def walk_shapes(changes=None):
     """every channel's gate over the walk: the old channel starts to ramp down and the new one up at fixed times
-    after each step; changes maps a step to its own ramp starts (off, on) and to added pulses of conduction,
-    each (old or new, ramp up ns, ramp down ns, share of the settled current)"""
+    after each step. changes maps a step to its own ramp starts (off, on), to its own fall of the old channel as
+    points (fall, ns after the step and share), and to added pulses of conduction, each (old, new or a channel
+    number, ramp up ns, ramp down ns, share of the settled current, and optionally the ramp in ns)"""
     changes = changes or {}
-    segments = {channel: [] for channel in range(8)}
-    opened = {WALK[0]: None}
+    pieces = {channel: [] for channel in range(8)}
     for step, (old, new) in enumerate(zip(WALK, WALK[1:])):
         at = START_NS + step * PERIOD_NS
         change = changes.get(step, {})
-        segments[old].append((opened.pop(old), at + change.get("off", SHAPED_OFF_NS), 1.0))
-        for side, up_ns, down_ns, share in change.get("pulses", ()):
-            segments[old if side == "old" else new].append((at + up_ns, at + down_ns, share))
-        opened[new] = at + change.get("on", SHAPED_ON_NS)
-    for channel, up_ns in opened.items():
-        segments[channel].append((up_ns, None, 1.0))
-
-    shapes = {}
-    for channel, found in segments.items():
-        found.sort(key=lambda one: -1.0 if one[0] is None else one[0])
-        points = [(0.0, found[0][2] if found and found[0][0] is None else 0.0)]
-        for up_ns, down_ns, share in found:
-            if up_ns is not None:
-                points += [(up_ns, 0.0), (up_ns + RAMP_NS, share)]
-            if down_ns is not None:
-                points += [(down_ns, share), (down_ns + RAMP_NS, 0.0)]
-        shapes[channel] = points
-    return shapes
+        off_ns = at + change.get("off", SHAPED_OFF_NS)
+        fall = change.get("fall", [(0.0, 1.0), (RAMP_NS, 0.0)])
+        pieces[old].append([(off_ns + ns, share) for ns, share in fall])
+        on_ns = at + change.get("on", SHAPED_ON_NS)
+        pieces[new].append([(on_ns, 0.0), (on_ns + RAMP_NS, 1.0)])
+        for side, up_ns, down_ns, share, *ramp in change.get("pulses", ()):
+            ramp_ns = ramp[0] if ramp else RAMP_NS
+            channel = old if side == "old" else new if side == "new" else side
+            pieces[channel].append([(at + up_ns, 0.0), (at + up_ns + ramp_ns, share), (at + down_ns, share),
+                                    (at + down_ns + ramp_ns, 0.0)])
+    return {channel: [(0.0, 1.0 if channel == WALK[0] else 0.0)] + sorted(point for piece in found for point in piece)
+            for channel, found in pieces.items()}
 
 
 def kick(channel, at_ns, share, back=1.0, width_ns=0.3, below_mid=True):
@@ -612,14 +572,14 @@ def step_at(step):
 # step 7 from channel 3 to 4; elsewhere every step breaks for 4.2 ns
 def test_old_channel_conducting_again_reads_overlap(tmp_path):
     figures = shaped_run(tmp_path, {7: dict(off=11.0, on=16.0, pulses=[("old", 14.0, 20.0, 1.0)])})
-    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    steps, _, pulses, voids, _, _ = read_log(tmp_path / "run")
     assert not voids
     assert (figures["least_old"], figures["least_new"]) == (3, 4)
     assert figures["least_off_ns"] == pytest.approx(20.9, abs=0.2)
     assert figures["least_on_ns"] == pytest.approx(16.1, abs=0.2)
     assert figures["bbm_ns"] == pytest.approx(-4.8, abs=0.2)
-    (side, from_ns, to_ns, kept, _, conducts), = pulses[7]
-    assert side == "old" and conducts and kept > 0.9
+    (channel, from_ns, to_ns, kept, conducts), = pulses[7]
+    assert channel == 3 and conducts and kept > 0.9
     assert (from_ns, to_ns) == (pytest.approx(14.1, abs=TIMING), pytest.approx(20.9, abs=TIMING))
     assert sorted(pulses) == [7]
     assert all(gap == pytest.approx(4.2, abs=TIMING) for k, (*_, gap) in steps.items() if k != 7)
@@ -628,13 +588,13 @@ def test_old_channel_conducting_again_reads_overlap(tmp_path):
 def test_early_new_conduction_reads_overlap(tmp_path):
     # the new channel conducts from 3.1 to 5.1 ns, the old one until 10.0 ns, and the new one from 12.1 ns on
     figures = shaped_run(tmp_path, {7: dict(off=9.1, on=12.0, pulses=[("new", 3.0, 4.2, 1.0)])})
-    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    steps, _, pulses, voids, _, _ = read_log(tmp_path / "run")
     assert not voids
     assert (figures["least_old"], figures["least_new"]) == (3, 4)
     assert figures["bbm_ns"] < 0
     assert figures["least_on_ns"] == pytest.approx(3.1, abs=TIMING)
     assert figures["least_off_ns"] == pytest.approx(10.0, abs=TIMING)
-    assert [(side, conducts) for side, *_, conducts in pulses[7]] == [("new", True)]
+    assert [(channel, conducts) for channel, *_, conducts in pulses[7]] == [(4, True)]
 
 
 # a pulse of 0.3 ns at half the settled current that gives its charge back at once, on the new input while the
@@ -644,12 +604,12 @@ def test_gate_edge_pulse_reads_break(tmp_path, side, at_ns):
     channel = 4 if side == "new" else 3
     figures = shaped_run(tmp_path, {7: dict(off=1.1, on=4.9)},
                          kicks=[kick(channel, step_at(7) + at_ns, 0.5, below_mid=side == "old")])
-    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    steps, _, pulses, voids, _, _ = read_log(tmp_path / "run")
     assert not voids
     assert (figures["least_old"], figures["least_new"]) == (3, 4)
     assert figures["bbm_ns"] == pytest.approx(3.0, abs=0.05)
-    (found_side, from_ns, _, kept, _, conducts), = pulses[7]
-    assert found_side == side and not conducts and abs(kept) < 0.1
+    (found, from_ns, _, kept, conducts), = pulses[7]
+    assert found == channel and not conducts and abs(kept) < 0.1
     assert from_ns == pytest.approx(at_ns, abs=TIMING)
 
 
@@ -666,14 +626,14 @@ def test_pulse_is_judged_by_the_charge_it_keeps(tmp_path, back, reading):
     if reading == "void":
         with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
             shaped_run(tmp_path, changes, kicks)
-        _, _, pulses, voids, text = read_log(tmp_path / "run")
+        _, _, pulses, voids, text, _ = read_log(tmp_path / "run")
         assert voids == {7: (3, 4)} and not pulses
-        kept = float(re.search(r"keeps (\S+) of its charge, \S+ ns of the settled current, which is undecided", text)[1])
+        kept = float(re.search(r"keeps (\S+) of its charge, which is undecided", text)[1])
         assert 0 <= kept - (1 - back) <= KEPT_READ
         assert f"1 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
         return
     figures = shaped_run(tmp_path, changes, kicks)
-    (_, _, _, kept, _, conducts), = read_log(tmp_path / "run")[2][7]
+    (_, _, _, kept, conducts), = read_log(tmp_path / "run")[2][7]
     assert 0 <= kept - (1 - back) <= KEPT_READ
     assert conducts == (reading == "conducts")
     assert figures["bbm_ns"] == pytest.approx(0.2 - 2.0 if conducts else 3.0, abs=0.05)
@@ -687,16 +647,75 @@ def test_second_turn_on_above_a_tenth_conducts_in_either_step(tmp_path, shares):
     changes = {step: dict(off=11.0, on=16.0, pulses=[("old", 14.0, 20.0, share)])
                for step, share in zip(chosen, shares)}
     figures = shaped_run(tmp_path, changes)
-    steps, _, pulses, voids, _ = read_log(tmp_path / "run")
+    steps, _, pulses, voids, _, _ = read_log(tmp_path / "run")
     assert not voids
     conducting = chosen[shares.index(0.11)]
     quiet = chosen[shares.index(0.09)]
     overlap_ns = 16.1 - (20.0 + RAMP_NS * (1 - SHARE / 0.11))
     assert steps[conducting][-1] == pytest.approx(overlap_ns, abs=TIMING)
     assert steps[quiet][-1] == pytest.approx(16.1 - 11.9, abs=TIMING)
-    assert sorted(pulses) == [conducting] and pulses[conducting][0][5]
+    assert sorted(pulses) == [conducting] and pulses[conducting][0][4]
     assert (figures["least_old"], figures["least_new"]) == tuple(WALK[conducting:conducting + 2])
     assert figures["bbm_ns"] == pytest.approx(steps[conducting][-1], abs=1e-4)
+
+
+# design review of the reading rule, cases F1, F2, F3, F6 and F12, each on step 7 (3 to 4) or step 19 (1 to 0)
+def test_old_channel_conducting_late_in_the_period_reads_overlap(tmp_path):
+    figures = shaped_run(tmp_path, {7: dict(pulses=[("old", 28.9, 30.2, 1.0)])})
+    assert figures["least_off_ns"] == pytest.approx(31.1, abs=TIMING)
+    assert figures["bbm_ns"] == pytest.approx(6.1 - 31.1, abs=TIMING)
+
+
+@pytest.mark.parametrize("changes, off_ns, on_ns", [
+    (dict(pulses=[("old", 10.0, 10.25, 0.15, 0.02)]), 10.257, 6.1),
+    (dict(off=8.2, pulses=[("new", 3.0, 3.15, 0.2, 0.02)]), 9.1, 3.01),
+])
+def test_short_conduction_that_keeps_its_charge_reads_overlap(tmp_path, changes, off_ns, on_ns):
+    figures = shaped_run(tmp_path, {7: changes})
+    assert (figures["least_off_ns"], figures["least_on_ns"]) == (pytest.approx(off_ns, abs=0.02),
+                                                                 pytest.approx(on_ns, abs=0.02))
+    assert figures["bbm_ns"] < 0
+
+
+def test_conduction_apart_from_a_coupled_pair_is_read(tmp_path):
+    # 0.3 of the settled current for 0.33 ns, then 0.3 ns later a lobe of -0.3 and one of +0.3 of 0.3 ns each
+    figures = shaped_run(tmp_path, {7: dict(on=4.0, pulses=[("old", 5.0, 5.33, 0.3, 0.02)])},
+                         kicks=[kick(3, step_at(7) + 5.65, 0.3, below_mid=False)])
+    pulses = read_log(tmp_path / "run")[2][7]
+    assert [(channel, conducts) for channel, *_, conducts in pulses] == [(3, True), (3, False)]
+    assert figures["least_off_ns"] == pytest.approx(5.35, abs=0.02)
+    assert figures["bbm_ns"] == pytest.approx(4.1 - 5.35, abs=0.05)
+
+
+def chatter(span_ns=20.0, ripple=0.03, ripple_ns=0.3, step_ns=0.025):
+    """a fall from full conduction over span_ns with a ripple on it, as points after the start of the fall"""
+    times = np.arange(0.0, span_ns + step_ns / 2, step_ns)
+    shares = np.clip(1 - times / span_ns + ripple * np.sin(2 * np.pi * times / ripple_ns), 0.0, None)
+    shares[0], shares[-1] = 1.0, 0.0
+    return list(zip(times.tolist(), shares.tolist()))
+
+
+def test_chatter_on_a_slow_fall_is_off_at_its_last_fall(tmp_path):
+    fall = chatter()
+    figures = shaped_run(tmp_path, {7: dict(off=1.0, on=21.5, fall=fall)})
+    times, shares = np.array(fall).T
+    below = shares < SHARE
+    last = np.flatnonzero(~below[:-1] & below[1:])[-1]
+    last_ns = 1.0 + np.interp(SHARE, [shares[last + 1], shares[last]], [times[last + 1], times[last]])
+    first_ns = 1.0 + times[np.argmax(below)]
+    assert last_ns - first_ns > 0.3
+    assert figures["least_off_ns"] == pytest.approx(last_ns, abs=0.05)
+    assert figures["bbm_ns"] == pytest.approx(21.6 - last_ns, abs=0.05)
+
+
+@pytest.mark.parametrize("up_ns, down_ns, bbm_ns", [(2.5, 3.0, 2.51 - 1.9), (0.2, 1.3, 0.21 - 1.39)])
+def test_third_channel_conducting_sets_the_break(tmp_path, up_ns, down_ns, bbm_ns):
+    figures = shaped_run(tmp_path, {19: dict(pulses=[(7, up_ns, down_ns, 1.0, 0.1)])})
+    steps, _, pulses, voids, _, pairs = read_log(tmp_path / "run")
+    assert not voids and pairs == {19: (1, 7)}
+    assert [(channel, conducts) for channel, *_, conducts in pulses[19]] == [(7, True)]
+    assert (figures["least_old"], figures["least_new"]) == (1, 0)
+    assert figures["bbm_ns"] == pytest.approx(bbm_ns, abs=0.02)
 
 
 ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off (\S+) ns")
@@ -704,7 +723,7 @@ ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off 
 
 @pytest.mark.parametrize("run, on_channel, off_channel", [("early", 0, 7), ("late", 7, 0)])
 def test_enable_times_are_the_greater_of_channels_0_and_7(request, run, on_channel, off_channel):
-    figures, (*_, text) = request.getfixturevalue(run)
+    figures, (*_, text, _) = request.getfixturevalue(run)
     ends = {int(match[1]): (float(match[2]), float(match[3])) for match in ENABLE_LINE.finditer(text)}
     assert sorted(ends) == [0, 7]
     assert figures["t_on_ns"] == pytest.approx(ends[on_channel][0], abs=1e-4)
