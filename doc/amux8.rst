@@ -69,7 +69,7 @@ Break-before-make
 
 ``break_delay`` is two inverters of long-channel devices in series, so delb\ *k* is a delayed copy of selb\ *k*. The channel's enable is on\ *k* = ``nor2``\ (selb\ *k*, delb\ *k*), the AND of the decoded select and its delayed copy. When selb\ *k* rises, on\ *k* falls through one gate. When selb\ *k* falls, on\ *k* rises only after delb\ *k* has fallen too. A decode glitch shorter than the delay never turns a channel on.
 
-The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents (the old one below 10 % of its settled value, the new one above 10 % of its settled value). The plan asks for at least 2 ns of break at ff -40 C on the least break. On the schematic with the earlier switch (nfet 1 x 14/0.5 um, pfet 47 x 5/0.5 um), ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores. ``make break`` was not run again on the wider fingers. On the extracted block with the wider fingers the switching bench of commit c8f637d reads a least break of 6.21 ns at ff -40 C and 6.81 to 13.28 ns at the other 14 corners, with the old channel off 3.96 ns and the new one on 10.17 ns after the step at ff -40 C (section "Benches").
+The delay was sized with ``switch-sizer break`` on the schematic of the whole block, which steps the address between neighbouring and between opposite channels with the old and new inputs at 2.0 V and 1.0 V and at every combination of 0 and VDD, holds the output by 100 Ohm to VDD/2, and takes the break from the two channels' input currents, from the old one's last fall below 10 % of its settled value to the new one's first rise above 10 % of its settled value. It does not judge pulses as the switching bench does, so a pulse coupled into an input can only shorten its break. Those earlier runs read the old channel's first fall. The plan asks for at least 2 ns of break at ff -40 C on the least break. On the schematic with the earlier switch (nfet 1 x 14/0.5 um, pfet 47 x 5/0.5 um), ``switch-sizer break --corners all`` read a least break of 4.52 ns at ff -40 C, and 4.92 to 9.81 ns at the other 14 corners, the largest at ss 125 C. At every corner the least break came on the step from channel 4 to channel 5 with both inputs at VDD. The old channel is off 1.49 to 2.24 ns after the address step and the new one is on 6.01 to 12.04 ns after it. ``make break`` repeats that run, which takes about 18 minutes on six cores. ``make break`` was not run again on the wider fingers. On the extracted block with the wider fingers the switching bench of commit c8f637d reads a least break of 6.21 ns at ff -40 C and 6.81 to 13.28 ns at the other 14 corners, with the old channel off 3.96 ns and the new one on 10.17 ns after the step at ff -40 C (section "Benches").
 
 Gate drivers
 ~~~~~~~~~~~~
@@ -284,6 +284,9 @@ Benches
      - break_before_make
      - 33.1 to 49.9 s (36.9 to 51.1 s before)
 
+On-resistance
+^^^^^^^^^^^^^
+
 The ron bench is the command ``python3 -m switch_sizer.ron peak``, which writes one ngspice deck holding the sign-off's models and netlist, runs it in the run's folder and prints the figures. The deck sets the address of a channel, sweeps the input over the coarse levels, picks the level of the largest resistance in its control section, and sweeps the 11 fine levels about it, channel after channel. The command reads every sweep back and fails the run when a level differs from the one it set, when a channel does not conduct at a level, or when the coarse maximum read again in the fine sweep differs by more than 0.1 %, and it writes each channel's peak, its level and its least resistance to ``channels.csv`` in the run's folder. flatness_pct is (peak - least) / least of the worst channel, the least taken over both sweeps.
 
 The deck sets ``.option klu reltol=1e-4``. The fine sweep reaches the coarse maximum from another level than the coarse sweep did, and at the default reltol of 1e-3 the two readings of one level can differ by up to 0.1 %, the tolerance of the repeat check.
@@ -331,11 +334,17 @@ Every current of the ron deck agrees between the two modes to 0.0001 %, and Spec
 
 ``.option klu`` makes each Newton iteration about five times cheaper than the default solver on the extraction, for the same resistance to six digits, but it is fragile. With the address and input sources written before the block's instance, a deck of the ron_mc search stalled for minutes, so the deck writes them after it. One state source driving the address and the input through B-sources, as ``benches/decode.sp`` steps its states, was tried again outside the HSPICE mode, in decks on commit 097978e that are not kept. With KLU the first operating point took 1905 to 7403 Newton iterations in four arrangements of the elements, against 47 with plain sources, or fell back to ngspice's transient operating point in a fifth, and without KLU the coarse sweep of the eight channels alone took 16.1 s. So each channel keeps two dc sweeps of its own, and their 16 operating points take about 750 of the 1870 iterations of a ron_mc run at ss -40 C. A transient sweep of the levels with KLU stalled for minutes on some address changes and was dropped.
 
+Noise, isolation and leakage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
 The noise bench drives 1 A of AC current into the open output and reads Re Z_out at 100 kHz, with the temperature taken from a B-source of ``temper``, since the control section cannot read ``.temp``. It prints nothing when Re Z_out is not positive, so a deck that lost its drive fails. At tt 27 C ``tests/test_noise_bench.py`` compares spot_nv with sqrt(4 k T R), R being channel 0's on-resistance at VDD/2 from an operating point of the same netlist, within 5 %. They read 1.7752 and 1.7760 nV per root hertz, with R = 190.3 Ohm.
 
 The isolation bench turns every channel off with en low and holds every input at VDD/2, with the output loaded by 1 kOhm to VDD/2. Each input in turn carries 1 V of AC in its own ac analysis at 10 MHz, all in one ngspice run, and off_db is the least isolation over the eight channels. Each ac analysis solves its own operating point, which ``.option klu`` makes about twice as cheap for the same figures to six digits, with the sources written after the block's instance. The deck prints nothing unless all eight channels read an output, so a deck that lost its drive fails. At tt 27 C ``tests/test_isolation_bench.py`` compares off_db with the capacitive divider that the worst input's coupling to out forms with the 1 kOhm load, both read from the extracted netlist by ``switch_sizer.extracted``, within 1 dB. They read 52.087 and 52.066 dB, with 39.70 fF from in1 to out and 493 fF on out in all. Channels 1 to 6 read within 0.001 dB of each other, so the coupling is that of the layout. ``signoff sim signoff/amux8.toml isolation`` on commit e98179b with the bench added read 52.086 dB at fs 125 C, the least, to 52.089 dB at sf -40 C, and each run, repeated alone with ``/usr/bin/time``, took 3.8 to 5.2 s of CPU against an allowance of 15 s.
 
 The leakage bench drives every input and the output from its own voltage source at the five 125 C corners. For each channel k, input k is held at VDD with the output and the other inputs at 0 V, and then at 0 V with the others at VDD, each with en low and with channel k + 1 (mod 8) addressed. The on channel's input sits at the output's level, so it carries no current. off_na is the largest magnitude of input k's current over these 32 points, and off_channel, off_in_v and off_en name the point that sets it. out_na is the output's current with en low, every input at one rail and the output at the other, and on_na the current into channel 0's on path (vin0 and vout together) with in0 and the output at one rail and the other inputs at the other, each the larger of the two levels. The deck prints nothing when a point is missing, when a pin is away from its level or when a reading is not positive. In the sign-off's HSPICE mode every dc point is solved from scratch, so en is stepped by one two-point dc sweep for each channel and polarity and only the pins are saved. ``tests/test_leakage_bench.py`` compares off_na at sf 125 C with the tgate cell's own devices at the same biases, within 10 %. On commit e98179b with the bench added they read 8.1002 and 7.9556 nA. About 0.14 nA of the difference is ngspice's gmin of 1 pS across each of the 47 reverse-biased pfet fingers of the extraction, which the schematic's single device of 47 fingers carries once. ``signoff sim signoff/amux8.toml leakage`` on the same read off_na from 1.29 nA at ss 125 C to 8.10 nA at sf 125 C, where out_na is 64.8 nA and on_na 57.0 nA. Every channel reads the same within 0.0001 nA, so the worst channel is set by the sixth digit.
+
+Charge injection
+^^^^^^^^^^^^^^^^
 
 The injection bench addresses channel 0, loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 78 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 14 ns after the edge. The reading was moved from 10 to 14 ns after the edge when the switches were drawn in wider fingers. The pfet gate then carries 25 x 17/0.5 um, and at tt 27 C its edge still rose from 2.971 to 2.997 V between 8 and 10 ns after en fell, which coupled 0.07 to 0.28 mV into out through the overlap capacitance in those 2 ns and voided every level above 2 V. At 14 ns the drift over 2 ns read 0.006 to 0.011 mV at tt 27 C. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
 
@@ -409,7 +418,10 @@ The sizer gives both sides together the channel charge Cox W L Vov and the overl
 
 The held-output test and the bench therefore measure different charges. The held output takes everything that leaves the block on out, and the bench takes the share of 10 pF in what stays on out, less what the channel has returned to in0. The comparison stays an expected failure.
 
-The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, which takes each of the 20 steps between neighbouring channels and between opposite channels once. Each step takes one 45 ns period of a chained transient. The three address bits move together with 0.1 ns edges at the start of the period, the old channel's input current is read 0.2 ns before the edge and the new channel's 12.2 ns before the end of the period, and each reading must lie within 1 % of the current 3 ns (old) or 5 ns (new) earlier. The old channel is off from the first time its current falls below a tenth of its reading, the new one is on from the last time its current rises above a tenth of its reading, both inside the period, and the step's break runs from the one to the other, so an overlap is negative. A step with a crossing missing from its period or with an unsettled current gives no break, and the deck then prints no bbm_ns, so the row fails. bbm_ns is the least break over the steps, and least_old, least_new, least_old_v, least_new_v, least_off_ns and least_on_ns give its step, its levels and its two crossings after the edge. The deck prints each step's break and each pass's least in the run's log.
+Break-before-make and enable times
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0, which takes each of the 20 steps between neighbouring channels and between opposite channels once. Each step takes one 45 ns period of a chained transient. The three address bits move together with 0.1 ns edges at the start of the period, the old channel's input current is read 0.2 ns before the edge and the new channel's 12.2 ns before the end of the period, and each reading must lie within 1 % of the current 3 ns (old) or 5 ns (new) earlier. A step's read window runs from the edge to the new channel's reading, which comes 0.2 ns before the inputs of the next step move. In the window every channel's input current is read against the current it carries when on: the old and the new channel's readings, and for each other channel the new channel's reading scaled by the offset of its input from VDD/2 against the new input's. A channel conducts while its current lies above a tenth of that. The old channel is off after the last time its current falls below a tenth inside the window, and the new one is on from the first time its current rises above a tenth. The step's break is the least time between the conduction of any two channels, from the end of the earlier to the start of the later, so every interval in which two channels conduct together reads negative. A current that crosses a tenth more than once holds pulses, which the deck judges by their charge (below). A step gives no break when the old channel does not conduct at the edge or still conducts at the end of the window, when the new one conducts before the edge or not at the end of the window, when a reading is unsettled or at most 0.1 nA, or when a pulse is undecided, and the deck then prints no bbm_ns, so the row fails. bbm_ns is the least break over the steps, and least_old, least_new, least_old_v, least_new_v, least_off_ns and least_on_ns give its step, its levels and its two crossings after the edge. The deck prints each step's break and each pass's least in the run's log.
 
 In CI the walk runs once with the old input at 0 V and the new at VDD, each input moving 12 ns before its step. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at VDD and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise, so a new input at VDD turns on first. An old input at VDD conducts until gb has risen to within a threshold of VDD. An old input at 0 V conducts until g has fallen below a threshold, and g starts to fall only once gb passes the second inverter's switching point and then takes its own edge into the gate of the 4 x 30/1 um nfet, 368 fF in the review's run (Design review, case E2). So an old input at 0 V turns off last, and the pair of 0 V and VDD holds the least break of every step. Before the switches were drawn in wider fingers the nfet gate carried 14/0.5 um, g fell quickly after gb, and the pair at VDD and VDD held the least, which is why the CI pass changed with the sizes. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
@@ -532,11 +544,87 @@ In CI the walk runs once with the old input at 0 V and the new at VDD, each inpu
      - 11.814 ns
      - 26.71, 3.58 ns
 
-The new channel's last rise is taken, and not its first, because the address edge couples a displacement current into the new input. In that run it passed a tenth of the settled current 0.11 ns after the step from channel 7 to channel 0 at ss 27 C with the new input at 1.0 V, where the settled current is smallest, and fell back. Read from the first rise, that step gave an overlap of 0.87 ns in an earlier run of ``make switching-full`` on commit 975b33c, against a break of 13.92 ns from the last rise. The deck notes each such step in its log. The old channel's first fall is taken so that a current coupled into the old input when the new channel turns on and out moves is not read as the old channel still conducting. The choice has a cost: a dip of the new current below a tenth after it turned on would move the on time to the dip and lengthen the break, and a disturbance that took the old current below a tenth at the edge would shorten its off time. In the full run the deck noted a new current falling back at that one step alone, and the old current is not checked for such a disturbance.
+Apart from the old channel's conduction from the edge and the new channel's conduction to the end of the window, each interval in which a current lies above a tenth is a pulse. A pulse is judged together with the lobes of either sign, above a tenth or below minus a tenth, that adjoin it with less than 0.2 ns inside that band between them. The group conducts when its net charge is at least three quarters of the charge that its positive parts carried, it is set aside as coupled current when its net charge is at most a quarter of it, and any other group voids the run. The log gives each pulse with its times and the share of its charge that its group kept, and names the two channels of a step's least break when they are not its old and new channel.
 
-Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. On commit 6139a04 the deck's least step, from channel 0 to channel 1 with both inputs at VDD, read off 2.517 ns, on 9.356 ns and a break of 6.839 ns, and the step alone 2.502, 9.369 and 6.867 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks, an early displacement current and the enable times.
+The criterion follows from how such a pulse arises. A gate that glitches couples a current into an input on its rising edge and the opposite current on its falling edge, back to back, so the group gives its charge back. A channel that conducts keeps the charge it carried. A single edge coupled from a gate or an address wire also keeps its charge, and it is read as conduction, so it can shorten the break or void the run but never hide an overlap. A real pulse of conduction is set aside only when an opposite coupled lobe of nearly its charge adjoins it within 0.2 ns. A glitch whose return lobe comes later than 0.2 ns, and a coupled pulse that runs into a channel's turn-on, read as conduction and shorten the break. A group that gives back between a quarter and three quarters of its charge cannot be told by its current alone, and the gates that would decide it are named in the extracted netlist after layout coordinates, so such a group voids the run.
+
+The first rule of the bench took the old channel's first fall and the new channel's last rise. In a run of ``make switching-full`` on commit 975b33c, with the earlier switch, a current that the address edge coupled into a new input at 1.0 V passed a tenth 0.11 ns after the step from channel 7 to 0 at ss 27 C and fell back, and read from the first rise that step gave an overlap of 0.87 ns. That rule hid a second turn-on of the old channel and an early turn-on of the new one (Design review, case D1). A second rule judged each pulse by the charge it kept over 1 ns either side and also set aside any pulse that kept less than 0.05 ns of the settled current. Its review (Design review, section "Review of the break reading rule") found that it hid short overlaps and the chatter of a slow fall, that its spans took charge from neighbouring lobes, that it did not read the last 5 ns of the window or any third channel, and the rule above replaced it. In ``make switching-full`` on commit b6d5be8 (9 min 4 s on 8 cores) no input current crossed a tenth outside the old and new channels' own conduction at any corner or level pair, so each reading is the plain last fall and first rise. At every corner the least break of the CI bench equals the figure that the first rule gave in the CI of commit 0a787bd, and the least of every step and level equals the CI figure except at ff 125 C, where it lies 0.051 ns below it, as before. A moving input drives current through every off switch, so the last 12.2 ns of each period are not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - first rule, CI of 0a787bd
+     - present rule, CI bench
+     - present rule, every step and level
+   * - tt 27 C
+     - 9.156 ns
+     - 9.156 ns
+     - 9.156 ns
+   * - tt -40 C
+     - 7.042 ns
+     - 7.042 ns
+     - 7.042 ns
+   * - tt 125 C
+     - 11.728 ns
+     - 11.728 ns
+     - 11.728 ns
+   * - ss -40 C
+     - 8.032 ns
+     - 8.032 ns
+     - 8.032 ns
+   * - ss 27 C
+     - 10.437 ns
+     - 10.437 ns
+     - 10.437 ns
+   * - ss 125 C
+     - 13.284 ns
+     - 13.284 ns
+     - 13.284 ns
+   * - ff -40 C
+     - 6.214 ns
+     - 6.214 ns
+     - 6.214 ns
+   * - ff 27 C
+     - 8.167 ns
+     - 8.167 ns
+     - 8.167 ns
+   * - ff 125 C
+     - 10.491 ns
+     - 10.491 ns
+     - 10.440 ns
+   * - sf -40 C
+     - 7.348 ns
+     - 7.348 ns
+     - 7.348 ns
+   * - sf 27 C
+     - 9.463 ns
+     - 9.463 ns
+     - 9.463 ns
+   * - sf 125 C
+     - 12.051 ns
+     - 12.051 ns
+     - 12.051 ns
+   * - fs -40 C
+     - 6.806 ns
+     - 6.806 ns
+     - 6.806 ns
+   * - fs 27 C
+     - 8.936 ns
+     - 8.936 ns
+     - 8.936 ns
+   * - fs 125 C
+     - 11.555 ns
+     - 11.555 ns
+     - 11.555 ns
+
+Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. On commit 6139a04 the deck's least step, from channel 0 to channel 1 with both inputs at VDD, read off 2.517 ns, on 9.356 ns and a break of 6.839 ns, and the step alone 2.502, 9.369 and 6.867 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks and the enable times. For the reading of pulses, a stand-in whose gates follow pwl sources gives the old channel a second turn-on from 14.1 to 20.9 ns against a new one conducting from 16.1 ns, which must read -4.8 ns within 0.2 ns, and an early turn-on of the new channel for 2 ns, which must read negative. A glitch of 0.3 ns at half the settled current on the new or on the old input ahead of a 3 ns break must read 3 ns within 0.05 ns, and of a second turn-on at 11 % and one at 9 % on two steps, in both orders, only the first conducts. The share of charge kept is tried just inside and just outside a quarter and three quarters, and the review's cases of a second turn-on late in the window, short conduction, conduction beside a coupled pair, chatter on a slow fall and a third channel conducting each have a test of their own. A dip of the conduction after the turn-on or before the turn-off must leave the reading, and a channel that carries no current at all voids the run.
 
 After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
+
+Time per run and sign-off figures
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The time per run is the time from the first to the last file of each run's folder, in the whole sign-off of ``.ci/run`` on commit c8f637d with the wider switch fingers, with nothing else running on the 8 cores, so that eight runs shared the machine at a time. The figures in brackets are those of the CI of commit 372c6a2 before the change. The 600 ron_mc runs took 5304 s in all, against 7335 s before, and every one of them kept inside its allowance of 13 s. The injection runs are longer by the 4 ns added to each level's period, and cheaper on the smaller extraction. On a busier machine the same benches took longer. Run alone on one core while other work used the rest, on commit e98179b, the ron_mc decks of ss -40 C, tt 27 C and ff 125 C took 12.5 to 15.9 s of CPU in ngspice and the leakage decks 11 to 18 s, and in the sign-off of ``.ci/run`` on commit 21d24a4, with a release sign-off and a bench being written on three of the cores, the injection runs took 128.6 to 149.3 s. The switching decks of ff -40 C, ss 125 C and tt 27 C on commit 513faca took 36.9, 34.5 and 35.3 s of CPU, each run alone on one core, against an allowance of 60 s, and the deck of ff -40 C took 37.3 s with the enable transient's steps limited to 1 ns, as on commit 925c8b1.
 

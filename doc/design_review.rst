@@ -31,7 +31,7 @@ First review
      - A switching bench with a 300 Ohm and 35 pF load that reads break-before-make from the output voltage never sees a 2 ns break cross 80 % of the settled output, and shows a 2 ns overlap as it shows a 2 ns break.
      - high
      - bbm_ns is taken from the two channels' currents, with different input levels and a 100 Ohm load. An overlap gives a negative figure and a step with no crossing voids the run. The delay must leave 2 ns at ff -40 C, and a fault bypasses it.
-     - switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, ``make switching-full`` on commit 925c8b1), and fault no_break_delay, which read -0.56 to -1.05 ns at every corner; the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` and ``tests/test_switching_bench.py`` read stand-ins of known timing
+     - switching bench at 15 corners on the extracted block (least 6.84 ns at ff -40 C, ``make switching-full`` on commit 925c8b1; with the wider switch fingers 6.214 ns at ff -40 C and 13.284 ns at ss 125 C both with the first reading rule, CI of 0a787bd, and with the present one, ``make switching-full`` on commit b6d5be8), and fault no_break_delay, which read -0.56 to -1.05 ns at every corner; the delay is sized by ``switch-sizer break`` on the schematic of the whole block, which takes the break from the currents in the same way (least 4.52 ns at ff -40 C), and ``tests/test_bbm.py`` and ``tests/test_switching_bench.py`` read stand-ins of known timing
    * - R4
      - The ron bench at 10 mV steps over eight channels took 66 s a run, and the plan ran it about 137 times, over 150 CPU-minutes against 27 minutes of budget.
      - high
@@ -172,7 +172,7 @@ The drawn block was given, as its schematic netlist with the requirements and th
      - Near VDD/2 the 10 % current threshold is crossed by the charge that the gate edge pushes through the input source, before the new channel conducts. With inputs of 1.55 V and 1.45 V at ff -40 C the break reads 3.88 ns, against 4.52 ns at the bench levels. At the rail levels the break is 4.52 ns (VDD and VDD), 4.84 ns (0 and VDD) and 5.42 ns at 2.0 V and 1.0 V, so rail inputs shorten it by about 0.9 ns, not 1.2 ns as the plan says.
      - low
      - The bench levels stay as planned, since the error makes the figure shorter.
-     - switching bench; the bench takes the new channel's last rise above a tenth, because in ``make switching-full`` on commit 975b33c the address edge's displacement current into a new input at 1.0 V passed a tenth 0.11 ns after the step from channel 7 to 0 at ss 27 C and the first rise read an overlap of 0.87 ns (amux8 reference, section "Benches")
+     - switching bench; at first the bench took the new channel's last rise above a tenth, because in ``make switching-full`` on commit 975b33c the address edge's displacement current into a new input at 1.0 V passed a tenth 0.11 ns after the step from channel 7 to 0 at ss 27 C and the first rise read an overlap of 0.87 ns. That reading hid overlaps (case D1 of the plan's review), and the bench now takes the first rise and reads such a current as conduction unless it gives its charge back (section "Review of the break reading rule")
 
 What held when checked: with 0.2 ns edges the least break over 26 steps was 4.52 ns at ff -40 C and 10.25 ns at ss 125 C at 3.0 V, 3.32 ns at ff -40 C and 3.6 V and 5.50 ns at ff -40 C and 2.7 V, and no step missed a crossing. An address that changes back before the delay has run out, en falling with an a0 step and a 0.3 ns pulse on en left no overlap. With the real drivers and en falling, the injected charge was at most 0.252 pC at 3.0 V (ff 125 C, input 2.5 V) and 0.304 pC at 3.6 V. Leakage at 125 C was at most 7.89 nA at 3.0 V and 9.33 nA at 3.6 V, without the junctions that extraction adds. The peak on-resistance was at most 437 Ohm at 3.0 V and 1209 Ohm at 2.7 V, the noise at most 2.13 nV per root hertz, the off-isolation at least 94.5 dB, and a static decode found no error at any corner.
 
@@ -302,3 +302,80 @@ The switches were redrawn in fewer, wider fingers to cut the cost of simulating 
      - datasheet (open, step 10)
 
 What held when checked: at ss -40 C and 2.7 V the new gate peaked at 1079 Ohm without wiring against the sizer's 1104 Ohm, and at 3.0 V at 179 Ohm against 180 Ohm. In 100 mismatch samples the sigma of the peak was 12.4 Ohm against the sizer's 12.9 Ohm. At sf 125 C the gate leaked 8.28 nA at 3.0 V and 8.50 nA at 3.6 V, where the old gate leaked 9.61 nA. With the drivers the injected charge stayed at or below 0.266 pC over the 13 corners whose runs finished. In 200 mismatch samples of the halved gate the least peak was 1510 Ohm, so no sample passes. At ss 125 C and 2.7 V t_on fell from 7.9 to 6.8 ns and t_off rose from 2.1 to 3.1 ns.
+
+Review of the break reading rule
+--------------------------------
+
+The switching bench first read the old channel off at its first fall below a tenth and the new one on at its last rise, which hid a second turn-on of the old channel and an early turn-on of the new one (Design review of the plan, case D1). Its replacement took the old channel's last fall and the new channel's first rise and judged each other pulse above a tenth by the charge it kept over 1 ns either side of it, setting aside a pulse that gave back three quarters of its charge or kept at most 0.05 ns of the settled current. That rule and the plan's definition of the switching row were given to one reviewer who had no part in them. The reviewer ran 12 decks of the bench on behavioural stand-ins, each channel a current source whose conduction and coupled current followed pwl sources, so that the true reading was known by construction. The times below are after the address edge, and a charge is given in ns of the settled current. Every case was run except the 1 us ramp of F8 and the direction of the error in F11, which were reasoned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - F1
+     - The old current was read only up to 27.8 ns, 5 ns before the new channel's reading. A second turn-on of the old channel from 29.0 to 31.1 ns read a break of 2.10 ns where the channels overlapped for 25 ns.
+     - high
+     - Every channel is read up to the new channel's reading, 12.2 ns before the end of the period and 0.2 ns before the inputs of the next step move. The last 12.2 ns of a period are still not read, because a moving input drives current through every off switch.
+     - ``test_old_channel_conducting_late_in_the_period_reads_overlap``
+   * - F2
+     - Pulses that kept all their charge but less than 0.05 ns of it were set aside: the old channel at 15 % for 0.25 ns read 2.10 ns against a true overlap of 2.77 ns, and the new channel at 20 % for 0.15 ns read 2.10 ns against 0.93 ns.
+     - high
+     - The bound on the kept charge is dropped. A pulse that keeps its charge conducts at any size, as the plan asks.
+     - ``test_short_conduction_that_keeps_its_charge_reads_overlap``
+   * - F3
+     - The 1 ns spans took charge from lobes that belonged to other events. A real second turn-on 0.6 ns after the old channel's own turn-off lobe read 0.37 ns against an overlap of 0.88 ns, and one followed 0.15 ns later by a coupled pair read 2.10 ns against an overlap of 1.80 ns.
+     - high
+     - A pulse is judged only with the lobes of either sign that adjoin it with less than 0.2 ns inside the band of plus and minus a tenth between them, and never with a lobe before the previous pulse.
+     - ``test_conduction_apart_from_a_coupled_pair_is_read`` (a coupled pair 0.3 ns after a real pulse)
+   * - F4
+     - A coupled pulse whose return lobe came more than 1 ns later read as conduction: a gate glitch 1.3 ns wide on a new input read -0.095 ns, and a return 2.3 ns later read -1.65 ns, where the true break was 2.10 ns.
+     - medium
+     - None. Such a pulse still reads as conduction, now beyond 0.2 ns, and shortens the break or voids the run. It can never hide an overlap.
+     - ``test_glitch_returning_its_charge_late_reads_break``, an expected failure listed in ``signoff/pending`` (return 0.5 ns later, -1.80 ns against 3.0 ns)
+   * - F5
+     - A coupled pulse that ran into the new channel's turn-on read the turn-on early: -0.24 ns against a true break of 0.30 ns.
+     - medium
+     - None, for the same reason as F4.
+     - ``test_coupled_pulse_running_into_the_turn_on_reads_break``, an expected failure listed in ``signoff/pending`` (2.61 ns against 3.0 ns)
+   * - F6
+     - A slow fall with a ripple of 0.03 of the settled current and 0.3 ns period was set aside pulse by pulse, each keeping 0.009 to 0.036 ns, so the off time read at the first dip. The step read 2.056 ns, a pass, against a true 0.99 ns.
+     - high
+     - Fixed with F2: each ripple that keeps its charge conducts, so the old channel is off at its last fall.
+     - ``test_chatter_on_a_slow_fall_is_off_at_its_last_fall``
+   * - F7
+     - Plain readings voided the run: conduction that kept between 0.05 and 0.1 ns, real glitches whose lobes gave back half the charge, a coupled lobe of -0.5 inside the old channel's last nanosecond of conduction, and a current held at a tenth with a ripple, which passed 40 pulses.
+     - medium
+     - With F2 and F3 the first and the third read. A group that gives back between a quarter and three quarters of its charge still voids the run, since a reading would need the gate drive, which the extracted netlist names after layout coordinates. A ripple about a tenth joins into one group when its dips last less than 0.2 ns.
+     - ``test_pulse_is_judged_by_the_charge_it_keeps``
+   * - F8
+     - An address step whose currents creep over 20 ns failed the settling check and voided the run, where the true reading was an overlap of 1.0 ns. A 1 us ramp puts the switching far outside a 45 ns period, and the walk holds no ramp step.
+     - medium
+     - None in this change. The ramp steps join the bench with their own period and window in the change that adds the Schmitt triggers.
+     - open, issue of the Schmitt-trigger address inputs
+   * - F9
+     - The bound of 0.05 ns was a share of each step's settled current, so the same coupled edge read differently at each level pair: with 20 aF the full run's least break was 1.84 ns against 2.10 ns in CI.
+     - medium
+     - Fixed with F2.
+     - ``make switching-full`` against CI at 15 corners
+   * - F10
+     - A channel whose settled current read exactly 0 A passed the settling check, and the deck divided by zero and went on with stale vectors.
+     - low
+     - A reading of 0.1 nA or less voids the step.
+     - ``test_channel_carrying_no_current_at_all_voids_the_run``
+   * - F11
+     - Crossings are interpolated between time points up to 5 ns apart. An exponential decay from no pwl corner was sampled 1.3 ns apart at its crossing and read off 0.14 ns late.
+     - low
+     - None. The deck's least step is compared with the same step run alone with 20 ps time steps, within 0.1 ns.
+     - ``test_least_break_matches_the_step_alone``; the stand-in case stands in ``signoff/pending`` (``plan:miss:switching_slow_gate_stand_in``)
+   * - F12
+     - Channels other than the old and the new were not read. Channel 7 at its full current for 1.1 ns inside the break of the step from 1 to 0, or while channel 1 still conducted, read 2.10 ns.
+     - medium
+     - Every channel is read in every step against the current it would carry at its input's level, and the break is the least time between the conduction of any two channels.
+     - ``test_third_channel_conducting_sets_the_break``
+
+What held when checked: the rule read 2.10 ns on all 20 steps of an undisturbed stand-in, set aside a coupled pair whose lobes came 1.0 ns apart, read a creep that fitted inside the window as an overlap of 1.20 ns, and read the same breaks with channel conductances from 0.1 nS to 1 uS. At 10 mS the output moved towards the new input during an overlap, which the plan's definition allows.

@@ -141,7 +141,7 @@ def crossing(time_ns, share, inside, rising):
 
 
 def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None, gate_ns=None, slew_ns=None,
-         coupling=(), shapes=None, kicks=()):
+         coupling=(), shapes=None, kicks=(), gmin=GMIN):
     """amux8 of ideal channels, each a conductance in proportion to its select delayed by lossless lines.
     A delay is given for all channels or as a tuple of one per channel, each in ns or as a list of
     ((lowest V, highest V), ns) tried in turn on the channel's input before a last plain ns. A channel whose
@@ -203,7 +203,7 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
         else:
             lines.append(f"bgate{channel} gate{channel} vss v = {pick}({on}, {off})")
         lines += [f"bsw{channel} in{channel} out i = (v(in{channel}) - v(out)) * "
-                  f"({GMIN:g} + {conductance:.8g} * v(gate{channel}) / v(vdd)){factor}"]
+                  f"({gmin:g} + {conductance:.8g} * v(gate{channel}) / v(vdd)){factor}"]
 
     for index, (expression, channel, farads) in enumerate(coupling):
         lines += [f"bcouple{index} couple{index} vss v = {expression}",
@@ -515,6 +515,14 @@ def test_channel_that_never_turns_on_voids_the_run(dead_channel):
     assert f"6 of {STEPS} steps gave no break, so bbm_ns is not printed" in text
 
 
+def test_channel_carrying_no_current_at_all_voids_the_run(tmp_path):
+    with pytest.raises(spice.SpiceError, match="values not printed: bbm_ns"):
+        stub_run(tmp_path, ohms=channels(ON_OHM, c1=None), gmin=0)
+    _, _, _, voids, text, _ = read_log(tmp_path / "run")
+    assert voids == {0: (0, 1), 1: (1, 6), 2: (6, 1), 3: (1, 2), 18: (2, 1), 19: (1, 0)}
+    assert "Error" not in text
+
+
 def test_void_first_step_leaves_the_pass_least_to_the_other_steps(dead_channel):
     steps, passes, _, _, _, _ = dead_channel
     assert passes[0][2] == pytest.approx(min(gap for *_, gap in steps.values()), abs=1e-4)
@@ -716,6 +724,27 @@ def test_third_channel_conducting_sets_the_break(tmp_path, up_ns, down_ns, bbm_n
     assert [(channel, conducts) for channel, *_, conducts in pulses[19]] == [(7, True)]
     assert (figures["least_old"], figures["least_new"]) == (1, 0)
     assert figures["bbm_ns"] == pytest.approx(bbm_ns, abs=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="a glitch whose return lobe comes 0.5 ns after its first lobe is two groups, so "
+                                       "its first lobe keeps its charge and reads as the new channel's turn-on 0.2 ns "
+                                       "after the step, a break of -1.8 ns against 3.0 ns (review of the break reading "
+                                       "rule, case F4)")
+def test_glitch_returning_its_charge_late_reads_break(tmp_path):
+    at = step_at(7) + 0.2
+    glitch = (4, [(at, 0.0), (at + 0.3, -1.0), (at + 0.8, -1.0), (at + 1.1, 0.0)], 0.5 * SHAPED_SETTLED_A * 0.3e-9)
+    figures = shaped_run(tmp_path, {7: dict(off=1.1, on=4.9)}, kicks=[glitch])
+    assert figures["bbm_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="a coupled lobe of 0.3 ns that ends as the new channel starts to conduct joins "
+                                       "its conduction, so the turn-on reads 0.39 ns early and the break 2.61 ns against "
+                                       "3.0 ns (review of the break reading rule, case F5)")
+def test_coupled_pulse_running_into_the_turn_on_reads_break(tmp_path):
+    at = step_at(7) + 4.9 - 0.3
+    lobe = (4, [(at, 0.0), (at + 0.3, -1.0)], 0.5 * SHAPED_SETTLED_A * 0.3e-9)
+    figures = shaped_run(tmp_path, {7: dict(off=1.1, on=4.9)}, kicks=[lobe])
+    assert figures["bbm_ns"] == pytest.approx(3.0, abs=0.05)
 
 
 ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off (\S+) ns")
