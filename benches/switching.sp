@@ -2,9 +2,12 @@
 .param vdd=3.0
 .csparam vdd={vdd}
 
-* full=1 adds the level pairs that cannot hold the least break, for make switching-full
+* full=1 adds the level pairs that cannot hold the least break, for make switching-full; ramps=1 takes 1 us
+* ramps of each address bit up from channel 0 and back in place of the walk, with the inputs at 0 V and VDD
 .param full=0
 .csparam full={full}
+.param ramps=0
+.csparam ramps={ramps}
 
 xdut in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd 0 amux8
 
@@ -38,6 +41,10 @@ save i(vi0) i(vi1) i(vi2) i(vi3) i(vi4) i(vi5) i(vi6) i(vi7) v(out) v(en)
 * a closed walk that takes each step between neighbours and between opposite channels once
 compose walk values 0 1 6 1 2 5 2 3 4 5 6 7 0 7 6 5 4 3 2 1 0
 let steps = 20
+if ramps ne 0
+  compose walk values 0 1 0 2 0 4 0
+  let steps = 6
+end
 
 * old and new inputs of each pass of the walk: 0 and VDD; with full=1 also VDD and VDD, 0 and 0, VDD and 0, and
 * 2.0 V and 1.0 V, which the amux8 reference shows cannot hold the least break (section "Benches")
@@ -53,13 +60,17 @@ let old_of_pass[3] = vdd
 let new_of_pass[3] = 0
 let old_of_pass[4] = 2.0
 let new_of_pass[4] = 1.0
-let passes = 1 + 4 * (full ne 0)
+let passes = 1 + 4 * (full ne 0) * (ramps eq 0)
 let count = passes * steps
 
 * each step takes one period: the address moves at its start, and the next step's inputs a lead before its end
 let start = 20n
 let period = 45n
 let edge = 0.1n
+if ramps ne 0
+  let edge = 1u
+  let period = edge + 45n
+end
 let lead = 12n
 let ramp = 0.5n
 let before = 0.2n
@@ -403,104 +414,108 @@ else
   echo "$&voids of $&count steps gave no break, so bbm_ns is not printed"
 end
 
-* enable times of channels 0 and 7, at the two ends of the array, into 300 Ohm and 35 pF to ground with the input
-* at 2.0 V: from en crossing VDD/2 to out crossing 90 % of its settled level, rising after en rises and falling
-* after en falls
-compose ends values 0 7
-let segment = 120n
-let rise_at = 10n
-let fall_at = 80n
-let hold = 0.2n
-let source_v = 2.0
-let mark = 0.9
-alter rload 300
-alter cload 35p
-alter vmid dc = 0
-let flat = vector(4)
-let flat[1] = source_v
-let flat[2] = 1n
-let flat[3] = source_v
-foreach channel 0 1 2 3 4 5 6 7
-  alter @vi{$channel}[pwl] = flat
-end
-let enable = vector(8 * 2)
-let k = 0
-while k lt 2
-  let enable[8 * k] = k * segment + rise_at
-  let enable[8 * k + 1] = 0
-  let enable[8 * k + 2] = k * segment + rise_at + edge
-  let enable[8 * k + 3] = vdd
-  let enable[8 * k + 4] = k * segment + fall_at
-  let enable[8 * k + 5] = vdd
-  let enable[8 * k + 6] = k * segment + fall_at + edge
-  let enable[8 * k + 7] = 0
-  let k = k + 1
-end
-alter @ven[pwl] = enable
-foreach bit 0 1 2
-  let wave = vector(4 * 2)
-  let scale = 2 ^ $bit
+* enable times, which the ramps leave out
+if ramps eq 0
+  * enable times of channels 0 and 7, at the two ends of the array, into 300 Ohm and 35 pF to ground with the input
+  * at 2.0 V: from en crossing VDD/2 to out crossing 90 % of its settled level, rising after en rises and falling
+  * after en falls
+  compose ends values 0 7
+  let segment = 120n
+  let rise_at = 10n
+  let fall_at = 80n
+  let hold = 0.2n
+  let source_v = 2.0
+  let mark = 0.9
+  alter rload 300
+  alter cload 35p
+  alter vmid dc = 0
+  let flat = vector(4)
+  let flat[1] = source_v
+  let flat[2] = 1n
+  let flat[3] = source_v
+  foreach channel 0 1 2 3 4 5 6 7
+    alter @vi{$channel}[pwl] = flat
+  end
+  let enable = vector(8 * 2)
   let k = 0
   while k lt 2
-    let wave[4 * k] = k * segment + rise_at / 2
-    let wave[4 * k + 1] = vdd * (floor(ends[1 - k] / scale) - 2 * floor(ends[1 - k] / scale / 2))
-    let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
-    let wave[4 * k + 3] = vdd * (floor(ends[k] / scale) - 2 * floor(ends[k] / scale / 2))
+    let enable[8 * k] = k * segment + rise_at
+    let enable[8 * k + 1] = 0
+    let enable[8 * k + 2] = k * segment + rise_at + edge
+    let enable[8 * k + 3] = vdd
+    let enable[8 * k + 4] = k * segment + fall_at
+    let enable[8 * k + 5] = vdd
+    let enable[8 * k + 6] = k * segment + fall_at + edge
+    let enable[8 * k + 7] = 0
     let k = k + 1
   end
-  alter @va{$bit}[pwl] = wave
-end
-let enable_stop = 2 * segment
-set walks = $curplot
-* steps of at most 1 ns, since with 5 ns gear read t_on 0.8 % short of a fine-step run at ff -40 C
-tran 0.1n $&enable_stop 0 1n
-foreach name segment rise_at fall_at hold mark new_span settle_limit ends
-  let $name = {$walks}.$name
+  alter @ven[pwl] = enable
+  foreach bit 0 1 2
+    let wave = vector(4 * 2)
+    let scale = 2 ^ $bit
+    let k = 0
+    while k lt 2
+      let wave[4 * k] = k * segment + rise_at / 2
+      let wave[4 * k + 1] = vdd * (floor(ends[1 - k] / scale) - 2 * floor(ends[1 - k] / scale / 2))
+      let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
+      let wave[4 * k + 3] = vdd * (floor(ends[k] / scale) - 2 * floor(ends[k] / scale / 2))
+      let k = k + 1
+    end
+    alter @va{$bit}[pwl] = wave
+  end
+  let enable_stop = 2 * segment
+  set walks = $curplot
+  * steps of at most 1 ns, since with 5 ns gear read t_on 0.8 % short of a fine-step run at ff -40 C
+  tran 0.1n $&enable_stop 0 1n
+  foreach name segment rise_at fall_at hold mark new_span settle_limit ends
+    let $name = {$walks}.$name
+  end
+
+  let t_on_ns = 0
+  let t_off_ns = 0
+  let unread = 0
+  let k = 0
+  while k lt 2
+    let begin = k * segment
+    let on_at = begin + fall_at - hold
+    let on_earlier_at = on_at - new_span
+    let out_on = 0
+    let out_earlier = 0
+    let en_up = -1
+    let en_down = -1
+    let out_up = -1
+    let out_down = -1
+    meas tran out_on find v(out) at=$&on_at > /dev/null
+    meas tran out_earlier find v(out) at=$&on_earlier_at > /dev/null
+    let out_mark = mark * out_on
+    let half = vdd / 2
+    meas tran en_up when v(en)=$&half rise=1 td=$&begin > /dev/null
+    meas tran en_down when v(en)=$&half fall=1 td=$&begin > /dev/null
+    meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin > /dev/null
+    meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at > /dev/null
+    let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
+    let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
+    if settled & read
+      let on_ns = (out_up - en_up) / 1n
+      let off_ns = (out_down - en_down) / 1n
+      let channel = ends[k]
+      echo "channel $&channel: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
+      let t_on_ns = max(t_on_ns, on_ns)
+      let t_off_ns = max(t_off_ns, off_ns)
+    else
+      let channel = ends[k]
+      echo "channel $&channel: out does not settle or does not cross 90 % of its level"
+      let unread = unread + 1
+    end
+    let k = k + 1
+  end
+  if unread eq 0
+    print t_on_ns t_off_ns
+  else
+    echo "$&unread of 2 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
+  end
 end
 
-let t_on_ns = 0
-let t_off_ns = 0
-let unread = 0
-let k = 0
-while k lt 2
-  let begin = k * segment
-  let on_at = begin + fall_at - hold
-  let on_earlier_at = on_at - new_span
-  let out_on = 0
-  let out_earlier = 0
-  let en_up = -1
-  let en_down = -1
-  let out_up = -1
-  let out_down = -1
-  meas tran out_on find v(out) at=$&on_at > /dev/null
-  meas tran out_earlier find v(out) at=$&on_earlier_at > /dev/null
-  let out_mark = mark * out_on
-  let half = vdd / 2
-  meas tran en_up when v(en)=$&half rise=1 td=$&begin > /dev/null
-  meas tran en_down when v(en)=$&half fall=1 td=$&begin > /dev/null
-  meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin > /dev/null
-  meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at > /dev/null
-  let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
-  let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
-  if settled & read
-    let on_ns = (out_up - en_up) / 1n
-    let off_ns = (out_down - en_down) / 1n
-    let channel = ends[k]
-    echo "channel $&channel: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
-    let t_on_ns = max(t_on_ns, on_ns)
-    let t_off_ns = max(t_off_ns, off_ns)
-  else
-    let channel = ends[k]
-    echo "channel $&channel: out does not settle or does not cross 90 % of its level"
-    let unread = unread + 1
-  end
-  let k = k + 1
-end
-if unread eq 0
-  print t_on_ns t_off_ns
-else
-  echo "$&unread of 2 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
-end
 .endc
 
 .end

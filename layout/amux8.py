@@ -31,8 +31,8 @@ PIN_PITCH = 1000
 
 # cells of a channel from the switch outwards, and the address cells above the channels
 CHANNEL_CELLS = ("inv33", "inv33", "nor2", "break_delay", "nand3")
-ADDRESS_CELLS = ("inv33", "nand2", "inv33", "nand2", "inv33", "inv33", "inv33")
-BUSES = ("e0", "e1", "a1", "a1b", "a2", "a2b")
+ADDRESS_CELLS = ("schmitt33", "inv33", "nand2", "inv33", "nand2", "inv33", "schmitt33", "inv33", "schmitt33", "inv33")
+BUSES = ("e0", "e1", "a1t", "a1b", "a2t", "a2b")
 
 
 class Block(Cell):
@@ -199,7 +199,7 @@ def channel(block, index, bottom, columns):
                            ("selb", nand, "y"), ("selb", delay, "a"), ("selb", nor, "a")):
         band.stub(net, part.pin(pin))
     bits = [(index >> bit) & 1 for bit in range(3)]
-    literals = {"a": f"e{bits[0]}", "b": "a1" if bits[1] else "a1b", "c": "a2" if bits[2] else "a2b"}
+    literals = {"a": f"e{bits[0]}", "b": "a1t" if bits[1] else "a1b", "c": "a2t" if bits[2] else "a2b"}
     for pin, bus in literals.items():
         band.stub(pin, nand.pin(pin))
         band.tap(pin, columns[bus])
@@ -216,14 +216,17 @@ def address(block, bottom, columns):
     vss = rail(block, parts[0], "vss", columns["logic"], columns["right"])
     vdd = rail(block, parts[0], "vdd", columns["logic"], columns["right"])
     top = max(part.box.top for part in parts)
-    band = Band(block, top, ["a0", "en", "a1", "a2", "a0b", "e1b", "e0b", "e1", "e0", "a1b", "a2b"])
-    invert_a0, nand_e1, invert_e1, nand_e0, invert_e0, invert_a1, invert_a2 = parts
-    for net, part, pin in (("a0", invert_a0, "a"), ("a0", nand_e1, "a"), ("a0b", invert_a0, "y"),
-                           ("a0b", nand_e0, "a"), ("en", nand_e1, "b"), ("en", nand_e0, "b"),
+    band = Band(block, top, ["a0", "en", "a1", "a2", "a0b", "a0t", "e1b", "e0b", "e1", "e0", "a1b", "a1t", "a2b",
+                             "a2t"])
+    trigger_a0, invert_a0, nand_e1, invert_e1, nand_e0, invert_e0, trigger_a1, invert_a1, trigger_a2, invert_a2 = parts
+    for net, part, pin in (("a0", trigger_a0, "a"), ("a0b", trigger_a0, "y"), ("a0b", invert_a0, "a"),
+                           ("a0t", invert_a0, "y"), ("a0t", nand_e1, "a"), ("a0b", nand_e0, "a"),
+                           ("en", nand_e1, "b"), ("en", nand_e0, "b"),
                            ("e1b", nand_e1, "y"), ("e1b", invert_e1, "a"), ("e1", invert_e1, "y"),
                            ("e0b", nand_e0, "y"), ("e0b", invert_e0, "a"), ("e0", invert_e0, "y"),
-                           ("a1", invert_a1, "a"), ("a1b", invert_a1, "y"), ("a2", invert_a2, "a"),
-                           ("a2b", invert_a2, "y")):
+                           ("a1", trigger_a1, "a"), ("a1b", trigger_a1, "y"), ("a1b", invert_a1, "a"),
+                           ("a1t", invert_a1, "y"), ("a2", trigger_a2, "a"), ("a2b", trigger_a2, "y"),
+                           ("a2b", invert_a2, "a"), ("a2t", invert_a2, "y")):
         band.stub(net, part.pin(pin))
     for bus in BUSES:
         band.tap(bus, columns[bus])

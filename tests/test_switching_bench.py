@@ -141,13 +141,14 @@ def crossing(time_ns, share, inside, rising):
 
 
 def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None, gate_ns=None, slew_ns=None,
-         coupling=(), shapes=None, kicks=(), gmin=GMIN):
+         coupling=(), shapes=None, kicks=(), gmin=GMIN, threshold=None):
     """amux8 of ideal channels, each a conductance in proportion to its select delayed by lossless lines.
     A delay is given for all channels or as a tuple of one per channel, each in ns or as a list of
     ((lowest V, highest V), ns) tried in turn on the channel's input before a last plain ns. A channel whose
     off delay exceeds its on delay needs overlap, and one of None ohms never conducts. gate_ns gives the
     gates a time constant, and slew_ns makes them ramp between the rails at a constant rate. Each entry of
     coupling, (expression, channel, farads), places a capacitor from a source of that voltage to the input.
+    threshold makes each address bit a logic level, high above that share of VDD.
     shapes gives channels a gate of fixed pwl points (ns, share of VDD) in place of the address, and each
     entry of kicks, (channel, pwl points in ns and V, farads), a capacitor from a pwl source to the input."""
     lines = [f".subckt amux8 {PORTS}"]
@@ -157,7 +158,9 @@ def stub(folder, on_ns=ON_NS, off_ns=0.0, ohms=ON_OHM, overlap=False, drift=None
     factor = " * v(drift)" if drift else ""
 
     for channel in range(8):
-        terms = [f"v(a{bit}) / v(vdd)" if (channel >> bit) & 1 else f"(1 - v(a{bit}) / v(vdd))" for bit in range(3)]
+        levels = [f"v(a{bit}) / v(vdd)" if threshold is None else f"(v(a{bit}) > {threshold:g} * v(vdd) ? 1 : 0)"
+                  for bit in range(3)]
+        terms = [level if (channel >> bit) & 1 else f"(1 - {level})" for bit, level in enumerate(levels)]
         lines.append(f"bsel{channel} sel{channel} vss v = v(en) * {' * '.join(terms)}")
         taps = {}
 
@@ -745,6 +748,34 @@ def test_coupled_pulse_running_into_the_turn_on_reads_break(tmp_path):
     lobe = (4, [(at, 0.0), (at + 0.3, -1.0)], 0.5 * SHAPED_SETTLED_A * 0.3e-9)
     figures = shaped_run(tmp_path, {7: dict(off=1.1, on=4.9)}, kicks=[lobe])
     assert figures["bbm_ns"] == pytest.approx(3.0, abs=0.05)
+
+
+# with ramps=1 the deck takes a 1 us ramp of each bit up from channel 0 and back, and a channel switches when its
+# bit passes the stand-in's threshold; the break is read from each channel's current as in the walk
+RAMP_STEPS = [(0, 1), (1, 0), (0, 2), (2, 0), (0, 4), (4, 0)]
+RAMP_NS = 1000.0
+# the stand-in's select jumps between time points up to 5 ns apart, which its delay line replays as a ramp, so
+# a delayed crossing reads up to 0.4 ns early
+RAMP_TIMING = 0.5
+
+
+@pytest.mark.parametrize("threshold", [0.4, 0.6])
+def test_ramps_read_the_break_where_the_bit_crosses_the_threshold(edited_copy, tmp_path, threshold):
+    deck = edited_copy(DECK, ".param ramps=0", ".param ramps=1")
+    options = dict(on_ns=channels(ON_NS, c2=5.0), off_ns=channels(0.0, c0=1.0), threshold=threshold)
+    figures = stub_run(tmp_path, deck, expected=BREAK_FIGURES, **options)
+    steps, passes, pulses, voids, text, _ = read_log(tmp_path / "run")
+    assert not voids and not pulses and not re.search(r"^t_on_ns", text, re.M)
+    assert [steps[k][:2] for k in sorted(steps)] == RAMP_STEPS
+    for k, (old, new) in enumerate(RAMP_STEPS):
+        crossing_ns = RAMP_NS * (threshold if new > old else 1 - threshold)
+        off_ns = (1.0 if old == 0 else 0.0) + crossing_ns
+        on_ns = (5.0 if new == 2 else ON_NS) + crossing_ns
+        assert steps[k][4:] == (pytest.approx(off_ns, abs=RAMP_TIMING), pytest.approx(on_ns, abs=RAMP_TIMING),
+                                pytest.approx(on_ns - off_ns, abs=RAMP_TIMING))
+    assert (figures["least_old"], figures["least_new"]) == (0, 2)
+    assert figures["bbm_ns"] == pytest.approx(4.0, abs=RAMP_TIMING)
+    assert passes == {0: (0.0, VDD, pytest.approx(figures["bbm_ns"], abs=1e-4))}
 
 
 ENABLE_LINE = re.compile(r"channel (\d): out settles at \S+ V; on (\S+) ns, off (\S+) ns")

@@ -191,19 +191,21 @@ def amux8(folder):
         sheet.port(kind, -400, 40 * index, name)
     rails = {"vdd": "vdd", "vss": "vss"}
 
-    # address inverters and the enable gating of a0
+    # address triggers, each giving a bit's complement, with an inverter for its true level, and the enable
+    # gating of a0
     for bit in range(3):
-        sheet.instance("inv33.sym", 0, 200 * bit, f"name=xa{bit}", {"a": f"a{bit}", "y": f"a{bit}b", **rails})
-    for level, source in ((1, "a0"), (0, "a0b")):
-        sheet.instance("nand2.sym", 250, 200 * level, f"name=xe{level}",
+        sheet.instance("schmitt33.sym", 0, 200 * bit, f"name=xs{bit}", {"a": f"a{bit}", "y": f"a{bit}b", **rails})
+        sheet.instance("inv33.sym", 250, 200 * bit, f"name=xa{bit}", {"a": f"a{bit}b", "y": f"a{bit}t", **rails})
+    for level, source in ((1, "a0t"), (0, "a0b")):
+        sheet.instance("nand2.sym", 500, 200 * level, f"name=xe{level}",
                        {"a": source, "b": "en", "y": f"e{level}b", **rails})
-        sheet.instance("inv33.sym", 500, 200 * level, f"name=xeb{level}", {"a": f"e{level}b", "y": f"e{level}", **rails})
+        sheet.instance("inv33.sym", 750, 200 * level, f"name=xeb{level}", {"a": f"e{level}b", "y": f"e{level}", **rails})
 
     # channels: decode, break-before-make, gate drivers, switch
     for channel in range(CHANNELS):
         y = 800 + 300 * channel
         bits = [(channel >> bit) & 1 for bit in range(3)]
-        literals = {"a": f"e{bits[0]}", "b": "a1" if bits[1] else "a1b", "c": "a2" if bits[2] else "a2b"}
+        literals = {"a": f"e{bits[0]}", "b": "a1t" if bits[1] else "a1b", "c": "a2t" if bits[2] else "a2b"}
         parts = [
             ("nand3.sym", "xd", {**literals, "y": f"selb{channel}"}),
             ("break_delay.sym", "xbd", {"a": f"selb{channel}", "y": f"delb{channel}"}),
