@@ -18,6 +18,7 @@ PORTS = {
     "nor2": ["a", "b", "y", "vdd", "vss"],
     "nor3": ["a", "b", "c", "y", "vdd", "vss"],
     "break_delay": ["a", "y", "vdd", "vss"],
+    "schmitt33": ["a", "y", "vdd", "vss"],
     "amux8": [*(f"in{index}" for index in range(8)), "out", "a0", "a1", "a2", "en", "vdd", "vss"],
 }
 LOGIC = {
@@ -27,7 +28,10 @@ LOGIC = {
     "nor2": lambda a, b: not (a or b),
     "nor3": lambda a, b, c: not (a or b or c),
     "break_delay": lambda a: a,
+    "schmitt33": lambda a: not a,
 }
+# cells whose device count is not two for each input
+DEVICE_COUNTS = {"break_delay": 4, "schmitt33": 9}
 
 # gate, bulk and the pair of channel ends of each device
 WIRING = {
@@ -199,7 +203,7 @@ def test_logic_cell(netlists, cell):
     ports = PORTS[cell]
     inputs = ports[:-3]
     _, elements = found[cell]
-    assert len(elements) == 2 * max(len(inputs), 2 if cell == "break_delay" else 1)
+    assert len(elements) == DEVICE_COUNTS.get(cell, 2 * len(inputs))
     for words in elements:
         kind = "nfet" if "nfet" in words[5] else "pfet"
         assert words[4] == ("vss" if kind == "nfet" else "vdd")

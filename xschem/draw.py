@@ -156,6 +156,15 @@ def break_delay(sizes):
     return transistors(sizes, devices, ["a", "y", "vdd", "vss"])
 
 
+def schmitt(sizes):
+    """inverting trigger; the input devices at the rails are two nfets and three pfets in parallel"""
+    pairs = [(("y", "a", "nx"), ("y", "a", "px")), *[(("nx", "a", "vss"), ("px", "a", "vdd"))] * 2,
+             (("vdd", "y", "nx"), ("vss", "y", "px"))]
+    devices = [(kind, *nets) for pair in pairs for kind, nets in zip(("nfet", "pfet"), pair)]
+    devices.append(("pfet", "px", "a", "vdd"))
+    return transistors(sizes, devices, ["a", "y", "vdd", "vss"])
+
+
 def box_symbol(inputs, output="y"):
     """a plain box with inputs on the left, the output on the right and the rails top and bottom"""
     height = max(40, 20 * len(inputs) + 20)
@@ -180,7 +189,7 @@ def box_symbol(inputs, output="y"):
 
 
 SYMBOLS = {"nand2": ["a", "b"], "nand3": ["a", "b", "c"], "nor2": ["a", "b"], "nor3": ["a", "b", "c"],
-           "break_delay": ["a"]}
+           "break_delay": ["a"], "schmitt33": ["a"]}
 
 
 def amux8(folder):
@@ -218,7 +227,7 @@ def amux8(folder):
 
 
 CELLS = {"tgate": tgate, "inv33": inverter, "nand2": nand(2), "nand3": nand(3), "nor2": nor(2), "nor3": nor(3),
-         "break_delay": break_delay}
+         "break_delay": break_delay, "schmitt33": schmitt}
 
 
 def main(argv=None):
