@@ -267,8 +267,8 @@ def tgate(name):
     return cell
 
 
-# Each column, left to right, names its gate's net and the nets left and right of its nfet and of its pfet;
-# the number is the column after which the output pad sits.
+# Each column, left to right, names its gate's net and the nets left and right of its nfet and of its pfet,
+# where an empty pair leaves that device out; the number is the column after which the output pad sits.
 GATES = {
     "inv33": ([("a", "vss y", "vdd y")], 0),
     "nand2": ([("b", "vss x1", "vdd y"), ("a", "x1 y", "y vdd")], 0),
@@ -276,6 +276,8 @@ GATES = {
     "nor2": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 y")], 0),
     "nor3": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 x2"), ("c", "vss y", "x2 y")], 0),
     "break_delay": ([("a", "vss mid", "vdd mid"), ("mid", "vss y", "vdd y")], 1),
+    "schmitt33": ([("a", "y nx", "y px"), ("a", "nx vss", "px vdd"), ("a", "vss nx", "vdd px"), ("a", "", "px vdd"),
+                   ("y", "vdd nx", "px vss")], 4),
 }
 
 # The pins and the li strap between the rows run midway between the largest rows.
@@ -380,60 +382,109 @@ def logic(name):
     for index in range(1, len(columns)):
         step = max(pitch, 2 * PIN_SPACING) if index - 1 == gap else pitch
         centres.append(centres[-1] + step)
-    nfets = [cell.device(nfet.cell.name, nfet.trans).moved(x, nlift) for x in centres]
-    pfets = [cell.device(pfet.cell.name, pfet.trans).moved(x, plift) for x in centres]
+    nfets, pfets = [], []
+    for (_, nnets, pnets), x in zip(columns, centres):
+        for devices, device, lift, pair in ((nfets, nfet, nlift, nnets), (pfets, pfet, plift, pnets)):
+            devices.append(cell.device(device.cell.name, device.trans).moved(x, lift) if pair else None)
     for device in nfets + pfets:
-        cell.place(device)
+        if device:
+            cell.place(device)
 
     # contacts by net
-    nets = {}
+    nets, order = {}, {"nfet": [], "pfet": []}
     for (gate, nnets, pnets), ndevice, pdevice in zip(columns, nfets, pfets):
         for row, device, pair in (("nfet", ndevice, nnets), ("pfet", pdevice, pnets)):
+            if not device:
+                continue
             for strip, net in zip(device.contacts(), pair.split()):
                 nets.setdefault(net, []).append((row, strip))
-    gates = {gate: x for (gate, _, _), x in zip(columns, centres)}
+                order[row].append((strip, net))
+    gates = {}
+    for (gate, _, _), x in zip(columns, centres):
+        gates.setdefault(gate, []).append(x)
+
+    # contacts to the rails
+    # A contact on the other row's rail, as on a feedback device, runs to it on met1 across that row.
+    across, along = MCON_ENCLOSURE
+    straps = []
+    for _, strip in nets.pop("vss"):
+        straps.append((db.Box(strip.left, strip.bottom, strip.right, strip.top - along),
+                       db.Box(strip.left - across, 0, strip.right + across, strip.top)))
+    for _, strip in nets.pop("vdd"):
+        straps.append((db.Box(strip.left, strip.bottom + along, strip.right, strip.top),
+                       db.Box(strip.left - across, strip.bottom, strip.right + across, ROW_HEIGHT)))
+    pin_line = db.Box(0, PIN_Y - PIN_SIZE // 2, centres[-1] + reach, PIN_Y + PIN_SIZE // 2)
+    risers = [metal for _, metal in straps if metal.overlaps(pin_line)]
 
     # output pad
     if gap < len(columns) - 1:
         pad_x = on_grid(db.Point((centres[gap] + centres[gap + 1]) // 2, 0)).x
     else:
-        pad_x = max([centres[-1] + PIN_SPACING] + [strip.center().x for _, strip in nets["y"]])
+        pad_x = max([centres[-1] + PIN_SPACING] + [strip.center().x for _, strip in nets["y"]] +
+                    [riser.right + MET1_SPACING + PIN_SIZE // 2 for riser in risers])
     pad = db.Box(pad_x - PIN_SIZE // 2, PIN_Y - PIN_SIZE // 2, pad_x + PIN_SIZE // 2, PIN_Y + PIN_SIZE // 2)
     width = max(centres[-1] + reach, pad.right + MET1_SPACING // 2)
     rails(cell, width)
 
     # gate links and input pins
+    # An input that gates several columns takes one pin, with a bar along the pin line to the others.
+    pins = {}
     for (gate, _, _), ndevice, pdevice in zip(columns, nfets, pfets):
-        bottom, top = ndevice.gate_cut(), pdevice.gate_cut()
-        cell.add("mcon", bottom)
-        cell.add("mcon", top)
-        link = bottom.enlarged(*MCON_ENCLOSURE) + top.enlarged(*MCON_ENCLOSURE)
+        link = db.Box()
+        for device in (ndevice, pdevice):
+            if device:
+                cell.add("mcon", device.gate_cut())
+                link += device.gate_cut().enlarged(*MCON_ENCLOSURE)
+        link += db.Box(link.left, min(link.bottom, PIN_Y), link.right, max(link.top, PIN_Y))
         cell.add("met1", link)
         if gate not in nets:
             x = link.center().x
-            cell.add("met1", db.Box(x - PIN_SIZE // 2, pad.bottom, x + PIN_SIZE // 2, pad.top))
-            cell.label("met1", gate, db.Point(x, PIN_Y))
-
-    # contacts to the rails
-    across, along = MCON_ENCLOSURE
-    for _, strip in nets.pop("vss"):
-        cell.cut_line("mcon", db.Box(strip.left, strip.bottom, strip.right, strip.top - along))
-        cell.add("met1", db.Box(strip.left - across, 0, strip.right + across, strip.top))
-    for _, strip in nets.pop("vdd"):
-        cell.cut_line("mcon", db.Box(strip.left, strip.bottom + along, strip.right, strip.top))
-        cell.add("met1", db.Box(strip.left - across, strip.bottom, strip.right + across, ROW_HEIGHT))
+            pins.setdefault(gate, []).append(db.Box(x - PIN_SIZE // 2, pad.bottom, x + PIN_SIZE // 2, pad.top))
+    for gate, boxes in pins.items():
+        bar = boxes[0] + boxes[-1]
+        if any(metal.overlaps(bar.enlarged(MET1_SPACING, 0)) for metal in risers + [pad]):
+            raise ValueError(f"{name}: the pin of {gate} runs into another net's met1")
+        cell.add("met1", bar)
+        cell.label("met1", gate, db.Point(boxes[0].center().x, PIN_Y))
+    for cuts, metal in straps:
+        cell.cut_line("mcon", cuts)
+        cell.add("met1", metal)
+    if any(riser.overlaps(pad.enlarged(MET1_SPACING, 0)) for riser in risers):
+        raise ValueError(f"{name}: the output pad runs into a rail strap")
 
     # other nets on li
-    # A net of one row joins two neighbouring contacts across the diffusion;
-    # the others meet on a strap between the rows.
+    # A net of one row joins two neighbouring contacts across the diffusion, or more on a bar beside its row
+    # that passes only rail contacts; the others meet on a strap between the rows.
     half = CUTS["mcon"][0] // 2
+    bars = []
     for net, strips in nets.items():
         rows = {row for row, _ in strips}
         if len(rows) == 1 and net not in gates and net != "y":
-            middle = strips[0][1].center().y
-            cell.add("li", db.Box(strips[0][1].left, middle - half, strips[-1][1].right, middle + half))
+            row = rows.pop()
+            placed = [index for index, (_, other) in enumerate(order[row]) if other == net]
+            if len(placed) == 2 and placed[1] == placed[0] + 1:
+                middle = strips[0][1].center().y
+                cell.add("li", db.Box(strips[0][1].left, middle - half, strips[-1][1].right, middle + half))
+                continue
+            passed = {other for _, other in order[row][placed[0]:placed[-1] + 1]}
+            if passed - {net, "vss", "vdd"}:
+                raise ValueError(f"{name}: the bar of {net} would cross {', '.join(sorted(passed - {net}))}")
+            if row == "nfet":
+                bottom = max(strip.top for strip, _ in order[row]) + LI_SPACING
+                bar = db.Box(strips[0][1].left, bottom, strips[-1][1].right, bottom + 2 * half)
+                clear = bar.top + LI_SPACING <= PIN_Y - half
+            else:
+                top = min(strip.bottom for strip, _ in order[row]) - LI_SPACING
+                bar = db.Box(strips[0][1].left, top - 2 * half, strips[-1][1].right, top)
+                clear = bar.bottom - LI_SPACING >= PIN_Y + half
+            if not clear or any(other.overlaps(bar.enlarged(LI_SPACING, LI_SPACING)) for other in bars):
+                raise ValueError(f"{name}: no room for the bar of {net}")
+            bars.append(bar)
+            for _, strip in strips:
+                cell.add("li", db.Box(strip.left, min(strip.bottom, bar.bottom), strip.right, max(strip.top, bar.top)))
+            cell.add("li", bar)
             continue
-        joints = [db.Point(gates[net], PIN_Y)] if net in gates else []
+        joints = [db.Point(x, PIN_Y) for x in gates.get(net, [])]
         if net == "y":
             joints.append(pad.center())
         strap = db.Box()
