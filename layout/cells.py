@@ -466,9 +466,9 @@ def logic(name):
                 middle = strips[0][1].center().y
                 cell.add("li", db.Box(strips[0][1].left, middle - half, strips[-1][1].right, middle + half))
                 continue
-            passed = {other for _, other in order[row][placed[0]:placed[-1] + 1]}
-            if passed - {net, "vss", "vdd"}:
-                raise ValueError(f"{name}: the bar of {net} would cross {', '.join(sorted(passed - {net}))}")
+            crossed = {other for _, other in order[row][placed[0]:placed[-1] + 1]} - {net, "vss", "vdd"}
+            if crossed:
+                raise ValueError(f"{name}: the bar of {net} would cross {', '.join(sorted(crossed))}")
             if row == "nfet":
                 bottom = max(strip.top for strip, _ in order[row]) + LI_SPACING
                 bar = db.Box(strips[0][1].left, bottom, strips[-1][1].right, bottom + 2 * half)
