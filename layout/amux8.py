@@ -31,8 +31,20 @@ PIN_PITCH = 1000
 
 # cells of a channel from the switch outwards, and the address cells above the channels
 CHANNEL_CELLS = ("inv33", "inv33", "nor2", "break_delay", "nand3")
-ADDRESS_CELLS = ("schmitt33", "inv33", "nand2", "inv33", "nand2", "inv33", "schmitt33", "inv33", "schmitt33", "inv33")
 BUSES = ("e0", "e1", "a1t", "a1b", "a2t", "a2b")
+PINS = ("a0", "a1", "a2", "en")
+
+# two address rows above the channels, each no wider than a channel's logic: the trigger of a0 and the enable
+# gating, then the triggers of a1 and a2; each stub is (net, cell, pin)
+ENABLE_ROW = (("schmitt33", "inv33", "nand2", "inv33", "nand2", "inv33"),
+              ["a0", "en", "a0b", "a0t", "e1b", "e0b", "e1", "e0"],
+              (("a0", 0, "a"), ("a0b", 0, "y"), ("a0b", 1, "a"), ("a0t", 1, "y"), ("a0t", 2, "a"), ("en", 2, "b"),
+               ("e1b", 2, "y"), ("e1b", 3, "a"), ("e1", 3, "y"), ("a0b", 4, "a"), ("en", 4, "b"), ("e0b", 4, "y"),
+               ("e0b", 5, "a"), ("e0", 5, "y")))
+TRIGGER_ROW = (("schmitt33", "inv33", "schmitt33", "inv33"),
+               ["a1", "a2", "a1b", "a1t", "a2b", "a2t"],
+               (("a1", 0, "a"), ("a1b", 0, "y"), ("a1b", 1, "a"), ("a1t", 1, "y"), ("a2", 2, "a"), ("a2b", 2, "y"),
+                ("a2b", 3, "a"), ("a2t", 3, "y")))
 
 
 class Block(Cell):
@@ -211,38 +223,23 @@ def channel(block, index, bottom, columns):
             "bus_bottom": {bus: min(band.y.values()) for bus in BUSES}}
 
 
-def address(block, bottom, columns):
-    parts = logic_row(block, ADDRESS_CELLS, columns["logic"], bottom, "address")
+def address(block, bottom, columns, name, row):
+    cells, nets, stubs = row
+    parts = logic_row(block, cells, columns["logic"], bottom, name)
     vss = rail(block, parts[0], "vss", columns["logic"], columns["right"])
     vdd = rail(block, parts[0], "vdd", columns["logic"], columns["right"])
     top = max(part.box.top for part in parts)
-    band = Band(block, top, ["a0", "en", "a1", "a2", "a0b", "a0t", "e1b", "e0b", "e1", "e0", "a1b", "a1t", "a2b",
-                             "a2t"])
-    trigger_a0, invert_a0, nand_e1, invert_e1, nand_e0, invert_e0, trigger_a1, invert_a1, trigger_a2, invert_a2 = parts
-    for net, part, pin in (("a0", trigger_a0, "a"), ("a0b", trigger_a0, "y"), ("a0b", invert_a0, "a"),
-                           ("a0t", invert_a0, "y"), ("a0t", nand_e1, "a"), ("a0b", nand_e0, "a"),
-                           ("en", nand_e1, "b"), ("en", nand_e0, "b"),
-                           ("e1b", nand_e1, "y"), ("e1b", invert_e1, "a"), ("e1", invert_e1, "y"),
-                           ("e0b", nand_e0, "y"), ("e0b", invert_e0, "a"), ("e0", invert_e0, "y"),
-                           ("a1", trigger_a1, "a"), ("a1b", trigger_a1, "y"), ("a1b", invert_a1, "a"),
-                           ("a1t", invert_a1, "y"), ("a2", trigger_a2, "a"), ("a2b", trigger_a2, "y"),
-                           ("a2b", invert_a2, "a"), ("a2t", invert_a2, "y")):
-        band.stub(net, part.pin(pin))
+    band = Band(block, top, nets)
+    for net, index, pin in stubs:
+        band.stub(net, parts[index].pin(pin))
     for bus in BUSES:
-        band.tap(bus, columns[bus])
-
-    # address pins leave the top edge on met2
-    pins = {}
-    for index, net in enumerate(("a0", "a1", "a2", "en")):
-        x = PIN_PITCH * (index + 1)
-        band.tap(net, x)
-        pins[net] = x
+        if bus in band.y:
+            band.tap(bus, columns[bus])
+    for index, net in enumerate(PINS):
+        if net in band.y:
+            band.tap(net, PIN_PITCH * (index + 1))
     band.draw()
-    for net, x in pins.items():
-        low = STUB_WIDTH // 2
-        block.add("met2", db.Box(x - low, band.y[net], x + low, band.top))
-        block.label("met2", net, db.Point(x, band.top - PAD))
-    return {"top": band.top, "vss": vss, "vdd": vdd, "bus_top": {bus: band.y[bus] for bus in BUSES}}
+    return {"top": band.top, "vss": vss, "vdd": vdd, "y": band.y}
 
 
 def amux8(name):
@@ -250,7 +247,7 @@ def amux8(name):
 
     # columns
     logic = width(switch("probe")) + SWITCH_TO_LOGIC
-    widths = [sum(width(load(cell)) for cell in cells) for cells in (CHANNEL_CELLS, ADDRESS_CELLS)]
+    widths = [sum(width(load(cell)) for cell in cells) for cells in (CHANNEL_CELLS, ENABLE_ROW[0], TRIGGER_ROW[0])]
     columns = {"logic": logic}
     x = logic + max(widths) + BUS_PITCH
     for bus in BUSES:
@@ -265,20 +262,31 @@ def amux8(name):
     for index in range(CHANNELS):
         rows.append(channel(block, index, bottom, columns))
         bottom = rows[-1]["top"] + ROW_GAP
-    head = address(block, bottom, columns)
+    enable = address(block, bottom, columns, "enable", ENABLE_ROW)
+    triggers = address(block, enable["top"] + ROW_GAP, columns, "triggers", TRIGGER_ROW)
+    heads = [enable, triggers]
+
+    # address pins leave the top edge on met2
+    low = STUB_WIDTH // 2
+    for index, net in enumerate(PINS):
+        x = PIN_PITCH * (index + 1)
+        track = next(head["y"][net] for head in heads if net in head["y"])
+        block.add("met2", db.Box(x - low, track, x + low, triggers["top"]))
+        block.label("met2", net, db.Point(x, triggers["top"] - PAD))
 
     # address buses
     low = BUS_WIDTH // 2
     for bus in BUSES:
+        track = next(head["y"][bus] for head in heads if bus in head["y"])
         block.add("met2", db.Box(columns[bus] - low, rows[0]["bus_bottom"][bus] - PAD // 2,
-                                 columns[bus] + low, head["bus_top"][bus] + PAD // 2))
+                                 columns[bus] + low, track + PAD // 2))
 
     # supply straps joined to every rail
-    first, last = rows[0]["vss"].bottom, head["vdd"].top
+    first, last = rows[0]["vss"].bottom, triggers["vdd"].top
     for net, strap in (("vss", strap_vss), ("vdd", strap_vdd)):
         strap = db.Box(strap.left, first, strap.right, last)
         block.add("met2", strap)
-        for row in [*rows, head]:
+        for row in [*rows, *heads]:
             y = row[net].center().y
             for x in (strap.left + PAD, strap.right - PAD):
                 block.via1(db.Point(x, y))
