@@ -108,9 +108,6 @@ Every cell of the block is the project's own, drawn on the 5 V devices, and each
    * - ``nor2``
      - a b y vdd vss
      - AND of the select and its delayed copy, in negative logic
-   * - ``nor3``
-     - a b c y vdd vss
-     - three-input NOR of the same family, not used in ``amux8`` as drawn
    * - ``break_delay``
      - a y vdd vss
      - two inverters of long-channel devices

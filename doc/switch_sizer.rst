@@ -254,7 +254,7 @@ The edge of 2 ns is an assumption about the channel's drivers. With slow edges t
 Sizing
 ------
 
-``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 30 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 2 076 672 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below. The kept pairing with the fewest device instances is chosen, a tie going to the least gate area (W L summed over both devices) and then to the lower leakage. Each finger extracts as a device instance of its own, and every instance costs load time, memory and Newton iterations in every bench of the extracted block (amux8 reference, section "Extraction cost"), so the switches are drawn in the widest fingers that meet the rows. ``sizes.toml`` gives the instances of one gate and of the eight switches. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit. The sizes of the logic cells and gate drivers of ``amux8`` (``inv33``, ``nand2``, ``nand3``, ``nor2``, ``nor3``, ``break_delay`` and ``schmitt33``) are fixed, not searched, and are written to ``sizes.toml`` beside the chosen gate, each entry giving the size of every nfet or every pfet of its cell.
+``switch-sizer size`` searches every pairing of an nfet and a pfet with finger widths of 5 to 30 um in 1 um steps, 1 to 4 nfet fingers, 1 to 48 pfet fingers and the four fitted lengths, 2 076 672 pairings in all. A pairing is kept when it meets every row of the limits file that the gate sets, at every corner that the row names, with the margins below. The kept pairing with the fewest device instances is chosen, a tie going to the least gate area (W L summed over both devices) and then to the lower leakage. Each finger extracts as a device instance of its own, and every instance costs load time, memory and Newton iterations in every bench of the extracted block (amux8 reference, section "Extraction cost"), so the switches are drawn in the widest fingers that meet the rows. ``sizes.toml`` gives the instances of one gate and of the eight switches. A 50 Ohm wiring allowance is added to every on-resistance, and the allowed figure is (1 - margin) times the limit. The sizes of the logic cells and gate drivers of ``amux8`` (``inv33``, ``nand2``, ``nand3``, ``nor2``, ``break_delay`` and ``schmitt33``) are fixed, not searched, and are written to ``sizes.toml`` beside the chosen gate, each entry giving the size of every nfet or every pfet of its cell.
 
 .. list-table::
    :header-rows: 1

@@ -274,7 +274,6 @@ GATES = {
     "nand2": ([("b", "vss x1", "vdd y"), ("a", "x1 y", "y vdd")], 0),
     "nand3": ([("c", "vss x2", "vdd y"), ("b", "x2 x1", "y vdd"), ("a", "x1 y", "vdd y")], 0),
     "nor2": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 y")], 0),
-    "nor3": ([("a", "vss y", "vdd x1"), ("b", "y vss", "x1 x2"), ("c", "vss y", "x2 y")], 0),
     "break_delay": ([("a", "vss mid", "vdd mid"), ("mid", "vss y", "vdd y")], 1),
     "schmitt33": ([("a", "y nx", "y px"), ("a", "nx vss", "px vdd"), ("a", "vss nx", "vdd px"), ("a", "", "px vdd"),
                    ("y", "vdd nx", "px vss")], 4),

@@ -22,7 +22,7 @@ draw_device tgate nfet
 draw_device tgate pfet
 
 # The logic cells are wired by cells.py from the li up, so their devices get no mcon or met1.
-foreach cell {inv33 nand2 nand3 nor2 nor3 break_delay schmitt33} {
+foreach cell {inv33 nand2 nand3 nor2 break_delay schmitt33} {
     foreach kind {nfet pfet} {
         draw_device $cell $kind {viasrc 0 viadrn 0 viagate 0}
     }

@@ -5,7 +5,6 @@ array set ports {
     nand2 {a b y vdd vss}
     nand3 {a b c y vdd vss}
     nor2 {a b y vdd vss}
-    nor3 {a b c y vdd vss}
     break_delay {a y vdd vss}
     schmitt33 {a y vdd vss}
     amux8 {in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd vss}

@@ -54,7 +54,7 @@ def _device(table, kind, where):
             "finger_um": round(finger, 6)}
 
 
-CELLS = ("tgate", "inv33", "nand2", "nand3", "nor2", "nor3", "break_delay", "schmitt33")
+CELLS = ("tgate", "inv33", "nand2", "nand3", "nor2", "break_delay", "schmitt33")
 
 
 def load(path, cells=CELLS):

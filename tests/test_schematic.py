@@ -16,7 +16,6 @@ PORTS = {
     "nand2": ["a", "b", "y", "vdd", "vss"],
     "nand3": ["a", "b", "c", "y", "vdd", "vss"],
     "nor2": ["a", "b", "y", "vdd", "vss"],
-    "nor3": ["a", "b", "c", "y", "vdd", "vss"],
     "break_delay": ["a", "y", "vdd", "vss"],
     "schmitt33": ["a", "y", "vdd", "vss"],
     "amux8": [*(f"in{index}" for index in range(8)), "out", "a0", "a1", "a2", "en", "vdd", "vss"],
@@ -26,7 +25,6 @@ LOGIC = {
     "nand2": lambda a, b: not (a and b),
     "nand3": lambda a, b, c: not (a and b and c),
     "nor2": lambda a, b: not (a or b),
-    "nor3": lambda a, b, c: not (a or b or c),
     "break_delay": lambda a: a,
     "schmitt33": lambda a: not a,
 }

@@ -188,7 +188,7 @@ def box_symbol(inputs, output="y"):
     return "\n".join(lines) + "\n"
 
 
-SYMBOLS = {"nand2": ["a", "b"], "nand3": ["a", "b", "c"], "nor2": ["a", "b"], "nor3": ["a", "b", "c"],
+SYMBOLS = {"nand2": ["a", "b"], "nand3": ["a", "b", "c"], "nor2": ["a", "b"],
            "break_delay": ["a"], "schmitt33": ["a"]}
 
 
@@ -228,7 +228,7 @@ def amux8(folder):
     return sheet.lines
 
 
-CELLS = {"tgate": tgate, "inv33": inverter, "nand2": nand(2), "nand3": nand(3), "nor2": nor(2), "nor3": nor(3),
+CELLS = {"tgate": tgate, "inv33": inverter, "nand2": nand(2), "nand3": nand(3), "nor2": nor(2),
          "break_delay": break_delay, "schmitt33": schmitt}
 
 
