@@ -28,7 +28,7 @@ def test_schematic_has_no_errors(netlist, tmp_path):
 # channel 3 decodes a1 low, so it conducts at address 1 and not at 3; g5 tied high leaves the
 # nfet of channel 5 on in the 15 states where channel 5 is off
 @pytest.mark.parametrize("old, new, expected", [
-    ("xd3 e1 a1 a2b selb3", "xd3 e1 a1b a2b selb3", 2),
+    ("xd3 e1 a1t a2b selb3", "xd3 e1 a1b a2b selb3", 2),
     ("xsw5 in5 out g5 gb5", "xsw5 in5 out vdd gb5", 15),
 ])
 def test_wiring_error_is_counted(netlist, edited_copy, tmp_path, old, new, expected):

@@ -233,5 +233,5 @@ def test_amux8_instances(netlists):
     counts = {}
     for words in elements:
         counts[words[-1]] = counts.get(words[-1], 0) + 1
-    assert counts == {"tgate": 8, "nand3": 8, "break_delay": 8, "nor2": 8, "inv33": 21, "nand2": 2}
+    assert counts == {"tgate": 8, "nand3": 8, "break_delay": 8, "nor2": 8, "inv33": 21, "nand2": 2, "schmitt33": 3}
     assert not any("m=" in word for words in elements for word in words)
