@@ -15,7 +15,7 @@ from . import spice
 
 CHANNELS = 8
 BITS = 3
-STEP_V = 0.05
+STEP_V = 0.04
 # inputs at 0 V and out 0.1 V above, so the nfets carry the current, as in the decode bench
 HOLD_V = 0.1
 SHARE = 0.1
@@ -109,7 +109,9 @@ def deck(header, netlist, vdd, steps, title, path=None):
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        ".option klu",
+        # 1 pS from every node to ground, because under KLU newton failed to reach one point of the sweep
+        # from the last at tt -40 C without it, even with 1000 iterations
+        ".option klu rshunt=1e12",
         f"vsupply vdd 0 {vdd:g}",
         f"ven en 0 {vdd:g}",
         *(f"vi{channel} input in{channel} 0" for channel in range(CHANNELS)),

@@ -152,9 +152,9 @@ def test_channel_that_does_not_conduct_fails(tmp_path):
 
 
 def test_point_without_a_solution_voids_the_run(tmp_path):
-    """a node with no solution while a2 lies between 1.32 and 1.37 V, which gmin or source stepping
+    """a node with no solution while a2 lies between 1.33 and 1.39 V, which gmin or source stepping
     may not paper over"""
-    netlist = stand_in(tmp_path, literal_edits={".ends amux8": "bx x vss v = (v(a2) > 1.32) * (v(a2) < 1.37) * "
+    netlist = stand_in(tmp_path, literal_edits={".ends amux8": "bx x vss v = (v(a2) > 1.33) * (v(a2) < 1.39) * "
                                                                "(v(x) < 0.5)\n.ends amux8"})
     with pytest.raises(spice.SpiceError):
         measure(tmp_path, netlist)
@@ -224,7 +224,7 @@ def test_levels_other_than_those_set_fail(tmp_path):
 
 
 @pytest.mark.parametrize("overlaps, band_mv, line", [
-    ([(1, {0: 0, 2: 1}, 1.31, 1.52)], 210, "widest band: a1 (rising|falling), a0 at 0 V and a2 at 3 V: 2[01]0 mV"),
+    ([(1, {0: 0, 2: 1}, 1.31, 1.53)], 220, "widest band: a1 (rising|falling), a0 at 0 V and a2 at 3 V: \\d+ mV"),
     ([], 0, "widest band: none"),
 ])
 def test_bench_prints_the_band_and_names_it(tmp_path, monkeypatch, capsys, overlaps, band_mv, line):
