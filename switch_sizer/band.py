@@ -15,7 +15,7 @@ from . import spice
 
 CHANNELS = 8
 BITS = 3
-STEP_V = 0.04
+STEP_V = 0.05
 # inputs at 0 V and out 0.1 V above, so the nfets carry the current, as in the decode bench
 HOLD_V = 0.1
 SHARE = 0.1
