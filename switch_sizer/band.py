@@ -59,6 +59,7 @@ class Band:
     from_v: float = math.nan
     to_v: float = math.nan
     channels: tuple = ()
+    points: int = 0
 
 
 def walk():
@@ -223,7 +224,7 @@ def bands(data, vdd, steps, path=None):
         rows = slice(first + start, first + start + length)
         level = data[rows, 1 + ramp.bit]
         channels = tuple(int(channel) for channel in np.flatnonzero(conducting[rows].any(axis=0)))
-        found.append(Band(ramp, length * step_v, float(level[0]), float(level[-1]), channels))
+        found.append(Band(ramp, length * step_v, float(level[0]), float(level[-1]), channels, length))
     return found
 
 
@@ -249,7 +250,7 @@ def report(band, vdd):
     if band.width_v == 0:
         return text + "no level turns two channels on"
     channels = " and ".join(str(channel) for channel in band.channels)
-    return text + (f"{band.width_v * 1e3:.0f} mV from {band.from_v:.3f} to {band.to_v:.3f} V, "
+    return text + (f"{band.width_v * 1e3:.0f} mV, {band.points} points from {band.from_v:.3f} to {band.to_v:.3f} V, "
                    f"channels {channels} conduct")
 
 
