@@ -8,7 +8,6 @@ import pytest
 
 from switch_sizer import band, spice
 
-ROOT = Path(__file__).resolve().parents[1]
 PORTS = "in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd vss"
 VDD = 3.0
 MIDDLE = VDD / 2
@@ -27,7 +26,7 @@ def held(bit, others):
                       if other != bit) or "1"
 
 
-def stand_in(folder, overlaps=(), schmitts=(), literal_edits=None):
+def stand_in(folder, overlaps=(), schmitts=(), edits=None):
     """amux8 as B-sources: every literal switches at VDD/2, except that an overlap (bit, others, low, high)
     lets the true literal rise at low and the complement fall at high while the other bits hold the levels
     of others, so two channels conduct between low and high. A schmitt (bit, others, rise, fall, complement)
@@ -45,7 +44,8 @@ def stand_in(folder, overlaps=(), schmitts=(), literal_edits=None):
         for schmitt_bit, others, rise, fall, falls_at in schmitts:
             if schmitt_bit == bit:
                 middle, half = (rise + fall) / 2, (rise - fall) / 2
-                lines.append(f"bq{bit} q{bit} vss v = (v(a{bit}) > {middle:g} + {half:g} * (1 - 2 * v(q{bit}))) ? 1 : 0")
+                threshold = f"{middle:g} + {half:g} * (1 - 2 * v(q{bit}))"
+                lines.append(f"bq{bit} q{bit} vss v = (v(a{bit}) > {threshold}) ? 1 : 0")
                 condition = held(bit, others)
                 true = f"({condition} ? v(q{bit}) : {true})"
                 complement = f"({condition} ? (v(a{bit}) < {falls_at:g}) : {complement})"
@@ -57,7 +57,7 @@ def stand_in(folder, overlaps=(), schmitts=(), literal_edits=None):
                      f"({1 / ON_OHM:g} * v(on{channel}) + {OFF_SIEMENS:g})")
     lines.append(".ends amux8")
     text = "\n".join(lines) + "\n"
-    for old, new in (literal_edits or {}).items():
+    for old, new in (edits or {}).items():
         assert old in text
         text = text.replace(old, new)
     path = Path(folder) / "stand_in.spice"
@@ -71,9 +71,8 @@ def empty_header(folder):
     return path
 
 
-def measure(folder, netlist, steps=STEPS, spiceinit=spice.SWEEP_SPICEINIT):
-    return band.measure(folder / "run", empty_header(folder), netlist, VDD, steps, "address bands of a stand-in",
-                        spiceinit=spiceinit)
+def measure(folder, netlist):
+    return band.measure(folder / "run", empty_header(folder), netlist, VDD, STEPS, "address bands of a stand-in")
 
 
 def found_at(found, bit, start):
@@ -146,7 +145,7 @@ def test_two_channels_at_a_rail_address_fail(tmp_path):
 
 
 def test_channel_that_does_not_conduct_fails(tmp_path):
-    netlist = stand_in(tmp_path, literal_edits={"bon5 on5 vss v = ": "bon5 on5 vss v = 0 * "})
+    netlist = stand_in(tmp_path, edits={"bon5 on5 vss v = ": "bon5 on5 vss v = 0 * "})
     with pytest.raises(band.BandError, match="channel 5 does not conduct"):
         measure(tmp_path, netlist)
 
@@ -154,8 +153,8 @@ def test_channel_that_does_not_conduct_fails(tmp_path):
 def test_point_without_a_solution_voids_the_run(tmp_path):
     """a node with no solution while a2 lies between 1.33 and 1.39 V, which gmin or source stepping
     may not paper over"""
-    netlist = stand_in(tmp_path, literal_edits={".ends amux8": "bx x vss v = (v(a2) > 1.33) * (v(a2) < 1.39) * "
-                                                               "(v(x) < 0.5)\n.ends amux8"})
+    no_solution = "bx x vss v = (v(a2) > 1.33) * (v(a2) < 1.39) * (v(x) < 0.5)"
+    netlist = stand_in(tmp_path, edits={".ends amux8": f"{no_solution}\n.ends amux8"})
     with pytest.raises(spice.SpiceError):
         measure(tmp_path, netlist)
 
@@ -166,7 +165,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_failed_ngspice_run_fails(tmp_path):
-    netlist = stand_in(tmp_path, literal_edits={".subckt amux8 ": ".subckt amux9 "})
+    netlist = stand_in(tmp_path, edits={".subckt amux8 ": ".subckt amux9 "})
     with pytest.raises(spice.SpiceError):
         measure(tmp_path, netlist)
 
