@@ -68,13 +68,14 @@ def read_log(path):
 
 
 def read_runs(out, corners):
-    """each corner's least break from the runs that signoff sim left under out"""
+    """each corner's least break from the walk runs that signoff sim left under out, leaving out those of the
+    address ramps"""
     folder = Path(out) / "spec" / BENCH
     if not folder.is_dir():
         raise SwitchingError(f"no runs of the {BENCH} bench under {folder}")
     found = {}
     for corner in corners:
-        runs = sorted(path for path in folder.iterdir() if path.is_dir()
+        runs = sorted(path for path in folder.iterdir() if path.is_dir() and "_ramps_" not in path.name
                       and (path.name == corner or path.name.startswith(f"{corner}_")))
         if len(runs) != 1:
             raise SwitchingError(f"{folder}: {len(runs)} runs at {corner}, where one is wanted")

@@ -19,7 +19,9 @@ def corner():
 
 
 def band_deck(corner):
-    """a2 swept slowly from 0 to VDD with a0, a1 low and en high: channels 0 and 4 must never conduct together"""
+    """a2 swept from 0 to VDD and back with a0, a1 low and en high: channels 0 and 4 must never conduct together.
+    A point solved afresh inside a trigger's hysteresis can land between its branches, so the sweep runs in
+    ngspice's Spectre mode, which continues each point from the last."""
     vdd = corner["vdd"]
     inputs = "\n".join(f"vi{k} input in{k} 0" for k in range(8))
     return f"""* amux8 address a2 at mid levels
@@ -38,24 +40,25 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 out a0 a1 a2 en vdd 0 amux8
 .control
 dc va2 0 {vdd:g} {BAND_STEP_V:g}
 let both = (abs(i(vi0)) gt 1e-6) & (abs(i(vi4)) gt 1e-6)
-let overlap = mean(both) * length(both)
-let points = length(both)
+let rising = mean(both) * length(both)
+let rising_points = length(both)
+set up = $curplot
+dc va2 {vdd:g} 0 {-BAND_STEP_V:g}
+let both = (abs(i(vi0)) gt 1e-6) & (abs(i(vi4)) gt 1e-6)
+let overlap = {{$up}}.rising + mean(both) * length(both)
+let points = {{$up}}.rising_points + length(both)
 print overlap points
 .endc
 .end
 """
 
 
-@pytest.mark.xfail(strict=True, reason="design review of amux8, case A2: the nand3 and the address inverter switch "
-                                       "at different levels, so a2 held inside a band turns channels 0 and 4 on together")
 def test_no_address_level_turns_two_channels_on(corner, tmp_path):
-    values = spice.run_one("band", band_deck(corner), ["overlap", "points"], tmp_path)
-    assert values["points"] > 500
+    values = spice.run_one("band", band_deck(corner), ["overlap", "points"], tmp_path, spiceinit=spice.SWEEP_SPICEINIT)
+    assert values["points"] > 1000
     assert values["overlap"] == 0, f"{values['overlap'] * BAND_STEP_V * 1e3:.0f} mV of a2 turns both channels on"
 
 
-@pytest.mark.xfail(strict=True, reason="design review of amux8, case A1: an address ramp of 150 ns leaves both "
-                                       "channels decoded for longer than the break-before-make delay")
 def test_slow_address_ramp_keeps_the_break(corner, tmp_path):
     breaks = bbm.measure(NETLIST, [corner], tmp_path, chosen_steps=[(4, 0)], edge_s=SLOW_EDGE_S)
     least = bbm.least(breaks)

@@ -57,6 +57,13 @@ def test_missing_log_fails(tmp_path):
         switching.read_log(tmp_path / "run.log")
 
 
+def test_ramp_runs_beside_the_walk_are_left_out(tmp_path):
+    runs(tmp_path, {"tt_27": 9.75, "ff_m40": 6.84})
+    runs(tmp_path, {"tt_27": 4.84, "ff_m40": 5.1}, "_ramps_1")
+    found = switching.read_runs(tmp_path, CORNERS)
+    assert (found["tt_27"].bbm_ns, found["ff_m40"].bbm_ns) == (9.75, 6.84)
+
+
 def test_runs_with_a_parameter_are_found(tmp_path):
     found = switching.read_runs(runs(tmp_path, {"tt_27": 9.75, "ff_m40": 6.84}, "_full_1.0"), CORNERS)
     assert found["ff_m40"].bbm_ns == 6.84
