@@ -29,25 +29,27 @@ HAND = {"rising": 1.742, "falling": 1.315}
 TOLERANCE = {"rising": 0.1, "falling": 0.2, "hysteresis": 0.3}
 
 
-def threshold_deck(netlist):
-    return standalone(netlist, f"""schmitt33 thresholds from a slow ramp
-xdut a y vdd 0 schmitt33
-cload y 0 100f
-vsupply vdd 0 {VDD:g}
-vin a 0 pwl(0 0 {RAMP_US}u {VDD:g} {2 * RAMP_US}u 0)
-.control
-tran 1n {2 * RAMP_US}u 0 2n
-meas tran t_up when v(y)={VDD / 2:g} fall=1
-meas tran t_down when v(y)={VDD / 2:g} rise=1
-meas tran rising find v(a) at=t_up
-meas tran falling find v(a) at=t_down
-print rising falling
-.endc
-.end""")
+BENCH = ROOT / "benches" / "schmitt.sp"
 
 
-def thresholds(netlist, folder):
-    return spice.run_one("schmitt33", threshold_deck(netlist), ["rising", "falling"], folder)
+def thresholds(netlist, folder, deck=BENCH, models=True):
+    """the sign-off bench's thresholds in V, standalone at tt 27 C"""
+    values = spice.run_one("schmitt33", standalone(netlist, Path(deck).read_text(), models=models),
+                           ["rising_v", "falling_v", "rise_share", "fall_share", "hysteresis_share"], folder)
+    return {"rising": values["rising_v"], "falling": values["falling_v"], "shares": values}
+
+
+def stand_in(folder, rising, falling):
+    """a trigger of known thresholds: the output follows a steep comparator whose level moves with the output"""
+    path = Path(folder) / "stand_in.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f""".subckt schmitt33 a y vdd vss
+bcompare drive vss v = v(vdd) * 0.5 * (1 - tanh((v(a) - {falling:g} - {rising - falling:g} * v(y) / v(vdd)) / 0.0005))
+rdrive drive y 1k
+cdrive y vss 1p
+.ends
+""")
+    return path
 
 
 def device_thresholds(folder):
@@ -122,6 +124,21 @@ def test_thresholds_against_hand_calculation(netlist, tmp_path):
     for name, tolerance in TOLERANCE.items():
         assert math.isclose(found[name], expected[name], rel_tol=tolerance), \
             f"{name} {found[name]:.3f} V against {expected[name]:.3f} V by hand"
+
+
+@pytest.mark.parametrize("rising, falling", [(1.8, 1.2), (1.6, 1.5)])
+def test_bench_reads_the_thresholds_of_a_stand_in(tmp_path, rising, falling):
+    found = thresholds(stand_in(tmp_path, rising, falling), tmp_path / "run", models=False)
+    assert (found["rising"], found["falling"]) == (pytest.approx(rising, abs=0.005), pytest.approx(falling, abs=0.005))
+    shares = found["shares"]
+    assert shares["rise_share"] == pytest.approx(rising / VDD, abs=0.002)
+    assert shares["fall_share"] == pytest.approx(falling / VDD, abs=0.002)
+    assert shares["hysteresis_share"] == pytest.approx((rising - falling) / VDD, abs=0.003)
+
+
+def test_bench_prints_nothing_for_an_output_that_never_switches(tmp_path):
+    with pytest.raises(spice.SpiceError, match="up_at"):
+        thresholds(stand_in(tmp_path, 3.5, 3.4), tmp_path / "run", models=False)
 
 
 def test_missing_netlist_fails(tmp_path):
