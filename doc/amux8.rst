@@ -1,7 +1,7 @@
 amux8
 =====
 
-``amux8`` is an 8:1 analog multiplexer for sensor inputs on a 3.3 V rail that may sag to 2.7 V. Each of its eight channels is a transmission gate of one ``sky130_fd_pr__nfet_g5v0d10v5`` and one ``sky130_fd_pr__pfet_g5v0d10v5``, driven by a pair of inverters from a decoder with enable. A channel turns off at once when it is deselected and turns on only after a delay, so two channels never conduct together on an address change. Every device size comes from ``design/amux8/sizes.toml``, which ``switch-sizer size`` writes, and ``make`` draws the schematics and layouts again from that file.
+``amux8`` is an 8:1 analog multiplexer for sensor inputs on a 3.3 V rail that may sag to 2.7 V. Each of its eight channels is a transmission gate of one ``sky130_fd_pr__nfet_g5v0d10v5`` and one ``sky130_fd_pr__pfet_g5v0d10v5``, driven by a pair of inverters from a decoder with enable. Each address bit enters through a Schmitt trigger. A channel turns off at once when it is deselected and turns on only after a delay, so two channels never conduct together on an address change. Every device size comes from ``design/amux8/sizes.toml``, which ``switch-sizer size`` writes, and ``make`` draws the schematics and layouts again from that file.
 
 Pins
 ----
@@ -51,18 +51,21 @@ The enable is folded into the least significant address bit, so each channel nee
      - cells
    * - a0b, a1b, a2b
      - not a0, not a1, not a2
-     - ``inv33`` each
+     - ``schmitt33`` each
+   * - a0t, a1t, a2t
+     - a0, a1, a2
+     - ``inv33`` each, from a0b, a1b, a2b
    * - e1
-     - a0 and en
+     - a0t and en
      - ``nand2`` then ``inv33``
    * - e0
-     - not a0 and en
+     - a0b and en
      - ``nand2`` then ``inv33``
    * - selb\ *k*
-     - not (e\ *b0* and a1 or a1b and a2 or a2b)
+     - not (e\ *b0* and a1t or a1b and a2t or a2b)
      - ``nand3`` of channel *k*, with the literals of its address bits *b0*, *b1*, *b2*
 
-selb\ *k* is low exactly when channel *k* is addressed and en is high. The seven address cells, three inverters of the address and the ``nand2`` and ``inv33`` of e0 and of e1, sit in one row above the channels, and six vertical buses (e0, e1, a1, a1b, a2, a2b) carry the literals down to the channels.
+selb\ *k* is low exactly when channel *k* is addressed and en is high. Both literals of a bit come from its trigger, the complement directly and the true level through one ``inv33``, so the two switch together at the trigger's threshold. The ten address cells sit in two rows above the channels, so that neither is wider than a channel's logic: the trigger and inverter of a0 with the ``nand2`` and ``inv33`` of e1 and of e0, and above them the triggers and inverters of a1 and a2. Six vertical buses (e0, e1, a1t, a1b, a2t, a2b) carry the literals down to the channels.
 
 Break-before-make
 ~~~~~~~~~~~~~~~~~
@@ -79,7 +82,11 @@ on\ *k* drives an ``inv33`` whose output is the pfet gate gb\ *k*, and a second 
 Address inputs
 ~~~~~~~~~~~~~~
 
-The break holds for address edges of a few nanoseconds. The nand3 of a channel and the inverter of the same address bit switch at different input levels, so while a bit lies between those levels the old and the new channel are both decoded. When that lasts longer than the delay, both channels conduct and join their input sources through the two switches. In the design review of the block (see the Design review, section "Review of the amux8 block"), a ramp on a2 from channel 4 to channel 0 at ff -40 C and 3.0 V left 0.74 ns of break at 80 ns and an overlap of 0.40 ns at 100 ns, and a2 held at a fixed level inside a band of 64 to 241 mV, over the corners, kept two channels on. The address inputs must therefore be driven between the rails with edges of a few nanoseconds. An inverting Schmitt trigger on each address input is the fix that the review proposes, and it is not built.
+Each address bit enters through an inverting Schmitt trigger (``schmitt33``, section "Cells"), and both of its literals are taken from the trigger's output. The decoder therefore sees a bit change only once its level has passed the trigger's rising threshold on the way up or its falling threshold on the way down, and then with the trigger's own edge of a few nanoseconds, however slowly the bit moves or wherever it is held. The break-before-make delay then holds on any address edge.
+
+Without the triggers the nand3 of a channel and the inverter of the same bit switched at different input levels, so while a bit lay between those levels the old and the new channel were both decoded, and when that lasted longer than the delay both conducted. In the design review of the block (Design review, section "Review of the amux8 block", cases A1 and A2), a ramp on a2 from channel 4 to channel 0 at ff -40 C and 3.0 V left an overlap of 0.40 ns at 100 ns, and a2 held inside a band of 64 to 241 mV, over the corners, kept two channels on. ``tests/test_address_edges.py`` runs both cases on the schematic at ff -40 C. On the schematic of commit 27c57b0 the step from channel 4 to channel 0 with a 150 ns ramp read a least break of 3.418 ns over the five level pairs, and a2 swept from 0 to VDD and back in 5 mV steps, with a0 and a1 low, turned channels 0 and 4 on together at no level. Before the triggers both cases were expected failures, listed in ``signoff/pending`` at -3.24 ns and 175 mV.
+
+Two rows of the block's own judge the address path on the extracted block at every corner. The row break_before_make_ramps takes the switching bench with ``ramps=1``, which ramps each address bit over 1 us up from channel 0 and back (section "Break-before-make and enable times"), and the row address_band takes the band bench, which sweeps each bit in DC with the other two at every combination of the rails (section "Address band"). The fault ``no_schmitt`` puts a plain ``inv33`` in place of each trigger, and the row address_band must catch it.
 
 Cells
 -----
@@ -111,15 +118,279 @@ Every cell of the block is the project's own, drawn on the 5 V devices, and each
    * - ``break_delay``
      - a y vdd vss
      - two inverters of long-channel devices
+   * - ``schmitt33``
+     - a y vdd vss
+     - inverting Schmitt trigger of an address input
 
 The logic cells share one row template 13.665 um high. A vss rail of met1 over p-tap runs along the bottom and a vdd rail of met1 over n-tap along the top, and the n-well covers the upper part over the whole width, so that cells placed side by side join rails, wells and implants. Inputs and the output are 0.4 um met1 pads, all on one line across the cell and each at its own x, and no cell uses met2 or above, so the block reaches every pin from above with a via1.
+
+Schmitt trigger
+~~~~~~~~~~~~~~~
+
+``schmitt33`` (ports a y vdd vss) is an inverting Schmitt trigger for the address inputs a0, a1 and a2. The input drives a stack of two nfets from y to vss and a stack of two pfets from y to vdd. The inner node of the nfet stack (nx) is held up by a feedback nfet to vdd and the inner node of the pfet stack (px) is held down by a feedback pfet to vss, both gated by y. Every device is a unit of 3/0.5 um, one ``nfet_g5v0d10v5`` size and one ``pfet_g5v0d10v5`` size, so the cell has one nfet and one pfet entry in ``sizes.toml`` like the other logic cells. The ratios are made of units in parallel. The nfet at vss is two units and the pfet at vdd three, and the devices at the output and the two feedback devices are one unit each, nine devices in all.
+
+The rising threshold is set by the nfet side, where the rail nfet must pull nx to a threshold below the input against the feedback nfet, and the falling threshold by the pfet side in the same way. With one unit for every device the falling threshold fell to 0.284 VDD at sf -40 C and 2.7 V and the rising threshold rose to 0.674 VDD at fs -40 C and 2.7 V. The extra rail units pull each threshold towards the middle at the cost of hysteresis. The load taken for sizing is one ``inv33`` and 100 fF, for the decoder's bus of up to eight gates and its wiring.
+
+Thresholds
+^^^^^^^^^^
+
+The thresholds were sized on the schematic with ``python3 probes/schmitt_thresholds.py`` on commit 3fa65f3. It ramps the input from 0 to VDD in 20 us and back, with time steps of at most 0.5 ns, at each of the 15 corners of ``signoff/amux8.limits.toml`` and at 2.7, 3.0 and 3.6 V, and reads the input where y crosses VDD/2 on the way down (rising threshold) and on the way up (falling threshold). Both thresholds must lie within 0.3 to 0.7 VDD and the hysteresis, rising less falling, must be at least 0.1 VDD at all 45 points. The table gives each candidate's least margin to each bound over the 45 points, in units of VDD, and the longest time the output took from 0.3 to 0.7 VDD or back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet units (rail, output, feedback)
+     - pfet units (rail, output, feedback)
+     - unit nfet and pfet
+     - margin to 0.3 VDD
+     - margin to 0.7 VDD
+     - hysteresis margin
+     - longest edge (ns)
+   * - 1, 1, 1
+     - 1, 1, 1
+     - 3/0.5
+     - -0.016
+     - 0.026
+     - 0.181
+     - 4.01
+   * - 2, 1, 1
+     - 2, 1, 1
+     - 3/0.5
+     - 0.020
+     - 0.084
+     - 0.061
+     - 4.06
+   * - 3, 1, 1
+     - 3, 1, 1
+     - 3/0.5
+     - 0.038
+     - 0.117
+     - 0.003
+     - 4.70
+   * - 2, 1, 1
+     - 3, 1, 1
+     - 2/0.5
+     - 0.040
+     - 0.081
+     - 0.041
+     - 6.67
+   * - 2, 1, 1
+     - 3, 1, 1
+     - 3/0.5
+     - 0.040
+     - 0.083
+     - 0.041
+     - 4.59
+   * - 2, 1, 1
+     - 3, 1, 1
+     - 4/0.5
+     - 0.038
+     - 0.086
+     - 0.039
+     - 3.37
+   * - 2, 1, 1
+     - 3, 1, 1
+     - 2/0.5 and 3/0.5
+     - 0.045
+     - 0.080
+     - 0.028
+     - 4.89
+
+The chosen trigger, two and three rail units of 3/0.5 um, keeps at least 0.040 VDD inside every bound. Its falling threshold comes closest to 0.3 VDD at sf -40 C and 2.7 V (0.917 V, 0.340 VDD), its rising threshold closest to 0.7 VDD at fs -40 C and 2.7 V (1.665 V, 0.617 VDD), and its hysteresis is least at ff 125 C and 3.6 V (0.506 V, 0.141 VDD). A third rail nfet took the hysteresis down to 0.103 VDD, and a pfet of 3 um against an nfet of 2 um took it to 0.128 VDD, because the nfet stack still conducts at the falling threshold and a stronger pfet side raises it. Units of 2 um and 4 um give nearly the same thresholds, and 3 um was taken for an output edge under 5 ns at every point. The output crosses from 0.7 to 0.3 VDD in at most 1.84 ns and from 0.3 to 0.7 VDD in at most 4.59 ns, both at ss 125 C and 2.7 V. While the input falls towards its threshold, y leaves 0 V slowly before it snaps. In a one-off run of the probe's deck at ff 125 C and 3.6 V with the waveforms written out, y rose to 0.2 VDD over about 0.7 us before the snap, so the edge is timed between 0.3 and 0.7 VDD.
+
+The next table gives the thresholds of the chosen trigger in units of VDD at every corner and supply.
+
+.. list-table::
+   :header-rows: 2
+
+   * - corner
+     - 2.7 V
+     -
+     -
+     - 3.0 V
+     -
+     -
+     - 3.6 V
+     -
+     -
+   * -
+     - rising
+     - falling
+     - hysteresis
+     - rising
+     - falling
+     - hysteresis
+     - rising
+     - falling
+     - hysteresis
+   * - tt -40 C
+     - 0.587
+     - 0.373
+     - 0.214
+     - 0.571
+     - 0.375
+     - 0.196
+     - 0.540
+     - 0.372
+     - 0.168
+   * - tt 27 C
+     - 0.580
+     - 0.381
+     - 0.199
+     - 0.565
+     - 0.380
+     - 0.184
+     - 0.537
+     - 0.376
+     - 0.161
+   * - tt 125 C
+     - 0.567
+     - 0.391
+     - 0.176
+     - 0.554
+     - 0.388
+     - 0.165
+     - 0.531
+     - 0.383
+     - 0.148
+   * - ss -40 C
+     - 0.596
+     - 0.370
+     - 0.226
+     - 0.581
+     - 0.375
+     - 0.205
+     - 0.550
+     - 0.375
+     - 0.175
+   * - ss 27 C
+     - 0.589
+     - 0.380
+     - 0.209
+     - 0.575
+     - 0.382
+     - 0.193
+     - 0.546
+     - 0.378
+     - 0.168
+   * - ss 125 C
+     - 0.577
+     - 0.391
+     - 0.185
+     - 0.563
+     - 0.390
+     - 0.173
+     - 0.539
+     - 0.385
+     - 0.154
+   * - ff -40 C
+     - 0.577
+     - 0.373
+     - 0.203
+     - 0.560
+     - 0.374
+     - 0.186
+     - 0.530
+     - 0.370
+     - 0.160
+   * - ff 27 C
+     - 0.570
+     - 0.380
+     - 0.190
+     - 0.554
+     - 0.379
+     - 0.176
+     - 0.527
+     - 0.373
+     - 0.154
+   * - ff 125 C
+     - 0.557
+     - 0.389
+     - 0.168
+     - 0.544
+     - 0.387
+     - 0.157
+     - 0.522
+     - 0.382
+     - 0.141
+   * - sf -40 C
+     - 0.557
+     - 0.340
+     - 0.217
+     - 0.544
+     - 0.343
+     - 0.200
+     - 0.517
+     - 0.344
+     - 0.173
+   * - sf 27 C
+     - 0.550
+     - 0.346
+     - 0.204
+     - 0.538
+     - 0.348
+     - 0.190
+     - 0.514
+     - 0.347
+     - 0.167
+   * - sf 125 C
+     - 0.537
+     - 0.354
+     - 0.183
+     - 0.526
+     - 0.355
+     - 0.172
+     - 0.507
+     - 0.354
+     - 0.153
+   * - fs -40 C
+     - 0.617
+     - 0.405
+     - 0.212
+     - 0.597
+     - 0.406
+     - 0.191
+     - 0.562
+     - 0.400
+     - 0.162
+   * - fs 27 C
+     - 0.610
+     - 0.415
+     - 0.195
+     - 0.591
+     - 0.412
+     - 0.179
+     - 0.560
+     - 0.404
+     - 0.155
+   * - fs 125 C
+     - 0.597
+     - 0.427
+     - 0.171
+     - 0.581
+     - 0.422
+     - 0.159
+     - 0.554
+     - 0.413
+     - 0.142
+
+``tests/test_schmitt.py`` reads the thresholds of ``build/schematic/schmitt33.spice`` at tt 27 C and 3.0 V with the same ramp, into 100 fF, and compares them with a square-law figure. At each edge the rail device works in triode and carries the current of the saturated feedback device, whose overdrive is the input's distance from the far rail, and the edge comes when the inner node lies one threshold from the input, so that the output device turns on. Each threshold is read from an operating point of a unit device at the inner node's bias. That gives 1.742 V rising and 1.315 V falling against 1.693 V and 1.141 V on the ramp. The figure of the falling edge leaves out the nfet stack, which still conducts there, so it lies 0.174 V high. The test allows 10 % on the rising threshold, 20 % on the falling threshold and 30 % on the hysteresis (0.427 V by hand, 0.552 V on the ramp), so a swapped edge or half the hysteresis fails, and a missing netlist fails.
+
+Layout
+^^^^^^
+
+``layout/cells.py`` draws the cell on the logic row template, 7.51 um wide and 13.665 um high (102.62 um2 by the sign-off's area figure), in five columns. The four columns gated by a hold the output pair and the rail units, the fourth a pfet alone, and the feedback column stands at the right edge with the output pad beyond it. The input pad of a sits on the pin line with a met1 bar along it to the other three gates. The nets nx and px each run on an li bar between their row and the pin line, and each bar passes over rail contacts alone. The feedback nfet's contact on vdd and the feedback pfet's contact on vss run on met1 across the other row to its rail, each over a contact of nx or px that is on li alone. The cell uses no met2.
+
+On commit 569be7b, ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef -j 3`` passed ``schmitt33`` in drc (no violation), lvs (9 devices and 4 ports match), pex (22.91 fF of wiring) and lef (7.77 by 13.67 um, 4 pins), and the other eight cells, ``amux8`` among them, passed the same four checks. The other cells' layouts from the extended generator equal those from the earlier one, shape for shape. A one-off row of ``inv33``, ``schmitt33``, ``nand3``, a mirrored ``schmitt33``, ``nor2``, ``schmitt33``, a mirrored ``schmitt33`` and a mirrored ``inv33``, placed side by side from ``build/layout``, gave no marks in Magic's full rules or in the kit's KLayout deck.
+
+The block's own rows schmitt_rising, schmitt_falling and schmitt_hysteresis hold the trigger to the same bounds on its extracted netlist at every corner and at 2.7, 3.0 and 3.6 V, with ``benches/schmitt.sp``. The bench ramps the input over 20 us up and then down into 100 fF and reads the input where the output crosses VDD/2. It prints nothing unless the output crosses once on each ramp. ``signoff sim signoff/amux8.toml schmitt`` on commit f3e880a read the rising threshold at 0.507 to 0.616 VDD, the falling threshold at 0.340 to 0.427 VDD and the hysteresis at 0.141 to 0.226 VDD over the 45 runs, within 0.001 VDD of the schematic's figures at the three worst points. ``tests/test_schmitt.py`` also runs the bench on a stand-in of known thresholds and on one that never switches, which must print nothing.
 
 Floorplan
 ---------
 
-The block is built by ``layout/amux8.py`` from the cell layouts in ``build/layout/`` and from one switch per channel drawn by ``layout/cells.py``. The eight channels are stacked from channel 0 at the bottom, each a row with its switch on the left and its cells on the right in signal order from the switch outwards: nfet-gate driver, pfet-gate driver, ``nor2``, ``break_delay`` and ``nand3``. Above each row a band of horizontal met3 tracks joins the pins, reached by met2 stubs with via1 and via2 and by the switch's gate risers carried up on met2. The address row and its band sit on top, with the pins a0, a1, a2 and en leaving the top edge on met2.
+The block is built by ``layout/amux8.py`` from the cell layouts in ``build/layout/`` and from one switch per channel drawn by ``layout/cells.py``. The eight channels are stacked from channel 0 at the bottom, each a row with its switch on the left and its cells on the right in signal order from the switch outwards: nfet-gate driver, pfet-gate driver, ``nor2``, ``break_delay`` and ``nand3``. Above each row a band of horizontal met3 tracks joins the pins, reached by met2 stubs with via1 and via2 and by the switch's gate risers carried up on met2. The two address rows and their bands sit on top, the trigger of a0 with the enable gating and then the triggers of a1 and a2, with the pins a0, a1, a2 and en leaving the top edge on met2.
 
-Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 64.9 um by 346.2 um, 22480 um2 by the figure of ``signoff run signoff/amux8.toml`` on commit 589fae1, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 178 devices in the schematic, which extraction reports as 394 because each finger of a switch is a device of its own, 29 a channel. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
+Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 64.9 um by 363.3 um, 23588 um2 by the figure of ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef`` on commit e6265fc, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). The triggers added 1108 um2 with the second address row. With the ten address cells in one row the block measured 79.8 um wide and 27813 um2. Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 205 devices in the schematic, which extraction reports as 421 because each finger of a switch is a device of its own, 29 a channel. Before the triggers it held 178 devices, extracted as 394. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
 
 Ring check
 ----------

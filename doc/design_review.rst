@@ -151,18 +151,18 @@ The drawn block was given, as its schematic netlist with the requirements and th
    * - A1
      - Slow address edges close the break and then overlap. At ff -40 C and 3.0 V, from channel 4 to channel 0 with the old input at 3.0 V and the new at 0 V, the break reads 4.01 ns with a 20 ns edge, 0.74 ns at 80 ns, -0.40 ns at 100 ns and -52.2 ns at 1000 ns, when 24.4 mA leaves the 3.0 V source against 11.8 mA settled. The other bits and ss 125 C fail the same way at 100 to 300 ns, and at 3.6 V the break is 0.90 ns with a 40 ns edge.
      - high
-     - Open. The proposed fix is an inverting Schmitt trigger on each of a0, a1 and a2, with both polarities of a bit taken from its output. A copy of the schematic with it kept 4.44 ns of break on the 1000 ns step from channel 4 to 0, and only that step was run.
-     - ``tests/test_address_edges.py``, an expected failure (-3.24 ns with a 150 ns edge); listed in ``signoff/pending``
+     - Each of a0, a1 and a2 enters through an inverting Schmitt trigger (``schmitt33``), and both polarities of a bit are taken from its output.
+     - ``tests/test_address_edges.py`` on the schematic (3.418 ns with a 150 ns edge at ff -40 C, commit 27c57b0); the row break_before_make_ramps on the extracted block at 15 corners, 1 us ramps of each bit both ways (least 4.837 ns at ff -40 C, ``signoff sim`` on commit c42b47a)
    * - A2
      - The same cause at DC. An address bit held inside a band of 64 to 241 mV over the 15 corners at 3.0 V keeps two channels on, widest on a2. At ff -40 C the new channel turns on when a2 passes the nand3's switching point (1.23 V) and the old one turns off only when a2 passes the inverter's (1.40 V). The band is 285 mV at ff -40 C and 3.6 V.
      - high
-     - Open, with the fix of A1. Taking both polarities from one inverter narrowed the band to 4 to 17 mV, and the Schmitt copy showed none at the six conditions run.
-     - ``tests/test_address_edges.py``, an expected failure (175 mV of a2 at ff -40 C); listed in ``signoff/pending``
+     - The fix of A1. Taking both polarities from one inverter narrowed the band to 4 to 17 mV, and the Schmitt copy showed none at the six conditions run.
+     - ``tests/test_address_edges.py`` on the schematic (no level of a2 at ff -40 C, swept up and down in 5 mV steps, commit 27c57b0); the row address_band on the extracted block at 15 corners (BAND_FIGURES)
    * - A3
      - The planned checks cannot see A1 or A2. The switching bench as written steps the address with sharp edges and read 4.52 ns at ff -40 C, and a static decode at the rails reads no error.
      - medium
-     - The switching bench gains a case with a 1 us address ramp on each bit in both directions at ff -40 C and at 3.6 V, and a DC sweep of each bit must find no level at which two channels conduct, with a fault that removes the Schmitt trigger. Open until the fix of A1 is built.
-     - ``tests/test_address_edges.py`` for now; the 1 us ramps join the switching bench with the Schmitt triggers (open)
+     - The switching bench takes a 1 us ramp of each bit in both directions from channel 0 with ``ramps=1``, judged at every corner by the row break_before_make_ramps, and the band bench sweeps each bit in DC with the others at every combination of the rails, judged by the row address_band, which the fault ``no_schmitt`` must fail. The ramps run at the corners' 3.0 V, not at 3.6 V, to hold the sign-off's CPU.
+     - rows break_before_make_ramps and address_band; fault no_schmitt
    * - A4
      - A skew or glitch of the address longer than the delay lets an unaddressed channel conduct. From channel 3 to 4 with a2 late by 8 ns, channel 0 reached its full current for 3.35 ns, and a 4.5 ns pulse on a0 at 3.6 V brought channel 1 to 0.79 of its settled current. A 2 ns glitch on the address holds the selected channel off for about 6 ns.
      - low
@@ -355,8 +355,8 @@ The switching bench first read the old channel off at its first fall below a ten
    * - F8
      - An address step whose currents creep over 20 ns failed the settling check and voided the run, where the true reading was an overlap of 1.0 ns. A 1 us ramp puts the switching far outside a 45 ns period, and the walk holds no ramp step.
      - medium
-     - None in this change. The ramp steps join the bench with their own period and window in the change that adds the Schmitt triggers.
-     - open, issue of the Schmitt-trigger address inputs
+     - With ``ramps=1`` the bench takes six ramp steps of 1 us with a period of 1045 ns each and reads them by the same rule in a window of 1032.8 ns. A creep that outlasts its settling span still voids the step.
+     - ``test_ramps_read_the_break_where_the_bit_crosses_the_threshold``; row break_before_make_ramps
    * - F9
      - The bound of 0.05 ns was a share of each step's settled current, so the same coupled edge read differently at each level pair: with 20 aF the full run's least break was 1.84 ns against 2.10 ns in CI.
      - medium

@@ -2,7 +2,7 @@
 
 The Python package `switch_sizer` sizes CMOS analog switches on sky130A from equations and proves them against ngspice. Its proving block is `amux8`, an 8:1 analog multiplexer for sensor inputs on a 3.3 V rail that may sag to 2.7 V, drawn from the sizes in `design/amux8/sizes.toml`, signed off and characterised after extraction.
 
-The block and its cells are drawn by the project. Each channel is a transmission gate (`tgate`) of one `sky130_fd_pr__nfet_g5v0d10v5` and one `sky130_fd_pr__pfet_g5v0d10v5`, each device enclosed by a tap ring tied to its bulk rail, driven by a pair of `inv33` inverters. A decoder with enable built from the project's 3.3 V cells (`inv33`, `nand2`, `nand3`, `nor2`) and a break-before-make stage in each channel (`break_delay` and `nor2`) select the channel. The block is described in the amux8 reference (`doc/amux8.rst`). The parts of the block and of the tool that are not built yet are listed in `signoff/pending`.
+The block and its cells are drawn by the project. Each channel is a transmission gate (`tgate`) of one `sky130_fd_pr__nfet_g5v0d10v5` and one `sky130_fd_pr__pfet_g5v0d10v5`, each device enclosed by a tap ring tied to its bulk rail, driven by a pair of `inv33` inverters. A decoder with enable built from the project's 3.3 V cells (`inv33`, `nand2`, `nand3`, `nor2`), fed by an inverting Schmitt trigger (`schmitt33`) on each address input, and a break-before-make stage in each channel (`break_delay` and `nor2`) select the channel. The block is described in the amux8 reference (`doc/amux8.rst`). The parts of the block and of the tool that are not built yet are listed in `signoff/pending`.
 
 ## Tools
 
@@ -52,7 +52,7 @@ This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml
 
     make test
 
-The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. It runs the tests in parallel with pytest-xdist, one worker for each core that the process may use (`make test TEST_WORKERS=N` sets another count), each worker on its own share of the cores and every simulation in its own run folder. The modules whose module-scoped fixtures simulate stay on one worker each, so that those runs are not repeated. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching and decode benches on the extracted block at every corner, ron_mc under 40 mismatch draws, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, and every channel's break-before-make delay bypassed, which the row break_before_make must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
+The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. It runs the tests in parallel with pytest-xdist, one worker for each core that the process may use (`make test TEST_WORKERS=N` sets another count), each worker on its own share of the cores and every simulation in its own run folder. The modules whose module-scoped fixtures simulate stay on one worker each, so that those runs are not repeated. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching, decode and address-band benches on the extracted block at every corner, ron_mc under 40 mismatch draws, the switching bench also with 1 us address ramps, and the Schmitt-trigger bench on the trigger cell at every corner and at 2.7, 3.0 and 3.6 V, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, every channel's break-before-make delay bypassed, which the row break_before_make must catch, and a plain inverter in place of each address trigger, which the row address_band must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
 
 A whole run of `.ci/run` on a clean clone of commit c8f637d, with an empty HOME on this machine's 8 cores and nothing else running, took 1851 s of wall time and 167.8 CPU-minutes (user 159.1, system 8.6): install 5 s, size-check 59 s, schematic 0 s, layout 8 s, rings 0 s, fit-check 52 s, compare 27 s, test 156 s and signoff 1544 s. Of the sign-off, the spec rows took 987 s and the six faults 556 s, the longest of them no_break_delay, whose build and 15 switching runs share one core for 9 min 11 s. Its test stage failed on one stand-in of the injection bench, which commit 672cea9 mends, and its sign-off passed. The CI of commit bb4352a, before the switches were drawn in fewer, wider fingers, took 53 min 16 s and 283 CPU-minutes on another 8-core machine. The time of each bench's runs is given in the amux8 reference, section "Benches".
 
