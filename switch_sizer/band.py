@@ -16,6 +16,8 @@ from . import spice
 CHANNELS = 8
 BITS = 3
 STEP_V = 0.05
+# the second pass walks each located change in steps of 5 mV, one coarse step either side of it
+FINE_STEP_V = 0.005
 # inputs at 0 V and out 0.1 V above, so the nfets carry the current, as in the decode bench
 HOLD_V = 0.1
 SHARE = 0.1
@@ -60,6 +62,10 @@ class Band:
     to_v: float = math.nan
     channels: tuple = ()
     points: int = 0
+    # the larger step at the band's edges, or at the ramp's changes where there is no band
+    step_v: float = 0.0
+    # lower level of each change of the ramp read at a coarse step
+    coarse_at: tuple = ()
 
 
 def walk():
@@ -89,22 +95,85 @@ def steps_per_ramp(vdd, step_v=None):
     return steps
 
 
-def expected_levels(path, vdd, steps):
-    """each point's address levels, a0 to a2, along the walk"""
-    state = np.arange((len(path) - 1) * steps + 1)
-    corners = np.arange(len(path)) * steps
-    return np.column_stack([np.interp(state, corners, [vdd * ((address >> bit) & 1) for address in path])
-                            for bit in range(BITS)])
+def fine_per_step(vdd, steps, fine_step_v=None):
+    """fine steps in one coarse step"""
+    return max(1, int(math.ceil(vdd / steps / (fine_step_v or FINE_STEP_V) - 1e-9)))
 
 
-def deck(header, netlist, vdd, steps, title, path=None):
-    """one dc sweep of a state source, whose B-sources ramp the address bits along the walk"""
-    path = path or walk()
-    last = (len(path) - 1) * steps
-    bits = []
-    for bit in range(BITS):
-        points = ", ".join(f"{index * steps}, {vdd * ((address >> bit) & 1):g}" for index, address in enumerate(path))
-        bits.append(f"ba{bit} a{bit} 0 v = pwl(v(state), {points})")
+@dataclass(frozen=True)
+class Grid:
+    """the points of one sweep along the walk. Each ramp runs through positions from 0 to steps, in units of
+    the coarse step, and its last point is the next ramp's first."""
+    path: tuple
+    vdd: float
+    steps: int
+    positions: tuple
+
+    @property
+    def corners(self):
+        return np.concatenate([[0], np.cumsum([len(ramp) - 1 for ramp in self.positions])])
+
+    @property
+    def count(self):
+        return int(self.corners[-1]) + 1
+
+    def levels(self):
+        """each point's address levels, a0 to a2"""
+        rows = [[self.vdd * ((self.path[0] >> bit) & 1) for bit in range(BITS)]]
+        for start, end, positions in zip(self.path, self.path[1:], self.positions):
+            begin = np.array([self.vdd * ((start >> bit) & 1) for bit in range(BITS)])
+            finish = np.array([self.vdd * ((end >> bit) & 1) for bit in range(BITS)])
+            fraction = np.asarray(positions[1:], dtype=float)[:, None] / self.steps
+            rows.extend(begin + (finish - begin) * fraction)
+        return np.array(rows)
+
+    def ramp_rows(self, index):
+        corners = self.corners
+        return slice(int(corners[index]), int(corners[index + 1]) + 1)
+
+
+def coarse_grid(path, vdd, steps):
+    return Grid(tuple(path), vdd, steps, tuple(tuple(range(steps + 1)) for _ in range(len(path) - 1)))
+
+
+def changes(conducting):
+    """the coarse intervals k, from point k to k + 1 of one ramp, across which the set of conducting
+    channels changes"""
+    return [k for k in range(len(conducting) - 1) if np.any(conducting[k] != conducting[k + 1])]
+
+
+def fine_intervals(located, steps):
+    """the coarse intervals to walk in fine steps: each located one and one either side"""
+    return sorted({k + offset for k in located for offset in (-1, 0, 1) if 0 <= k + offset < steps})
+
+
+def refined_grid(coarse, located, fine):
+    """the coarse grid with every interval of located[ramp] walked in fine steps"""
+    positions = []
+    for intervals in located:
+        fine_set = set(fine_intervals(intervals, coarse.steps))
+        ramp = [0.0]
+        for k in range(coarse.steps):
+            parts = fine if k in fine_set else 1
+            ramp.extend(k + part / parts for part in range(1, parts + 1))
+        positions.append(tuple(ramp))
+    return Grid(coarse.path, coarse.vdd, coarse.steps, tuple(positions))
+
+
+def pwl_points(values):
+    """state and value at every knee of a piecewise linear run of values"""
+    keep = [0]
+    for index in range(1, len(values) - 1):
+        if abs(values[index + 1] - 2 * values[index] + values[index - 1]) > 1e-12:
+            keep.append(index)
+    keep.append(len(values) - 1)
+    return ", ".join(f"{index}, {values[index]:.9g}" for index in keep)
+
+
+def deck(header, netlist, grid, title):
+    """one dc sweep of a state source, whose B-sources set the address levels of each point"""
+    levels = grid.levels()
+    bits = [f"ba{bit} a{bit} 0 v = pwl(v(state), {pwl_points(levels[:, bit])})" for bit in range(BITS)]
     currents = " ".join(f"i(vi{channel})" for channel in range(CHANNELS))
     return "\n".join([
         f"* {title}",
@@ -113,8 +182,8 @@ def deck(header, netlist, vdd, steps, title, path=None):
         # 1 pS from every node to ground, because under KLU newton failed to reach one point of the sweep
         # from the last at tt -40 C without it, even with 1000 iterations
         ".option klu rshunt=1e12",
-        f"vsupply vdd 0 {vdd:g}",
-        f"ven en 0 {vdd:g}",
+        f"vsupply vdd 0 {grid.vdd:g}",
+        f"ven en 0 {grid.vdd:g}",
         *(f"vi{channel} input in{channel} 0" for channel in range(CHANNELS)),
         f"vout out 0 {HOLD_V:g}",
         f"xdut {' '.join(f'in{channel}' for channel in range(CHANNELS))} out a0 a1 a2 en vdd 0 amux8",
@@ -129,7 +198,7 @@ def deck(header, netlist, vdd, steps, title, path=None):
         "optran 1 0 0 0 0 0",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vstate 0 {last + 0.5:g} 1",
+        f"dc vstate 0 {grid.count - 0.5:g} 1",
         f"wrdata sweep.txt v(a0) v(a1) v(a2) {currents}",
         ".endc",
         ".end",
@@ -161,11 +230,12 @@ def read_sweep(path, count):
     return np.array(found)
 
 
-def on_currents(path, currents, steps):
+def on_currents(grid, currents):
     """each channel's current where it alone is addressed with every bit at a rail"""
+    corners = grid.corners
     settled = []
     for channel in range(CHANNELS):
-        readings = np.array([abs(currents[index * steps, channel]) for index, address in enumerate(path)
+        readings = np.array([abs(currents[corners[index], channel]) for index, address in enumerate(grid.path)
                              if address == channel])
         if readings.size == 0:
             raise BandError(f"the walk never addresses channel {channel}")
@@ -192,39 +262,55 @@ def widest_run(conducting):
     return best_start, best_length
 
 
-def bands(data, vdd, steps, path=None):
-    """the widest band of every ramp. Each point stands for one step of level, so a band of k points
-    reads k steps, within one step of its true width."""
-    path = path or walk()
-    count = (len(path) - 1) * steps + 1
+def conduction(data, grid):
+    """which channels conduct at each point of a checked sweep"""
+    count = grid.count
     if data.shape != (count, COLUMNS):
         raise BandError(f"expected {count} points of {COLUMNS} columns, found {data.shape}")
     if np.any(np.abs(data[:, 0] - np.arange(count)) > 1e-6):
         raise BandError("the sweep read states other than those it set")
-    wanted = expected_levels(path, vdd, steps)
-    if np.any(np.abs(data[:, 1:1 + BITS] - wanted) > LEVEL_TOLERANCE_V):
+    if np.any(np.abs(data[:, 1:1 + BITS] - grid.levels()) > LEVEL_TOLERANCE_V):
         raise BandError("the sweep read address levels other than those it set")
     currents = data[:, 1 + BITS:]
-    conducting = np.abs(currents) > SHARE * on_currents(path, currents, steps)
+    conducting = np.abs(currents) > SHARE * on_currents(grid, currents)
 
     # every rail address turns its own channel on and no other
-    for index, address in enumerate(path):
-        on = [channel for channel in range(CHANNELS) if conducting[index * steps, channel]]
+    for corner, address in zip(grid.corners, grid.path):
+        on = [channel for channel in range(CHANNELS) if conducting[corner, channel]]
         if on != [address]:
             raise BandError(f"at address {address} with every bit at a rail, channels {on} conduct")
+    return conducting
 
-    step_v = vdd / steps
+
+def locate(conducting, grid):
+    """the coarse intervals of every ramp across which the set of conducting channels changes"""
+    return [changes(conducting[grid.ramp_rows(index)]) for index in range(len(grid.path) - 1)]
+
+
+def bands(data, grid):
+    """the widest band of every ramp. Each edge of a band lies between two points, and is read half way
+    between them, so a band reads within the larger of the steps at its two edges of its true width."""
+    conducting = conduction(data, grid)
+    levels = grid.levels()
     found = []
-    for index, ramp in enumerate(ramps(path)):
-        first = index * steps + 1
-        start, length = widest_run(conducting[first:first + steps - 1])
+    for index, ramp in enumerate(ramps(grid.path)):
+        rows = grid.ramp_rows(index)
+        level = levels[rows, ramp.bit]
+        on = conducting[rows]
+        steps = np.abs(np.diff(level))
+        edges = changes(on)
+        step_v = float(max(steps[edges])) if edges else 0.0
+        coarse = tuple(float(min(level[k], level[k + 1])) for k in edges if steps[k] > 0.75 * grid.vdd / grid.steps)
+        start, length = widest_run(on[1:-1])
         if length == 0:
-            found.append(Band(ramp, 0.0))
+            found.append(Band(ramp, 0.0, step_v=step_v, coarse_at=coarse))
             continue
-        rows = slice(first + start, first + start + length)
-        level = data[rows, 1 + ramp.bit]
-        channels = tuple(int(channel) for channel in np.flatnonzero(conducting[rows].any(axis=0)))
-        found.append(Band(ramp, length * step_v, float(level[0]), float(level[-1]), channels, length))
+        first, last = start + 1, start + length
+        width = abs((level[last] + level[last + 1]) / 2 - (level[first - 1] + level[first]) / 2)
+        channels = tuple(int(channel) for channel in np.flatnonzero(on[first:last + 1].any(axis=0)))
+        edge_v = float(max(steps[first - 1], steps[last]))
+        found.append(Band(ramp, float(width), float(level[first]), float(level[last]), channels, length,
+                          edge_v, coarse))
     return found
 
 
@@ -235,23 +321,25 @@ def widest(found):
 def write_table(path, found, vdd):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["bit", "rising", "a0_v", "a1_v", "a2_v", "band_mv", "from_v", "to_v", "channels"])
+        writer.writerow(["bit", "rising", "a0_v", "a1_v", "a2_v", "band_mv", "from_v", "to_v", "channels",
+                         "step_mv", "coarse_at_v"])
         for band in found:
             ramp = band.ramp
             held = ramp.others(vdd)
             writer.writerow([ramp.bit, int(ramp.rising),
                              *("swept" if bit == ramp.bit else f"{held[bit]:g}" for bit in range(BITS)),
                              f"{band.width_v * 1e3:.6g}", f"{band.from_v:.6g}", f"{band.to_v:.6g}",
-                             " ".join(str(channel) for channel in band.channels)])
+                             " ".join(str(channel) for channel in band.channels), f"{band.step_v * 1e3:.6g}",
+                             " ".join(f"{level:.6g}" for level in band.coarse_at)])
 
 
 def report(band, vdd):
     text = f"{band.ramp.describe(vdd)}: "
     if band.width_v == 0:
-        return text + "no level turns two channels on"
+        return text + f"no level turns two channels on, changes read in steps of {band.step_v * 1e3:.3g} mV"
     channels = " and ".join(str(channel) for channel in band.channels)
     return text + (f"{band.width_v * 1e3:.0f} mV, {band.points} points from {band.from_v:.3f} to {band.to_v:.3f} V, "
-                   f"channels {channels} conduct")
+                   f"channels {channels} conduct, edges read in steps of {band.step_v * 1e3:.3g} mV")
 
 
 def environment(name):
@@ -285,12 +373,20 @@ def without_capacitors(netlist, copy):
     return dropped
 
 
-def measure(folder, header, netlist, vdd, steps, title, spiceinit=spice.SWEEP_SPICEINIT):
-    """the deck in its own folder under the run's, and the widest band of every ramp"""
+def sweep(folder, name, header, netlist, grid, title, spiceinit):
+    spice.run_one(name, deck(header, netlist, grid, title), [], folder, spiceinit=spiceinit)
+    return read_sweep(Path(folder) / name / "sweep.txt", grid.count)
+
+
+def measure(folder, header, netlist, vdd, steps, title, fine=None, spiceinit=spice.SWEEP_SPICEINIT):
+    """two sweeps in their own folders under the run's: a coarse one that locates every change of the
+    conducting channels, and one that walks each ramp again from its rail, in fine steps across each change
+    and one coarse step either side of it. Returns the widest band of every ramp of the second."""
     if not Path(netlist).is_file():
         raise BandError(f"no netlist at {netlist}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    fine = fine or fine_per_step(vdd, steps)
 
     # the deck reads a copy without capacitors, which carry nothing at dc. With the extraction's 2060 of
     # them every newton iteration under KLU cost three to four times as much, and the first operating point
@@ -299,10 +395,14 @@ def measure(folder, header, netlist, vdd, steps, title, spiceinit=spice.SWEEP_SP
     dropped = without_capacitors(netlist, copy)
     print(f"{dropped} capacitors of {netlist} left out at dc")
 
-    path = walk()
-    spice.run_one("band", deck(header, copy, vdd, steps, title, path), [], folder, spiceinit=spiceinit)
-    data = read_sweep(Path(folder) / "band" / "sweep.txt", (len(path) - 1) * steps + 1)
-    return bands(data, vdd, steps, path)
+    coarse = coarse_grid(walk(), vdd, steps)
+    data = sweep(folder, "band", header, copy, coarse, f"{title}, coarse pass", spiceinit)
+    located = locate(conduction(data, coarse), coarse)
+    refined = refined_grid(coarse, located, fine)
+    print(f"coarse pass: {coarse.count} points, {sum(map(len, located))} changes located; "
+          f"fine pass: {refined.count} points")
+    data = sweep(folder, "fine", header, copy, refined, f"{title}, fine pass", spiceinit)
+    return bands(data, refined)
 
 
 def cpu_s():
@@ -315,18 +415,29 @@ def bench():
     vdd = number("SIGNOFF_VDD")
     corner = environment("SIGNOFF_CORNER")
     steps = steps_per_ramp(vdd)
+    fine = fine_per_step(vdd, steps)
     title = f"amux8 address bands, {corner} at {vdd:g} V"
-    found = measure(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, steps, title)
+    found = measure(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, steps, title, fine)
     write_table(folder / "ramps.csv", found, vdd)
-    print(f"{len(found)} ramps of {steps} steps of {vdd / steps * 1e3:.4g} mV")
+    coarse_mv, fine_mv = vdd / steps * 1e3, vdd / steps / fine * 1e3
+    print(f"{len(found)} ramps of {steps} coarse steps of {coarse_mv:.4g} mV, each change and one coarse step "
+          f"either side in steps of {fine_mv:.4g} mV")
     for band in found:
         print(report(band, vdd))
+    coarse = [band for band in found if band.coarse_at]
+    for band in coarse:
+        levels = ", ".join(f"{level:.3f} V" for level in band.coarse_at)
+        print(f"coarse steps at a change: {band.ramp.describe(vdd)}, from {levels}")
+    if not coarse:
+        print("coarse steps at a change: none, every change was read in fine steps")
     band = widest(found)
     print(f"widest band: {report(band, vdd)}" if band.width_v else "widest band: none, no level of any bit "
           "turns two channels on")
     print(f"cpu {cpu_s():.1f} s")
     print(f"band_mv = {band.width_v * 1e3:.6g}")
-    print(f"step_mv = {vdd / steps * 1e3:.6g}")
+    print(f"step_mv = {fine_mv:.6g}")
+    print(f"coarse_step_mv = {coarse_mv:.6g}")
+    print(f"band_step_mv = {max(item.step_v for item in found) * 1e3:.6g}")
 
 
 def main(argv=None):

@@ -15,6 +15,10 @@ ON_OHM = 100.0
 OFF_SIEMENS = 1e-9
 STEPS = band.steps_per_ramp(VDD)
 STEP_V = VDD / STEPS
+FINE = band.fine_per_step(VDD, STEPS)
+FINE_V = STEP_V / FINE
+# a level read back through wrdata may differ from the one set in its last digits
+SLACK_V = 1e-9
 
 # the dense sweep of the extraction
 DENSE_STEP_V = 0.01
@@ -95,16 +99,17 @@ def test_stand_in_without_overlap_reads_no_band(tmp_path):
 
 
 @pytest.mark.parametrize("low, high", [(1.23, 1.405), (0.61, 0.97), (2.013, 2.488)])
-def test_band_of_known_width_is_read_within_a_step(tmp_path, low, high):
+def test_band_of_known_width_is_read_within_a_fine_step(tmp_path, low, high):
     netlist = stand_in(tmp_path, overlaps=[(2, {0: 0, 1: 0}, low, high)])
     found = measure(tmp_path, netlist)
     widest = band.widest(found)
-    assert widest.width_v == pytest.approx(high - low, abs=STEP_V)
+    assert widest.width_v == pytest.approx(high - low, abs=FINE_V + SLACK_V)
+    assert widest.step_v == pytest.approx(FINE_V) and not widest.coarse_at
     assert widest.ramp.bit == 2 and widest.ramp.start & 3 == 0
     assert widest.channels == (0, 4)
-    assert low < min(widest.from_v, widest.to_v) and max(widest.from_v, widest.to_v) < high
+    assert low - SLACK_V <= min(widest.from_v, widest.to_v) and max(widest.from_v, widest.to_v) <= high + SLACK_V
     for start in (0, 4):
-        assert found_at(found, 2, start).width_v == widest.width_v
+        assert found_at(found, 2, start).width_v == pytest.approx(high - low, abs=FINE_V + SLACK_V)
     assert sum(item.width_v > 0 for item in found) == 2
 
 
@@ -112,8 +117,58 @@ def test_band_one_step_wide_reads_non_zero(tmp_path):
     low = 1.2 + STEP_V / 3
     found = measure(tmp_path, stand_in(tmp_path, overlaps=[(1, {0: 1, 2: 0}, low, low + STEP_V)]))
     widest = band.widest(found)
-    assert widest.width_v == pytest.approx(STEP_V)
+    assert widest.width_v == pytest.approx(STEP_V, abs=FINE_V)
     assert widest.ramp.bit == 1 and widest.channels == (1, 3)
+
+
+@pytest.mark.parametrize("low", [1.2137, 1.2441, 0.0412, 2.9431])
+def test_band_narrower_than_the_coarse_step_is_read_within_a_fine_step(tmp_path, low):
+    """10 mV, between two coarse points or across one, and within one coarse step of a rail"""
+    found = measure(tmp_path, stand_in(tmp_path, overlaps=[(0, {1: 1, 2: 1}, low, low + 0.01)]))
+    for start in (6, 7):
+        reading = found_at(found, 0, start)
+        assert reading.width_v == pytest.approx(0.01, abs=FINE_V + SLACK_V)
+        assert reading.width_v > 0 and reading.channels == (6, 7)
+        assert reading.step_v == pytest.approx(FINE_V)
+    assert sum(item.width_v > 0 for item in found) == 2
+
+
+def test_band_of_half_a_fine_step_between_fine_points_reads_zero(tmp_path):
+    """a band narrower than the fine step that holds no fine point is missed: it reads 0"""
+    low = 1.2 + FINE_V / 4
+    found = measure(tmp_path, stand_in(tmp_path, overlaps=[(2, {0: 1, 1: 1}, low, low + FINE_V / 2)]))
+    assert band.widest(found).width_v == 0
+    assert all(item.step_v == pytest.approx(FINE_V) for item in found)
+
+
+@pytest.mark.parametrize("middle", [
+    [[True, False], [True, True], [False, True]],
+    [[True, False], [False, False], [False, True]],
+])
+def test_changes_are_located_in_either_order(middle):
+    """two changes of one ramp from channel 0 to 4: the new channel on first, or the old one off first"""
+    ramp = np.array([[True, False]] * 3 + middle[1:2] * 2 + [[False, True]] * 3)
+    assert band.changes(ramp) == [2, 4]
+    assert band.fine_intervals([2, 4], 7) == [1, 2, 3, 4, 5]
+    assert band.changes(np.array(middle)) == [0, 1]
+    assert band.fine_intervals([0, 1], 2) == [0, 1]
+    assert band.fine_intervals([6], 7) == [5, 6]
+    assert band.changes(np.array([[True, False]] * 4)) == []
+
+
+@pytest.mark.parametrize("low, high", [(1.4137, 1.4237), (1.4237, 1.4137)])
+def test_refined_grid_walks_fine_across_either_order(tmp_path, low, high):
+    """the true literal of a2 rising 10 mV before or after its complement falls"""
+    found = measure(tmp_path, stand_in(tmp_path, overlaps=[(2, {0: 0, 1: 1}, low, high)]))
+    reading = found_at(found, 2, 0b010)
+    assert reading.width_v == pytest.approx(max(high - low, 0), abs=FINE_V + SLACK_V)
+    assert (reading.width_v > 0) == (high > low)
+    assert reading.step_v == pytest.approx(FINE_V)
+    grid = band.refined_grid(band.coarse_grid(band.walk(), VDD, STEPS), [[]] * 23 + [[28]], FINE)
+    steps = np.abs(np.diff(grid.levels()[grid.ramp_rows(23), band.ramps(grid.path)[23].bit]))
+    assert len(steps) == STEPS - 3 + 3 * FINE
+    assert np.count_nonzero(np.isclose(steps, FINE_V)) == 3 * FINE
+    assert np.flatnonzero(np.isclose(steps, FINE_V))[0] == 27
 
 
 @pytest.mark.parametrize("widths", [(0.1, 0.3), (0.3, 0.1)])
@@ -132,10 +187,22 @@ def test_band_on_the_way_down_only_is_read_falling(tmp_path):
     found = measure(tmp_path, netlist)
     assert found_at(found, 2, 0b010).width_v == 0
     falling = found_at(found, 2, 0b110)
-    assert falling.width_v == pytest.approx(0.23, abs=STEP_V)
+    assert falling.width_v == pytest.approx(0.23, abs=FINE_V + SLACK_V)
     assert falling.channels == (2, 6)
     widest = band.widest(found)
     assert widest.ramp == falling.ramp and not widest.ramp.rising
+
+
+def test_narrow_band_on_the_way_down_only_is_read_falling(tmp_path):
+    """as above with the complement falling 10 mV above the level at which the true literal falls, so the
+    second pass must walk down from the rail on the upper branch to see it"""
+    netlist = stand_in(tmp_path, schmitts=[(2, {0: 0, 1: 1}, 1.6213, 1.2137, 1.2237)])
+    found = measure(tmp_path, netlist)
+    assert found_at(found, 2, 0b010).width_v == 0
+    falling = found_at(found, 2, 0b110)
+    assert falling.width_v == pytest.approx(0.01, abs=FINE_V + SLACK_V)
+    assert falling.width_v > 0 and falling.channels == (2, 6)
+    assert band.widest(found).ramp == falling.ramp
 
 
 def test_two_channels_at_a_rail_address_fail(tmp_path):
@@ -213,13 +280,29 @@ def test_garbled_or_missing_values_fail(tmp_path, edit, message):
 
 def test_levels_other_than_those_set_fail(tmp_path):
     measure(tmp_path, stand_in(tmp_path))
-    data = band.read_sweep(tmp_path / "run" / "band" / "sweep.txt", (len(band.walk()) - 1) * STEPS + 1)
+    grid = band.coarse_grid(band.walk(), VDD, STEPS)
+    data = band.read_sweep(tmp_path / "run" / "band" / "sweep.txt", grid.count)
     shifted = data.copy()
     shifted[7, 1] += 1e-3
     with pytest.raises(band.BandError, match="address levels other than"):
-        band.bands(shifted, VDD, STEPS)
+        band.bands(shifted, grid)
     with pytest.raises(band.BandError, match="expected"):
-        band.bands(data[:-1], VDD, STEPS)
+        band.bands(data[:-1], grid)
+
+
+def test_garbled_fine_pass_fails(tmp_path, monkeypatch):
+    """the fine pass is read as strictly as the coarse one"""
+    real = band.read_sweep
+
+    def garble(path, count):
+        data = real(path, count)
+        if Path(path).parent.name == "fine":
+            data[count // 2, 2] += 1e-3
+        return data
+
+    monkeypatch.setattr(band, "read_sweep", garble)
+    with pytest.raises(band.BandError, match="address levels other than"):
+        measure(tmp_path, stand_in(tmp_path))
 
 
 @pytest.mark.parametrize("overlaps, band_mv, line", [
@@ -233,9 +316,12 @@ def test_bench_prints_the_band_and_names_it(tmp_path, monkeypatch, capsys, overl
         monkeypatch.setenv(name, str(value))
     assert band.main([]) == 0
     printed = capsys.readouterr().out
-    values = spice.parse(printed, ["band_mv", "step_mv"], "band", "stdout")
-    assert values["band_mv"] == pytest.approx(band_mv, abs=STEP_V * 1e3)
-    assert values["step_mv"] == pytest.approx(STEP_V * 1e3)
+    values = spice.parse(printed, ["band_mv", "step_mv", "coarse_step_mv", "band_step_mv"], "band", "stdout")
+    assert values["band_mv"] == pytest.approx(band_mv, abs=FINE_V * 1e3)
+    assert values["step_mv"] == pytest.approx(FINE_V * 1e3)
+    assert values["coarse_step_mv"] == pytest.approx(STEP_V * 1e3)
+    assert values["band_step_mv"] == pytest.approx(FINE_V * 1e3)
+    assert "coarse steps at a change: none" in printed
     assert re.search(f"^{line}", printed, re.MULTILINE)
     assert (tmp_path / "run" / "ramps.csv").read_text().count("\n") == 1 + 2 * 4 * band.BITS
 
@@ -297,9 +383,9 @@ def test_bench_on_the_extraction_matches_a_dense_sweep_of_a2(extracted_netlist, 
     assert not conducting[:, [1, 2, 3, 5, 6, 7]].any()
     dense_v = band.widest_run(conducting)[1] * DENSE_STEP_V
 
-    assert dense_v > 0
+    # the dense sweep reads within its own step, coarser than the bench's fine one
     for start in (0, 4):
         reading = found_at(found, 2, start)
-        assert reading.channels == (0, 4)
-        assert reading.width_v == pytest.approx(dense_v, abs=STEP_V), \
+        assert reading.channels == ((0, 4) if dense_v else ())
+        assert reading.width_v == pytest.approx(dense_v, abs=DENSE_STEP_V + FINE_V), \
             f"{reading.ramp.describe(VDD)}: {reading.width_v * 1e3:.0f} mV against {dense_v * 1e3:.0f} mV"
