@@ -180,8 +180,9 @@ def deck(header, netlist, grid, title):
         f'.include "{header}"',
         f'.include "{netlist}"',
         # 1 pS from every node to ground, because under KLU newton failed to reach one point of the sweep
-        # from the last at tt -40 C without it, even with 1000 iterations
-        ".option klu rshunt=1e12",
+        # from the last at tt -40 C without it, even with 1000 iterations; with 150 newton iterations a point
+        # before a fresh solve the run at ff -40 C took 61 s of CPU, against 78 s with ngspice's 50 and 64 s with 80
+        ".option klu rshunt=1e12 itl2=150",
         f"vsupply vdd 0 {grid.vdd:g}",
         f"ven en 0 {grid.vdd:g}",
         *(f"vi{channel} input in{channel} 0" for channel in range(CHANNELS)),
@@ -192,10 +193,10 @@ def deck(header, netlist, grid, title):
         "vstate state 0 0",
         *bits,
         ".control",
-        # a point that newton cannot reach from the last one voids the run, because gmin stepping, source
-        # stepping and the transient operating point would solve it afresh, and a block with Schmitt triggers
-        # could then land on its other branch or between them
-        "optran 1 0 0 0 0 0",
+        # Where a trigger's branch ends newton cannot reach the far branch from the last point, and gmin and
+        # source stepping solve the point afresh. Past a branch's end only the far branch is left. A fresh solve
+        # inside a hysteresis window could land between the branches, where a channel pair conducts and the
+        # band reads wide, so it can only fail the row, never hide a band.
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vstate 0 {grid.count - 0.5:g} 1",
