@@ -814,6 +814,8 @@ With ``ramps=1`` the deck takes, in place of the walk, the six steps from channe
      - 11.814 ns
      - 26.71, 3.58 ns
 
+With the Schmitt triggers the address path changed, and ``make switching-full`` on commit 7f740d7 (17 min 44 s on 8 cores, with the ramp runs of both passes) read the least break of every step and level equal to the CI figure at 14 corners, and 0.054 ns below it at ff 125 C, where the pass at VDD and VDD holds it, within the 0.1 ns that the plan allows. The least break at ff -40 C is now 6.124 ns, on the step from channel 1 to channel 0, against 6.214 ns on the step from 0 to 1 before the triggers, and 6.12 to 13.16 ns over the corners. The pair of 0 V and VDD still holds the least at every corner but ff 125 C, so the argument for the CI pass stands (Design review, case B4).
+
 Apart from the old channel's conduction from the edge and the new channel's conduction to the end of the window, each interval in which a current lies above a tenth is a pulse. A pulse is judged together with the lobes of either sign, above a tenth or below minus a tenth, that adjoin it with less than 0.2 ns inside that band between them. The group conducts when its net charge is at least three quarters of the charge that its positive parts carried, it is set aside as coupled current when its net charge is at most a quarter of it, and any other group voids the run. The log gives each pulse with its times and the share of its charge that its group kept, and names the two channels of a step's least break when they are not its old and new channel.
 
 The criterion follows from how such a pulse arises. A gate that glitches couples a current into an input on its rising edge and the opposite current on its falling edge, back to back, so the group gives its charge back. A channel that conducts keeps the charge it carried. A single edge coupled from a gate or an address wire also keeps its charge, and it is read as conduction, so it can shorten the break or void the run but never hide an overlap. A real pulse of conduction is set aside only when an opposite coupled lobe of nearly its charge adjoins it within 0.2 ns. A glitch whose return lobe comes later than 0.2 ns, and a coupled pulse that runs into a channel's turn-on, read as conduction and shorten the break. A group that gives back between a quarter and three quarters of its charge cannot be told by its current alone, and the gates that would decide it are named in the extracted netlist after layout coordinates, so such a group voids the run.
@@ -892,6 +894,163 @@ The first rule of the bench took the old channel's first fall and the new channe
 Trapezoidal integration rings on this extraction: after an input moved, the read currents alternated by about 1 % from one time point to the next long after the edge, so the settling check voided the run, which gear integration does not do. In one-off decks made from that of commit 0ebfa6e, which walked twice with the inputs at VDD and VDD and at 0 V and VDD, and against a transient of the same 40 steps with 20 ps time steps and reltol 1e-4 at ff -40 C, every step's break read within 0.039 ns with gear and ``trtol=4``, within 0.073 ns with 5 and within 0.10 ns with 7. ``tests/test_switching_bench.py`` runs the deck at ff -40 C and simulates the step that holds the least break alone, from its own operating point with 20 ps time steps, and reads the crossings in Python. The off time, the on time and the break must each agree within 0.1 ns. On commit 6139a04 the deck's least step, from channel 0 to channel 1 with both inputs at VDD, read off 2.517 ns, on 9.356 ns and a break of 6.839 ns, and the step alone 2.502, 9.369 and 6.867 ns. The test also runs the deck on ideal stand-ins of known timing for the least break wherever it falls, an overlap, the added passes of ``full=1``, the crossings just inside and just outside the period, the settling checks and the enable times. For the reading of pulses, a stand-in whose gates follow pwl sources gives the old channel a second turn-on from 14.1 to 20.9 ns against a new one conducting from 16.1 ns, which must read -4.8 ns within 0.2 ns, and an early turn-on of the new channel for 2 ns, which must read negative. A glitch of 0.3 ns at half the settled current on the new or on the old input ahead of a 3 ns break must read 3 ns within 0.05 ns, and of a second turn-on at 11 % and one at 9 % on two steps, in both orders, only the first conducts. The share of charge kept is tried just inside and just outside a quarter and three quarters, and the review's cases of a second turn-on late in the window, short conduction, conduction beside a coupled pair, chatter on a slow fall and a third channel conducting each have a test of their own. A dip of the conduction after the turn-on or before the turn-off must leave the reading, and a channel that carries no current at all voids the run.
 
 After the walk the load becomes 300 Ohm and 35 pF to ground and every input 2.0 V, and en turns channel 0 and then channel 7 on for 70 ns and off for 50 ns. t_on_ns runs from en rising through VDD/2 to out rising through 90 % of its level 0.2 ns before en falls, and t_off_ns from en falling through VDD/2 to out falling through the same 90 %, each the greater of the two channels. Neither is printed unless out moved by less than 1 % in the 5 ns before that reading. Channels 0 and 7 sit at the two ends of the array, and in a one-off run of all eight channels at ff -40 C with the deck of commit feb2d62 they read 19.34 to 19.64 ns and 2.35 to 2.41 ns, the greatest on channels 0 and 1. The stand-in tests check both figures against an ideal switch of known resistance and delay, for which t_on is the delay plus tau ln 10 and t_off the delay plus 35 pF times 300 Ohm times ln(1/0.9), within 2 %.
+
+Address band
+^^^^^^^^^^^^
+
+The address-band bench is the command ``python3 -m switch_sizer.band``, which writes two ngspice decks holding the sign-off's models and the extracted netlist, runs them in the run's folder and prints the figures. It finds the levels of an address bit, held between the logic levels, at which two or more channels conduct. With en high, every input is held at 0 V through its own ammeter and out 0.1 V above, so that the nfets carry the current, as in the decode bench. Each address bit is swept from 0 to VDD and back with the other two bits at each of their four combinations of 0 and VDD, 24 ramps in all. A new dc sweep would cost a fresh operating point, so in each pass one state source is stepped through a single dc sweep and three B-sources turn its value into the address levels. The ramps are taken along a closed walk over the eight rail addresses that holds each ramp once (an Euler circuit of the cube of addresses), so every ramp starts at the rail address where the last one ended and the address never jumps.
+
+A channel conducts while its input current exceeds 10 % of its settled on current. The settled current of each channel is read in the same run at its own rail address, which the walk passes at least three times. Its readings must agree within 1 % and exceed 0.1 V over 100 kOhm, and at every rail address exactly the addressed channel must conduct, otherwise the run fails. A band is a run of consecutive points of one ramp at which two or more channels conduct. The log names the bit, the levels of the other two bits, the direction, the points and the channels of every ramp's band and of the widest, and ``ramps.csv`` in the run's folder gives the same for every ramp. The row address_band holds band_mv at 0 at every corner.
+
+The bench runs two dc sweeps along the same walk. The coarse pass steps each ramp in 50 mV steps, 60 a ramp at 3.0 V and 1441 points in all, and locates every coarse interval across which the set of conducting channels changes. The fine pass walks every ramp again from its starting rail, in 50 mV steps up to one coarse step before each located interval, in 5 mV steps across that interval and one coarse step either side, and in 50 mV steps on to the next rail. Each trigger therefore reaches every level from the same side as in the coarse pass and stays on the branch it follows there, and no point jumps inside a hysteresis window. Both passes are read and checked alike, and the bands are taken from the fine pass. With one change in each of the 24 ramps the fine pass holds 2089 points.
+
+Each edge of a band lies between two points and is read half way between them, so a band reads within the larger step at its two edges of its true width, and for a band whose edges fall in the fine parts that is 5 mV. A band narrower than the fine step can hold no point and read 0. A band that appears only in a coarse part of the fine pass, which the coarse pass did not locate, is read at the coarse step. Every ramp's step at its changes is given in the log and in ``ramps.csv`` (``step_mv``), and the log names each change that was read at the coarse step. The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - meaning
+   * - band_mv
+     - widest band over the 24 ramps of the fine pass, 0 when there is none
+   * - step_mv
+     - fine step, 5 mV
+   * - coarse_step_mv
+     - coarse step, 50 mV
+   * - band_step_mv
+     - largest step at the changes of any ramp, 5 mV when every change was read in fine steps
+
+The block is bistable inside each trigger's hysteresis, and the sign-off's HSPICE mode would solve each dc point afresh, so it could land on either branch or on the unstable solution between them. The deck therefore runs in ngspice's Spectre mode, as the ron decks do (section "On-resistance"), in which each point starts from the last and follows its branch. Where a trigger's branch ends, Newton cannot reach the far branch from the last point, and ngspice's gmin and source stepping solve that point afresh. Past the end of a branch only the far branch is left, so the fresh solve finds it. A fresh solve inside a hysteresis window, after a failure of Newton there, could land between the branches, where two channels conduct, so it could only widen a band and fail the row. The deck allows 150 Newton iterations a point before a fresh solve. The deck reads a copy of the extracted netlist without its 2060 capacitors, which carry no current at dc and made each Newton iteration under ``.option klu`` three to four times dearer, and sets ``rshunt=1e12`` (1 pS from every node to ground), without which Newton under KLU did not reach one point at tt -40 C.
+
+An earlier version turned the fresh solves off (``optran 1 0 0 0 0 0``) so that a point Newton could not reach voided the run. On the extraction with the triggers its coarse pass then failed at every corner run, and no setting of the solver and its iterations crossed every threshold. The attempts on the ff -40 C deck, each run alone from its own copy on commit 7c65b10, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - solver and iterations (``itl2``)
+     - CPU
+     - last point reached
+   * - KLU, 100
+     - 1.9 s
+     - state 32, a0 rising at 1.60 V
+   * - KLU, 200, first ramp alone
+     - 3.0 s
+     - passed
+   * - KLU, 400
+     - 24.4 s
+     - state 506 of 1440
+   * - KLU, 1000
+     - 37.0 s
+     - state 679
+   * - KLU, ``rshunt=1e11``, 400
+     - 41.8 s
+     - state 680
+   * - KLU, ``abstol=1e-9``, ``vntol=1e-5``, 200
+     - 24.5 s
+     - state 632
+   * - default solver, 100, 150 and 200
+     - 9.1 to 10.6 s
+     - state 152, a1 rising at 1.60 V
+   * - default solver, 400
+     - 61.2 s
+     - passed, all 1441 points
+
+With the fresh solves allowed, the same deck on commit c766003 took 78.1 s of CPU at ff -40 C with ngspice's 50 iterations a point, 63.9 s with 80, 61.1 s with 150 and 123.7 s with 150 and the default solver in place of KLU. With 300 iterations and a coarse step of 100 mV it took 80.3 s. ``signoff sim signoff/amux8.toml band`` on commit 6ac8577 read no band at any of the 15 corners, every change of every ramp in 5 mV steps, and each run took 39 to 87 s of CPU by the bench's own figure with eight runs side by side. The allowance of the plan is 30 s a run, which the bench misses (``signoff/pending``). Most of the cost lies in the 48 crossings of a trigger's threshold, each solved afresh, since before the triggers a single pass of 1441 points took 11 to 26 s alone on one core.
+
+The fault ``no_schmitt`` puts a plain ``inv33`` in place of each trigger. Both literals of a bit then still come from one inverter, which narrows the band to a few millivolts (Design review, case A2), so the bench needs its fine pass to see it. With the fault applied to a copy of commit a9a4f82 and the bench of commit 7c65b10, ``make schematic layout`` and ``signoff extract signoff/amux8.toml amux8``, ``signoff sim signoff/amux8.toml band`` read the bands below, and the row address_band failed at every corner. The fault's block has no hysteresis, so no point was solved afresh. The CPU is the bench's own figure with up to eight runs side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 38 20 12
+
+   * - corner
+     - band_mv
+     - widest band
+     - points
+     - CPU
+   * - tt 27 C
+     - 10
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.415 to 1.420 V
+     - 65.0 s
+   * - tt -40 C
+     - 5
+     - a1 rising, a0 at 0 V and a2 at 0 V
+     - 1.390 to 1.390 V
+     - 64.2 s
+   * - tt 125 C
+     - 15
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.465 to 1.475 V
+     - 66.0 s
+   * - ss -40 C
+     - 5
+     - a0 rising, a1 at 0 V and a2 at 0 V
+     - 1.390 to 1.390 V
+     - 55.2 s
+   * - ss 27 C
+     - 5
+     - a1 rising, a0 at 0 V and a2 at 0 V
+     - 1.420 to 1.420 V
+     - 62.8 s
+   * - ss 125 C
+     - 15
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.465 to 1.475 V
+     - 58.3 s
+   * - ff -40 C
+     - 10
+     - a1 rising, a0 at 0 V and a2 at 0 V
+     - 1.385 to 1.390 V
+     - 63.5 s
+   * - ff 27 C
+     - 10
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.415 to 1.420 V
+     - 65.6 s
+   * - ff 125 C
+     - 15
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.465 to 1.475 V
+     - 57.8 s
+   * - sf -40 C
+     - 5
+     - a1 rising, a0 at 0 V and a2 at 0 V
+     - 1.280 to 1.280 V
+     - 52.7 s
+   * - sf 27 C
+     - 10
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.305 to 1.310 V
+     - 57.0 s
+   * - sf 125 C
+     - 20
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.350 to 1.365 V
+     - 54.7 s
+   * - fs -40 C
+     - 5
+     - a1 rising, a0 at 0 V and a2 at 0 V
+     - 1.500 to 1.500 V
+     - 49.0 s
+   * - fs 27 C
+     - 10
+     - a2 falling, a0 at 3 V and a1 at 3 V
+     - 1.525 to 1.530 V
+     - 53.3 s
+   * - fs 125 C
+     - 15
+     - a2 rising, a0 at 0 V and a1 at 0 V
+     - 1.575 to 1.585 V
+     - 54.4 s
+
+Before the triggers, on commit 0762101, a single pass at 50 mV read 100 to 250 mV (``signoff sim signoff/amux8.toml band``).
+
+``tests/test_band.py`` runs the bench on behavioural stand-ins of amux8, decoders of B-sources whose literals switch at set levels, so that a band of known width appears for one bit and one combination of the others. The band must read within one fine step of the stand-in's at three places in the range and name its bit and channels, a band of 10 mV must read within one fine step between two coarse points, across one and within one coarse step of either rail, and a band of half the fine step between two fine points reads 0. A band one coarse step wide must read one step, and of two bands of 100 and 300 mV on two bits, in both orders, the wider must be read. The located intervals are checked for a new channel turning on before the old one turns off and after it, and the fine pass for a stand-in whose literal turns on 10 mV before or after the other. Two stand-ins whose true literal of a2 rises at 1.62 V and falls lower while the complement falls between them must read a band of 230 mV and of 10 mV falling and none rising, which the fine pass sees only by walking down from the upper rail. A missing netlist, a deck that ngspice rejects, an ngspice that exits with an error or writes nothing, a point without a solution, garbled, short or non-finite data in either pass, address levels other than those set, two channels at a rail address and a channel that does not conduct when addressed each fail the run.
+
+On the extraction at ff -40 C the test compares the bench with a plain dc sweep of a2 from 0 to 3 V in 10 mV steps from its own source, a0 and a1 low and en high, in its own deck with the capacitors and the default solver, in Spectre mode, and with the same criterion. The two bands of a2 with a0 and a1 low must agree with the dense sweep within 15 mV. In the run of the test on commit c766003 both read no band.
 
 Time per run and sign-off figures
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
