@@ -67,9 +67,10 @@ let count = passes * steps
 let start = 20n
 let period = 45n
 let edge = 0.1n
+let step_edge = edge
 if ramps ne 0
-  let edge = 1u
-  let period = edge + 45n
+  let step_edge = 1u
+  let period = step_edge + 45n
 end
 let lead = 12n
 let ramp = 0.5n
@@ -94,7 +95,7 @@ while k lt count
   let k = k + 1
 end
 
-* address bits: edges of 0.1 ns at the start of each step
+* address bits: edges of 0.1 ns, or ramps of 1 us, at the start of each step
 foreach bit 0 1 2
   let wave = vector(4 * count + 2)
   let scale = 2 ^ $bit
@@ -104,7 +105,7 @@ foreach bit 0 1 2
     let at = start + k * period
     let wave[4 * k + 2] = at
     let wave[4 * k + 3] = vdd * (floor(old_channel[k] / scale) - 2 * floor(old_channel[k] / scale / 2))
-    let wave[4 * k + 4] = at + edge
+    let wave[4 * k + 4] = at + step_edge
     let wave[4 * k + 5] = vdd * (floor(new_channel[k] / scale) - 2 * floor(new_channel[k] / scale / 2))
     let k = k + 1
   end
@@ -414,108 +415,104 @@ else
   echo "$&voids of $&count steps gave no break, so bbm_ns is not printed"
 end
 
-* enable times, which the ramps leave out
-if ramps eq 0
-  * enable times of channels 0 and 7, at the two ends of the array, into 300 Ohm and 35 pF to ground with the input
-  * at 2.0 V: from en crossing VDD/2 to out crossing 90 % of its settled level, rising after en rises and falling
-  * after en falls
-  compose ends values 0 7
-  let segment = 120n
-  let rise_at = 10n
-  let fall_at = 80n
-  let hold = 0.2n
-  let source_v = 2.0
-  let mark = 0.9
-  alter rload 300
-  alter cload 35p
-  alter vmid dc = 0
-  let flat = vector(4)
-  let flat[1] = source_v
-  let flat[2] = 1n
-  let flat[3] = source_v
-  foreach channel 0 1 2 3 4 5 6 7
-    alter @vi{$channel}[pwl] = flat
-  end
-  let enable = vector(8 * 2)
+* enable times of channels 0 and 7, at the two ends of the array, into 300 Ohm and 35 pF to ground with the input
+* at 2.0 V: from en crossing VDD/2 to out crossing 90 % of its settled level, rising after en rises and falling
+* after en falls
+compose ends values 0 7
+let segment = 120n
+let rise_at = 10n
+let fall_at = 80n
+let hold = 0.2n
+let source_v = 2.0
+let mark = 0.9
+alter rload 300
+alter cload 35p
+alter vmid dc = 0
+let flat = vector(4)
+let flat[1] = source_v
+let flat[2] = 1n
+let flat[3] = source_v
+foreach channel 0 1 2 3 4 5 6 7
+  alter @vi{$channel}[pwl] = flat
+end
+let enable = vector(8 * 2)
+let k = 0
+while k lt 2
+  let enable[8 * k] = k * segment + rise_at
+  let enable[8 * k + 1] = 0
+  let enable[8 * k + 2] = k * segment + rise_at + edge
+  let enable[8 * k + 3] = vdd
+  let enable[8 * k + 4] = k * segment + fall_at
+  let enable[8 * k + 5] = vdd
+  let enable[8 * k + 6] = k * segment + fall_at + edge
+  let enable[8 * k + 7] = 0
+  let k = k + 1
+end
+alter @ven[pwl] = enable
+foreach bit 0 1 2
+  let wave = vector(4 * 2)
+  let scale = 2 ^ $bit
   let k = 0
   while k lt 2
-    let enable[8 * k] = k * segment + rise_at
-    let enable[8 * k + 1] = 0
-    let enable[8 * k + 2] = k * segment + rise_at + edge
-    let enable[8 * k + 3] = vdd
-    let enable[8 * k + 4] = k * segment + fall_at
-    let enable[8 * k + 5] = vdd
-    let enable[8 * k + 6] = k * segment + fall_at + edge
-    let enable[8 * k + 7] = 0
+    let wave[4 * k] = k * segment + rise_at / 2
+    let wave[4 * k + 1] = vdd * (floor(ends[1 - k] / scale) - 2 * floor(ends[1 - k] / scale / 2))
+    let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
+    let wave[4 * k + 3] = vdd * (floor(ends[k] / scale) - 2 * floor(ends[k] / scale / 2))
     let k = k + 1
   end
-  alter @ven[pwl] = enable
-  foreach bit 0 1 2
-    let wave = vector(4 * 2)
-    let scale = 2 ^ $bit
-    let k = 0
-    while k lt 2
-      let wave[4 * k] = k * segment + rise_at / 2
-      let wave[4 * k + 1] = vdd * (floor(ends[1 - k] / scale) - 2 * floor(ends[1 - k] / scale / 2))
-      let wave[4 * k + 2] = k * segment + rise_at / 2 + edge
-      let wave[4 * k + 3] = vdd * (floor(ends[k] / scale) - 2 * floor(ends[k] / scale / 2))
-      let k = k + 1
-    end
-    alter @va{$bit}[pwl] = wave
-  end
-  let enable_stop = 2 * segment
-  set walks = $curplot
-  * steps of at most 1 ns, since with 5 ns gear read t_on 0.8 % short of a fine-step run at ff -40 C
-  tran 0.1n $&enable_stop 0 1n
-  foreach name segment rise_at fall_at hold mark new_span settle_limit ends
-    let $name = {$walks}.$name
-  end
-
-  let t_on_ns = 0
-  let t_off_ns = 0
-  let unread = 0
-  let k = 0
-  while k lt 2
-    let begin = k * segment
-    let on_at = begin + fall_at - hold
-    let on_earlier_at = on_at - new_span
-    let out_on = 0
-    let out_earlier = 0
-    let en_up = -1
-    let en_down = -1
-    let out_up = -1
-    let out_down = -1
-    meas tran out_on find v(out) at=$&on_at > /dev/null
-    meas tran out_earlier find v(out) at=$&on_earlier_at > /dev/null
-    let out_mark = mark * out_on
-    let half = vdd / 2
-    meas tran en_up when v(en)=$&half rise=1 td=$&begin > /dev/null
-    meas tran en_down when v(en)=$&half fall=1 td=$&begin > /dev/null
-    meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin > /dev/null
-    meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at > /dev/null
-    let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
-    let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
-    if settled & read
-      let on_ns = (out_up - en_up) / 1n
-      let off_ns = (out_down - en_down) / 1n
-      let channel = ends[k]
-      echo "channel $&channel: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
-      let t_on_ns = max(t_on_ns, on_ns)
-      let t_off_ns = max(t_off_ns, off_ns)
-    else
-      let channel = ends[k]
-      echo "channel $&channel: out does not settle or does not cross 90 % of its level"
-      let unread = unread + 1
-    end
-    let k = k + 1
-  end
-  if unread eq 0
-    print t_on_ns t_off_ns
-  else
-    echo "$&unread of 2 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
-  end
+  alter @va{$bit}[pwl] = wave
+end
+let enable_stop = 2 * segment
+set walks = $curplot
+* steps of at most 1 ns, since with 5 ns gear read t_on 0.8 % short of a fine-step run at ff -40 C
+tran 0.1n $&enable_stop 0 1n
+foreach name segment rise_at fall_at hold mark new_span settle_limit ends
+  let $name = {$walks}.$name
 end
 
+let t_on_ns = 0
+let t_off_ns = 0
+let unread = 0
+let k = 0
+while k lt 2
+  let begin = k * segment
+  let on_at = begin + fall_at - hold
+  let on_earlier_at = on_at - new_span
+  let out_on = 0
+  let out_earlier = 0
+  let en_up = -1
+  let en_down = -1
+  let out_up = -1
+  let out_down = -1
+  meas tran out_on find v(out) at=$&on_at > /dev/null
+  meas tran out_earlier find v(out) at=$&on_earlier_at > /dev/null
+  let out_mark = mark * out_on
+  let half = vdd / 2
+  meas tran en_up when v(en)=$&half rise=1 td=$&begin > /dev/null
+  meas tran en_down when v(en)=$&half fall=1 td=$&begin > /dev/null
+  meas tran out_up when v(out)=$&out_mark rise=1 td=$&begin > /dev/null
+  meas tran out_down when v(out)=$&out_mark fall=1 td=$&on_at > /dev/null
+  let settled = out_on gt 0 & abs(out_earlier - out_on) le settle_limit * out_on
+  let read = en_up gt begin & out_up gt en_up & out_up lt on_earlier_at & en_down gt begin & out_down gt en_down & out_down lt begin + segment
+  if settled & read
+    let on_ns = (out_up - en_up) / 1n
+    let off_ns = (out_down - en_down) / 1n
+    let channel = ends[k]
+    echo "channel $&channel: out settles at $&out_on V; on $&on_ns ns, off $&off_ns ns"
+    let t_on_ns = max(t_on_ns, on_ns)
+    let t_off_ns = max(t_off_ns, off_ns)
+  else
+    let channel = ends[k]
+    echo "channel $&channel: out does not settle or does not cross 90 % of its level"
+    let unread = unread + 1
+  end
+  let k = k + 1
+end
+if unread eq 0
+  print t_on_ns t_off_ns
+else
+  echo "$&unread of 2 channels gave no enable time, so t_on_ns and t_off_ns are not printed"
+end
 .endc
 
 .end

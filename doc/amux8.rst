@@ -693,7 +693,7 @@ The switching bench steps the address along the closed walk 0 1 6 1 2 5 2 3 4 5 
 
 In CI the walk runs once with the old input at 0 V and the new at VDD, each input moving 12 ns before its step. With ``full=1``, which ``make switching-full`` sets, four more passes follow, with the old and new inputs at VDD and VDD, 0 V and 0 V, VDD and 0 V, and 2.0 V and 1.0 V. The CI bench leaves out those four level pairs on the argument below, and ``make switching-full`` checks it. A step's break is the new channel's turn-on less the old channel's turn-off. The old channel is off before the new one conducts, so its turn-off does not depend on the new input's level, and the new channel's turn-on does not depend on the old input's. On\ *k* drives gb\ *k* through one ``inv33`` and g\ *k* follows through a second, so the pfet gate moves first on both edges. A new input at VDD conducts through the pfet alone, which turns on once gb has fallen by about a threshold, before g starts to rise, so a new input at VDD turns on first. An old input at VDD conducts until gb has risen to within a threshold of VDD. An old input at 0 V conducts until g has fallen below a threshold, and g starts to fall only once gb passes the second inverter's switching point and then takes its own edge into the gate of the 4 x 30/1 um nfet, 368 fF in the review's run (Design review, case E2). So an old input at 0 V turns off last, and the pair of 0 V and VDD holds the least break of every step. Before the switches were drawn in wider fingers the nfet gate carried 14/0.5 um, g fell quickly after gb, and the pair at VDD and VDD held the least, which is why the CI pass changed with the sizes. At 2.0 V and 1.0 V the new channel needs g near 2 V to conduct, so that pair lies further from the least. The argument rests on the order of the two gate drivers, so ``make switching-full`` must be run again whenever the address path, the gate drivers or the switch change.
 
-With ``ramps=1`` the deck takes, in place of the walk, the six steps from channel 0 up one bit and back down, on a0, a1 and a2 in turn, each bit ramping between the rails over 1 us, with the old input at 0 V and the new at VDD. Each step takes 1045 ns, its break is read by the same rule in a window that ends 12.2 ns before the step's end, and the enable times are left out. The row break_before_make_ramps holds the least of the six to the same 1 ns as the row break_before_make. ``signoff sim signoff/amux8.toml switching --at ramps=1`` on commit c42b47a read 4.837 ns at ff -40 C, on the step from channel 4 to 0 where a2 falls, and 4.84 to 11.52 ns over the corners. At ff -40 C the triggers switched about 545 ns into a rising ramp and 625 ns into a falling one. Run alone on one core on the same extraction, a ramp run took 33.9 s of CPU at ff -40 C and 30.0 s at ss 125 C, against an allowance of 60 s. On the extraction of commit 51af56c, before the triggers, the same deck at ff -40 C read overlaps of 7.7 to 45.0 ns on all six steps.
+With ``ramps=1`` the deck takes, in place of the walk, the six steps from channel 0 up one bit and back down, on a0, a1 and a2 in turn, each bit ramping between the rails over 1 us, with the old input at 0 V and the new at VDD. Each step takes 1045 ns, and its break is read by the same rule in a window that ends 12.2 ns before the step's end. The enable times follow as in the walk. The row break_before_make_ramps holds the least of the six to the same 1 ns as the row break_before_make. ``signoff sim signoff/amux8.toml switching --at ramps=1`` on commit c42b47a read 4.837 ns at ff -40 C, on the step from channel 4 to 0 where a2 falls, and 4.84 to 11.52 ns over the corners. At ff -40 C the triggers switched about 545 ns into a rising ramp and 625 ns into a falling one. Run alone on one core on the same extraction, a ramp run took 33.9 s of CPU at ff -40 C and 30.0 s at ss 125 C, against an allowance of 60 s. On the extraction of commit 51af56c, before the triggers, the same deck at ff -40 C read overlaps of 7.7 to 45.0 ns on all six steps.
 
 ``make switching-full`` on commit 672cea9 ran the bench as CI runs it and with ``full=1`` at all 15 corners, in 11 min 32 s on 6 cores. The two least breaks were equal at 14 corners. At ff 125 C the pass with both inputs at VDD read 10.439 ns, 0.051 ns below the CI pass, which is within the 0.1 ns that the plan allows. The least of the four passes left out was the pass at VDD and VDD at every corner, 0.07 to 0.45 ns above the CI figure except at ff 125 C. In an earlier run on commit f2494fb, whose CI pass had both inputs at VDD, that pass read 0.10 to 0.44 ns above the least of every step and level at 11 corners, so the CI pass was changed to the old input at 0 V and the new at VDD. The table gives the least break before the change (the CI bench of commit 925c8b1) and after it, the least of every step and level, the least of the passes left out, and the enable times of the CI bench. At ff -40 C the old channel is off 3.96 ns and the new one on 10.17 ns after the step, against 2.52 and 9.36 ns before, so the heavier nfet gate delays the turn-off by 1.4 ns and the break shrinks by 0.6 ns.
 
