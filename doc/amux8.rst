@@ -551,6 +551,21 @@ Benches
      - bbm_ns, the least break, with its step, levels and crossings; t_on_ns and t_off_ns, the greater of channels 0 and 7
      - break_before_make
      - 33.1 to 49.9 s (36.9 to 51.1 s before)
+   * - switching, ``ramps=1``
+     - as switching, with 1 us ramps of each address bit up from channel 0 and back in place of the walk, one 1045 ns period a step
+     - bbm_ns over the six ramp steps
+     - break_before_make_ramps
+     - 30.0 and 33.9 s alone at ss 125 C and ff -40 C
+   * - band
+     - en high, every input at 0 V through its own ammeter, out held 0.1 V above; each address bit swept in DC up and down with the others at every combination of the rails, in a coarse pass of 50 mV and a fine pass of 5 mV across each change, Spectre mode
+     - band_mv, the widest band of a bit's level in which two channels conduct
+     - address_band
+     - 39 to 87 s with eight runs side by side, 61.1 s alone at ff -40 C
+   * - schmitt
+     - the cell ``schmitt33`` alone, its input ramped over 20 us up and down into 100 fF, at 2.7, 3.0 and 3.6 V
+     - rise_share, fall_share, hysteresis_share
+     - schmitt_rising, schmitt_falling, schmitt_hysteresis
+     - 1.7 s alone at ss -40 C and 2.7 V
 
 On-resistance
 ^^^^^^^^^^^^^
