@@ -157,7 +157,7 @@ The drawn block was given, as its schematic netlist with the requirements and th
      - The same cause at DC. An address bit held inside a band of 64 to 241 mV over the 15 corners at 3.0 V keeps two channels on, widest on a2. At ff -40 C the new channel turns on when a2 passes the nand3's switching point (1.23 V) and the old one turns off only when a2 passes the inverter's (1.40 V). The band is 285 mV at ff -40 C and 3.6 V.
      - high
      - The fix of A1. Taking both polarities from one inverter narrowed the band to 4 to 17 mV, and the Schmitt copy showed none at the six conditions run.
-     - ``tests/test_address_edges.py`` on the schematic (no level of a2 at ff -40 C, swept up and down in 5 mV steps, commit 27c57b0); the row address_band on the extracted block at 15 corners (BAND_FIGURES)
+     - ``tests/test_address_edges.py`` on the schematic (no level of a2 at ff -40 C, swept up and down in 5 mV steps, commit 27c57b0); the row address_band on the extracted block at 15 corners (no band at any corner in 5 mV steps, ``signoff sim`` on commit 6ac8577; 5 to 20 mV with the fault no_schmitt)
    * - A3
      - The planned checks cannot see A1 or A2. The switching bench as written steps the address with sharp edges and read 4.52 ns at ff -40 C, and a static decode at the rails reads no error.
      - medium
