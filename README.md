@@ -54,9 +54,9 @@ This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml
 
 The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. It runs the tests in parallel with pytest-xdist, one worker for each core that the process may use (`make test TEST_WORKERS=N` sets another count), each worker on its own share of the cores and every simulation in its own run folder. The modules whose module-scoped fixtures simulate stay on one worker each, so that those runs are not repeated. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching, decode and address-band benches on the extracted block at every corner, ron_mc under 40 mismatch draws, the switching bench also with 1 us address ramps, and the Schmitt-trigger bench on the trigger cell at every corner and at 2.7, 3.0 and 3.6 V, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, every channel's break-before-make delay bypassed, which the row break_before_make must catch, and a plain inverter in place of each address trigger, which the row address_band must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
 
-A whole run of `.ci/run` on a clean clone of commit c8f637d, with an empty HOME on this machine's 8 cores and nothing else running, took 1851 s of wall time and 167.8 CPU-minutes (user 159.1, system 8.6): install 5 s, size-check 59 s, schematic 0 s, layout 8 s, rings 0 s, fit-check 52 s, compare 27 s, test 156 s and signoff 1544 s. Of the sign-off, the spec rows took 987 s and the six faults 556 s, the longest of them no_break_delay, whose build and 15 switching runs share one core for 9 min 11 s. Its test stage failed on one stand-in of the injection bench, which commit 672cea9 mends, and its sign-off passed. The CI of commit bb4352a, before the switches were drawn in fewer, wider fingers, took 53 min 16 s and 283 CPU-minutes on another 8-core machine. The time of each bench's runs is given in the amux8 reference, section "Benches".
+A whole run of `.ci/run` on a clean clone of commit 21690bb, which added the Schmitt-trigger address inputs with their benches and the fault no_schmitt, with an empty HOME on this machine's 8 cores and nothing else running, passed with SIGNOFF PASS in 3621 s of wall time and 372.0 CPU-minutes (user 360.7, system 11.4): install 8 s, size-check 108 s, schematic 0 s, layout 9 s, rings 1 s, fit-check 60 s, compare 37 s, test 185 s and signoff 3213 s, of which the spec rows took 2341 s and the seven faults 872 s. The machine ran slower that day than in the earlier runs: the size check, whose work did not change, took 108 s against 59 to 70 s. The run of commit c8f637d, before the triggers and the new reading of the switching bench, took 1851 s and 167.8 CPU-minutes (user 159.1, system 8.6), with size-check 59 s, test 156 s and signoff 1544 s, of which the spec rows took 987 s and the six faults 556 s, the longest of them no_break_delay, whose build and 15 switching runs share one core for 9 min 11 s. The CI of commit bb4352a, before the switches were drawn in fewer, wider fingers, took 53 min 16 s and 283 CPU-minutes on another 8-core machine. The time of each bench's runs is given in the amux8 reference, section "Benches".
 
-The whole run must stay well below 240 CPU-minutes, so that a 2-core machine ends it inside the 120 minutes after which a run does not land, and the aim is 120 CPU-minutes, which ends within 60 minutes on 2 cores. At 167.8 CPU-minutes a 2-core machine needs about 85 minutes, so the locked rows cannot be held within 60 minutes there. What stands between the run and the aim is the 600 runs of ron_mc, 40 mismatch samples at each of 15 corners, which took 5304 s of the spec rows' 7683 s of run time in the CI of c8f637d (8.8 s a run at the median), against 944 s for injection, 610 s for switching, 380 s for ron, 332 s for decode and 113 s for noise, isolation and leakage together. ron_mc alone thus takes 88 of the 120 CPU-minutes, and each of its runs pays for loading the 394 device instances of the extraction and for two operating points of each channel.
+The whole run must stay well below 240 CPU-minutes, so that a 2-core machine ends it inside the 120 minutes after which a run does not land, and the aim is 120 CPU-minutes, which ends within 60 minutes on 2 cores. The run of commit 21690bb, at 372.0 CPU-minutes and 60.4 minutes on 8 cores on the slower day, misses both, and a 2-core machine would not land it. At 167.8 CPU-minutes a 2-core machine needs about 85 minutes, so the locked rows cannot be held within 60 minutes there. What stands between the run and the aim is the 600 runs of ron_mc, 40 mismatch samples at each of 15 corners, which took 5304 s of the spec rows' 7683 s of run time in the CI of c8f637d (8.8 s a run at the median), against 944 s for injection, 610 s for switching, 380 s for ron, 332 s for decode and 113 s for noise, isolation and leakage together. ron_mc alone thus takes 88 of the 120 CPU-minutes, and each of its runs pays for loading the 394 device instances of the extraction and for two operating points of each channel.
 
     make cost
 
