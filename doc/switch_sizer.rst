@@ -347,6 +347,58 @@ Chosen gate
 
 The injected charge binds, 0.003 pC inside the 0.35 pC that its margin allows, and the yield row is next, 14 Ohm inside its margin. At L = 1 um the nfet leaks less per um than at 0.5 um, so the rows allow a wide nfet, which lowers the peak at every supply and lets the pfet take fewer, wider fingers. Halving the nfet width (4 x 15/1 um) gives 1666 Ohm at ss -40 C and 2.7 V on ron_lowvdd and 1722 Ohm on the yield row, so both nfet faults fail at that corner. The sizer records these figures in ``sizes.toml`` and never chooses by them. ``build/size/pareto.png`` plots the peak at 2.7 V against leakage and against gate area over the whole grid.
 
+The kit's thermal noise
+-----------------------
+
+Both 5 V devices select BSIM4's holistic thermal noise model (``tnoimod = 1``), described in the BSIM4.5.0 MOSFET Model User's Manual, chapter "Noise Modeling", section "Channel Thermal Noise". The model splits the channel noise into a drain current source and a part that is moved to the source side, with the partition factor
+
+.. math::
+
+   \theta = \mathrm{RNOIB} \left(1 + \mathrm{TNOIB}\, L_{eff} \left(\frac{V_{gsteff}}{E_{sat} L}\right)^2\right),
+   \qquad E_{sat} L = \frac{2\, v_{sat} L_{eff}}{\mu_{eff}}
+
+At Vds = 0 the device carries no current, so g_m and g_mbs are zero. ngspice's BSIM4v5 noise routine then gives the drain source a density of 4 k T (1 - θ²) / R_ch, where R_ch is the channel's resistance including the card's ``rdsw``, and gives the source resistance R_s a noise conductance of 1 / (R_s + θ² R_ch) in place of 1 / R_s. With the drain resistance R_d, the open-circuit density of one finger is
+
+.. math::
+
+   e^2 = 4 k T \left( (1 - \theta^2) R_{ch} + R_d + \frac{R_s^2}{R_s + \theta^2 R_{ch}} \right)
+
+against 4 k T (R_ch + R_s + R_d) from Re(Z_out). Since R_s and R_d are about 2 Ohm for a 30 um nfet finger and 12 Ohm for a 17 um pfet finger (``rsh`` times ``nrs`` of the kit's subcircuit), the ratio .noise / 4 k T Re(Z_out) is close to 1 - θ². The density turns negative where θ passes 1 in the device that conducts most, and ngspice then prints NaN, the square root of the negative sum.
+
+.. list-table:: noise parameters of the kit's cards (every bin)
+   :header-rows: 1
+
+   * - device
+     - RNOIB
+     - TNOIB (1/m)
+     - 1 - RNOIB² at low overdrive
+   * - nfet
+     - 0.38
+     - 7.2e6
+     - 0.856
+   * - pfet
+     - 0.37
+     - 3.5
+     - 0.863
+
+TNOIB of the pfet is six orders below the nfet's, so the pfet's θ stays at RNOIB and its .noise reads a steady 14 % low. The nfet's θ grows with the square of its overdrive. For the 30/1 um finger (Leff = 0.85 um, TNOIB Leff = 6.1) it reaches 1 at Vgsteff / EsatL = 0.52, which at tt 27 C is a gate drive of about 2.9 V. A single nfet finger of 30/1 um at tt 27 C, input at 0 V, gave θ = 0.386 at Vgs = 1.0 V, 0.482 at 1.6 V, 0.677 at 2.2 V and 0.940 at 2.8 V, solved from the ``.id`` and ``.rs`` terms that ngspice lists for the device.
+
+The tool predicts this density beside its physical one (``switch_sizer.kitnoise``). It never sizes by it. Because the drain current of the finger at Vds = 0 is :math:`\mu_{eff} C_{oxeff} W_{eff} V_{gsteff} V_{DS} / L_{eff}`, the ratio in θ is
+
+.. math::
+
+   \frac{V_{gsteff}}{E_{sat} L} = \frac{g_{che}}{2\, v_{sat}(T)\, C_{oxeff} W_{eff}}
+
+where g_che is the finger's fitted conductance with R_s, R_d and the card's R_ds(V) = ``rds0`` / (1 + ``prwg`` V_ov) taken out. The card values (RNOIB, TNOIB, ``vsat`` and ``at`` with their length terms, ``rdsw``, ``prwg``, ``wr``, ``lint``, ``wint``, ``toxe``, ``tnom``) are read from the bin that holds the finger in the kit's ``models_fet.spice``, with the corner's ``sw_polycd`` and ``sw_activecd``. v_sat(T) = ``vsat`` - ``at`` (T / Tnom - 1), and C_oxeff is the oxide capacitance with BSIM4's charge centroid at the fitted overdrive. The fingers of both devices add as Thevenin sources through their share of the gate's conductance, S = Σ e_k² (g_k / G)².
+
+Given the channel resistance that ngspice solves, the formula gives θ within 0.1 % of the ngspice figure at the four gate drives above and at tt -40 C and ss -40 C. ``tests/test_kitnoise.py`` checks it at 2.2 V against a second simulation within 0.5 %. With the fitted conductance in place of ngspice's, ``make compare`` (commit given in ``doc/comparison.md``) finds the kit's density within 10 % of .noise at 68 of the 90 points, negative at the 7 points where .noise prints NaN, and outside 10 % at 15 points, which are listed in ``tests/cases/compare/kit_noise_misses.csv`` and in ``signoff/pending``. The misses come from the fit, not from the formula:
+
+* near θ = 1 the density amplifies the fit's error about fivefold. At tt -40 C and VDD/4 the fit reads the nfet finger 4.4 % high in resistance (170.1 against 162.9 Ohm), which lowers θ from 0.797 to 0.756 and raises the density by 18 %;
+* within 0.5 V of threshold the fit reads the nfet up to 18 % high in resistance (ss -40 C at VDD/2, 1228 against 1038 Ohm), which moves the nfet's share of the gate's noise;
+* at the input 0 of tt, ss and fs at 27 C the nfet's θ is close to 1 and the density nearly cancels. ngspice gives 6.9e-21 V²/Hz at ss 27 C against 6.1e-19 from 4 k T R_on, where no relative tolerance holds.
+
+A designer should read .noise of this kit at Vds = 0 as the holistic model's partition of the channel noise, not as the switch's thermal noise. 4 k T Re(Z_out) is the switch's noise, and the tool's physical density 4 k T R_on matches it within 3.0 %.
+
 Comparison with ngspice
 -----------------------
 
@@ -366,7 +418,10 @@ Comparison with ngspice
      - 4 k T Re(Z_out) from an AC analysis at 100 kHz with a current into the open output, exact at equilibrium
      - 10 %
    * - noise, .noise
-     - ngspice .noise at 100 kHz, output open; misses are listed, see below
+     - ngspice .noise at 100 kHz, output open, against 4 k T R_on; misses are listed, see below
+     - 10 %
+   * - noise, kit density
+     - the same .noise against the kit's holistic density of the section above; a negative density where .noise prints NaN agrees, misses are listed
      - 10 %
    * - off capacitance
      - AC at 1 MHz of each device off at zero junction bias, the nfet at 0 V and the pfet at VDD
@@ -386,6 +441,6 @@ Comparison with ngspice
 
 Every tolerance fails a factor of 2. The 40-sample spread has a standard error of about 11 %. In a run of ``make compare`` on the start sizes (nfet 2 x 6/0.5 um, pfet 20 x 14/0.5 um), before the sizer rewrote ``sizes.toml``, the off capacitance read 16 % to 20 % above the model at tt, ff and fs 125 C, where the off pfet adds capacitance that the on-state overlap of the fit does not hold. The gate of 1 x 14/0.5 um and 47 x 5/0.5 um read within 7.2 %, and the gate of 4 x 30/1 um and 25 x 17/0.5 um reads within 14.6 % in the run of ``make compare`` on commit 589fae1.
 
-``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 15 % to 99 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (8 of them NaN) in the run of ``switch-sizer compare --record`` on commit 589fae1. Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
+``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against two lists, ``tests/cases/compare/noise_misses.csv`` for 4 k T R_on and ``tests/cases/compare/kit_noise_misses.csv`` for the kit's density, both written by ``switch-sizer compare --record`` from one run. A miss that is not listed fails, and so does a listed point that agrees. All 90 points miss 4 k T R_on (8 of them NaN), because .noise reads 1 - θ² of the channel noise, as the section above explains. Each listed point stands in ``signoff/pending``, and ``--record`` prints those rows. ``doc/comparison.md`` gives both of the tool's densities beside .noise and 4 k T Re(Z_out) at every point.
 
 The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change ``switch_sizer/noise.py`` in a copy, and ``signoff`` runs ``make compare`` on that copy, which must print "noise_zout points miss 4kT Re(Zout)". ``tests/test_compare.py`` applies the gamma = 2/3 patch to a copy of the package and shows that all six points of ff 27 C miss Re(Z_out).

@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import bbm, compare, fit, noise, sizes, sizing, spice, switch
+from . import bbm, compare, fit, kitnoise, noise, sizes, sizing, spice, switch
 from .sizes import DEVICES
 
 LIMITS = "signoff/amux8.limits.toml"
@@ -88,7 +88,9 @@ def main(argv=None):
     command.add_argument("--out", default="build/compare", help="folder of compare.csv and the run folders")
     command.add_argument("--doc", help="write the comparison report here")
     command.add_argument("--misses", default=compare.MISSES, help=f"list of .noise misses (default {compare.MISSES})")
-    command.add_argument("--record", action="store_true", help="write the .noise misses of this run to the list")
+    command.add_argument("--kit-misses", default=compare.KIT_MISSES,
+                         help=f"list of .noise misses of the kit's density (default {compare.KIT_MISSES})")
+    command.add_argument("--record", action="store_true", help="write the .noise misses of this run to the lists")
     command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
     command.set_defaults(run=compare_command)
 
@@ -111,7 +113,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     except (fit.FitError, spice.SpiceError, sizing.SizingError, switch.SwitchError, noise.NoiseError,
-            compare.CompareError, sizes.SizesError, bbm.BbmError) as error:
+            compare.CompareError, sizes.SizesError, bbm.BbmError, kitnoise.KitNoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
