@@ -620,7 +620,7 @@ Every current of the ron deck agrees between the two modes to 0.0001 %, and Spec
 Noise, isolation and leakage
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The noise bench drives 1 A of AC current into the open output and reads Re Z_out at 100 kHz, with the temperature taken from a B-source of ``temper``, since the control section cannot read ``.temp``. It prints nothing when Re Z_out is not positive, so a deck that lost its drive fails. At tt 27 C ``tests/test_noise_bench.py`` compares spot_nv with sqrt(4 k T R), R being channel 0's on-resistance at VDD/2 from an operating point of the same netlist, within 5 %. They read 1.7752 and 1.7760 nV per root hertz, with R = 190.3 Ohm.
+The noise bench drives 1 A of AC current into the open output and reads Re Z_out at 100 kHz, with the temperature taken from a B-source of ``temper``, since the control section cannot read ``.temp``. It prints nothing when Re Z_out is not positive, so a deck that lost its drive fails. At tt 27 C ``tests/test_noise_bench.py`` compares spot_nv with sqrt(4 k T R), R being channel 0's on-resistance at VDD/2 from an operating point of the same netlist, within 5 %. They read 1.7752 and 1.7760 nV per root hertz, with R = 190.3 Ohm. The bench takes 4 k T Re Z_out and not ngspice .noise, because the kit's holistic noise model reads a switch at Vds = 0 low, and NaN with the nfet fully on, so .noise of this kit must not be read as the block's noise (Switch sizer reference, section "The kit's thermal noise").
 
 The isolation bench turns every channel off with en low and holds every input at VDD/2, with the output loaded by 1 kOhm to VDD/2. Each input in turn carries 1 V of AC in its own ac analysis at 10 MHz, all in one ngspice run, and off_db is the least isolation over the eight channels. Each ac analysis solves its own operating point, which ``.option klu`` makes about twice as cheap for the same figures to six digits, with the sources written after the block's instance. The deck prints nothing unless all eight channels read an output, so a deck that lost its drive fails. At tt 27 C ``tests/test_isolation_bench.py`` compares off_db with the capacitive divider that the worst input's coupling to out forms with the 1 kOhm load, both read from the extracted netlist by ``switch_sizer.extracted``, within 1 dB. They read 52.087 and 52.066 dB, with 39.70 fF from in1 to out and 493 fF on out in all. Channels 1 to 6 read within 0.001 dB of each other, so the coupling is that of the layout. ``signoff sim signoff/amux8.toml isolation`` on commit e98179b with the bench added read 52.086 dB at fs 125 C, the least, to 52.089 dB at sf -40 C, and each run, repeated alone with ``/usr/bin/time``, took 3.8 to 5.2 s of CPU against an allowance of 15 s.
 
