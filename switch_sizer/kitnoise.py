@@ -21,9 +21,7 @@ EPSILON_ZERO = 8.85418e-12
 CENTROID_M = 1.9e-9
 MODELS = "continuous/models_fet.spice"
 # card values the density needs; each may be binned in L and W
-CARD_NAMES = ("rnoib", "tnoib", "vsat", "at", "rdsw", "rdswmin", "prwg", "prt", "wr", "lint", "wint", "toxe", "toxp",
-              "epsrox", "tnom", "tnoimod", "rdsmod", "binunit", "lmin", "lmax", "wmin", "wmax")
-BINNED = ("rnoib", "tnoib", "vsat", "at", "rdsw", "prwg", "prt", "wr")
+BINNED = ("rnoib", "tnoib", "vsat", "at", "rdsw", "prwg", "prt", "wr", "delta")
 CORNER_NAMES = ("sw_polycd", "sw_activecd")
 
 
@@ -137,6 +135,7 @@ class Finger:
     rds0: float
     rdswmin: float
     prwg: float
+    delta: float
     tnom_k: float
     toxp: float
     coxp: float
@@ -189,13 +188,13 @@ def finger(kind, w_um, l_um, process, cards=None, corner=None):
     return Finger(
         rnoib=values["rnoib"], tnoib=values["tnoib"], vsat=values["vsat"], at=values["at"],
         rds0=(values["rdsw"] + values["prt"]) / (weff * 1e6) ** values["wr"],
-        rdswmin=_number(card, "rdswmin", names) if "rdswmin" in card else 0.0, prwg=values["prwg"],
+        rdswmin=_number(card, "rdswmin", names) if "rdswmin" in card else 0.0, prwg=values["prwg"], delta=values["delta"],
         tnom_k=kelvin(_number(card, "tnom", names) if "tnom" in card else 27.0),
         toxp=toxp, coxp=epsrox * EPSILON_ZERO / toxp, leff=leff, weff=weff, rs=sheet * squares[0], rd=sheet * squares[1])
 
 
-def theta(card, r_channel, overdrive, depletion, temp_c):
-    """RNOIB (1 + TNOIB Leff (Vgsteff / EsatL)^2), with Vgsteff / EsatL = g_che / (2 vsat(T) Coxeff Weff)"""
+def saturation_ratio(card, r_current, overdrive, depletion, temp_c):
+    """Vgsteff / EsatL = g_che / (2 vsat(T) Coxeff Weff), with g_che the channel's conductance less the card's Rds"""
     temp = kelvin(temp_c)
     vsat = card.vsat - card.at * (temp / card.tnom_k - 1)
     if vsat <= 0:
@@ -203,9 +202,26 @@ def theta(card, r_channel, overdrive, depletion, temp_c):
     rds = card.rdswmin + card.rds0 / (1 + card.prwg * overdrive)
     centroid = CENTROID_M / (1 + ((overdrive + 4 * depletion) / (2e8 * card.toxp)) ** 0.7)
     coxeff = EPSSI * card.coxp / (EPSSI + card.coxp * centroid)
-    intrinsic = np.maximum(r_channel - rds, 1e-3)
-    ratio = 1 / intrinsic / (2 * vsat * coxeff * card.weff)
+    intrinsic = np.maximum(r_current - rds, 1e-3)
+    return 1 / intrinsic / (2 * vsat * coxeff * card.weff)
+
+
+def theta(card, r_current, overdrive, depletion, temp_c):
+    """RNOIB (1 + TNOIB Leff (Vgsteff / EsatL)^2); r_current is Vds / Ids of the channel at Vds = 0"""
+    ratio = saturation_ratio(card, r_current, overdrive, depletion, temp_c)
     return card.rnoib * (1 + card.tnoib * card.leff * ratio ** 2)
+
+
+def saturation_voltage(ratio, overdrive, body, temp_c):
+    """BSIM4's Vdsat without Rds, EsatL Vgst2Vtm / (Abulk EsatL + Vgst2Vtm), with the fit's body factor as Abulk"""
+    vgst2vtm = overdrive + 2 * fit.thermal_voltage(temp_c)
+    esat_l = overdrive / np.maximum(ratio, 1e-12)
+    return esat_l * vgst2vtm / (body * esat_l + vgst2vtm)
+
+
+def smoothing(card, vdsat):
+    """dVdseff / dVds at Vds = 0, which is g_ds over Ids / Vds there"""
+    return vdsat / (vdsat + card.delta)
 
 
 @lru_cache(maxsize=None)
@@ -214,7 +230,7 @@ def card_of(kind, w_um, l_um, process):
 
 
 def _blended(rows, device, vdd, temp_c, level):
-    """overdrive and depletion term of the device at the level, blended between its fitted widths"""
+    """overdrive, depletion term and body factor of the device at the level, blended between its fitted widths"""
     vgs, vsb = switch._bias(device, vdd, level)
 
     def overdrive(row):
@@ -222,18 +238,25 @@ def _blended(rows, device, vdd, temp_c, level):
         return fit.overdrive(vgs, fit.threshold(params, vsb), row["n_slope"], temp_c)
 
     return (switch.blend(rows, device, overdrive),
-            switch.blend(rows, device, lambda row: row["gamma_body"] * math.sqrt(row["phi2f_v"])))
+            switch.blend(rows, device, lambda row: row["gamma_body"] * math.sqrt(row["phi2f_v"])),
+            switch.blend(rows, device, lambda row: 1 + row["gamma_body"] / (2 * np.sqrt(row["phi2f_v"] + vsb))))
 
 
-def finger_density(card, r_finger, overdrive, depletion, temp_c):
-    """open-circuit voltage density of one finger at Vds = 0, V^2/Hz, and its theta"""
+def finger_density(card, r_finger, overdrive, depletion, body, temp_c):
+    """open-circuit voltage density of one finger at Vds = 0, V^2/Hz, and its theta; r_finger is 1 / g_ds of the
+    finger with its source and drain resistance"""
     r_channel = r_finger - card.rs - card.rd
     if np.any(r_channel <= 0):
         raise KitNoiseError(f"the fitted finger resistance {np.min(r_finger):g} Ohm does not exceed its source and "
                             f"drain resistance {card.rs + card.rd:g} Ohm")
-    factor = theta(card, r_channel, overdrive, depletion, temp_c)
+    # the noise follows Vds / Ids, below 1 / g_ds where Vdseff bends
+    r_current = r_channel
+    for _ in range(4):
+        ratio = saturation_ratio(card, r_current, overdrive, depletion, temp_c)
+        r_current = smoothing(card, saturation_voltage(ratio, overdrive, body, temp_c)) * r_channel
+    factor = theta(card, r_current, overdrive, depletion, temp_c)
     four_kt = 4 * BOLTZMANN * kelvin(temp_c)
-    density = four_kt * ((1 - factor ** 2) * r_channel + card.rd + card.rs ** 2 / (card.rs + factor ** 2 * r_channel))
+    density = four_kt * ((1 - factor ** 2) * r_current + card.rd + card.rs ** 2 / (card.rs + factor ** 2 * r_current))
     return density, factor
 
 
@@ -243,8 +266,8 @@ def device_density(rows, device, vdd, temp_c, level, process):
     conductance = switch.conductance(rows, device, vdd, temp_c, level)
     per_finger = conductance / device.fingers
     card = card_of(device.kind, device.finger_um, device.l_um, process)
-    overdrive, depletion = _blended(rows, device, vdd, temp_c, level)
-    density, _ = finger_density(card, 1 / per_finger, overdrive, depletion, temp_c)
+    overdrive, depletion, body = _blended(rows, device, vdd, temp_c, level)
+    density, _ = finger_density(card, 1 / per_finger, overdrive, depletion, body, temp_c)
     return device.fingers * density * per_finger ** 2, conductance
 
 

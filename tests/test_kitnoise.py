@@ -50,7 +50,7 @@ def test_bin_and_its_binned_values_by_hand():
     assert card.rs == pytest.approx((100 / 30 + 400) * 0.14 / 30, rel=1e-12)
     assert card.tnom_k == pytest.approx(303.15)
     # the shorter bin has no binning terms
-    assert madeup(l_um=0.6).vsat == 8e4
+    assert (madeup(l_um=0.6).vsat, madeup(l_um=0.6).delta) == (8e4, 0.01)
 
 
 def test_size_outside_every_bin_fails():
@@ -108,19 +108,37 @@ def test_theta_by_hand():
     assert kitnoise.theta(card, r_channel, overdrive, depletion, 27) == pytest.approx(expected, rel=1e-9)
 
 
+def test_saturation_voltage_and_smoothing_by_hand():
+    card = madeup()
+    vgst2vtm = 1.2 + 2 * 0.025865
+    esat_l = 1.2 / 0.2
+    vdsat = esat_l * vgst2vtm / (1.3 * esat_l + vgst2vtm)
+    assert kitnoise.saturation_voltage(0.2, 1.2, 1.3, 27) == pytest.approx(vdsat, rel=1e-4)
+    assert card.delta == 0.02
+    assert kitnoise.smoothing(card, 0.18) == pytest.approx(0.18 / 0.2, rel=1e-12)
+
+
 def test_finger_density_by_hand():
     card = madeup()
-    density, factor = kitnoise.finger_density(card, 400.0 + card.rs + card.rd, 1.2, 0.3, 27)
-    expected = FOUR_KT_27 * ((1 - factor ** 2) * 400.0 + card.rd + card.rs ** 2 / (card.rs + factor ** 2 * 400.0))
-    assert density == pytest.approx(expected, rel=1e-12)
+    r_channel = 400.0
+    density, factor = kitnoise.finger_density(card, r_channel + card.rs + card.rd, 1.2, 0.3, 1.3, 27)
+    r_current = r_channel
+    for _ in range(4):
+        ratio = kitnoise.saturation_ratio(card, r_current, 1.2, 0.3, 27)
+        r_current = kitnoise.smoothing(card, kitnoise.saturation_voltage(ratio, 1.2, 1.3, 27)) * r_channel
+    assert factor == pytest.approx(kitnoise.theta(card, r_current, 1.2, 0.3, 27), rel=1e-6)
+    expected = FOUR_KT_27 * ((1 - factor ** 2) * r_current + card.rd
+                             + card.rs ** 2 / (card.rs + factor ** 2 * r_current))
+    assert density == pytest.approx(expected, rel=1e-6)
+    assert 0.9 * r_channel < r_current < r_channel
     # below the physical density, by about 1 - theta^2
-    assert density < FOUR_KT_27 * (400.0 + card.rs + card.rd) * (1 - factor ** 2 / 2)
+    assert density < FOUR_KT_27 * (r_channel + card.rs + card.rd) * (1 - factor ** 2 / 2)
 
 
 def test_finger_below_its_contact_resistance_fails():
     card = madeup()
     with pytest.raises(kitnoise.KitNoiseError, match="does not exceed"):
-        kitnoise.finger_density(card, card.rs + card.rd, 1.2, 0.3, 27)
+        kitnoise.finger_density(card, card.rs + card.rd, 1.2, 0.3, 1.3, 27)
 
 
 def test_gate_density_weights_each_device_by_its_share(kit):
@@ -163,36 +181,44 @@ def test_pending_lists_every_kit_miss():
     assert pending == [" ".join(row.split()) for row in rows]
 
 
-def test_theta_against_a_second_simulation(kit, tmp_path):
-    """theta of one nfet finger from the formula, given ngspice's channel resistance, against theta solved from the
-    .id and .rs terms of the same run"""
+def test_theta_and_smoothing_against_a_second_simulation(kit, tmp_path):
+    """theta and g_ds / (Ids / Vds) of one nfet finger from the formulas, given ngspice's channel figures, against
+    those solved from the .id and .rs terms of the same run"""
     card = kitnoise.card_of("nfet", 30.0, 1.0, "tt")
+    names = []
+    control = []
+    for index, gate in enumerate((1.0, 2.2)):
+        control += [f"alter vg dc = {gate}", "op"]
+        for name in ("gds", "vth", "vdsat"):
+            control += [f"let {name} = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[{name}]",
+                        f'echo "{name}{index} = $&{name}"']
+        control.append("noise v(out) vin lin 1 100k 100k 1")
+        for name in ("id", "rs"):
+            control += [f"let {name} = onoise.m.xn.msky130_fd_pr__nfet_g5v0d10v5.{name}",
+                        f'echo "{name}{index} = $&{name}"']
+        names += [f"{name}{index}" for name in ("gds", "vth", "vdsat", "id", "rs")]
+        control.append("destroy all")
     deck = "\n".join([
         "* theta of one nfet finger at Vds = 0",
         f'.lib "{spice.kit_library()}" tt',
         ".temp 27",
         "vin in 0 dc 0 ac 1",
-        "vg g 0 2.2",
+        "vg g 0 1.0",
         "xn in g out 0 sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58",
-        ".control",
-        "op",
-        "let vth = @m.xn.msky130_fd_pr__nfet_g5v0d10v5[vth]",
-        'echo "vth = $&vth"',
-        "noise v(out) vin lin 1 100k 100k 1",
-        "setplot noise1",
-        "let id = onoise.m.xn.msky130_fd_pr__nfet_g5v0d10v5.id",
-        "let rs = onoise.m.xn.msky130_fd_pr__nfet_g5v0d10v5.rs",
-        'echo "id = $&id"',
-        'echo "rs = $&rs"',
-        ".endc",
-        ".end",
-        "",
+        ".control", *control, ".endc", ".end", "",
     ])
-    values = spice.run_one("theta", deck, ["vth", "id", "rs"], tmp_path)
-    channel_over = values["id"] ** 2 / FOUR_KT_27
-    partition_over = card.rs ** 2 * FOUR_KT_27 / values["rs"] ** 2 - card.rs
-    r_channel = channel_over + partition_over
-    solved = math.sqrt(partition_over / r_channel)
-    predicted = kitnoise.theta(card, r_channel, 2.2 - values["vth"], 0.3, 27)
-    assert predicted == pytest.approx(solved, rel=0.005)
-    assert 0.6 < solved < 0.75
+    values = spice.run_one("theta", deck, names, tmp_path)
+    found = []
+    for index, gate in enumerate((1.0, 2.2)):
+        channel_over = values[f"id{index}"] ** 2 / FOUR_KT_27
+        partition_over = card.rs ** 2 * FOUR_KT_27 / values[f"rs{index}"] ** 2 - card.rs
+        r_current = channel_over + partition_over
+        solved = math.sqrt(partition_over / r_current)
+        overdrive = gate - values[f"vth{index}"]
+        assert kitnoise.theta(card, r_current, overdrive, 0.3, 27) == pytest.approx(solved, rel=0.005)
+        smoothing = kitnoise.smoothing(card, values[f"vdsat{index}"])
+        assert values[f"gds{index}"] * r_current == pytest.approx(smoothing, rel=0.01)
+        found.append((solved, smoothing))
+    # near threshold g_ds lies well below Ids / Vds, and theta grows with the drive
+    assert found[0][1] < 0.9 < found[1][1]
+    assert found[0][0] < 0.4 < 0.6 < found[1][0] < 0.75
