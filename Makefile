@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare cost signoff test clean
+.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare noise-map cost signoff test clean
 
 all: setup signoff
 
@@ -107,6 +107,11 @@ switching-full: layout
 # model against ngspice
 compare:
 	$(PYTHON) -m switch_sizer compare --out build/compare --doc doc/comparison.md
+
+# ngspice .noise against 4kT Re(Z_out) of one finger of each switch device at every corner, outside CI;
+# writes the committed summary and plot
+noise-map:
+	PYTHONPATH=. $(PYTHON) probes/kit_noise_map.py --out build/noise-map --record
 
 # rc extraction of the block, which the bench tests simulate
 build/extracted/amux8.spice: build/layout/amux8.gds build/schematic/amux8.spice

@@ -48,6 +48,14 @@ This runs `switch-sizer size`, which searches the sizes of the transmission gate
 
 This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml` at every corner and compares the model's on-resistance at 3.0 V and 2.7 V, noise, off capacitance, injected charge, leakage and mismatch spread with ngspice. It writes `build/compare/compare.csv` and `doc/comparison.md` and exits with an error on any miss. The .noise points that miss because of the kit's noise model are listed in `tests/cases/compare/noise_misses.csv`, which `switch-sizer compare --record` rewrites from one run. The models, the tolerances and the chosen gate are described in the Switch sizer reference, sections "Noise and switch model", "Sizing" and "Comparison with ngspice".
 
+## Noise map of the kit
+
+    make noise-map
+
+This runs `probes/kit_noise_map.py`, which simulates one finger of each switch device of `sizes.toml` (nfet 30/1.0 um, pfet 17/0.5 um) alone, with drain and source at the same DC level, at every corner. The grid is |Vgs| from 0.6 to 3.6 V in 0.1 V steps and |Vsb| from 0 to 2.0 V in 0.5 V steps, with |Vgs| + |Vsb| at most 3.6 V, and each device and corner is one ngspice run. At each point an AC run at 100 kHz with the input source grounded gives Re(Z_out), and .noise with the output open gives the total and the device's .id, .rs and .rd terms. From the .id term and the lesser of the two resistor terms the probe solves theta and the conductance I of the kit's holistic thermal noise model (tnoimod = 1). It writes `build/noise-map/map.csv` and the plot `build/noise-map/ratio.png` of .noise over 4kT Re(Z_out), and rewrites `doc/kit_noise_map.png` and `tests/cases/compare/kit_noise_map_summary.csv`. A missing or unreadable value fails the run. The probe runs outside CI, with three ngspice processes at once.
+
+Below threshold Re(Z_out) at 100 kHz is set by the device's capacitances rather than by its channel, so theta and I have no meaning there and the ratio falls towards zero.
+
 ## Tests
 
     make test
@@ -69,7 +77,7 @@ This runs `python3 -m switch_sizer.cost`, which simulates each bench of `signoff
 | `design/amux8/sizes.toml` | device sizes of every cell, rewritten by the sizer |
 | `switch_sizer/` | the Python package, with the command `switch-sizer` |
 | `tests/cases/fit/` | fit tables, one per corner, written by `make fit` |
-| `tests/cases/compare/` | .noise points that miss, written by `switch-sizer compare --record` |
+| `tests/cases/compare/` | .noise points that miss, written by `switch-sizer compare --record`, and the summary of `make noise-map` |
 | `tests/faults/` | deliberate test bugs, applied by the sign-off to copies only |
 | `probes/` | probe scripts whose figures the documents quote |
 | `xschem/` | schematics, symbols and the generator of the schematics and of the logic cells' symbols |
@@ -79,5 +87,6 @@ This runs `python3 -m switch_sizer.cost`, which simulates each bench of `signoff
 | `doc/amux8.rst` | reference of the block: pins, function, cells, floorplan, ring check and sign-off |
 | `doc/switch_sizer.rst` | reference of the tool's model, tables, sizing and comparison |
 | `doc/comparison.md` | the model against ngspice at every corner, written by `make compare` |
+| `doc/kit_noise_map.png` | ratio of ngspice .noise to 4kT Re(Z_out) of one finger at Vds = 0, written by `make noise-map` |
 | `doc/design_review.rst` | failing cases found in reviews of the plan, and what covers each |
 | `tests/` | tests, their inputs (`cases/`) and planted faults (`faults/`) |
