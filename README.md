@@ -56,6 +56,8 @@ This runs `probes/kit_noise_map.py`, which simulates one finger of each switch d
 
 Below threshold Re(Z_out) at 100 kHz is set by the device's capacitances rather than by its channel, so theta and I have no meaning there and the ratio falls towards zero.
 
+`make noise-map` on commit 45a94c7 took 143 s of wall time on a shared 8-core machine. The ratio reaches 0.9 nowhere on the grid. Its greatest is 0.756 to 0.799 for the nfet and 0.837 to 0.845 for the pfet, at |Vgs| of 1.6 to 2.6 V with |Vsb| of 1.0 to 2.0 V. At Vsb = 0 the nfet's .noise turns NaN, where theta passes 1, from |Vgs| of 2.2 to 2.4 V at -40 C and 2.9 to 3.1 V at 27 C, and stays finite at 125 C, where the ratio falls to 0.276 to 0.365 at 3.6 V. Where its channel sets Re(Z_out), the pfet's theta stays between 0.355 and 0.370, and its .noise never turns NaN. At tt 27 C and |Vgs| of 1.0 V the nfet's ratio is 0.748, because 1/I is 1218 Ohm against 1/g_ds of 1385 Ohm and 1 - theta^2 is 0.851.
+
 ## Tests
 
     make test
