@@ -389,3 +389,318 @@ Every tolerance fails a factor of 2. The 40-sample spread has a standard error o
 ``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 15 % to 99 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (8 of them NaN) in the run of ``switch-sizer compare --record`` on commit 589fae1. Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
 
 The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change ``switch_sizer/noise.py`` in a copy, and ``signoff`` runs ``make compare`` on that copy, which must print "noise_zout points miss 4kT Re(Zout)". ``tests/test_compare.py`` applies the gamma = 2/3 patch to a copy of the package and shows that all six points of ff 27 C miss Re(Z_out).
+
+Attempts at a valid .noise figure
+---------------------------------
+
+Both cards use tnoimod = 1, the holistic thermal noise of BSIM4 4.5. In the BSIM4v5 noise routine of ngspice the channel source of that model is
+
+.. math::
+
+   \overline{i_d^2} = 4 k T \, \frac{\left(\beta (g_m + g_{mbs}) + g_{ds}\right)^2 - \theta^2 (g_m + g_{mbs} + g_{ds})^2}{I_d / V_{ds}}
+
+with :math:`\beta` and :math:`\theta` set by rnoia, rnoib, tnoia and tnoib, and the source resistor's noise conductance is lowered by the same :math:`\theta^2`. At Vds = 0, g_m and g_mbs are zero, so the channel gives :math:`4 k T g_{ds} (1 - \theta^2)`, which is negative (NaN) once :math:`\theta` passes 1. This is why .noise misses at all 90 points (section "Comparison with ngspice"). ``probes/noise_attempts.py`` makes three attempts to obtain a .noise figure that can be set against 4 k T Re(Z_out). Each attempt is run at the 15 corners and at the six levels of ``make compare``, in one ngspice run per corner and attempt, and every deck also computes 4 k T Re(Z_out) of the kit's gate from an AC analysis at 100 kHz with a current into the open output, which is the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - attempt
+     - circuit
+     - figure
+   * - 1, bias
+     - 10 mV or 100 mV across the switch, the output fed through 100 kOhm from a DC source set from the model's R_on, so that g_m is no longer zero
+     - the switch's own thermal sources from the per-device summary of .noise, referred to the open switch, against 4 k T Re(Z_switch) at the same bias
+   * - 2, tnoimod = 0
+     - the gate built of a copy of both cards with the charge-based thermal noise, :math:`4 k T \mu_{eff} |Q_{inv}| / (L_{eff}^2 + \mu_{eff} |Q_{inv}| R_{ds})`, which does not depend on g_m
+     - .noise at the open output against 4 k T Re(Z_out)
+   * - 3, shares
+     - each device alone, the other removed, at the gate's bias, to see whether the two devices in parallel disturb each other's noise
+     - :math:`S_n (g_n/g)^2 + S_p (g_p/g)^2` with :math:`g = g_n + g_p`, each g the real part of the device's own admittance at 100 kHz, against 4 k T Re(Z_out)
+
+In attempt 1 the bias measured across the switch lies between 9.9 and 10.4 mV and between 85 and 109 mV. The feed resistor's noise does not enter the figure, and its admittance is taken off the node's AC impedance to give Z_switch. The unified flicker source (1overf) is zero at Vds = 0 but not under bias, where it reaches 0.3 % to 6 % of the reference at 10 mV and 31 % to 630 % at 100 mV, so it is left out of the figure and written beside it in ``build/noise-attempts/attempts.csv``. The copy of attempt 2 is written at run time under ``build/noise-attempts`` from the kit's ``models_fet.spice``. It holds the subckts of both devices with the suffix ``_tnoimod0`` on their names and tnoimod = 0 on each of the 56 nfet and 49 pfet cards, every other line unchanged. It is never committed, and the sign-off and ``make compare`` use only the kit's cards.
+
+The probe fails on a missing or garbled figure and on any of the checks below. A NaN figure, which is how ngspice reports a negative density, counts as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - check
+     - tolerance
+   * - the switch's sources and the feed resistor add up to the total output density (attempt 1)
+     - 0.01 %
+   * - the feed resistor's density equals :math:`4 k T |Z_{node}|^2 / R` (attempt 1)
+     - 0.1 %
+   * - the copied cards give the kit's Re(Z_out) (attempt 2)
+     - 0.001 %
+   * - 4 k T / (g_n + g_p) equals the reference (attempt 3)
+     - 0.1 %
+   * - the shares equal the whole gate's .noise in the same deck, and are NaN at the same points (attempt 3)
+     - 1 %
+
+``python3 probes/noise_attempts.py --out build/noise-attempts`` on commit 6b5de99 made 45 ngspice runs, three at a time, in 292 s, and wrote the summary ``tests/cases/compare/noise_attempts.csv``. The counts are of the 90 points within 10 % of the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - within 10 %
+     - NaN
+     - differences (%)
+   * - 1, 10 mV
+     - 0
+     - 8
+     - -97.8 to -15.3
+   * - 1, 100 mV
+     - 14
+     - 7
+     - -92.9 to +6.2
+   * - 2, tnoimod = 0
+     - 81
+     - 0
+     - -1.1 to +14.4
+   * - 3, shares
+     - 0
+     - 8
+     - -98.9 to -15.5
+
+The tables give, per corner, the difference of largest and of least magnitude in percent, with the NaN points counted apart. For attempt 1 the difference is from 4 k T Re(Z_switch) at the attempt's own bias.
+
+.. list-table:: Attempt 1, bias
+   :header-rows: 1
+
+   * - corner
+     - 10 mV largest (%)
+     - 10 mV least (%)
+     - 10 mV NaN
+     - 100 mV largest (%)
+     - 100 mV least (%)
+     - 100 mV NaN
+   * - tt_27
+     - -36.5
+     - -15.7
+     - 1
+     - -92.9
+     - +1.1
+     - 0
+   * - tt_m40
+     - -62.8
+     - -16.1
+     - 1
+     - -43.2
+     - +0.8
+     - 1
+   * - tt_125
+     - -47.6
+     - -15.3
+     - 0
+     - -39.7
+     - -4.8
+     - 0
+   * - ss_m40
+     - -57.9
+     - -16.0
+     - 1
+     - -38.4
+     - -7.4
+     - 1
+   * - ss_27
+     - -97.8
+     - -15.6
+     - 0
+     - -86.1
+     - +3.8
+     - 0
+   * - ss_125
+     - -45.4
+     - -15.3
+     - 0
+     - -37.6
+     - -2.8
+     - 0
+   * - ff_m40
+     - -68.3
+     - -16.2
+     - 1
+     - -48.6
+     - +2.8
+     - 1
+   * - ff_27
+     - -38.6
+     - -15.8
+     - 1
+     - -25.1
+     - -1.8
+     - 1
+   * - ff_125
+     - -50.0
+     - -15.4
+     - 0
+     - -42.1
+     - -6.4
+     - 0
+   * - sf_m40
+     - -72.3
+     - -16.0
+     - 1
+     - -52.9
+     - -12.1
+     - 1
+   * - sf_27
+     - -40.0
+     - -15.6
+     - 1
+     - -26.7
+     - -0.8
+     - 1
+   * - sf_125
+     - -50.8
+     - -15.3
+     - 0
+     - -43.0
+     - -2.7
+     - 0
+   * - fs_m40
+     - -54.7
+     - -16.2
+     - 1
+     - -34.8
+     - +6.2
+     - 1
+   * - fs_27
+     - -94.9
+     - -15.7
+     - 0
+     - -83.1
+     - -1.7
+     - 0
+   * - fs_125
+     - -44.6
+     - -15.4
+     - 0
+     - -36.7
+     - -6.6
+     - 0
+
+.. list-table:: Attempt 2, tnoimod = 0
+   :header-rows: 1
+
+   * - corner
+     - largest (%)
+     - least (%)
+   * - tt_27
+     - +9.0
+     - +1.1
+   * - tt_m40
+     - +13.1
+     - +1.3
+   * - tt_125
+     - +6.7
+     - +1.0
+   * - ss_m40
+     - +14.4
+     - -0.2
+   * - ss_27
+     - +8.7
+     - -0.5
+   * - ss_125
+     - +5.8
+     - -0.8
+   * - ff_m40
+     - +12.7
+     - +3.2
+   * - ff_27
+     - +9.6
+     - +3.2
+   * - ff_125
+     - +7.6
+     - +3.1
+   * - sf_m40
+     - +13.9
+     - +1.3
+   * - sf_27
+     - +9.3
+     - +1.1
+   * - sf_125
+     - +6.8
+     - +1.0
+   * - fs_m40
+     - +12.5
+     - +1.2
+   * - fs_27
+     - +8.8
+     - +1.1
+   * - fs_125
+     - +6.5
+     - +0.9
+
+.. list-table:: Attempt 3, shares
+   :header-rows: 1
+
+   * - corner
+     - largest (%)
+     - least (%)
+     - NaN
+   * - tt_27
+     - -37.7
+     - -15.9
+     - 1
+   * - tt_m40
+     - -64.5
+     - -16.3
+     - 1
+   * - tt_125
+     - -48.4
+     - -15.6
+     - 0
+   * - ss_m40
+     - -59.5
+     - -16.3
+     - 1
+   * - ss_27
+     - -98.9
+     - -15.9
+     - 0
+   * - ss_125
+     - -46.1
+     - -15.5
+     - 0
+   * - ff_m40
+     - -69.9
+     - -16.4
+     - 1
+   * - ff_27
+     - -39.8
+     - -16.0
+     - 1
+   * - ff_125
+     - -50.8
+     - -15.6
+     - 0
+   * - sf_m40
+     - -73.9
+     - -16.3
+     - 1
+   * - sf_27
+     - -41.1
+     - -15.9
+     - 1
+   * - sf_125
+     - -51.6
+     - -15.6
+     - 0
+   * - fs_m40
+     - -56.3
+     - -16.4
+     - 1
+   * - fs_27
+     - -96.0
+     - -16.0
+     - 0
+   * - fs_125
+     - -45.4
+     - -15.6
+     - 0
+
+Attempt 2 gives the best figure. It reads from 1.1 % below to 14.4 % above the reference, never NaN. Its 9 misses all lie at -40 C, at VDD/2 and the model's peak (only the peak at fs -40 C), where it reads 12.1 % to 14.4 % high. At 10 mV, g_m is still too small to make up the :math:`\theta^2` part, and attempt 1 reads about as low as the unbiased .noise. At 100 mV its 14 points within 10 % all lie at VDD/2, it still reads up to 93 % low elsewhere, and the bias moves 4 k T Re(Z_switch) by -30 % to +19 % from the unbiased reference, so it cannot stand for the noise at Vds = 0. The shares of attempt 3 equal the whole gate's .noise within 0.01 % at every finite point and are NaN at the same 8 points, so the two devices do not disturb each other and the fault lies in each card's own channel source. The whole gate's .noise in that run also agrees within 0.05 % with the figures listed in ``tests/cases/compare/noise_misses.csv``.
