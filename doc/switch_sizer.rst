@@ -357,13 +357,13 @@ Both 5 V devices select BSIM4's holistic thermal noise model (``tnoimod = 1``), 
    \theta = \mathrm{RNOIB} \left(1 + \mathrm{TNOIB}\, L_{eff} \left(\frac{V_{gsteff}}{E_{sat} L}\right)^2\right),
    \qquad E_{sat} L = \frac{2\, v_{sat} L_{eff}}{\mu_{eff}}
 
-At Vds = 0 the device carries no current, so g_m and g_mbs are zero. ngspice's BSIM4v5 noise routine then gives the drain source a density of 4 k T (1 - θ²) / R_ch, where R_ch is the channel's resistance including the card's ``rdsw``, and gives the source resistance R_s a noise conductance of 1 / (R_s + θ² R_ch) in place of 1 / R_s. With the drain resistance R_d, the open-circuit density of one finger is
+At Vds = 0 the device carries no current, so g_m and g_mbs are zero. ngspice's BSIM4v5 noise routine then gives the drain source a density of 4 k T g_ds² (1 - θ²) / (I_ds / V_ds), and gives the source resistance R_s a noise conductance of 1 / (R_s + θ² R_I) in place of 1 / R_s, where R_I = V_ds / I_ds of the channel, the card's ``rdsw`` included. With the drain resistance R_d, the open-circuit density of one finger is
 
 .. math::
 
-   e^2 = 4 k T \left( (1 - \theta^2) R_{ch} + R_d + \frac{R_s^2}{R_s + \theta^2 R_{ch}} \right)
+   e^2 = 4 k T \left( (1 - \theta^2) R_I + R_d + \frac{R_s^2}{R_s + \theta^2 R_I} \right)
 
-against 4 k T (R_ch + R_s + R_d) from Re(Z_out). Since R_s and R_d are about 2 Ohm for a 30 um nfet finger and 12 Ohm for a 17 um pfet finger (``rsh`` times ``nrs`` of the kit's subcircuit), the ratio .noise / 4 k T Re(Z_out) is close to 1 - θ². The density turns negative where θ passes 1 in the device that conducts most, and ngspice then prints NaN, the square root of the negative sum.
+against 4 k T (1 / g_ds + R_s + R_d) from Re(Z_out). R_I lies below 1 / g_ds, because g_ds is I_ds / V_ds times dVdseff / dVds, which at Vds = 0 is V_dsat / (V_dsat + δ) with the card's ``delta`` (0.0246 for the nfet, 0.01 for the pfet). Near threshold, where V_dsat is small, this takes another 12 % off the ratio (0.879 for the nfet finger at tt 27 C and Vgs = 1.0 V). R_s and R_d are about 2 Ohm for a 30 um nfet finger and 12 Ohm for a 17 um pfet finger (``rsh`` times ``nrs`` of the kit's subcircuit). The ratio .noise / 4 k T Re(Z_out) is therefore close to (1 - θ²) V_dsat / (V_dsat + δ). The density turns negative where θ passes 1 in the device that conducts most, and ngspice then prints NaN, the square root of the negative sum.
 
 .. list-table:: noise parameters of the kit's cards (every bin)
    :header-rows: 1
@@ -389,13 +389,13 @@ The tool predicts this density beside its physical one (``switch_sizer.kitnoise`
 
    \frac{V_{gsteff}}{E_{sat} L} = \frac{g_{che}}{2\, v_{sat}(T)\, C_{oxeff} W_{eff}}
 
-where g_che is the finger's fitted conductance with R_s, R_d and the card's R_ds(V) = ``rds0`` / (1 + ``prwg`` V_ov) taken out. The card values (RNOIB, TNOIB, ``vsat`` and ``at`` with their length terms, ``rdsw``, ``prwg``, ``wr``, ``lint``, ``wint``, ``toxe``, ``tnom``) are read from the bin that holds the finger in the kit's ``models_fet.spice``, with the corner's ``sw_polycd`` and ``sw_activecd``. v_sat(T) = ``vsat`` - ``at`` (T / Tnom - 1), and C_oxeff is the oxide capacitance with BSIM4's charge centroid at the fitted overdrive. The fingers of both devices add as Thevenin sources through their share of the gate's conductance, S = Σ e_k² (g_k / G)².
+where g_che is 1 / R_I less the card's R_ds(V) = ``rds0`` / (1 + ``prwg`` V_ov). R_I is the fitted finger resistance less R_s and R_d, times V_dsat / (V_dsat + δ), with V_dsat = EsatL V_gst2Vtm / (A_bulk EsatL + V_gst2Vtm) of BSIM4 without R_ds and the fit's body factor 1 + γ / (2 sqrt(2φ_F + V_SB)) as A_bulk. EsatL and R_I depend on each other and are solved by four passes. The card values (RNOIB, TNOIB, ``vsat`` and ``at`` with their length terms, ``rdsw``, ``prwg``, ``wr``, ``delta``, ``lint``, ``wint``, ``toxe``, ``tnom``) are read from the bin that holds the finger in the kit's ``models_fet.spice``, with the corner's ``sw_polycd`` and ``sw_activecd``. v_sat(T) = ``vsat`` - ``at`` (T / Tnom - 1), and C_oxeff is the oxide capacitance with BSIM4's charge centroid at the fitted overdrive. The fingers of both devices add as Thevenin sources through their share of the gate's conductance, S = Σ e_k² (g_k / G)².
 
-Given the channel resistance that ngspice solves, the formula gives θ within 0.1 % of the ngspice figure at the four gate drives above and at tt -40 C and ss -40 C. ``tests/test_kitnoise.py`` checks it at 2.2 V against a second simulation within 0.5 %. With the fitted conductance in place of ngspice's, ``make compare`` (commit given in ``doc/comparison.md``) finds the kit's density within 10 % of .noise at 68 of the 90 points, negative at the 7 points where .noise prints NaN, and outside 10 % at 15 points, which are listed in ``tests/cases/compare/kit_noise_misses.csv`` and in ``signoff/pending``. The misses come from the fit, not from the formula:
+Given the channel resistance that ngspice solves, the formula gives θ within 0.1 % of the ngspice figure at Vgs = 1.0, 1.6, 2.2 and 2.8 V at tt 27 C and at the nfet's bias at VDD/4 of tt -40 C and VDD/2 of ss -40 C, and V_dsat / (V_dsat + δ) from ngspice's own V_dsat gives g_ds R_I within 1 %. ``tests/test_kitnoise.py`` checks both at 1.0 and 2.2 V against a second simulation.
 
-* near θ = 1 the density amplifies the fit's error about fivefold. At tt -40 C and VDD/4 the fit reads the nfet finger 4.4 % high in resistance (170.1 against 162.9 Ohm), which lowers θ from 0.797 to 0.756 and raises the density by 18 %;
-* within 0.5 V of threshold the fit reads the nfet up to 18 % high in resistance (ss -40 C at VDD/2, 1228 against 1038 Ohm), which moves the nfet's share of the gate's noise;
-* at the input 0 of tt, ss and fs at 27 C the nfet's θ is close to 1 and the density nearly cancels. ngspice gives 6.9e-21 V²/Hz at ss 27 C against 6.1e-19 from 4 k T R_on, where no relative tolerance holds.
+The map of ``make noise-map`` (``probes/kit_noise_map.py``) sets the formula, fed by the fit tables, against ngspice for one finger of each device alone, over |Vgs| from 0.6 to 3.6 V and |Vsb| from 0 to 2 V at every corner. It is plotted in ``doc/kit_noise_map.png`` and summed up in ``tests/cases/compare/kit_noise_map_summary.csv``. In the run of ``make noise-map`` on the commit that brought this section, the ratio never reaches 0.9. Its greatest is 0.756 to 0.799 for the nfet and 0.837 to 0.845 for the pfet. The nfet's .noise turns NaN at Vsb = 0 from |Vgs| of 2.2 to 2.4 V at -40 C and 2.9 to 3.1 V at 27 C, and never at 125 C. Wherever the channel sets Re(Z_out) (within 5 % of 1 / g_ds + R_s + R_d), the formula's ratio lies within 0.046 of ngspice's for the nfet and within 0.027 for the pfet, at every corner, and it is negative at 142 of the 144 points where .noise prints NaN. The two others lie at the edge of the NaN region at tt and ff -40 C. Below threshold, Re(Z_out) at 100 kHz is set by the device's capacitances, and the ratio has no meaning there.
+
+On the gate of ``sizes.toml`` in ``make compare``, the kit's density agrees with .noise within 10 % at 80 of the 90 points, from -4.1 % to +6.4 %, and is negative at the 8 points where .noise prints NaN. It misses at 2 points, at the input 0 of ss and fs at 27 C. There the nfet's θ is close to 1 and the density nearly cancels: ngspice gives 6.9e-21 and 2.4e-20 V²/Hz against 6.1e-19 from 4 k T R_on, and the tool 1.0e-20 and 2.8e-20, so no relative tolerance holds. Both are listed in ``tests/cases/compare/kit_noise_misses.csv`` and in ``signoff/pending``. The remaining error comes from the fit's conductance, which the density amplifies near θ = 1. At tt -40 C and VDD/4 the fit reads the nfet finger 4.4 % high in resistance (170.1 against 162.9 Ohm), which lowers θ from 0.797 to 0.756.
 
 A designer should read .noise of this kit at Vds = 0 as the holistic model's partition of the channel noise, not as the switch's thermal noise. 4 k T Re(Z_out) is the switch's noise, and the tool's physical density 4 k T R_on matches it within 3.0 %.
 
@@ -448,13 +448,7 @@ The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change `
 Attempts at a valid .noise figure
 ---------------------------------
 
-Both cards use tnoimod = 1, the holistic thermal noise of BSIM4 4.5. In the BSIM4v5 noise routine of ngspice the channel source of that model is
-
-.. math::
-
-   \overline{i_d^2} = 4 k T \, \frac{\left(\beta (g_m + g_{mbs}) + g_{ds}\right)^2 - \theta^2 (g_m + g_{mbs} + g_{ds})^2}{I_d / V_{ds}}
-
-with :math:`\beta` and :math:`\theta` set by rnoia, rnoib, tnoia and tnoib, and the source resistor's noise conductance is lowered by the same :math:`\theta^2`. At Vds = 0, g_m and g_mbs are zero, so the channel gives :math:`4 k T g_{ds} (1 - \theta^2)`, which is negative (NaN) once :math:`\theta` passes 1. This is why .noise misses at all 90 points (section "Comparison with ngspice"). ``probes/noise_attempts.py`` makes three attempts to obtain a .noise figure that can be set against 4 k T Re(Z_out). Each attempt is run at the 15 corners and at the six levels of ``make compare``, in one ngspice run per corner and attempt, and every deck also computes 4 k T Re(Z_out) of the kit's gate from an AC analysis at 100 kHz with a current into the open output, which is the reference.
+Section "The kit's thermal noise" explains why .noise misses 4 k T R_on at all 90 points of ``make compare``. ``probes/noise_attempts.py`` makes three attempts to obtain a .noise figure that can be set against 4 k T Re(Z_out). Each attempt is run at the 15 corners and at the six levels of ``make compare``, in one ngspice run per corner and attempt, and every deck also computes 4 k T Re(Z_out) of the kit's gate from an AC analysis at 100 kHz with a current into the open output, which is the reference.
 
 .. list-table::
    :header-rows: 1

@@ -7,11 +7,14 @@ import sys
 import time
 from pathlib import Path
 
-from switch_sizer import compare, fit, sizes, spice, switch
+from switch_sizer import compare, fit, kitnoise, sizes, spice, switch
 from switch_sizer.sizes import DEVICES
 
 LIMITS = Path("signoff/amux8.limits.toml")
 SIZES = Path("design/amux8/sizes.toml")
+TABLES = Path("tests/cases/fit")
+# points where Re(Z_out) is within this of the channel's resistance, above threshold
+CHANNEL_SETS = 1.05
 SUMMARY = Path("tests/cases/compare/kit_noise_map_summary.csv")
 DOC_PLOT = Path("doc/kit_noise_map.png")
 FREQ_HZ = 100e3
@@ -28,9 +31,10 @@ NAN_BAND = 1.06
 NAN_STEP = 0.05
 
 COLUMNS = ("device", "corner", "temp_c", "vgs_v", "vsb_v", "r_out_ohm", "g_ds_s", "noise_v2_per_hz",
-           "id_v2_per_hz", "rs_v2_per_hz", "rd_v2_per_hz", "ratio", "theta", "i_s", "theta_from")
+           "id_v2_per_hz", "rs_v2_per_hz", "rd_v2_per_hz", "ratio", "theta", "i_s", "theta_from", "predicted")
 SUMMARY_COLUMNS = ("device", "corner", "ratio_least", "least_vgs_v", "least_vsb_v", "ratio_greatest", "greatest_vgs_v",
-                   "greatest_vsb_v", "below_0.9_vgs_v", "nan_from_vgs_v")
+                   "greatest_vsb_v", "below_0.9_vgs_v", "nan_from_vgs_v", "predicted_worst_difference",
+                   "predicted_worst_vgs_v", "predicted_worst_vsb_v", "predicted_negative_at_nan", "predicted_missed_nan")
 
 
 class MapError(ValueError):
@@ -167,6 +171,20 @@ def simulate(gate, corners, points, root, workers=WORKERS):
     return found
 
 
+def predict(found, gate, tables, corners):
+    """the kit density of the fit and the cards over 4kT R of the fitted finger, beside each mapped ratio"""
+    for row in found:
+        device = single_finger(gate, row["device"])
+        corner = corners[row["corner"]]
+        row["predicted"] = float(kitnoise.finger_ratio(tables[row["corner"]], device, row["vgs_v"], row["vsb_v"],
+                                                       corner["temp"], corner["process"]))
+
+
+def channel_sets(row):
+    channel = 1 / row["g_ds_s"] + 2 * row["rd_v2_per_hz"] / four_kt(row["temp_c"])
+    return channel / CHANNEL_SETS <= row["r_out_ohm"] <= CHANNEL_SETS * channel
+
+
 def write_map(path, found):
     with Path(path).open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
@@ -195,10 +213,19 @@ def summary(found):
         nan_from = next((row["vgs_v"] for row in at_zero if math.isnan(row["ratio"])), None)
         least = min(finite, key=lambda row: row["ratio"])
         greatest = max(finite, key=lambda row: row["ratio"])
+        compared = [row for row in finite if channel_sets(row)]
+        if not compared:
+            raise MapError(f"{device} {corner}: no point where the channel sets Re(Z_out)")
+        worst = max(compared, key=lambda row: abs(row["predicted"] - row["ratio"]))
+        nans = [row for row in group if math.isnan(row["ratio"])]
         lines.append({"device": device, "corner": corner,
                       "ratio_least": least["ratio"], "least_vgs_v": least["vgs_v"], "least_vsb_v": least["vsb_v"],
                       "ratio_greatest": greatest["ratio"], "greatest_vgs_v": greatest["vgs_v"],
-                      "greatest_vsb_v": greatest["vsb_v"], "below_0.9_vgs_v": below, "nan_from_vgs_v": nan_from})
+                      "greatest_vsb_v": greatest["vsb_v"], "below_0.9_vgs_v": below, "nan_from_vgs_v": nan_from,
+                      "predicted_worst_difference": worst["predicted"] - worst["ratio"],
+                      "predicted_worst_vgs_v": worst["vgs_v"], "predicted_worst_vsb_v": worst["vsb_v"],
+                      "predicted_negative_at_nan": sum(row["predicted"] < 0 for row in nans),
+                      "predicted_missed_nan": sum(row["predicted"] >= 0 for row in nans)})
     return lines
 
 
@@ -215,7 +242,10 @@ def write_summary(path, lines, command):
                              f"{line['least_vsb_v']:g}", f"{line['ratio_greatest']:.3f}",
                              f"{line['greatest_vgs_v']:g}", f"{line['greatest_vsb_v']:g}",
                              *("none" if line[key] is None else f"{line[key]:g}"
-                               for key in ("below_0.9_vgs_v", "nan_from_vgs_v"))])
+                               for key in ("below_0.9_vgs_v", "nan_from_vgs_v")),
+                             f"{line['predicted_worst_difference']:+.3f}", f"{line['predicted_worst_vgs_v']:g}",
+                             f"{line['predicted_worst_vsb_v']:g}", line["predicted_negative_at_nan"],
+                             line["predicted_missed_nan"]])
 
 
 def plot(found, corners, path):
@@ -253,6 +283,10 @@ def plot(found, corners, path):
                 ratio = [row["ratio"] for row in curve]
                 panel.plot(vgs, ratio, color=colors[vsb_index], linewidth=1.0, marker=".", markersize=2,
                            label=f"|Vsb| {vsb:g} V")
+                # the tool's kit density, dashed, where the channel sets Re(Z_out)
+                shown = [row for row in curve if channel_sets(row) or math.isnan(row["ratio"])]
+                panel.plot([row["vgs_v"] for row in shown], [row["predicted"] for row in shown],
+                           color=colors[vsb_index], linewidth=0.8, linestyle="--")
                 # nan points in a band above ratio 1, one row of marks per |Vsb|
                 missing = [row["vgs_v"] for row in curve if math.isnan(row["ratio"])]
                 panel.plot(missing, [NAN_BAND + NAN_STEP * vsb_index] * len(missing), linestyle="none", marker="x",
@@ -260,7 +294,8 @@ def plot(found, corners, path):
             panel.set_ylim(-0.03, NAN_BAND + NAN_STEP * len(VSB_TENTHS))
     handles, labels = axes[0][0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=8, frameon=False)
-    figure.text(0.5, 0.005, "x above 1: .noise prints nan at that |Vgs|", ha="center", fontsize=8)
+    figure.text(0.5, 0.005, "dots: ngspice; dashed: the tool's kit density; x above 1: .noise prints nan at that |Vgs|",
+                ha="center", fontsize=8)
     figure.tight_layout(rect=(0, 0.015, 1, 0.97))
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(figure)
@@ -271,6 +306,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--tables", default=TABLES)
     parser.add_argument("--corner", nargs="*", help="corners of the limits file, every one if left out")
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--record", action="store_true", help=f"also write {SUMMARY} and {DOC_PLOT}")
@@ -287,9 +323,12 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         points = grid()
+        tables = fit.load_tables(args.tables, corners)
         found = simulate(gate, corners, points, out / "runs", args.workers)
+        predict(found, gate, tables, corners)
         lines = summary(found)
-    except (fit.FitError, sizes.SizesError, spice.SpiceError, MapError) as error:
+    except (fit.FitError, sizes.SizesError, spice.SpiceError, kitnoise.KitNoiseError, switch.SwitchError,
+            MapError) as error:
         sys.exit(f"error: {error}")
     write_map(out / "map.csv", found)
     write_summary(out / "summary.csv", lines, command)

@@ -56,6 +56,14 @@ REFERENCES = {
 GATING = ("ron", "noise_zout", "leakage", "off_cap", "injection", "injection_driver", "peak_sigma")
 MISSES = "tests/cases/compare/noise_misses.csv"
 KIT_MISSES = "tests/cases/compare/kit_noise_misses.csv"
+ATTEMPTS = "tests/cases/compare/noise_attempts.csv"
+# the attempts at a valid .noise figure, by the column stem of the attempts table
+ATTEMPT_NAMES = {
+    "bias_10mv": "10 mV across the switch",
+    "bias_100mv": "100 mV across the switch",
+    "tnoimod0": "a copy of the cards with tnoimod = 0",
+    "shares": "each device alone through its share",
+}
 # the kind of each list of misses, and how its pending rows and messages name it
 LISTED = {
     "noise_spice": ("spice_noise", ".noise"),
@@ -447,14 +455,46 @@ def write_misses(path, found, command, kind="noise_spice"):
                                  f"{point['reference']:.4g}"])
 
 
-def pending_rows(misses, kind="noise_spice"):
+def read_attempts(path):
+    """the best of the recorded attempts at each corner and input: its name, figure and difference in percent"""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no table of attempts at a valid .noise figure")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    needed = ["corner", "level"] + [f"{stem}_{unit}" for stem in ATTEMPT_NAMES for unit in ("v2_per_hz", "pct")]
+    missing = [name for name in needed if name not in (reader.fieldnames or [])]
+    if missing:
+        raise CompareError(f"{path}: no column {', '.join(missing)}")
+    best = {}
+    for number, row in enumerate(reader, start=2):
+        try:
+            figures = {stem: (float(row[f"{stem}_v2_per_hz"]), float(row[f"{stem}_pct"])) for stem in ATTEMPT_NAMES}
+        except (TypeError, ValueError):
+            raise CompareError(f"{path}: row {number} holds a figure that is not a number") from None
+        finite = [(abs(pct), stem) for stem, (_, pct) in figures.items() if math.isfinite(pct)]
+        if not finite:
+            raise CompareError(f"{path}: row {number} has no finite attempt")
+        stem = min(finite)[1]
+        best[(row["corner"], row["level"])] = (ATTEMPT_NAMES[stem], *figures[stem])
+    return best
+
+
+def pending_rows(misses, kind="noise_spice", attempts=None):
+    """rows of signoff/pending; a .noise miss of 4kT R_on is out of reach after the attempts and gives the best one"""
     prefix, _ = LISTED[kind]
     figure = "4kT R_on" if kind == "noise_spice" else "the kit's holistic density"
     rows = []
     for (corner, level), (device, tool, spice_value) in misses.items():
         seen = "NaN" if math.isnan(spice_value) else f"{spice_value:.3g} V2/Hz"
-        rows.append(f"plan:miss:{prefix}_{corner}_{level}".ljust(40)
-                    + f"ngspice .noise gives {seen} against {tool:.3g} V2/Hz from {figure}, {device} conducting most")
+        text = f"ngspice .noise gives {seen} against {tool:.3g} V2/Hz from {figure}, {device} conducting most"
+        if kind == "noise_spice":
+            if attempts is None or (corner, level) not in attempts:
+                raise CompareError(f"no recorded attempt at {corner} {level}")
+            name, value, pct = attempts[(corner, level)]
+            text = (f"out of reach: {text}; the best of three attempts gives {value:.3g} V2/Hz with {name}, "
+                    f"{pct:+.1f} % from 4kT Re(Z_out) at its bias")
+        rows.append(f"plan:miss:{prefix}_{corner}_{level}".ljust(40) + text)
     return rows
 
 
@@ -654,7 +694,8 @@ def compare_command(args):
             print(f"wrote {path}; pending rows:")
         lists[kind] = {key: value for key, value in read_misses(path).items() if key[0] in selected}
         if args.record:
-            print("\n".join(pending_rows(lists[kind], kind)))
+            attempts = read_attempts(ATTEMPTS) if kind == "noise_spice" else None
+            print("\n".join(pending_rows(lists[kind], kind, attempts)))
     misses, kit_misses = lists["noise_spice"], lists["noise_kit"]
     if args.doc:
         Path(args.doc).write_text(report(found, gate, selected, misses, args.command, version, kit_misses))

@@ -229,15 +229,16 @@ def card_of(kind, w_um, l_um, process):
     return finger(kind, w_um, l_um, process)
 
 
-def _blended(rows, device, vdd, temp_c, level):
-    """overdrive, depletion term and body factor of the device at the level, blended between its fitted widths"""
-    vgs, vsb = switch._bias(device, vdd, level)
+def _blended(rows, device, vgs, vsb, temp_c):
+    """one finger's conductance, overdrive, depletion term and body factor, blended between its fitted widths"""
+    def per_um(row):
+        return fit.conductance(switch._parameters(row), vgs, vsb, device.l_um, 1.0, temp_c)
 
     def overdrive(row):
-        params = switch._parameters(row)
-        return fit.overdrive(vgs, fit.threshold(params, vsb), row["n_slope"], temp_c)
+        return fit.overdrive(vgs, fit.threshold(switch._parameters(row), vsb), row["n_slope"], temp_c)
 
-    return (switch.blend(rows, device, overdrive),
+    return (device.finger_um * switch.blend(rows, device, per_um),
+            switch.blend(rows, device, overdrive),
             switch.blend(rows, device, lambda row: row["gamma_body"] * math.sqrt(row["phi2f_v"])),
             switch.blend(rows, device, lambda row: 1 + row["gamma_body"] / (2 * np.sqrt(row["phi2f_v"] + vsb))))
 
@@ -263,12 +264,19 @@ def finger_density(card, r_finger, overdrive, depletion, body, temp_c):
 def device_density(rows, device, vdd, temp_c, level, process):
     """the device's own sources at the gate's output, before division by the gate's conductance: fingers times
     e^2 g_finger^2, and the device's conductance"""
-    conductance = switch.conductance(rows, device, vdd, temp_c, level)
-    per_finger = conductance / device.fingers
+    vgs, vsb = switch._bias(device, vdd, level)
+    per_finger, overdrive, depletion, body = _blended(rows, device, vgs, vsb, temp_c)
     card = card_of(device.kind, device.finger_um, device.l_um, process)
-    overdrive, depletion, body = _blended(rows, device, vdd, temp_c, level)
     density, _ = finger_density(card, 1 / per_finger, overdrive, depletion, body, temp_c)
-    return device.fingers * density * per_finger ** 2, conductance
+    return device.fingers * density * per_finger ** 2, device.fingers * per_finger
+
+
+def finger_ratio(rows, device, vgs, vsb, temp_c, process):
+    """one finger's kit density over 4kT R of its fitted conductance, magnitudes of Vgs and Vsb"""
+    conductance, overdrive, depletion, body = _blended(rows, device, vgs, vsb, temp_c)
+    card = card_of(device.kind, device.finger_um, device.l_um, process)
+    density, _ = finger_density(card, 1 / conductance, overdrive, depletion, body, temp_c)
+    return density * conductance / (4 * BOLTZMANN * kelvin(temp_c))
 
 
 def gate_density(rows, gate, vdd, temp_c, level, process):

@@ -142,8 +142,46 @@ def test_garbled_misses_fail(tmp_path, text, message):
         compare.read_misses(path)
 
 
+ATTEMPT_HEADER = "corner,level," + ",".join(f"{stem}_v2_per_hz,{stem}_pct" for stem in compare.ATTEMPT_NAMES)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_attempt_is_the_least_difference_in_either_order(tmp_path, reverse):
+    figures = [("1e-19", "-12.0"), ("2e-19", "+9.0"), ("3e-19", "nan"), ("4e-19", "-30.0")]
+    if reverse:
+        figures = figures[::-1]
+    path = tmp_path / "attempts.csv"
+    path.write_text(f"# made-up attempts\n{ATTEMPT_HEADER}\ntt_27,vdd_2," + ",".join(",".join(pair) for pair in figures)
+                    + "\n")
+    name, value, pct = compare.read_attempts(path)[("tt_27", "vdd_2")]
+    assert (value, pct) == (2e-19, 9.0)
+    assert name == list(compare.ATTEMPT_NAMES.values())[2 if reverse else 1]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no table of attempts"),
+    ("corner,level\ntt_27,0\n", "no column"),
+    (f"{ATTEMPT_HEADER}\ntt_27,0,1e-19,lots,1e-19,1,1e-19,1,1e-19,1\n", "not a number"),
+    (f"{ATTEMPT_HEADER}\ntt_27,0,1e-19,1,1e-19\n", "not a number"),
+    (f"{ATTEMPT_HEADER}\ntt_27,0,nan,nan,nan,nan,nan,nan,nan,nan\n", "no finite attempt"),
+])
+def test_garbled_attempts_fail(tmp_path, text, message):
+    path = tmp_path / "attempts.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read_attempts(path)
+
+
+def test_spice_miss_without_an_attempt_fails():
+    with pytest.raises(compare.CompareError, match="no recorded attempt at tt_27 0"):
+        compare.pending_rows({("tt_27", "0"): ("nfet", 1e-19, math.nan)}, "noise_spice", {})
+
+
 def test_pending_lists_every_recorded_miss():
-    rows = compare.pending_rows(compare.read_misses(MISSES))
+    rows = compare.pending_rows(compare.read_misses(MISSES), "noise_spice",
+                                compare.read_attempts(ROOT / compare.ATTEMPTS))
+    assert all(" out of reach: " in " " + row.split(None, 1)[1] for row in rows)
     pending = [line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
                if line.startswith("plan:miss:spice_noise_")]
     assert [re.sub(r"\s+", " ", row) for row in pending] == [re.sub(r"\s+", " ", row) for row in rows]

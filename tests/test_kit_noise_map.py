@@ -179,8 +179,9 @@ def test_terms_that_fit_no_theta_fail():
 
 # summary
 
-def row(vgs, vsb, ratio, device="nfet", corner="tt_27"):
-    return {"device": device, "corner": corner, "vgs_v": vgs, "vsb_v": vsb, "ratio": ratio}
+def row(vgs, vsb, ratio, device="nfet", corner="tt_27", predicted=None, r_out=1000.0):
+    return {"device": device, "corner": corner, "vgs_v": vgs, "vsb_v": vsb, "ratio": ratio, "temp_c": 27.0,
+            "r_out_ohm": r_out, "g_ds_s": 1e-3, "rd_v2_per_hz": 0.0, "predicted": ratio if predicted is None else predicted}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -248,3 +249,21 @@ def test_real_run_theta_is_rnoib_in_weak_inversion(tt_27_nfet):
                                        "against 1/g_ds of 1385 Ohm, and 1 - theta^2 is 0.851")
 def test_real_run_ratio_at_1v(tt_27_nfet):
     assert 0.8 <= tt_27_nfet[1]["ratio"] <= 1.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_picks_worst_prediction_in_either_order(reverse):
+    found = [row(1.0, 0.0, 0.80, predicted=0.78), row(1.5, 0.0, 0.60, predicted=0.66),
+             row(2.0, 0.0, 0.40, predicted=0.20, r_out=2000.0), row(2.2, 0.0, 0.30, predicted=0.10, r_out=500.0),
+             row(2.5, 0.0, math.nan, predicted=-0.1),
+             row(3.0, 0.0, math.nan, predicted=0.05)]
+    line, = kit_noise_map.summary(found[::-1] if reverse else found)
+    # the third and fourth points' Re(Z_out) is not the channel's, so they are not compared
+    assert line["predicted_worst_difference"] == pytest.approx(0.06)
+    assert (line["predicted_worst_vgs_v"], line["predicted_worst_vsb_v"]) == (1.5, 0.0)
+    assert (line["predicted_negative_at_nan"], line["predicted_missed_nan"]) == (1, 1)
+
+
+def test_summary_without_a_channel_set_point_fails():
+    with pytest.raises(kit_noise_map.MapError, match="no point where the channel sets"):
+        kit_noise_map.summary([row(0.6, 0.0, 0.5, r_out=5000.0), row(0.7, 0.0, 0.5, r_out=20.0)])
