@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, noise, sizes, spice, switch
+from . import fit, flicker, noise, sizes, spice, switch
 from .sizes import DEVICES
 
 LOW_VDD_V = 2.7
@@ -40,6 +40,14 @@ TOLERANCE_PCT = {
     "injection": 15.0,
     "injection_driver": DRIVER_SHORTFALL_PCT,
     "peak_sigma": 35.0,
+    "flicker_switch_10hz": 35.0,
+    "flicker_switch_100hz": 35.0,
+    "flicker_switch_corner": 35.0,
+    "flicker_switch_thermal": 10.0,
+    "flicker_sat_10hz": 35.0,
+    "flicker_sat_100hz": 35.0,
+    "flicker_sat_corner": 35.0,
+    "flicker_sat_thermal": 10.0,
 }
 REFERENCES = {
     "ron": "ngspice DC, output held 1 mV from the input",
@@ -50,8 +58,16 @@ REFERENCES = {
     "injection": "ngspice transient into 10 pF, both gates ramped in 0.1 ns and in 2 ns",
     "injection_driver": "ngspice transient into 10 pF, gates driven by the inv33 pair; a shortfall of the estimate only",
     "peak_sigma": "standard deviation of the peaks of 40 mismatch draws",
+    "flicker_switch_10hz": "ngspice .noise at 10 Hz of the gate carrying DC current, .1overf terms summed",
+    "flicker_switch_100hz": "ngspice .noise at 100 Hz of the gate carrying DC current, .1overf terms summed",
+    "flicker_switch_corner": "frequency where a device's .1overf term meets its .id term, gate carrying DC current",
+    "flicker_switch_thermal": "ngspice .id term of each device of the gate carrying DC current, over Re(Z_out)^2",
+    "flicker_sat_10hz": "ngspice .noise at 10 Hz of one finger in saturation, .1overf over g_m^2",
+    "flicker_sat_100hz": "ngspice .noise at 100 Hz of one finger in saturation, .1overf over g_m^2",
+    "flicker_sat_corner": "frequency where the .1overf term of one finger in saturation meets its .id term",
+    "flicker_sat_thermal": "ngspice .id term of one finger in saturation",
 }
-GATING = ("ron", "noise_zout", "leakage", "off_cap", "injection", "injection_driver", "peak_sigma")
+GATING = ("ron", "noise_zout", "leakage", "off_cap", "injection", "injection_driver", "peak_sigma", "flicker_sat_10hz")
 MISSES = "tests/cases/compare/noise_misses.csv"
 MISS_COLUMNS = ("device", "corner", "input", "tool_v2_per_hz", "ngspice_v2_per_hz")
 
@@ -213,6 +229,86 @@ def injection_part(gate, corner, rows, driver):
     return elements, control, names
 
 
+FLICKER_FREQS_HZ = flicker.FREQS_HZ
+FLICKER_SPAN_HZ = (1.0, 1e9)
+FLICKER_PER_DECADE = 5
+FLICKER_SWEEP = f"dec {FLICKER_PER_DECADE} {FLICKER_SPAN_HZ[0]:g} {FLICKER_SPAN_HZ[1]:g}"
+FLICKER_TERMS = ("1overf", "id")
+FLICKER_KINDS = ("flicker_switch_10hz", "flicker_switch_100hz", "flicker_switch_corner", "flicker_switch_thermal",
+                 "flicker_sat_10hz", "flicker_sat_100hz", "flicker_sat_corner", "flicker_sat_thermal")
+
+
+def flicker_part(gate, corner, rows):
+    """the gate loaded to carry DC current, and one finger of each device in saturation"""
+    vdd = corner["vdd"]
+    bias = flicker.switch_bias(rows, gate, vdd, corner["temp"])
+    elements = [
+        f"vfin fin 0 {bias.level_v:g}",
+        "xfsw fin fout vdd zero vdd gate",
+        f"rfload fout 0 {bias.load_ohm:.6g}",
+        "ifout 0 fout dc 0 ac 1",
+    ]
+    for device in gate.devices():
+        tag = device.kind[0]
+        sign = 1 if device.kind == "nfet" else -1
+        elements += [
+            f"vfg{tag} fg{tag} 0 dc {sign * flicker.SATURATION_VGS_V:g} ac 1",
+            f"vfd{tag} fd{tag} 0 {sign * flicker.SATURATION_VDS_V:g}",
+            *fingers(flicker.finger(device), f"fd{tag} fg{tag} 0 0", f"fs{tag}"),
+            f"hfs{tag} fs{tag} 0 vfd{tag} 1",
+        ]
+    control = [
+        "destroy all",
+        f"ac lin 1 {FLICKER_FREQS_HZ[0]:g} {FLICKER_FREQS_HZ[0]:g}",
+        *_echo("flicker_zout", "real(v(fout))"),
+        "destroy all",
+        "op",
+    ]
+    for device in gate.devices():
+        control += _echo(f"flicker_gm_{device.kind}", f"@m.xfs{device.kind[0]}0.m{DEVICES[device.kind]}[gm]")
+    # the noise input needs an ac value, which would have added to Z_out above
+    control += ["destroy all", "alter @vfin[acmag] = 1", f"noise v(fout) vfin {FLICKER_SWEEP} 1", "setplot noise1"]
+    spectra = ["flicker_freq"]
+    for device in gate.devices():
+        for term in FLICKER_TERMS:
+            vector = f"flicker_switch_{device.kind}_{term}"
+            control.append(f"let {vector} = 0 * frequency")
+            control += [f"let {vector} = {vector} + onoise.m.xfsw.x{device.kind[0]}{index}.m{DEVICES[device.kind]}"
+                        f".{term}^2" for index in range(device.fingers)]
+            spectra.append(vector)
+    control += ["let flicker_freq = frequency", *_echo_spectra(spectra), "destroy all",
+                f"noise v(fsn, fsp) vfgn {FLICKER_SWEEP} 1", "setplot noise1"]
+    spectra = []
+    for device in gate.devices():
+        for term in FLICKER_TERMS:
+            vector = f"flicker_sat_{device.kind}_{term}"
+            control.append(f"let {vector} = onoise.m.xfs{device.kind[0]}0.m{DEVICES[device.kind]}.{term}^2")
+            spectra.append(vector)
+    control += [*_echo_spectra(spectra), "destroy all"]
+    names = ["flicker_zout", *(f"flicker_gm_{device.kind}" for device in gate.devices())]
+    names += [f"{vector}_{index}" for vector in ["flicker_freq", *_flicker_vectors(gate)]
+              for index in range(len(flicker_grid()))]
+    return elements, control, names
+
+
+def _flicker_vectors(gate):
+    return [f"flicker_{case}_{device.kind}_{term}" for case in ("switch", "sat") for device in gate.devices()
+            for term in FLICKER_TERMS]
+
+
+def _echo_spectra(vectors):
+    lines = ["let index = 0", "while index < length(frequency)"]
+    for vector in vectors:
+        lines += [f"let value = {vector}[index]", f'echo "{vector}_$&index = $&value"']
+    return lines + ["let index = index + 1", "end"]
+
+
+def flicker_grid():
+    low, high = (math.log10(value) for value in FLICKER_SPAN_HZ)
+    count = round((high - low) * FLICKER_PER_DECADE) + 1
+    return 10 ** (low + np.arange(count) / FLICKER_PER_DECADE)
+
+
 def leakage_part(gate, corner, rows):
     vdd = corner["vdd"]
     elements = [
@@ -228,7 +324,7 @@ def leakage_part(gate, corner, rows):
 
 
 def corner_deck(gate, corner, rows, driver):
-    parts = [ron_part, noise_part, cap_part, functools.partial(injection_part, driver=driver)]
+    parts = [ron_part, noise_part, cap_part, functools.partial(injection_part, driver=driver), flicker_part]
     if corner["temp"] == fit.LEAK_TEMP_C:
         parts.append(leakage_part)
     lines = [
@@ -382,7 +478,117 @@ def points(gate, all_corners, tables, results, coefficients, mismatch=MISMATCH_P
         tool = switch.peak_sigma(tables[name], gate, vdd, corner["temp"], coefficients)
         found.append(_point("peak_sigma", name, vdd, "peak", math.nan, tool, float(np.std(peaks, ddof=1)),
                             f"sample sigma of {len(peaks)} mismatch draws"))
+    found += flicker_points(gate, all_corners, tables, results)
     return found
+
+
+def _value(values, corner, name):
+    if name not in values:
+        raise CompareError(f"{corner}: the flicker runs printed no {name}")
+    return values[name]
+
+
+def _spectrum(values, corner, vector, count):
+    return np.array([_value(values, corner, f"{vector}_{index}") for index in range(count)])
+
+
+def _flicker_freqs(values, corner):
+    expected = flicker_grid()
+    found = _spectrum(values, corner, "flicker_freq", len(expected))
+    if not np.allclose(found, expected, rtol=1e-4, atol=0):
+        raise CompareError(f"{corner}: the .noise frequencies of the flicker runs are not the grid {FLICKER_SWEEP}")
+    return expected
+
+
+def _positive(corner, name, value):
+    if not math.isfinite(value) or value <= 0:
+        raise CompareError(f"{corner}: {name} is {value}, not a positive number")
+    return value
+
+
+def _crossing(corner, label, freqs, flicker_power, thermal_power):
+    try:
+        return flicker.crossing(freqs, flicker_power, thermal_power)
+    except flicker.FlickerError as error:
+        raise CompareError(f"{corner}: no flicker corner of the {label}: {error}") from None
+
+
+def flicker_points(gate, all_corners, tables, results):
+    found = []
+    for name, corner in all_corners.items():
+        rows, values, temp, vdd = tables[name], results[name], corner["temp"], corner["vdd"]
+        freqs = _flicker_freqs(values, name)
+        count = len(freqs)
+        at = {freq: int(np.argmin(np.abs(freqs - freq))) for freq in FLICKER_FREQS_HZ}
+        spectra = {vector: _spectrum(values, name, vector, count) for vector in _flicker_vectors(gate)}
+        for vector, spectrum in spectra.items():
+            for index, value in enumerate(spectrum):
+                _positive(name, f"{vector}_{index}", value)
+
+        # the loaded gate
+        bias = flicker.switch_bias(rows, gate, vdd, temp)
+        g_total = 1 / _positive(name, "flicker_zout", _value(values, name, "flicker_zout"))
+        for freq, kind in zip(FLICKER_FREQS_HZ, ("flicker_switch_10hz", "flicker_switch_100hz")):
+            reference = sum(spectra[f"flicker_switch_{device.kind}_1overf"][at[freq]] for device in gate.devices())
+            found.append(_point(kind, name, vdd, "vdd_2", bias.level_v, flicker.switch_density(bias, freq),
+                                reference, "ngspice .noise, .1overf of every finger"))
+        for channel in bias.channels:
+            flicker_power = spectra[f"flicker_switch_{channel.kind}_1overf"]
+            thermal_power = spectra[f"flicker_switch_{channel.kind}_id"]
+            found.append(_point("flicker_switch_corner", name, vdd, channel.kind, bias.level_v,
+                                flicker.switch_corner(channel, temp),
+                                _crossing(name, f"loaded {channel.kind}", freqs, flicker_power, thermal_power),
+                                "ngspice .noise, .1overf against .id"))
+            found.append(_point("flicker_switch_thermal", name, vdd, channel.kind, bias.level_v,
+                                flicker.switch_thermal(channel, temp),
+                                thermal_power[at[FLICKER_FREQS_HZ[0]]] * g_total ** 2,
+                                "ngspice .noise, .id over Re(Z_out)^2"))
+
+        # one finger in saturation
+        for device in gate.devices():
+            g_m = _positive(name, f"flicker_gm_{device.kind}", _value(values, name, f"flicker_gm_{device.kind}"))
+            flicker_power = spectra[f"flicker_sat_{device.kind}_1overf"]
+            thermal_power = spectra[f"flicker_sat_{device.kind}_id"]
+            for freq, kind in zip(FLICKER_FREQS_HZ, ("flicker_sat_10hz", "flicker_sat_100hz")):
+                found.append(_point(kind, name, vdd, device.kind, math.nan,
+                                    flicker.saturation_density(rows, device, freq),
+                                    flicker_power[at[freq]] / g_m ** 2, "ngspice .noise, .1overf over g_m^2"))
+            found.append(_point("flicker_sat_corner", name, vdd, device.kind, math.nan,
+                                flicker.saturation_corner(rows, device, temp),
+                                _crossing(name, f"{device.kind} in saturation", freqs, flicker_power, thermal_power),
+                                "ngspice .noise, .1overf against .id"))
+            found.append(_point("flicker_sat_thermal", name, vdd, device.kind, math.nan,
+                                flicker.saturation_thermal(rows, device, temp), thermal_power[at[FLICKER_FREQS_HZ[0]]],
+                                "ngspice .noise, .id"))
+    return found
+
+
+def _signed(found, kind, corner):
+    picked = [point for point in found if point["kind"] == kind and point["corner"] == corner]
+    if not picked:
+        return "not run"
+    worst = max(picked, key=lambda point: abs(point["error_pct"]))
+    return f"{worst['error_pct']:+.1f}" + ("" if all(point["agrees"] for point in picked) else " (miss)")
+
+
+def flicker_report(found, all_corners):
+    lines = [
+        "",
+        "Flicker noise is compared on two circuits at every corner. The gate, on, has its input at VDD/2 and a load "
+        f"to ground that leaves {flicker.SWITCH_DROP_V:g} V across it in the model, and its output density is the sum "
+        "of the .1overf terms of all fingers. One finger of each device is held at "
+        f"abs(Vgs) = {flicker.SATURATION_VGS_V:g} V and abs(Vds) = {flicker.SATURATION_VDS_V:g} V, and its "
+        ".1overf term is referred to the gate by the g_m of the operating point. A corner is the frequency where a "
+        "device's .1overf term meets its .id term. Each figure is the signed difference of the tool from ngspice in "
+        "percent, the largest in magnitude of the corner's points.",
+        "",
+        "| corner | gate 10 Hz | gate 100 Hz | gate corner | gate thermal | finger 10 Hz | finger 100 Hz | "
+        "finger corner | finger thermal |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for name in all_corners:
+        lines.append(f"| {name} | " + " | ".join(_signed(found, kind, name) for kind in FLICKER_KINDS) + " |")
+    return lines
 
 
 def read_misses(path):
@@ -519,7 +725,8 @@ def report(found, gate, all_corners, misses, command, version):
                                                    for index, cell in enumerate(cells)) + " |")
     lines += ["", "| comparison | reference | tolerance (%) | fails make compare |", "| --- | --- | --- | --- |"]
     for kind, value in TOLERANCE_PCT.items():
-        gates = "yes" if kind in GATING else "a miss that is not listed, or a listed point that agrees"
+        gates = ("yes" if kind in GATING else "no" if kind in FLICKER_KINDS
+                 else "a miss that is not listed, or a listed point that agrees")
         lines.append(f"| {kind} | {REFERENCES[kind]} | {value:g} | {gates} |")
     lines += [
         "",
@@ -543,6 +750,7 @@ def report(found, gate, all_corners, misses, command, version):
         "Re(Z_out) and the DC on-resistance do.",
         "",
     ]
+    lines += flicker_report(found, all_corners) + [""]
     failures = judge(found, misses)
     lines += ["Result: " + ("every gating comparison agrees." if not failures else "; ".join(failures) + "."), ""]
     return "\n".join(lines)

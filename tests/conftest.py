@@ -10,7 +10,7 @@ SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "amux8.spice"
 # modules whose module-scoped fixtures run ngspice or xschem: under xdist with --dist loadgroup each runs
 # on one worker, so that those runs are not repeated on every worker
-GROUPED = {"test_fit_cross", "test_schematic", "test_switching_bench"}
+GROUPED = {"test_fit_cross", "test_flicker", "test_schematic", "test_switching_bench"}
 
 
 def pytest_configure(config):

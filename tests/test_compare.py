@@ -155,9 +155,9 @@ def test_deck_holds_every_part(kit, gate, driver):
     deck, names = compare.corner_deck(gate, corners["sf_125"], tables["sf_125"], driver)
     assert re.search(r'^\.lib ".*sky130\.lib\.spice" sf$', deck, re.MULTILINE)
     assert ".temp 125" in deck
-    # the gate, the off nfet alone and the driver's inverter
-    assert deck.count(" sky130_fd_pr__nfet_g5v0d10v5 ") == 2 * gate.nfet.fingers + 1
-    assert deck.count(" sky130_fd_pr__pfet_g5v0d10v5 ") == 2 * gate.pfet.fingers + 1
+    # the gate, the off nfet alone, the driver's inverter and the saturated finger
+    assert deck.count(" sky130_fd_pr__nfet_g5v0d10v5 ") == 2 * gate.nfet.fingers + 2
+    assert deck.count(" sky130_fd_pr__pfet_g5v0d10v5 ") == 2 * gate.pfet.fingers + 2
     assert re.search(r"^xjinvp jsel jgpdriver vdd inv$", deck, re.MULTILINE)
     assert re.search(r"^xjinvn jgpdriver jgndriver vdd inv$", deck, re.MULTILINE)
     assert {"leak_forward", "leak_reverse", "cap_n", "cap_p", "ron_lo_fine"} <= set(names)
