@@ -389,3 +389,141 @@ Every tolerance fails a factor of 2. The 40-sample spread has a standard error o
 ``make compare`` writes ``build/compare/compare.csv`` and ``doc/comparison.md``, and exits non-zero on any miss of a row marked as gating there. The .noise points are judged against ``tests/cases/compare/noise_misses.csv``, written by ``switch-sizer compare --record`` from one run. A .noise miss that is not listed fails, and so does a listed point that agrees. At Vds = 0 the kit's nfet gives a fully-on device negative thermal noise (NaN), and elsewhere .noise reads 15 % to 99 % below 4 k T R_on in power, so all 90 points of the chosen gate miss (8 of them NaN) in the run of ``switch-sizer compare --record`` on commit 589fae1. Each listed point stands in ``signoff/pending``. ``--record`` prints those rows.
 
 The faults gamma_two_thirds and four_kt_over_r (``tests/faults/``) each change ``switch_sizer/noise.py`` in a copy, and ``signoff`` runs ``make compare`` on that copy, which must print "noise_zout points miss 4kT Re(Zout)". ``tests/test_compare.py`` applies the gamma = 2/3 patch to a copy of the package and shows that all six points of ff 27 C miss Re(Z_out).
+
+Flicker noise
+-------------
+
+``switch_sizer.flicker`` predicts flicker noise from the fit tables and the densities of ``switch_sizer.noise``. A device's flicker coefficient k and channel capacitance Cox are taken at its finger width, linear in 1/W between the fitted widths like its other figures. Its gate-referred density is k / (Cox W L f) with W the total width, because the fingers' sources are uncorrelated. Two circuits are predicted, a gate that carries DC current and one finger of each device in saturation.
+
+Gate carrying DC current
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both devices are on (nfet gate at VDD, pfet gate at 0), a source holds the input at VDD/2, and a resistor R_L loads the output to ground. R_L is chosen so that the model leaves V_sw = 0.1 V across the gate, which keeps the gate close to its use near Vds = 0. Each device's drain current is its fitted conductance integrated along the channel,
+
+.. math::
+
+   I_D = \int_{v_{out}}^{v_{in}} g_{d0}(v)\, dv,
+
+where :math:`g_{d0}(v)` is the conductance of the device with source and drain at v, body effect included, taken by 32-point Gauss-Legendre quadrature. The transconductance :math:`g_m` is the change of :math:`I_D` for a threshold shift of 1 mV either way, and the device's conductance seen from the output is :math:`g_{d0}(v_{out})`. A gate-referred source :math:`v_n` of a device drives the drain current :math:`g_m v_n` into the output node. The input source is an AC ground, so the output sees
+
+.. math::
+
+   g_{total} = g_{d0n}(v_{out}) + g_{d0p}(v_{out}) + 1/R_L, \qquad
+   S_{out}(f) = \sum_{n,p} \frac{k}{C_{ox} W L f} \left(\frac{g_m}{g_{total}}\right)^2 .
+
+A channel in triode has the thermal current density :math:`4kT\gamma g_{d0}` with :math:`\gamma = 1` (Integrated Circuits for Phase-Locked Loops, Lecture: Device Noise, section "Thermal Noise: MOSFET in Triode"). With DC current flowing, :math:`g_{d0}` is taken as :math:`I_D/V_{sw}`, the mean conductance along the channel, which tends to the lecture's value as V_sw goes to 0. Setting the flicker current :math:`g_m^2 k/(C_{ox} W L f)` equal to it gives the corner
+
+.. math::
+
+   f_c = \frac{k\, g_m^2/g_{d0}}{4kT\, C_{ox} W L},
+
+which is the formula of section "Flicker Noise Corner Frequency" with :math:`g_m` replaced by :math:`g_m^2/g_{d0}` and :math:`\gamma = 1`. Because :math:`g_m/g_{d0}` is about :math:`V_{sw}/V_{ov}`, the corner of a switch lies far below that of the same device in saturation.
+
+Finger in saturation
+~~~~~~~~~~~~~~~~~~~~
+
+One finger of each device is held at abs(Vgs) = 1.5 V and abs(Vds) = 2.0 V with source and bulk at 0, the bias at which the fit takes k. Its gate-referred density is k / (Cox W L f). The corner takes the lecture's long-channel relations, :math:`g_m = g_{d0}` at the same Vgs and Vsb = 0 (section "Thermal Noise: MOSFET in Saturation") and :math:`\gamma = 2/3`. The devices are 0.5 um and 1.0 um long on the 5 V oxide, long channels in the lecture's sense, so the short-channel range of 2 to 3 does not apply. The kit supports no single value either (below).
+
+Reference and results
+~~~~~~~~~~~~~~~~~~~~~
+
+``make compare`` holds both circuits in every corner deck. ``noise v(fout) vfin dec 5 1 1e9 1`` and its twin on the saturated fingers print each device's .1overf and .id terms at the output. The loaded gate's output is fout, and each saturated finger's drain current reaches the output through a current-controlled source of 1 Ohm. A corner is the frequency where a device's .1overf term falls to its .id term, interpolated linearly in log f and log density between points of the grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 40 8 8
+
+   * - figure
+     - tool
+     - ngspice
+     - tolerance
+     - gates
+   * - gate, 10 Hz and 100 Hz
+     - :math:`S_{out}`
+     - .1overf summed in power over every finger
+     - 35 %
+     - no
+   * - gate, corner
+     - :math:`f_c` of each device
+     - crossing of the device's .1overf and .id terms
+     - 35 %
+     - no
+   * - gate, thermal
+     - :math:`4kT I_D/V_{sw}` of each device
+     - .id summed over the device's fingers, times :math:`1/\mathrm{Re}(Z_{out})^2` with Z_out from AC at 10 Hz and 1 A into fout
+     - 10 %
+     - no
+   * - finger, 10 Hz
+     - k / (Cox W L f)
+     - .1overf over :math:`g_m^2` of the operating point
+     - 35 %
+     - yes
+   * - finger, 100 Hz
+     - k / (Cox W L f)
+     - .1overf over :math:`g_m^2` of the operating point
+     - 35 %
+     - no
+   * - finger, corner
+     - :math:`k g_{d0}/(4kT \frac{2}{3} C_{ox} W L)`
+     - crossing of the finger's .1overf and .id terms
+     - 35 %
+     - no
+   * - finger, thermal
+     - :math:`4kT \frac{2}{3} g_{d0}`
+     - .id
+     - 10 %
+     - no
+
+The flicker tolerance of 35 % is the loosest in use, and the thermal rows take the 10 % of the other thermal comparisons, so a factor of 2 fails every row in either direction. A kind gates only if it agrees at every corner, and the other kinds are reported in ``doc/comparison.md``.
+
+The reference corner compares .1overf with .id, the kit's own thermal term, because that is where the kit's flicker meets its white noise. The kit's holistic model (tnoimod = 1) gives a channel at Vds = 0 only :math:`4kT(1-\theta^2) g` with :math:`\theta` = RNOIB (1 + TNOIB Leff (Vgsteff/EsatL)\ :sup:`2`), which is why .noise of the open gate reads low (section "Comparison with ngspice"). With 0.1 V across the gate its :math:`g_m` terms make up most of the difference. The thermal rows compare the two thermal figures on their own, so that a corner miss can be told apart from a thermal one.
+
+The run of ``switch-sizer compare --out build/compare --workers 3 --doc doc/comparison.md`` on commit bed7541 gives the differences of the tool from ngspice below, over the 15 corners. The run of ``PYTHONPATH=. python3 probes/flicker_parts.py`` on the same commit gives the figures of the causes, from the same circuits with the operating point of the loaded gate added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 22 14
+
+   * - figure
+     - nfet (%)
+     - pfet (%)
+     - corners missed
+   * - gate, 10 Hz
+     - +46.2 to +154.4 (sum of both)
+     -
+     - 15 of 15
+   * - gate, 100 Hz
+     - +13.5 to +96.0 (sum of both)
+     -
+     - 11 of 15
+   * - gate, corner
+     - -59.4 to -32.8
+     - -68.2 to -30.9
+     - 24 of 30 points
+   * - gate, thermal
+     - -13.8 to +9.3
+     - -9.7 to +16.0
+     - 5 of 30 points
+   * - finger, 10 Hz
+     - -24.9
+     - -26.8 to -26.7
+     - none
+   * - finger, 100 Hz
+     - -41.7
+     - -44.5 to -44.4
+     - 15 of 15
+   * - finger, corner
+     - -55.0 to -31.9
+     - -93.6 to -91.3
+     - 29 of 30 points
+   * - finger, thermal
+     - -49.2 to -42.0
+     - +21.1 to +65.4
+     - 15 of 15
+
+The misses have four causes.
+
+* The kit's flicker falls as :math:`f^{-e_f}` with ef = 0.89 for the nfet and 0.88 for the pfet, which the probe reads from the .1overf terms at 10 and 100 Hz. The fit takes k as (S(1 Hz) - S(10 Hz)) / 0.9, so the tool gives :math:`(1 - 10^{-e_f})/0.9 \cdot f^{e_f - 1}` of the kit's density, which is -24.9 % (nfet) and -26.8 % (pfet) at 10 Hz and -41.7 % and -44.5 % at 100 Hz. The saturated finger reads exactly these figures at every corner, and the gap grows over the five to seven decades up to a corner.
+* The kit's unified flicker model (fnoimod = 1) gives a channel in triode, referred to the gate and scaled to the same area, 0.33 to 0.74 times its density in saturation at 10 Hz. k is taken in saturation, so the loaded gate reads high at 10 Hz. The model's Z_out at this bias is 0.5 % to 12 % above ngspice's, which adds up to 25 % in power.
+* The kit's .id of a saturated finger is 1.15 to 1.31 times :math:`4kT g_{d0}` for the nfet and 0.40 to 0.55 times for the pfet. No single :math:`\gamma` fits both devices, and 2/3 lies between them. Together with the first cause this puts the finger's corner low, for the pfet by a factor of 11 to 16, where the tool's 1 to 2 MHz meets the kit's 14 to 30 MHz.
+* With 0.1 V across the gate the kit's .id is 0.86 to 1.10 times :math:`4kT I_D/V_{sw}` of the ngspice operating point, and the model's :math:`I_D/V_{sw}` is 0.89 to 1.00 times ngspice's. The thermal misses of the loaded gate, at most 16 %, come mainly from the first of these.
