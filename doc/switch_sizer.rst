@@ -39,7 +39,9 @@ The same decks take the other columns from ngspice's operating point:
 * the overlap capacitance ``cgso`` per um of width;
 * the drain junction capacitance ``capbd`` at zero bias, split into area and sidewall terms by a least-squares solve over the three widths of each length;
 * the drain current of a device at Vgs = 0 and Vds = 3.0 V per um of width, at the 125 C corners only;
-* the flicker coefficient from ``.noise`` of a device at Vgs = 1.5 V and Vds = 2.0 V. The drain current noise density is read at 1 Hz and 10 Hz (ngspice prints it per root hertz, so it is squared), the difference of the two powers over 1/(1 Hz) - 1/(10 Hz) removes the white part, and it is referred to the gate by :math:`g_m^2` and multiplied by ``cox_f_per_um2`` W L, so that the input-referred density is k / (Cox W L f) as in the lecture's section "Flicker Noise".
+* the flicker figures from ``.noise`` of a device in saturation at Vgs = 1.5 V and Vds = 2.0 V. The drain current noise density S is read at 1, 10 and 100 Hz (ngspice prints it per root hertz, so it is squared). The kit's flicker falls as :math:`f^{-e}` (its cards set ``ef`` = 0.89 for the nfet and 0.88 for the pfet), so the slope is taken as e = log10((S(1) - S(10)) / (S(10) - S(100))), in which the white floor cancels, and the density at 1 Hz as (S(1) - S(10)) / (1 - 10^-e). Referred to the gate by :math:`g_m^2` and multiplied by ``cox_f_per_um2`` W L, it gives k, so that the input-referred density is k / (Cox W L f^e), the lecture's form in section "Flicker Noise" with the kit's slope;
+* the same flicker coefficient of a device in triode, with 0.1 V from drain to source, at Vgs = 1.5 V and 3.0 V. The kit's unified flicker model gives a triode channel a gate-referred density that grows with its overdrive, and its root is close to linear in the overdrive, so the two points give a line k(V_ov) = k_0 (1 + s V_ov)² with the fit's own overdrive;
+* the g_m of the saturated device, and its thermal noise read at 1 GHz with the flicker part taken off, as :math:`\gamma` of 4 k T :math:`\gamma` g_m.
 
 Tables
 ~~~~~~
@@ -85,7 +87,16 @@ Tables
      - off current at Vgs = 0 and abs(Vds) = 3.0 V per width; blank below 125 C
    * - flicker_k_v2f
      - V\ :sup:`2` F
-     - flicker coefficient k
+     - flicker coefficient k in saturation
+   * - flicker_exponent
+     -
+     - slope e of the flicker density, :math:`f^{-e}`
+   * - flicker_triode_k_v2f, flicker_triode_slope_per_v
+     - V\ :sup:`2` F, 1/V
+     - k_0 and s of the triode coefficient k_0 (1 + s V_ov)²
+   * - saturation_gm_s_per_um, saturation_gamma
+     - S/um
+     - g_m per width and :math:`\gamma` of the saturated device
    * - near_error_pct
      - %
      - largest relative error of :math:`g_{d0}` in the fitted range within 0.5 V of threshold, which is from 0.2 V below to 0.5 V above it
@@ -207,9 +218,9 @@ Noise and switch model
    * - switch
      - gamma 4 k T R_on, because at Vds = 0 the two channels are in parallel and their conductances add to 1 / R_on
    * - flicker
-     - k / (Cox W L f) at the gate, for a device that carries DC current (section "Flicker Noise")
+     - k / (Cox W L f^e) at the gate, for a device that carries DC current (section "Flicker Noise", where e = 1); e is the kit's slope, read by the fit
    * - flicker corner
-     - f_c = k g_m / (4 k T gamma Cox W L) (section "Flicker Noise Corner Frequency")
+     - f_c = (k g_m / (4 k T gamma Cox W L))^(1/e) (section "Flicker Noise Corner Frequency"); the gamma of each case is given in section "Flicker noise" below
 
 No DC current flows through a switch in the noise bench, whose output is open, so its spot noise carries no flicker term.
 
@@ -757,7 +768,7 @@ Attempt 2 gives the best figure. It reads from 1.1 % below to 14.4 % above the r
 Flicker noise
 -------------
 
-``switch_sizer.flicker`` predicts flicker noise from the fit tables and the densities of ``switch_sizer.noise``. A device's flicker coefficient k and channel capacitance Cox are taken at its finger width, linear in 1/W between the fitted widths like its other figures. Its gate-referred density is k / (Cox W L f) with W the total width, because the fingers' sources are uncorrelated. Two circuits are predicted, a gate that carries DC current and one finger of each device in saturation.
+``switch_sizer.flicker`` predicts flicker noise from the fit tables and the densities of ``switch_sizer.noise``. A device's gate-referred density is the lecture's k / (Cox W L f) of section "Flicker Noise" with the kit's slope, k / (Cox W L f^e), where W is the total width because the fingers' sources are uncorrelated. The kit's unified flicker model (``fnoimod`` = 1) refers a different k to the gate in triode than in saturation, so the fit gives both (section "Data and fit"). k, e and Cox are taken at the device's finger width, linear in 1/W between the fitted widths like its other figures. Two circuits are predicted, a gate that carries DC current and one finger of each device in saturation.
 
 Gate carrying DC current
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -768,30 +779,32 @@ Both devices are on (nfet gate at VDD, pfet gate at 0), a source holds the input
 
    I_D = \int_{v_{out}}^{v_{in}} g_{d0}(v)\, dv,
 
-where :math:`g_{d0}(v)` is the conductance of the device with source and drain at v, body effect included, taken by 32-point Gauss-Legendre quadrature. The transconductance :math:`g_m` is the change of :math:`I_D` for a threshold shift of 1 mV either way, and the device's conductance seen from the output is :math:`g_{d0}(v_{out})`. A gate-referred source :math:`v_n` of a device drives the drain current :math:`g_m v_n` into the output node. The input source is an AC ground, so the output sees
+where :math:`g_{d0}(v)` is the conductance of the device with source and drain at v, body effect included, taken by 32-point Gauss-Legendre quadrature. The transconductance :math:`g_m` is the change of :math:`I_D` for a threshold shift of 1 mV either way, and the device's conductance seen from the output is :math:`g_{d0}(v_{out})`. The triode coefficient is taken at the overdrive of the channel's middle, k = k_0 (1 + s V_ov)². A gate-referred source :math:`v_n` of a device drives the drain current :math:`g_m v_n` into the output node. The input source is an AC ground, so the output sees
 
 .. math::
 
    g_{total} = g_{d0n}(v_{out}) + g_{d0p}(v_{out}) + 1/R_L, \qquad
-   S_{out}(f) = \sum_{n,p} \frac{k}{C_{ox} W L f} \left(\frac{g_m}{g_{total}}\right)^2 .
+   S_{out}(f) = \sum_{n,p} \frac{k}{C_{ox} W L f^e} \left(\frac{g_m}{g_{total}}\right)^2 .
 
-A channel in triode has the thermal current density :math:`4kT\gamma g_{d0}` with :math:`\gamma = 1` (Integrated Circuits for Phase-Locked Loops, Lecture: Device Noise, section "Thermal Noise: MOSFET in Triode"). With DC current flowing, :math:`g_{d0}` is taken as :math:`I_D/V_{sw}`, the mean conductance along the channel, which tends to the lecture's value as V_sw goes to 0. Setting the flicker current :math:`g_m^2 k/(C_{ox} W L f)` equal to it gives the corner
+A channel in triode has the thermal current density :math:`4kT\gamma g_{d0}` with :math:`\gamma = 1` (Integrated Circuits for Phase-Locked Loops, Lecture: Device Noise, section "Thermal Noise: MOSFET in Triode"). With DC current flowing, :math:`g_{d0}` is taken as :math:`I_D/V_{sw}`, the mean conductance along the channel, which tends to the lecture's value as V_sw goes to 0. Setting the flicker current :math:`g_m^2 k/(C_{ox} W L f^e)` equal to it gives the corner
 
 .. math::
 
-   f_c = \frac{k\, g_m^2/g_{d0}}{4kT\, C_{ox} W L},
+   f_c = \left(\frac{k\, g_m^2/g_{d0}}{4kT\, C_{ox} W L}\right)^{1/e},
 
-which is the formula of section "Flicker Noise Corner Frequency" with :math:`g_m` replaced by :math:`g_m^2/g_{d0}` and :math:`\gamma = 1`. Because :math:`g_m/g_{d0}` is about :math:`V_{sw}/V_{ov}`, the corner of a switch lies far below that of the same device in saturation.
+which is the formula of section "Flicker Noise Corner Frequency" with :math:`g_m` replaced by :math:`g_m^2/g_{d0}`, :math:`\gamma = 1` and the kit's slope. Because :math:`g_m/g_{d0}` is about :math:`V_{sw}/V_{ov}`, the corner of a switch lies far below that of the same device in saturation.
 
 Finger in saturation
 ~~~~~~~~~~~~~~~~~~~~
 
-One finger of each device is held at abs(Vgs) = 1.5 V and abs(Vds) = 2.0 V with source and bulk at 0, the bias at which the fit takes k. Its gate-referred density is k / (Cox W L f). The corner takes the lecture's long-channel relations, :math:`g_m = g_{d0}` at the same Vgs and Vsb = 0 (section "Thermal Noise: MOSFET in Saturation") and :math:`\gamma = 2/3`. The devices are 0.5 um and 1.0 um long on the 5 V oxide, long channels in the lecture's sense, so the short-channel range of 2 to 3 does not apply. The kit supports no single value either (below).
+One finger of each device is held at abs(Vgs) = 1.5 V and abs(Vds) = 2.0 V with source and bulk at 0, the bias at which the fit takes k, g_m and :math:`\gamma`. Its gate-referred density is k / (Cox W L f^e), its thermal current 4 k T :math:`\gamma` g_m, and its corner :math:`(k g_m / (4kT\gamma C_{ox} W L))^{1/e}`.
+
+The corner takes the kit's own :math:`\gamma` in saturation, as the fit reads it, in place of the lecture's 2/3 (section "Thermal Noise: MOSFET in Saturation"). The kit's holistic thermal model gives neither device the long-channel value: over the 15 corners and the fitted geometries its :math:`\gamma` is 1.07 to 1.94 for the nfet and 0.38 to 0.54 for the pfet, against the g_m of the operating point. With 2/3, the pfet's corner read 11 to 16 times too low. Since this circuit sits at the fit's own bias and the nfet finger (30/1 um) is a fitted geometry, its rows check the fit's reading and its blend in width (the pfet finger of 17 um lies between the fitted 14 and 30 um), not an independent model.
 
 Reference and results
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make compare`` holds both circuits in every corner deck. ``noise v(fout) vfin dec 5 1 1e9 1`` and its twin on the saturated fingers print each device's .1overf and .id terms at the output. The loaded gate's output is fout, and each saturated finger's drain current reaches the output through a current-controlled source of 1 Ohm. A corner is the frequency where a device's .1overf term falls to its .id term, interpolated linearly in log f and log density between points of the grid.
+``make compare`` holds both circuits in every corner deck. ``noise v(fout) vfin dec 5 1 1e9 1`` and its twin on the saturated fingers print each device's .1overf and .id terms at the output. The loaded gate's output is fout, and each saturated finger's drain current reaches the output through a current-controlled source of 1 Ohm. A corner is the frequency where a device's .1overf term falls to its .id term, interpolated linearly in log f and log density between points of the grid. The reference corner compares .1overf with .id, the kit's own thermal term, because that is where the kit's flicker meets its white noise. The thermal rows compare the two thermal figures on their own, so that a corner miss can be told apart from a thermal one.
 
 .. list-table::
    :header-rows: 1
@@ -806,88 +819,73 @@ Reference and results
      - :math:`S_{out}`
      - .1overf summed in power over every finger
      - 35 %
-     - no
+     - listed
    * - gate, corner
      - :math:`f_c` of each device
      - crossing of the device's .1overf and .id terms
      - 35 %
-     - no
+     - listed
    * - gate, thermal
      - :math:`4kT I_D/V_{sw}` of each device
      - .id summed over the device's fingers, times :math:`1/\mathrm{Re}(Z_{out})^2` with Z_out from AC at 10 Hz and 1 A into fout
      - 10 %
-     - no
-   * - finger, 10 Hz
-     - k / (Cox W L f)
+     - listed
+   * - finger, 10 Hz and 100 Hz
+     - k / (Cox W L f^e)
      - .1overf over :math:`g_m^2` of the operating point
      - 35 %
      - yes
-   * - finger, 100 Hz
-     - k / (Cox W L f)
-     - .1overf over :math:`g_m^2` of the operating point
-     - 35 %
-     - no
    * - finger, corner
-     - :math:`k g_{d0}/(4kT \frac{2}{3} C_{ox} W L)`
+     - :math:`(k g_m/(4kT \gamma C_{ox} W L))^{1/e}`
      - crossing of the finger's .1overf and .id terms
      - 35 %
-     - no
+     - yes
    * - finger, thermal
-     - :math:`4kT \frac{2}{3} g_{d0}`
+     - :math:`4kT \gamma g_m`
      - .id
      - 10 %
-     - no
+     - yes
 
-The flicker tolerance of 35 % is the loosest in use, and the thermal rows take the 10 % of the other thermal comparisons, so a factor of 2 fails every row in either direction. A kind gates only if it agrees at every corner, and the other kinds are reported in ``doc/comparison.md``.
+The flicker tolerance of 35 % is the loosest in use, and the thermal rows take the 10 % of the other thermal comparisons, so a factor of 2 fails every row in either direction. The finger's rows agree at every corner and gate. The gate's rows miss at some corners. Their misses are listed in ``tests/cases/compare/flicker_misses.csv``, written by ``switch-sizer compare --record``, and in ``signoff/pending``, and ``make compare`` fails on a miss that is not listed and on a listed point that agrees.
 
-The reference corner compares .1overf with .id, the kit's own thermal term, because that is where the kit's flicker meets its white noise. The kit's holistic model (tnoimod = 1) gives a channel at Vds = 0 only :math:`4kT(1-\theta^2) g` with :math:`\theta` = RNOIB (1 + TNOIB Leff (Vgsteff/EsatL)\ :sup:`2`), which is why .noise of the open gate reads low (section "Comparison with ngspice"). With 0.1 V across the gate its :math:`g_m` terms make up most of the difference. The thermal rows compare the two thermal figures on their own, so that a corner miss can be told apart from a thermal one.
-
-The run of ``switch-sizer compare --out build/compare --workers 3 --doc doc/comparison.md`` on commit bed7541 gives the differences of the tool from ngspice below, over the 15 corners. The run of ``PYTHONPATH=. python3 probes/flicker_parts.py`` on the same commit gives the figures of the causes, from the same circuits with the operating point of the loaded gate added.
+The recorded run of ``switch-sizer compare --out build/compare --doc doc/comparison.md --record`` on the commit that brought the kit's slope and the triode coefficient gives the differences of the tool from ngspice below, over the 15 corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 22 22 14
+   :widths: 20 22 22 22
 
    * - figure
      - nfet (%)
      - pfet (%)
-     - corners missed
+     - misses
    * - gate, 10 Hz
-     - +46.2 to +154.4 (sum of both)
+     - +5.5 to +40.7 (sum of both)
      -
-     - 15 of 15
+     - ss 27 C, fs -40 C
    * - gate, 100 Hz
-     - +13.5 to +96.0 (sum of both)
+     - +5.4 to +40.4 (sum of both)
      -
-     - 11 of 15
+     - ss 27 C, fs -40 C
    * - gate, corner
-     - -59.4 to -32.8
-     - -68.2 to -30.9
-     - 24 of 30 points
+     - +0.8 to +50.0
+     - -53.5 to +1.3
+     - nfet at fs -40 C, pfet at tt, ss and sf -40 C
    * - gate, thermal
      - -13.8 to +9.3
      - -9.7 to +16.0
-     - 5 of 30 points
-   * - finger, 10 Hz
-     - -24.9
-     - -26.8 to -26.7
+     - nfet at fs -40 C, pfet at tt, ff and fs 125 C and fs 27 C
+   * - finger, 10 Hz and 100 Hz
+     - -0.0 to +0.0
+     - -0.0 to +0.2
      - none
-   * - finger, 100 Hz
-     - -41.7
-     - -44.5 to -44.4
-     - 15 of 15
    * - finger, corner
-     - -55.0 to -31.9
-     - -93.6 to -91.3
-     - 29 of 30 points
+     - -0.5 to -0.4
+     - -1.2 to -0.5
+     - none
    * - finger, thermal
-     - -49.2 to -42.0
-     - +21.1 to +65.4
-     - 15 of 15
+     - +0.3 to +0.4
+     - +0.4 to +1.1
+     - none
 
-The misses have four causes.
+Before the fit read the kit's slope, with k taken as (S(1 Hz) - S(10 Hz)) / 0.9 for a 1/f density, the finger read 25 % low at 10 Hz and 42 % to 45 % low at 100 Hz, and with the saturated k in triode the gate read 46 % to 154 % high at 10 Hz (``make compare`` on commit bed7541). ``probes/flicker_parts.py`` breaks the gate's figures down at every corner: in triode at the gate's bias the kit's gate-referred flicker is 0.33 to 0.74 times its value in saturation, the model's Z_out is 0.5 % to 12 % above ngspice's, which adds up to 25 % in power and sets most of the remaining excess of the gate's density, and the kit's .id with 0.1 V across the gate is 0.86 to 1.10 times 4kT I_D/V_sw, which sets the thermal misses.
 
-* The kit's flicker falls as :math:`f^{-e_f}` with ef = 0.89 for the nfet and 0.88 for the pfet, which the probe reads from the .1overf terms at 10 and 100 Hz. The fit takes k as (S(1 Hz) - S(10 Hz)) / 0.9, so the tool gives :math:`(1 - 10^{-e_f})/0.9 \cdot f^{e_f - 1}` of the kit's density, which is -24.9 % (nfet) and -26.8 % (pfet) at 10 Hz and -41.7 % and -44.5 % at 100 Hz. The saturated finger reads exactly these figures at every corner, and the gap grows over the five to seven decades up to a corner.
-* The kit's unified flicker model (fnoimod = 1) gives a channel in triode, referred to the gate and scaled to the same area, 0.33 to 0.74 times its density in saturation at 10 Hz. k is taken in saturation, so the loaded gate reads high at 10 Hz. The model's Z_out at this bias is 0.5 % to 12 % above ngspice's, which adds up to 25 % in power.
-* The kit's .id of a saturated finger is 1.15 to 1.31 times :math:`4kT g_{d0}` for the nfet and 0.40 to 0.55 times for the pfet. No single :math:`\gamma` fits both devices, and 2/3 lies between them. Together with the first cause this puts the finger's corner low, for the pfet by a factor of 11 to 16, where the tool's 1 to 2 MHz meets the kit's 14 to 30 MHz.
-* With 0.1 V across the gate the kit's .id is 0.86 to 1.10 times :math:`4kT I_D/V_{sw}` of the ngspice operating point, and the model's :math:`I_D/V_{sw}` is 0.89 to 1.00 times ngspice's. The thermal misses of the loaded gate, at most 16 %, come mainly from the first of these.

@@ -90,7 +90,9 @@ def main(argv=None):
     command.add_argument("--misses", default=compare.MISSES, help=f"list of .noise misses (default {compare.MISSES})")
     command.add_argument("--kit-misses", default=compare.KIT_MISSES,
                          help=f"list of .noise misses of the kit's density (default {compare.KIT_MISSES})")
-    command.add_argument("--record", action="store_true", help="write the .noise misses of this run to the lists")
+    command.add_argument("--flicker-misses", default=compare.FLICKER_MISSES,
+                         help=f"list of flicker misses of the loaded gate (default {compare.FLICKER_MISSES})")
+    command.add_argument("--record", action="store_true", help="write the misses of this run to the lists")
     command.add_argument("--workers", type=int, help="ngspice processes at once (default the cores)")
     command.set_defaults(run=compare_command)
 

@@ -26,7 +26,13 @@ LEAK_VDS_V = 3.0
 LEAK_TEMP_C = 125
 NOISE_VGS_V = 1.5
 NOISE_VDS_V = 2.0
-NOISE_FREQS_HZ = (1.0, 10.0)
+TRIODE_VDS_V = 0.1
+# gate drives of the two triode flicker points; the root of the gate-referred density is close to linear in overdrive
+TRIODE_VGS_V = (1.5, 3.0)
+# three decades apart, so that the white floor drops out of the flicker slope and coefficient
+NOISE_FREQS_HZ = (1.0, 10.0, 100.0)
+# far above every flicker corner, where the saturated device's own thermal noise is read
+THERMAL_FREQ_HZ = 1e9
 # end diffusion of the generator's single-finger device
 DIFF_EXT_UM = 0.29
 BOLTZMANN = 1.380649e-23
@@ -35,6 +41,8 @@ CHARGE = 1.602176634e-19
 COLUMNS = (
     "device", "l_um", "w_um", "beta_a_per_v2", "vt0_v", "gamma_body", "phi2f_v", "theta_per_v", "n_slope",
     "cox_f_per_um2", "cov_f_per_um", "cj_f_per_um2", "cjsw_f_per_um", "leak_a_per_um", "flicker_k_v2f",
+    "flicker_exponent", "flicker_triode_k_v2f", "flicker_triode_slope_per_v", "saturation_gm_s_per_um",
+    "saturation_gamma",
     "near_error_pct", "strong_error_pct", "fit_error_pct",
 )
 NUMBERS = COLUMNS[1:]
@@ -130,6 +138,14 @@ def deck(corner, device):
             f"xn{k} dn{k} gn{k} 0 0 {model} {shape}",
             f"hn{k} on{k} 0 vdn{k} 1",
         ]
+        for point, gate in enumerate(TRIODE_VGS_V):
+            name = f"t{point}x{k}"
+            lines += [
+                f"vg{name} g{name} 0 dc {sign * gate:g} ac 1",
+                f"vd{name} d{name} 0 {sign * TRIODE_VDS_V:g}",
+                f"x{name} d{name} g{name} 0 0 {model} {shape}",
+                f"h{name} o{name} 0 vd{name} 1",
+            ]
     lines += [".control", "op"]
     for k in range(len(geometries())):
         probe = f"@m.xp{k}.m{model}"
@@ -140,8 +156,10 @@ def deck(corner, device):
             f"let capbd{k} = {probe}[capbd]",
             f"let leak{k} = abs(i(vdl{k}))",
             f"let gm{k} = @m.xn{k}.m{model}[gm]",
+            *(f"let gmt{point}x{k} = @m.xt{point}x{k}.m{model}[gm]" for point in range(len(TRIODE_VGS_V))),
         ]
         lines += [f'echo "{name}{k} = $&{name}{k}"' for name in ("cgg", "cgso", "cgdo", "capbd", "leak", "gm")]
+        lines += [f'echo "gmt{point}x{k} = $&gmt{point}x{k}"' for point in range(len(TRIODE_VGS_V))]
     vgs_stop, vsb_stop = sign * VGS_MAX_V, -sign * VSB_MAX_V
     lines.append(f"dc vg 0 {vgs_stop:g} {sign * VGS_STEP_V:g} vb 0 {vsb_stop:g} {-sign * VSB_STEP_V:g}")
     for k in range(len(geometries())):
@@ -154,16 +172,22 @@ def deck(corner, device):
             "let index = index + 1",
             "end",
         ]
-    low, high = NOISE_FREQS_HZ
-    for k in range(len(geometries())):
-        lines += [
-            f"noise v(on{k}) vgn{k} lin 2 {low:g} {high:g}",
-            f"setplot noise{2 * k + 1}",
-            f"let sa{k} = onoise_spectrum[0]",
-            f"let sb{k} = onoise_spectrum[1]",
-            f'echo "sa{k} = $&sa{k}"',
-            f'echo "sb{k} = $&sb{k}"',
-        ]
+    low, high = NOISE_FREQS_HZ[0], NOISE_FREQS_HZ[-1]
+    count = len(geometries())
+    runs = 0
+    for k in range(count):
+        sources = [(f"on{k}", f"vgn{k}", "s")]
+        sources += [(f"ot{point}x{k}", f"vgt{point}x{k}", f"t{point}x") for point in range(len(TRIODE_VGS_V))]
+        for output, source, prefix in sources:
+            runs += 1
+            # the saturated device's sweep runs on to the thermal point, one decade a point
+            stop = THERMAL_FREQ_HZ if prefix == "s" else high
+            lines += [f"noise v({output}) {source} dec 1 {low:g} {stop:g}", f"setplot noise{2 * runs - 1}"]
+            for point in range(len(NOISE_FREQS_HZ)):
+                name = f"{prefix}{point}_{k}"
+                lines += [f"let {name} = onoise_spectrum[{point}]", f'echo "{name} = $&{name}"']
+            if prefix == "s":
+                lines += [f"let sw_{k} = onoise_spectrum[length(onoise_spectrum) - 1]", f'echo "sw_{k} = $&sw_{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -172,7 +196,11 @@ def expected_names():
     names = []
     points = len(vgs_grid()) * len(vsb_grid())
     for k in range(len(geometries())):
-        names += [f"{name}{k}" for name in ("cgg", "cgso", "cgdo", "capbd", "leak", "gm", "sa", "sb")]
+        names += [f"{name}{k}" for name in ("cgg", "cgso", "cgdo", "capbd", "leak", "gm")]
+        names += [f"gmt{point}x{k}" for point in range(len(TRIODE_VGS_V))]
+        prefixes = ["s", *(f"t{point}x" for point in range(len(TRIODE_VGS_V)))]
+        names += [f"{prefix}{point}_{k}" for prefix in prefixes for point in range(len(NOISE_FREQS_HZ))]
+        names.append(f"sw_{k}")
         names += [f"g{k}_{index}" for index in range(points)]
     return names
 
@@ -265,12 +293,53 @@ def table(corner, device, values):
         row.update(cox_f_per_um2=cox, cov_f_per_um=overlap / width, **fit_errors)
         row["leak_a_per_um"] = values[f"leak{k}"] / width if corner["temp"] == LEAK_TEMP_C else None
         # ngspice prints noise densities in A per root hertz here
-        power = [values[f"{name}{k}"] ** 2 for name in ("sa", "sb")]
-        flicker = (power[0] - power[1]) / (1 / NOISE_FREQS_HZ[0] - 1 / NOISE_FREQS_HZ[1])
-        row["flicker_k_v2f"] = flicker / values[f"gm{k}"] ** 2 * cox * width * length
+        saturated = [values[f"s{point}_{k}"] ** 2 for point in range(len(NOISE_FREQS_HZ))]
+        exponent = flicker_exponent(saturated)
+        row["flicker_exponent"] = exponent
+        at_1hz = flicker_at_1hz(saturated, exponent)
+        row["flicker_k_v2f"] = at_1hz / values[f"gm{k}"] ** 2 * cox * width * length
+        row["saturation_gm_s_per_um"] = values[f"gm{k}"] / width
+        thermal = values[f"sw_{k}"] ** 2 - at_1hz / THERMAL_FREQ_HZ ** exponent
+        row["saturation_gamma"] = thermal / (4 * BOLTZMANN * (corner["temp"] + 273.15) * values[f"gm{k}"])
+        triode = []
+        for point, gate in enumerate(TRIODE_VGS_V):
+            power = [values[f"t{point}x{index}_{k}"] ** 2 for index in range(len(NOISE_FREQS_HZ))]
+            drive = float(overdrive(gate, params[1], params[5], corner["temp"]))
+            triode.append((drive, flicker_at_1hz(power, exponent) / values[f"gmt{point}x{k}"] ** 2 * cox * width * length))
+        row["flicker_triode_k_v2f"], row["flicker_triode_slope_per_v"] = triode_line(triode)
         rows.append(row)
     _junction(rows, values)
     return rows
+
+
+def flicker_exponent(power):
+    """e of A / f^e + white from densities at 1, 10 and 100 Hz"""
+    first, second, third = power
+    if not (math.isfinite(first) and first > second > third > 0):
+        raise FitError(f"flicker densities {first:.4g}, {second:.4g}, {third:.4g} do not fall with frequency")
+    return math.log10((first - second) / (second - third))
+
+
+def flicker_at_1hz(power, exponent):
+    """A of A / f^e + white, the flicker density at 1 Hz"""
+    return (power[0] - power[1]) / (1 - 10 ** -exponent)
+
+
+def triode_line(points):
+    """k0 and s of k(Vov) = k0 (1 + s Vov)^2 through two (overdrive, k) points"""
+    (low, k_low), (high, k_high) = sorted(points)
+    if not (k_low > 0 and k_high > 0 and high > low):
+        raise FitError(f"triode flicker points ({low:.3g} V, {k_low:.3g}) and ({high:.3g} V, {k_high:.3g}) are unusable")
+    slope = (math.sqrt(k_high) - math.sqrt(k_low)) / (high - low)
+    root = math.sqrt(k_low) - slope * low
+    if root <= 0:
+        raise FitError(f"the root of the triode flicker coefficient extrapolates to {root:.3g} at zero overdrive")
+    return root ** 2, slope / root
+
+
+def triode_coefficient(row, overdrive_v):
+    """the triode flicker coefficient of a row at an overdrive"""
+    return row["flicker_triode_k_v2f"] * (1 + row["flicker_triode_slope_per_v"] * overdrive_v) ** 2
 
 
 def _junction(rows, values):

@@ -10,7 +10,6 @@ from . import fit, noise, switch
 SWITCH_DROP_V = 0.1
 SATURATION_VGS_V = fit.NOISE_VGS_V
 SATURATION_VDS_V = fit.NOISE_VDS_V
-GAMMA_SATURATION = 2 / 3
 FREQS_HZ = (10.0, 100.0)
 GATE_STEP_V = 1e-3
 QUADRATURE_NODES = 32
@@ -27,6 +26,7 @@ class Channel:
     w_um: float
     l_um: float
     k_v2f: float
+    exponent: float
     cox_f_per_um2: float
     current_a: float
     g_m: float
@@ -34,11 +34,22 @@ class Channel:
     g_out: float
 
 
-def coefficients(rows, device):
-    """flicker coefficient and channel capacitance at the device's finger width"""
-    k_v2f = switch.blend(rows, device, lambda row: row["flicker_k_v2f"])
+def coefficients(rows, device, level=None, vdd=None, temp_c=None):
+    """flicker coefficient, its slope and the channel capacitance at the device's finger width; in saturation as the
+    fit takes it, or in triode at the overdrive of a channel whose middle sits at the level"""
+    if level is None:
+        k_v2f = switch.blend(rows, device, lambda row: row["flicker_k_v2f"])
+    else:
+        vgs, vsb = switch._bias(device, vdd, level)
+
+        def triode(row):
+            params = [row[name] for name in fit.PARAMETERS]
+            drive = fit.overdrive(vgs, fit.threshold(params, vsb), row["n_slope"], temp_c)
+            return fit.triode_coefficient(row, drive)
+        k_v2f = float(switch.blend(rows, device, triode))
+    exponent = switch.blend(rows, device, lambda row: row["flicker_exponent"])
     cox = switch.blend(rows, device, lambda row: row["cox_f_per_um2"])
-    return k_v2f, cox
+    return k_v2f, exponent, cox
 
 
 def current(rows, device, vdd, temp_c, low, high, vt_shift=0.0):
@@ -68,13 +79,13 @@ def switch_bias(rows, gate, vdd, temp_c, drop=SWITCH_DROP_V):
         raise FlickerError(f"a drop of {drop:g} V does not fit below the input at {level:g} V")
     channels = []
     for device in gate.devices():
-        k_v2f, cox = coefficients(rows, device)
+        k_v2f, exponent, cox = coefficients(rows, device, (out + level) / 2, vdd, temp_c)
         flowing = current(rows, device, vdd, temp_c, out, level)
         # a lower threshold stands for a higher gate drive of either device
         rise = current(rows, device, vdd, temp_c, out, level, -GATE_STEP_V)
         fall = current(rows, device, vdd, temp_c, out, level, GATE_STEP_V)
         channels.append(Channel(
-            kind=device.kind, w_um=device.w_um, l_um=device.l_um, k_v2f=k_v2f, cox_f_per_um2=cox,
+            kind=device.kind, w_um=device.w_um, l_um=device.l_um, k_v2f=k_v2f, exponent=exponent, cox_f_per_um2=cox,
             current_a=flowing, g_m=(rise - fall) / (2 * GATE_STEP_V), g_channel=flowing / drop,
             g_out=float(switch.conductance(rows, device, vdd, temp_c, out)),
         ))
@@ -90,7 +101,8 @@ def switch_density(bias, freq_hz):
     """flicker density at the output of the loaded gate, V^2/Hz"""
     total = 0.0
     for channel in bias.channels:
-        gate_referred = noise.flicker_voltage(channel.k_v2f, channel.cox_f_per_um2, channel.w_um, channel.l_um, freq_hz)
+        gate_referred = noise.flicker_voltage(channel.k_v2f, channel.cox_f_per_um2, channel.w_um, channel.l_um, freq_hz,
+                                              channel.exponent)
         total += gate_referred * (channel.g_m / bias.g_total) ** 2
     return total
 
@@ -103,7 +115,7 @@ def switch_thermal(channel, temp_c):
 def switch_corner(channel, temp_c):
     """frequency where the channel's flicker current equals its thermal current, Hz"""
     return noise.flicker_corner(channel.k_v2f, channel.g_m ** 2 / channel.g_channel, channel.cox_f_per_um2,
-                                channel.w_um, channel.l_um, temp_c, noise.GAMMA_TRIODE)
+                                channel.w_um, channel.l_um, temp_c, noise.GAMMA_TRIODE, channel.exponent)
 
 
 def finger(device):
@@ -111,33 +123,34 @@ def finger(device):
 
 
 def saturation_gm(rows, device, temp_c):
-    """g_m of one finger at the saturation bias, taken as g_d0 at the same Vgs and Vsb = 0 (long channel)"""
+    """g_m of one finger at the fit's saturation bias"""
     single = finger(device)
+    return single.w_um * float(switch.blend(rows, single, lambda row: row["saturation_gm_s_per_um"]))
 
-    def per_um(row):
-        params = [row[name] for name in fit.PARAMETERS]
-        return fit.conductance(params, SATURATION_VGS_V, 0.0, single.l_um, 1.0, temp_c)
-    return single.w_um * float(switch.blend(rows, single, per_um))
+
+def saturation_gamma(rows, device):
+    """the kit's drain noise in saturation over 4 k T g_m, as the fit reads it"""
+    return float(switch.blend(rows, finger(device), lambda row: row["saturation_gamma"]))
 
 
 def saturation_density(rows, device, freq_hz):
     """gate-referred flicker density of one finger, V^2/Hz"""
     single = finger(device)
-    k_v2f, cox = coefficients(rows, single)
-    return noise.flicker_voltage(k_v2f, cox, single.w_um, single.l_um, freq_hz)
+    k_v2f, exponent, cox = coefficients(rows, single)
+    return noise.flicker_voltage(k_v2f, cox, single.w_um, single.l_um, freq_hz, exponent)
 
 
 def saturation_thermal(rows, device, temp_c):
     """drain current density of one finger in saturation, 4 k T gamma g_m, A^2/Hz"""
     g_m = saturation_gm(rows, device, temp_c)
-    return 4 * noise.BOLTZMANN * noise.kelvin(temp_c) * GAMMA_SATURATION * g_m
+    return 4 * noise.BOLTZMANN * noise.kelvin(temp_c) * saturation_gamma(rows, device) * g_m
 
 
 def saturation_corner(rows, device, temp_c):
     single = finger(device)
-    k_v2f, cox = coefficients(rows, single)
+    k_v2f, exponent, cox = coefficients(rows, single)
     return noise.flicker_corner(k_v2f, saturation_gm(rows, device, temp_c), cox, single.w_um, single.l_um, temp_c,
-                                GAMMA_SATURATION)
+                                saturation_gamma(rows, device), exponent)
 
 
 def crossing(freqs, flicker, thermal):

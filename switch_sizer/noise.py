@@ -44,20 +44,21 @@ def switch_voltage(r_on, temp_c, gamma=GAMMA_TRIODE):
     return gamma * resistor(r_on, temp_c)
 
 
-def flicker_voltage(k_v2f, cox_f_per_um2, w_um, l_um, freq_hz):
-    """gate-referred flicker density of a device that carries DC current, V^2/Hz"""
+def flicker_voltage(k_v2f, cox_f_per_um2, w_um, l_um, freq_hz, exponent=1.0):
+    """gate-referred flicker density of a device that carries DC current, V^2/Hz; the kit's slope is f^-exponent"""
     for name, value in (("k", k_v2f), ("cox", cox_f_per_um2), ("width", w_um), ("length", l_um),
-                        ("frequency", freq_hz)):
+                        ("frequency", freq_hz), ("exponent", exponent)):
         _positive(name, value)
-    return k_v2f / (cox_f_per_um2 * w_um * l_um * freq_hz)
+    return k_v2f / (cox_f_per_um2 * w_um * l_um * freq_hz ** exponent)
 
 
-def flicker_corner(k_v2f, g_m, cox_f_per_um2, w_um, l_um, temp_c, gamma=GAMMA_TRIODE):
+def flicker_corner(k_v2f, g_m, cox_f_per_um2, w_um, l_um, temp_c, gamma=GAMMA_TRIODE, exponent=1.0):
     """frequency where flicker equals channel thermal noise, Hz"""
     for name, value in (("k", k_v2f), ("g_m", g_m), ("cox", cox_f_per_um2), ("width", w_um), ("length", l_um),
-                        ("gamma", gamma)):
+                        ("gamma", gamma), ("exponent", exponent)):
         _positive(name, value)
-    return k_v2f * g_m / (4 * BOLTZMANN * kelvin(temp_c) * gamma * cox_f_per_um2 * w_um * l_um)
+    corner = k_v2f * g_m / (4 * BOLTZMANN * kelvin(temp_c) * gamma * cox_f_per_um2 * w_um * l_um)
+    return corner ** (1 / exponent)
 
 
 def spot(r_on, temp_c, gamma=GAMMA_TRIODE):

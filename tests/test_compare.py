@@ -228,7 +228,8 @@ def run_compare(root, tmp_path, corner):
     env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1")
     command = [sys.executable, "-m", "switch_sizer", "compare", "--corner", corner, "--limits", str(LIMITS),
                "--tables", str(TABLES), "--sizes", str(ROOT / "design" / "amux8" / "sizes.toml"),
-               "--misses", str(MISSES), "--kit-misses", str(ROOT / compare.KIT_MISSES), "--out", str(tmp_path / "out")]
+               "--misses", str(MISSES), "--kit-misses", str(ROOT / compare.KIT_MISSES),
+               "--flicker-misses", str(ROOT / compare.FLICKER_MISSES), "--out", str(tmp_path / "out")]
     return subprocess.run(command, cwd=root, env=env, capture_output=True, text=True, timeout=600)
 
 

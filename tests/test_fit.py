@@ -1,4 +1,5 @@
 import copy
+import math
 import os
 import shutil
 from pathlib import Path
@@ -95,7 +96,7 @@ def edited_field(text, column, value):
 @pytest.mark.parametrize("corner, column, value, message", [
     ("tt_27", "vt0_v", "0.8323x", "vt0_v is '0.8323x', not a number"),
     ("tt_27", "vt0_v", "nan", "vt0_v is nan"),
-    ("tt_27", "fit_error_pct", None, "has 17 fields, not 18"),
+    ("tt_27", "fit_error_pct", None, f"has {len(fit.COLUMNS) - 1} fields, not {len(fit.COLUMNS)}"),
     ("tt_125", "leak_a_per_um", "", "leak_a_per_um is ''"),
 ])
 def test_garbled_table_fails(tmp_path, all_corners, corner, column, value, message):
@@ -246,7 +247,7 @@ def test_hand_calculation_at_tt_27(kit, tmp_path, all_corners, device):
 
 
 def test_flicker_at_tt_27(kit, tmp_path, all_corners):
-    low, high = fit.NOISE_FREQS_HZ
+    low, high = fit.NOISE_FREQS_HZ[0], fit.NOISE_FREQS_HZ[-1]
     deck = "\n".join([
         "flicker noise of the nfet at tt_27",
         f'.lib "{spice.kit_library()}" tt',
@@ -259,23 +260,58 @@ def test_flicker_at_tt_27(kit, tmp_path, all_corners):
         "op",
         f"let gm = @m.xn.m{MODEL}[gm]",
         'echo "gm = $&gm"',
-        f"noise v(out) vgn lin 2 {low:g} {high:g}",
+        f"noise v(out) vgn dec 1 {low:g} {high:g}",
         "setplot noise1",
-        "let sa = onoise_spectrum[0]",
-        "let sb = onoise_spectrum[1]",
-        'echo "sa = $&sa"',
-        'echo "sb = $&sb"',
+        *(line for index in range(3) for line in (f"let s{index} = onoise_spectrum[{index}]",
+                                                   f'echo "s{index} = $&s{index}"')),
         ".endc",
         ".end",
         "",
     ])
-    values = spice.run_one("flicker", deck, ["gm", "sa", "sb"], tmp_path)
+    values = spice.run_one("flicker", deck, ["gm", "s0", "s1", "s2"], tmp_path)
     row = committed_row(all_corners)
-    # the ccvs turns the drain current into volts at one ohm
-    input_power = values["sa"] ** 2 / values["gm"] ** 2
-    flicker = input_power * low * row["cox_f_per_um2"] * WIDTH_UM * LENGTH_UM
-    assert abs(row["flicker_k_v2f"] / flicker - 1) < 0.10
-    assert abs(2 * row["flicker_k_v2f"] / flicker - 1) > 0.10
+    # the ccvs turns the drain current into volts at one ohm; the kit's nfet falls as f^-0.89
+    power = [values[f"s{index}"] ** 2 for index in range(3)]
+    assert row["flicker_exponent"] == pytest.approx(math.log10(power[0] / power[1]), abs=0.01)
+    assert row["flicker_exponent"] == pytest.approx(0.89, abs=0.005)
+    flicker = power[0] / values["gm"] ** 2 * row["cox_f_per_um2"] * WIDTH_UM * LENGTH_UM
+    assert abs(row["flicker_k_v2f"] / flicker - 1) < 0.05
+    assert abs(2 * row["flicker_k_v2f"] / flicker - 1) > 0.05
+
+
+@pytest.mark.parametrize("power, exponent", [((1.0, 0.1, 0.01), 1.0), ((1.0 + 1e-6, 0.1 + 1e-6, 0.01 + 1e-6), 1.0),
+                                             ((1.0, 10 ** -0.89, 10 ** -1.78), 0.89)])
+def test_flicker_exponent_by_hand(power, exponent):
+    assert fit.flicker_exponent(power) == pytest.approx(exponent, abs=1e-9)
+    assert fit.flicker_at_1hz(power, exponent) == pytest.approx(1.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("power", [(1.0, 1.0, 0.5), (1.0, 0.1, 0.2), (math.nan, 0.1, 0.01), (1.0, 0.1, 0.0)])
+def test_flicker_that_does_not_fall_fails(power):
+    with pytest.raises(fit.FitError, match="do not fall"):
+        fit.flicker_exponent(power)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_triode_line_by_hand(reverse):
+    points = [(0.5, 4e-24), (2.0, 25e-24)]
+    # roots 2e-12 and 5e-12 on a line of 2e-12 per volt through 1e-12 at zero overdrive
+    k_zero, slope = fit.triode_line(points[::-1] if reverse else points)
+    assert k_zero == pytest.approx(1e-24, rel=1e-9)
+    assert slope == pytest.approx(2.0, rel=1e-9)
+    row = {"flicker_triode_k_v2f": k_zero, "flicker_triode_slope_per_v": slope}
+    assert fit.triode_coefficient(row, 2.0) == pytest.approx(25e-24, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.5, 4e-24), (0.5, 9e-24)], [(0.5, 0.0), (2.0, 25e-24)]])
+def test_unusable_triode_points_fail(points):
+    with pytest.raises(fit.FitError, match="unusable"):
+        fit.triode_line(points)
+
+
+def test_triode_line_through_a_negative_root_fails():
+    with pytest.raises(fit.FitError, match="extrapolates"):
+        fit.triode_line([(1.0, 1e-24), (1.5, 16e-24)])
 
 
 @pytest.mark.parametrize("width, chosen", [(6.0, 5.0), (13.0, 14.0)])

@@ -13,22 +13,21 @@ SIZES = ROOT / "design" / "amux8" / "sizes.toml"
 FOUR_KT_27C = 4 * noise.BOLTZMANN * 300.15
 # ef of the kit's cards
 KIT_EXPONENT = {"nfet": 0.89, "pfet": 0.88}
-# kinds that miss at tt 27 C in the run of make compare, listed for signoff/pending
-MISSING_AT_TT_27 = ("flicker_switch_10hz", "flicker_switch_100hz", "flicker_switch_corner", "flicker_sat_100hz",
-                    "flicker_sat_corner", "flicker_sat_thermal")
 
 
-def row(device, length, width, beta, threshold, k_v2f, cox):
+def row(device, length, width, beta, threshold, k_v2f, cox, saturation_gm):
+    """a flat triode coefficient equal to the saturated one, 1/f and the lecture's gamma of 2/3"""
     return {"device": device, "l_um": length, "w_um": width, "beta_a_per_v2": beta, "vt0_v": threshold,
             "gamma_body": 0.0, "phi2f_v": 0.8, "theta_per_v": 0.0, "n_slope": 0.3, "cox_f_per_um2": cox,
-            "flicker_k_v2f": k_v2f}
+            "flicker_k_v2f": k_v2f, "flicker_exponent": 1.0, "flicker_triode_k_v2f": k_v2f,
+            "flicker_triode_slope_per_v": 0.0, "saturation_gm_s_per_um": saturation_gm, "saturation_gamma": 2 / 3}
 
 
 @pytest.fixture
 def linear_rows():
     """devices whose g_d0 is exactly beta W/L (Vgs - VT), so that every figure has a closed form"""
-    return ([row("nfet", 1.0, width, 1e-4, 0.7, 2e-24, 2.5e-15) for width in (5.0, 14.0)]
-            + [row("pfet", 0.5, width, 4e-5, 0.9, 4e-25, 2.4e-15) for width in (5.0, 14.0)])
+    return ([row("nfet", 1.0, width, 1e-4, 0.7, 2e-24, 2.5e-15, 8e-5) for width in (5.0, 14.0)]
+            + [row("pfet", 0.5, width, 4e-5, 0.9, 4e-25, 2.4e-15, 4.8e-5) for width in (5.0, 14.0)])
 
 
 @pytest.fixture
@@ -88,6 +87,25 @@ def test_saturated_finger_by_hand(linear_rows, linear_gate):
     # 2e-24 0.8 mS / (4 k T 2/3 2.5e-15 F/um2 10 um2)
     assert flicker.saturation_corner(linear_rows, nfet, 27) == pytest.approx(5.79148e6, rel=1e-5)
     assert flicker.saturation_thermal(linear_rows, nfet, 27) == pytest.approx(FOUR_KT_27C * 2 / 3 * 8e-4, rel=1e-9)
+
+
+def test_kit_slope_and_gamma_by_hand(linear_rows, linear_gate):
+    nfet, _ = linear_gate.devices()
+    rows = [{**line, "flicker_exponent": 0.9, "saturation_gamma": 1.2} for line in linear_rows]
+    # 2e-24 / (2.5e-15 F/um2 10 um2 10^0.9 Hz)
+    assert flicker.saturation_density(rows, nfet, 10.0) == pytest.approx(8e-11 / 10 ** 0.9, rel=1e-9)
+    assert flicker.saturation_thermal(rows, nfet, 27) == pytest.approx(FOUR_KT_27C * 1.2 * 8e-4, rel=1e-9)
+    # (2e-24 0.8 mS / (4 k T 1.2 2.5e-15 F/um2 10 um2))^(1 / 0.9)
+    corner = (2e-24 * 8e-4 / (FOUR_KT_27C * 1.2 * 2.5e-14)) ** (1 / 0.9)
+    assert flicker.saturation_corner(rows, nfet, 27) == pytest.approx(corner, rel=1e-9)
+
+
+def test_triode_coefficient_follows_the_overdrive(linear_rows, linear_gate):
+    rows = [{**line, "flicker_triode_k_v2f": 1e-24, "flicker_triode_slope_per_v": 2.0} for line in linear_rows]
+    nfet, _ = flicker.switch_bias(rows, linear_gate, 3.0, 27, drop=0.2).channels
+    # the nfet's middle at 1.4 V leaves 0.9 V of overdrive, so k = 1e-24 (1 + 2 0.9)^2
+    assert nfet.k_v2f == pytest.approx(1e-24 * 2.8 ** 2, rel=1e-3)
+    assert fit.triode_coefficient(rows[0], 0.5) == pytest.approx(4e-24, rel=1e-12)
 
 
 def test_drop_must_fit_below_the_input(linear_rows, linear_gate):
@@ -162,12 +180,44 @@ def test_gating_flicker_miss_fails(kind):
     assert len(failures) == 1 and kind in failures[0]
 
 
-def test_non_gating_flicker_miss_is_reported_only():
-    kinds = [kind for kind in compare.FLICKER_KINDS if kind not in compare.GATING]
-    found = [point(kind, tool=300.0) for kind in kinds]
-    assert compare.judge(found, {}) == []
+def test_every_flicker_kind_gates_or_is_listed():
+    assert set(compare.FLICKER_KINDS) == set(compare.FLICKER_LISTED) | {kind for kind in compare.FLICKER_KINDS
+                                                                          if kind in compare.GATING}
+
+
+@pytest.mark.parametrize("kind", compare.FLICKER_LISTED)
+def test_listed_flicker_miss_is_judged_against_its_list(kind):
+    found = [point(kind, tool=300.0)]
+    assert compare.judge(found, {}) == [f"1 flicker misses are not listed: {kind} tt_27 nfet"]
+    listed = {(kind, "tt_27", "nfet"): (300.0, 100.0)}
+    assert compare.judge(found, {}, None, listed) == []
+    assert compare.judge([point(kind)], {}, None, listed) == [f"1 listed flicker misses now agree: {kind} tt_27 nfet"]
     line = compare.flicker_report(found, {"tt_27": {}})[-1]
-    assert line.startswith("| tt_27 |") and line.count("+200.0 (miss)") == len(kinds)
+    assert line.startswith("| tt_27 |") and line.count("+200.0 (miss)") == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no list of flicker misses"),
+    ("kind,corner\n", "header"),
+    ("kind,corner,input,tool,ngspice\nflicker_switch_10hz,tt_27,vdd_2,1e-14\n", "4 fields"),
+    ("kind,corner,input,tool,ngspice\nflicker_sat_10hz,tt_27,nfet,1e-14,2e-14\n", "names kind"),
+    ("kind,corner,input,tool,ngspice\nflicker_switch_10hz,tt_27,vdd_2,1e-14,lots\n", "not a number"),
+    ("kind,corner,input,tool,ngspice\nflicker_switch_10hz,tt_27,vdd_2,1e-14,2e-14\n"
+     "flicker_switch_10hz,tt_27,vdd_2,1e-14,2e-14\n", "twice"),
+])
+def test_garbled_flicker_misses_fail(tmp_path, text, message):
+    path = tmp_path / "misses.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(compare.CompareError, match=message):
+        compare.read_flicker_misses(path)
+
+
+def test_pending_lists_every_flicker_miss():
+    rows = compare.flicker_pending_rows(compare.read_flicker_misses(ROOT / compare.FLICKER_MISSES))
+    pending = [" ".join(line.split()) for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.startswith("plan:miss:flicker_switch_")]
+    assert pending == [" ".join(row.split()) for row in rows]
 
 
 @pytest.mark.parametrize("errors, shown", [((10.0, -30.0), "-30.0"), ((-30.0, 10.0), "-30.0"), ((30.0, -10.0), "+30.0"),
@@ -311,12 +361,7 @@ def test_simulated_corners_lie_above_100_hz(simulated):
             assert point["reference"] > 1e4
 
 
-@pytest.mark.parametrize("kind", [
-    pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason="misses at tt 27 C, see Switch sizer, section "
-                                               "\"Flicker noise\""))
-    if kind in MISSING_AT_TT_27 else kind
-    for kind in compare.FLICKER_KINDS
-])
+@pytest.mark.parametrize("kind", compare.FLICKER_KINDS)
 def test_simulated_kind_agrees(simulated, kind):
     for point in by_kind(simulated, kind):
         assert point["agrees"], point
@@ -324,9 +369,8 @@ def test_simulated_kind_agrees(simulated, kind):
 
 @pytest.mark.parametrize("kind, freq", [("flicker_sat_10hz", 10.0), ("flicker_sat_100hz", 100.0)])
 def test_simulated_saturation_follows_the_kit_exponent(simulated, kind, freq):
-    # the fit took k at this bias as (S(1 Hz) - S(10 Hz)) / 0.9, so a density falling as f^-ef leaves the
-    # tool short by (1 - 10^-ef) / 0.9 f^(ef - 1)
+    # with 1/f in place of the kit's f^-ef the tool would read (1 - 10^-ef) / 0.9 f^(ef - 1) of it, 25 % to 45 % low
     for point in by_kind(simulated, kind):
         exponent = KIT_EXPONENT[point["input"]]
-        expected = 100 * ((1 - 10 ** -exponent) / 0.9 * freq ** (exponent - 1) - 1)
-        assert point["error_pct"] == pytest.approx(expected, abs=1.0)
+        assert abs(point["error_pct"]) < 1.0
+        assert abs(100 * ((1 - 10 ** -exponent) / 0.9 * freq ** (exponent - 1) - 1)) > 20

@@ -113,3 +113,21 @@ def test_bad_corner_input_fails(name, value):
 def test_flicker_corner_below_absolute_zero_fails():
     with pytest.raises(noise.NoiseError, match="absolute zero"):
         noise.flicker_corner(K_V2F, G_M, COX_F_PER_UM2, W_UM, L_UM, -274)
+
+
+@pytest.mark.parametrize("exponent", [0.88, 1.0])
+def test_flicker_slope_and_its_corner_by_hand(exponent):
+    at_10 = noise.flicker_voltage(K_V2F, COX_F_PER_UM2, W_UM, L_UM, 10.0, exponent)
+    at_100 = noise.flicker_voltage(K_V2F, COX_F_PER_UM2, W_UM, L_UM, 100.0, exponent)
+    assert at_10 / at_100 == pytest.approx(10 ** exponent, rel=1e-12)
+    corner = noise.flicker_corner(K_V2F, G_M, COX_F_PER_UM2, W_UM, L_UM, 27, 2 / 3, exponent)
+    flicker = G_M**2 * noise.flicker_voltage(K_V2F, COX_F_PER_UM2, W_UM, L_UM, corner, exponent)
+    assert flicker == pytest.approx(noise.triode_current(G_M, 27, 2 / 3), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("exponent", [0.0, -1.0, math.nan])
+def test_bad_flicker_slope_fails(exponent):
+    with pytest.raises(noise.NoiseError, match="exponent"):
+        noise.flicker_voltage(K_V2F, COX_F_PER_UM2, W_UM, L_UM, 10.0, exponent)
+    with pytest.raises(noise.NoiseError, match="exponent"):
+        noise.flicker_corner(K_V2F, G_M, COX_F_PER_UM2, W_UM, L_UM, 27, 1.0, exponent)
