@@ -404,9 +404,9 @@ where g_che is 1 / R_I less the card's R_ds(V) = ``rds0`` / (1 + ``prwg`` V_ov).
 
 Given the channel resistance that ngspice solves, the formula gives θ within 0.1 % of the ngspice figure at Vgs = 1.0, 1.6, 2.2 and 2.8 V at tt 27 C and at the nfet's bias at VDD/4 of tt -40 C and VDD/2 of ss -40 C, and V_dsat / (V_dsat + δ) from ngspice's own V_dsat gives g_ds R_I within 1 %. ``tests/test_kitnoise.py`` checks both at 1.0 and 2.2 V against a second simulation.
 
-The map of ``make noise-map`` (``probes/kit_noise_map.py``) sets the formula, fed by the fit tables, against ngspice for one finger of each device alone, over |Vgs| from 0.6 to 3.6 V and |Vsb| from 0 to 2 V at every corner. It is plotted in ``doc/kit_noise_map.png`` and summed up in ``tests/cases/compare/kit_noise_map_summary.csv``. In the run of ``make noise-map`` on the commit that brought this section, the ratio never reaches 0.9. Its greatest is 0.756 to 0.799 for the nfet and 0.837 to 0.845 for the pfet. The nfet's .noise turns NaN at Vsb = 0 from |Vgs| of 2.2 to 2.4 V at -40 C and 2.9 to 3.1 V at 27 C, and never at 125 C. Wherever the channel sets Re(Z_out) (within 5 % of 1 / g_ds + R_s + R_d), the formula's ratio lies within 0.046 of ngspice's for the nfet and within 0.027 for the pfet, at every corner, and it is negative at 142 of the 144 points where .noise prints NaN. The two others lie at the edge of the NaN region at tt and ff -40 C. Below threshold, Re(Z_out) at 100 kHz is set by the device's capacitances, and the ratio has no meaning there.
+The map of ``make noise-map`` (``probes/kit_noise_map.py``) sets the formula, fed by the fit tables, against ngspice for one finger of each device alone, over |Vgs| from 0.6 to 3.6 V and |Vsb| from 0 to 2 V at every corner. It is plotted in ``doc/kit_noise_map.png`` and summed up in ``tests/cases/compare/kit_noise_map_summary.csv``. In the run of ``make noise-map`` on the tree of commit a35f5f4, the ratio never reaches 0.9. Its greatest is 0.756 to 0.799 for the nfet and 0.837 to 0.845 for the pfet. The nfet's .noise turns NaN at Vsb = 0 from |Vgs| of 2.2 to 2.4 V at -40 C and 2.9 to 3.1 V at 27 C, and never at 125 C. Wherever the channel sets Re(Z_out) (within 5 % of 1 / g_ds + R_s + R_d), the formula's ratio lies within 0.046 of ngspice's for the nfet and within 0.027 for the pfet, at every corner, and it is negative at 142 of the 144 points where .noise prints NaN. The two others lie at the edge of the NaN region at tt and ff -40 C. Below threshold, Re(Z_out) at 100 kHz is set by the device's capacitances, and the ratio has no meaning there.
 
-On the gate of ``sizes.toml`` in ``make compare``, the kit's density agrees with .noise within 10 % at 80 of the 90 points, from -4.1 % to +6.4 %, and is negative at the 8 points where .noise prints NaN. It misses at 2 points, at the input 0 of ss and fs at 27 C. There the nfet's θ is close to 1 and the density nearly cancels: ngspice gives 6.9e-21 and 2.4e-20 V²/Hz against 6.1e-19 from 4 k T R_on, and the tool 1.0e-20 and 2.8e-20, so no relative tolerance holds. Both are listed in ``tests/cases/compare/kit_noise_misses.csv`` and in ``signoff/pending``. The remaining error comes from the fit's conductance, which the density amplifies near θ = 1. At tt -40 C and VDD/4 the fit reads the nfet finger 4.4 % high in resistance (170.1 against 162.9 Ohm), which lowers θ from 0.797 to 0.756.
+On the gate of ``sizes.toml``, in the recorded run of ``switch-sizer compare --out build/compare --doc doc/comparison.md --record`` on the tree of commit 0dc26fe, the kit's density agrees with .noise within 10 % at 80 of the 90 points, from -4.1 % to +6.4 %, and is negative at the 8 points where .noise prints NaN. It misses at 2 points, at the input 0 of ss and fs at 27 C. There the nfet's θ is close to 1 and the density nearly cancels: ngspice gives 6.9e-21 and 2.4e-20 V²/Hz against 6.1e-19 from 4 k T R_on, and the tool 1.0e-20 and 2.8e-20, so no relative tolerance holds. Both are listed in ``tests/cases/compare/kit_noise_misses.csv`` and in ``signoff/pending``. The remaining error comes from the fit's conductance, which the density amplifies near θ = 1. At tt -40 C and VDD/4 the fit reads the nfet finger 4.4 % high in resistance (170.1 against 162.9 Ohm), which lowers θ from 0.797 to 0.756.
 
 A designer should read .noise of this kit at Vds = 0 as the holistic model's partition of the channel noise, not as the switch's thermal noise. 4 k T Re(Z_out) is the switch's noise, and the tool's physical density 4 k T R_on matches it within 3.0 %.
 
@@ -848,7 +848,7 @@ Reference and results
 
 The flicker tolerance of 35 % is the loosest in use, and the thermal rows take the 10 % of the other thermal comparisons, so a factor of 2 fails every row in either direction. The finger's rows agree at every corner and gate. The gate's rows miss at some corners. Their misses are listed in ``tests/cases/compare/flicker_misses.csv``, written by ``switch-sizer compare --record``, and in ``signoff/pending``, and ``make compare`` fails on a miss that is not listed and on a listed point that agrees.
 
-The recorded run of ``switch-sizer compare --out build/compare --doc doc/comparison.md --record`` on the commit that brought the kit's slope and the triode coefficient gives the differences of the tool from ngspice below, over the 15 corners.
+The recorded run of ``switch-sizer compare --out build/compare --doc doc/comparison.md --record`` on the tree of commit 0dc26fe gives the differences of the tool from ngspice below, over the 15 corners.
 
 .. list-table::
    :header-rows: 1
