@@ -46,7 +46,7 @@ This runs `switch-sizer size`, which searches the sizes of the transmission gate
 
     make compare
 
-This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml` at every corner and compares the model's on-resistance at 3.0 V and 2.7 V, noise, off capacitance, injected charge, leakage and mismatch spread with ngspice. It writes `build/compare/compare.csv` and `doc/comparison.md` and exits with an error on any miss. Beside its physical noise density 4kT R_on, which it sizes by, the tool predicts the density that the kit's .noise prints, from the fit tables and the holistic noise parameters of the kit's cards, and `make compare` judges that figure against .noise too. The .noise points that miss 4kT R_on because of the kit's noise model are listed in `tests/cases/compare/noise_misses.csv`, and those that miss the kit's density in `tests/cases/compare/kit_noise_misses.csv`. `switch-sizer compare --record` rewrites both lists from one run. `python3 probes/noise_attempts.py --out build/noise-attempts`, outside CI, repeats the three recorded attempts at a valid .noise figure at every corner and rewrites `tests/cases/compare/noise_attempts.csv`. The models, the tolerances and the chosen gate are described in the Switch sizer reference, sections "Noise and switch model", "Sizing", "The kit's thermal noise", "Comparison with ngspice" and "Attempts at a valid .noise figure".
+This runs `switch-sizer compare`, which simulates the static gate of `sizes.toml` at every corner and compares the model's on-resistance at 3.0 V and 2.7 V, noise, off capacitance, injected charge, leakage, mismatch spread and the flicker density and corner of a gate that carries DC current and of a saturated finger with ngspice. It writes `build/compare/compare.csv` and `doc/comparison.md` and exits with an error on any miss. Beside its physical noise density 4kT R_on, which it sizes by, the tool predicts the density that the kit's .noise prints, from the fit tables and the holistic noise parameters of the kit's cards, and `make compare` judges that figure against .noise too. The .noise points that miss 4kT R_on because of the kit's noise model are listed in `tests/cases/compare/noise_misses.csv`, those that miss the kit's density in `tests/cases/compare/kit_noise_misses.csv`, and the flicker points of the loaded gate that miss in `tests/cases/compare/flicker_misses.csv`. `switch-sizer compare --record` rewrites the three lists from one run. `python3 probes/noise_attempts.py --out build/noise-attempts`, outside CI, repeats the three recorded attempts at a valid .noise figure at every corner and rewrites `tests/cases/compare/noise_attempts.csv`. The models, the tolerances and the chosen gate are described in the Switch sizer reference, sections "Noise and switch model", "Sizing", "The kit's thermal noise", "Comparison with ngspice" and "Attempts at a valid .noise figure".
 
 ## Noise map of the kit
 
