@@ -56,7 +56,10 @@ def evaluate(text, names):
         tree = ast.parse(expression, mode="eval")
     except SyntaxError:
         raise KitNoiseError(f"card value {text!r} does not parse") from None
-    return value(tree.body)
+    try:
+        return value(tree.body)
+    except (ZeroDivisionError, OverflowError):
+        raise KitNoiseError(f"card value {text!r} has no finite value") from None
 
 
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
@@ -132,7 +135,10 @@ class Finger:
     tnoib: float
     vsat: float
     at: float
-    rds0: float
+    rdsw: float
+    prt: float
+    # 1 / (Weff in um)^wr, which scales rdsw to the finger
+    rdsw_scale: float
     rdswmin: float
     prwg: float
     delta: float
@@ -163,9 +169,11 @@ def finger(kind, w_um, l_um, process, cards=None, corner=None):
     if len(chosen) != 1:
         raise KitNoiseError(f"{len(chosen)} cards of {model} hold W = {w_um:g} um, L = {l_um:g} um")
     card = chosen[0]
-    for name, expected in (("tnoimod", 1), ("rdsmod", 0)):
-        if name in card and _number(card, name, names) != expected:
-            raise KitNoiseError(f"card {card['name']} sets {name} = {card[name]}; the density assumes {expected}")
+    # BSIM4 defaults tnoimod to 0 and rdsmod to 0
+    for name, expected, default in (("tnoimod", 1, 0), ("rdsmod", 0, 0)):
+        found = _number(card, name, names) if name in card else default
+        if found != expected:
+            raise KitNoiseError(f"card {card['name']} sets {name} = {found:g}; the density assumes {expected}")
     leff = length - 2 * _number(card, "lint", names)
     weff = width - 2 * _number(card, "wint", names)
     # binning unit 1 is the micron, any other the metre
@@ -183,11 +191,14 @@ def finger(kind, w_um, l_um, process, cards=None, corner=None):
     toxe = _number(card, "toxe", names)
     toxp = _number(card, "toxp", names) if "toxp" in card else toxe
     epsrox = _number(card, "epsrox", names) if "epsrox" in card else 3.9
+    missing = [name for name in ("swx_nrds", "nrs", "nrd") if name not in subckt]
+    if missing:
+        raise KitNoiseError(f"the subcircuit {model} sets no {', '.join(missing)}")
     sheet = evaluate(subckt["swx_nrds"], names)
     squares = evaluate(subckt["nrs"], names), evaluate(subckt["nrd"], names)
     return Finger(
         rnoib=values["rnoib"], tnoib=values["tnoib"], vsat=values["vsat"], at=values["at"],
-        rds0=(values["rdsw"] + values["prt"]) / (weff * 1e6) ** values["wr"],
+        rdsw=values["rdsw"], prt=values["prt"], rdsw_scale=1 / (weff * 1e6) ** values["wr"],
         rdswmin=_number(card, "rdswmin", names) if "rdswmin" in card else 0.0, prwg=values["prwg"], delta=values["delta"],
         tnom_k=kelvin(_number(card, "tnom", names) if "tnom" in card else 27.0),
         toxp=toxp, coxp=epsrox * EPSILON_ZERO / toxp, leff=leff, weff=weff, rs=sheet * squares[0], rd=sheet * squares[1])
@@ -199,7 +210,8 @@ def saturation_ratio(card, r_current, overdrive, depletion, temp_c):
     vsat = card.vsat - card.at * (temp / card.tnom_k - 1)
     if vsat <= 0:
         raise KitNoiseError(f"saturation velocity {vsat:g} m/s is not positive")
-    rds = card.rdswmin + card.rds0 / (1 + card.prwg * overdrive)
+    rds0 = (card.rdsw + card.prt * (temp / card.tnom_k - 1)) * card.rdsw_scale
+    rds = card.rdswmin + rds0 / (1 + card.prwg * overdrive)
     centroid = CENTROID_M / (1 + ((overdrive + 4 * depletion) / (2e8 * card.toxp)) ** 0.7)
     coxeff = EPSSI * card.coxp / (EPSSI + card.coxp * centroid)
     intrinsic = np.maximum(r_current - rds, 1e-3)

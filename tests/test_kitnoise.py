@@ -33,7 +33,7 @@ def test_card_values_are_evaluated(text, value):
 
 @pytest.mark.parametrize("text, message", [("{agauss(0,1,1)}", "not a plain expression"),
                                            ("{sw_nokit+1}", "not known"), ("{1+}", "does not parse"),
-                                           ("lots", "not known")])
+                                           ("lots", "not known"), ("{1/0}", "no finite value")])
 def test_garbled_card_value_fails(text, message):
     with pytest.raises(kitnoise.KitNoiseError, match=message):
         kitnoise.evaluate(text, {})
@@ -46,7 +46,7 @@ def test_bin_and_its_binned_values_by_hand():
     assert card.weff == pytest.approx(weff, rel=1e-12)
     assert card.vsat == pytest.approx(1e5 - 0.02 / leff, rel=1e-12)
     assert card.at == pytest.approx(1e4 + 0.01 / leff, rel=1e-12)
-    assert card.rds0 == pytest.approx(600 / (weff * 1e6), rel=1e-12)
+    assert card.rdsw * card.rdsw_scale == pytest.approx(600 / (weff * 1e6), rel=1e-12)
     assert card.rs == pytest.approx((100 / 30 + 400) * 0.14 / 30, rel=1e-12)
     assert card.tnom_k == pytest.approx(303.15)
     # the shorter bin has no binning terms
@@ -74,9 +74,17 @@ def test_card_without_a_needed_value_fails():
         kitnoise.finger("nfet", 30, 1.5, "tt", kitnoise.read_cards(text, "madeup_fet"), SHIFTS)
 
 
-def test_other_thermal_noise_model_fails():
-    text = CARDS.read_text().replace("tnoimod = 1", "tnoimod = 0")
-    with pytest.raises(kitnoise.KitNoiseError, match="tnoimod"):
+@pytest.mark.parametrize("old, new", [("tnoimod = 1", "tnoimod = 0"), ("tnoimod = 1", ""),
+                                      ("rdsmod = 0", "rdsmod = 1")])
+def test_other_noise_or_resistance_model_fails(old, new):
+    text = CARDS.read_text().replace(old, new)
+    with pytest.raises(kitnoise.KitNoiseError, match="tnoimod|rdsmod"):
+        kitnoise.finger("nfet", 30, 1.5, "tt", kitnoise.read_cards(text, "madeup_fet"), SHIFTS)
+
+
+def test_subcircuit_without_its_resistance_fails():
+    text = CARDS.read_text().replace("+ swx_nrds = {100*nf/w+400}", "")
+    with pytest.raises(kitnoise.KitNoiseError, match="sets no swx_nrds"):
         kitnoise.finger("nfet", 30, 1.5, "tt", kitnoise.read_cards(text, "madeup_fet"), SHIFTS)
 
 
@@ -99,7 +107,7 @@ def test_theta_by_hand():
     card = madeup()
     overdrive, depletion, r_channel = 1.2, 0.3, 400.0
     vsat = card.vsat - card.at * (300.15 / 303.15 - 1)
-    rds = card.rds0 / (1 + 0.05 * overdrive)
+    rds = 600 / (card.weff * 1e6) / (1 + 0.05 * overdrive)
     centroid = 1.9e-9 / (1 + ((overdrive + 4 * depletion) / (2e8 * 1e-8)) ** 0.7)
     coxp = 3.9 * 8.85418e-12 / 1e-8
     coxeff = 1.03594e-10 * coxp / (1.03594e-10 + coxp * centroid)
