@@ -34,7 +34,8 @@ COLUMNS = ("device", "corner", "temp_c", "vgs_v", "vsb_v", "r_out_ohm", "g_ds_s"
            "id_v2_per_hz", "rs_v2_per_hz", "rd_v2_per_hz", "ratio", "theta", "i_s", "theta_from", "predicted")
 SUMMARY_COLUMNS = ("device", "corner", "ratio_least", "least_vgs_v", "least_vsb_v", "ratio_greatest", "greatest_vgs_v",
                    "greatest_vsb_v", "below_0.9_vgs_v", "nan_from_vgs_v", "predicted_worst_difference",
-                   "predicted_worst_vgs_v", "predicted_worst_vsb_v", "predicted_negative_at_nan", "predicted_missed_nan")
+                   "predicted_worst_vgs_v", "predicted_worst_vsb_v", "predicted_negative_at_nan",
+                   "predicted_missed_nan")
 
 
 class MapError(ValueError):

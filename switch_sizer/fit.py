@@ -29,7 +29,7 @@ NOISE_VDS_V = 2.0
 TRIODE_VDS_V = 0.1
 # gate drives of the two triode flicker points; the root of the gate-referred density is close to linear in overdrive
 TRIODE_VGS_V = (1.5, 3.0)
-# three decades apart, so that the white floor drops out of the flicker slope and coefficient
+# a decade apart, so that the white floor drops out of the flicker slope and coefficient
 NOISE_FREQS_HZ = (1.0, 10.0, 100.0)
 # far above every flicker corner, where the saturated device's own thermal noise is read
 THERMAL_FREQ_HZ = 1e9
@@ -299,13 +299,14 @@ def table(corner, device, values):
         at_1hz = flicker_at_1hz(saturated, exponent)
         row["flicker_k_v2f"] = at_1hz / values[f"gm{k}"] ** 2 * cox * width * length
         row["saturation_gm_s_per_um"] = values[f"gm{k}"] / width
-        thermal = values[f"sw_{k}"] ** 2 - at_1hz / THERMAL_FREQ_HZ ** exponent
-        row["saturation_gamma"] = thermal / (4 * BOLTZMANN * (corner["temp"] + 273.15) * values[f"gm{k}"])
+        row["saturation_gamma"] = saturation_gamma(values[f"sw_{k}"] ** 2, at_1hz, exponent, values[f"gm{k}"],
+                                                   corner["temp"])
         triode = []
         for point, gate in enumerate(TRIODE_VGS_V):
             power = [values[f"t{point}x{index}_{k}"] ** 2 for index in range(len(NOISE_FREQS_HZ))]
             drive = float(overdrive(gate, params[1], params[5], corner["temp"]))
-            triode.append((drive, flicker_at_1hz(power, exponent) / values[f"gmt{point}x{k}"] ** 2 * cox * width * length))
+            coefficient = flicker_at_1hz(power, exponent) / values[f"gmt{point}x{k}"] ** 2 * cox * width * length
+            triode.append((drive, coefficient))
         row["flicker_triode_k_v2f"], row["flicker_triode_slope_per_v"] = triode_line(triode)
         rows.append(row)
     _junction(rows, values)
@@ -325,11 +326,21 @@ def flicker_at_1hz(power, exponent):
     return (power[0] - power[1]) / (1 - 10 ** -exponent)
 
 
+def saturation_gamma(power, at_1hz, exponent, g_m, temp_c):
+    """gamma of 4 k T gamma g_m from the density at the thermal point, with the flicker part taken off"""
+    thermal = power - at_1hz / THERMAL_FREQ_HZ ** exponent
+    if not (thermal > 0 and g_m > 0):
+        raise FitError(f"the thermal density {thermal:.4g} A2/Hz at {THERMAL_FREQ_HZ:g} Hz or g_m {g_m:.4g} S "
+                       "is not positive")
+    return thermal / (4 * BOLTZMANN * (temp_c + 273.15) * g_m)
+
+
 def triode_line(points):
     """k0 and s of k(Vov) = k0 (1 + s Vov)^2 through two (overdrive, k) points"""
     (low, k_low), (high, k_high) = sorted(points)
     if not (k_low > 0 and k_high > 0 and high > low):
-        raise FitError(f"triode flicker points ({low:.3g} V, {k_low:.3g}) and ({high:.3g} V, {k_high:.3g}) are unusable")
+        raise FitError(f"triode flicker points ({low:.3g} V, {k_low:.3g}) and ({high:.3g} V, {k_high:.3g}) "
+                       "are unusable")
     slope = (math.sqrt(k_high) - math.sqrt(k_low)) / (high - low)
     root = math.sqrt(k_low) - slope * low
     if root <= 0:

@@ -119,7 +119,8 @@ def _kit_text(name):
 def corner_file(process):
     """the fet parameter file that the library's section of this process includes"""
     text = _kit_text(Path(spice.kit_library()).name)
-    section = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    section = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl", text,
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if section is None:
         raise KitNoiseError(f"process {process!r} is not a section of the kit's model library")
     include = re.search(r"^\.include\s+\"?(\S*parameters_fet\S*?\.spice)\"?", section.group(1), re.MULTILINE)
@@ -199,9 +200,10 @@ def finger(kind, w_um, l_um, process, cards=None, corner=None):
     return Finger(
         rnoib=values["rnoib"], tnoib=values["tnoib"], vsat=values["vsat"], at=values["at"],
         rdsw=values["rdsw"], prt=values["prt"], rdsw_scale=1 / (weff * 1e6) ** values["wr"],
-        rdswmin=_number(card, "rdswmin", names) if "rdswmin" in card else 0.0, prwg=values["prwg"], delta=values["delta"],
-        tnom_k=kelvin(_number(card, "tnom", names) if "tnom" in card else 27.0),
-        toxp=toxp, coxp=epsrox * EPSILON_ZERO / toxp, leff=leff, weff=weff, rs=sheet * squares[0], rd=sheet * squares[1])
+        rdswmin=_number(card, "rdswmin", names) if "rdswmin" in card else 0.0, prwg=values["prwg"],
+        delta=values["delta"], tnom_k=kelvin(_number(card, "tnom", names) if "tnom" in card else 27.0),
+        toxp=toxp, coxp=epsrox * EPSILON_ZERO / toxp, leff=leff, weff=weff,
+        rs=sheet * squares[0], rd=sheet * squares[1])
 
 
 def saturation_ratio(card, r_current, overdrive, depletion, temp_c):

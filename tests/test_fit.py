@@ -309,6 +309,18 @@ def test_unusable_triode_points_fail(points):
         fit.triode_line(points)
 
 
+def test_saturation_gamma_by_hand():
+    # 4 k T at 300.15 K times 1 mS is 1.65757e-23 A2/Hz, with 1e-22 of flicker at 1 GHz taken off
+    flicker = 1e-22 * fit.THERMAL_FREQ_HZ ** 0.9
+    assert fit.saturation_gamma(1.65757e-23 + 1e-22, flicker, 0.9, 1e-3, 27) == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("power, g_m", [(1e-22, 1e-3), (2e-20, 0.0), (math.nan, 1e-3)])
+def test_unusable_thermal_point_fails(power, g_m):
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.saturation_gamma(power, 1e-22 * fit.THERMAL_FREQ_HZ ** 0.9, 0.9, g_m, 27)
+
+
 def test_triode_line_through_a_negative_root_fails():
     with pytest.raises(fit.FitError, match="extrapolates"):
         fit.triode_line([(1.0, 1e-24), (1.5, 16e-24)])

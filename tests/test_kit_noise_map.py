@@ -181,7 +181,8 @@ def test_terms_that_fit_no_theta_fail():
 
 def row(vgs, vsb, ratio, device="nfet", corner="tt_27", predicted=None, r_out=1000.0):
     return {"device": device, "corner": corner, "vgs_v": vgs, "vsb_v": vsb, "ratio": ratio, "temp_c": 27.0,
-            "r_out_ohm": r_out, "g_ds_s": 1e-3, "rd_v2_per_hz": 0.0, "predicted": ratio if predicted is None else predicted}
+            "r_out_ohm": r_out, "g_ds_s": 1e-3, "rd_v2_per_hz": 0.0,
+            "predicted": ratio if predicted is None else predicted}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
