@@ -625,19 +625,25 @@ def flicker_report(found, all_corners):
     return lines
 
 
-def read_misses(path):
+def _list_rows(path, columns, what):
+    """the numbered rows of a list of misses, each with every column"""
     path = Path(path)
     if not path.is_file():
-        raise CompareError(f"{path}: no list of .noise misses")
+        raise CompareError(f"{path}: no list of {what} misses")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     reader = csv.reader(lines)
     header = next(reader, None)
-    if header is None or tuple(header) != MISS_COLUMNS:
-        raise CompareError(f"{path}: header is not {','.join(MISS_COLUMNS)}")
-    misses = {}
+    if header is None or tuple(header) != columns:
+        raise CompareError(f"{path}: header is not {','.join(columns)}")
     for number, fields in enumerate(reader, start=2):
-        if len(fields) != len(MISS_COLUMNS):
-            raise CompareError(f"{path}: row {number} has {len(fields)} fields, not {len(MISS_COLUMNS)}")
+        if len(fields) != len(columns):
+            raise CompareError(f"{path}: row {number} has {len(fields)} fields, not {len(columns)}")
+        yield number, fields
+
+
+def read_misses(path):
+    misses = {}
+    for number, fields in _list_rows(path, MISS_COLUMNS, ".noise"):
         device, corner, level, tool, spice_value = fields
         if device not in DEVICES or level not in LEVEL_NAMES:
             raise CompareError(f"{path}: row {number} names device {device!r} and input {level!r}")
@@ -695,17 +701,8 @@ def read_attempts(path):
 
 
 def read_flicker_misses(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"{path}: no list of flicker misses")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.reader(lines)
-    if tuple(next(reader, ())) != FLICKER_COLUMNS:
-        raise CompareError(f"{path}: header is not {','.join(FLICKER_COLUMNS)}")
     misses = {}
-    for number, fields in enumerate(reader, start=2):
-        if len(fields) != len(FLICKER_COLUMNS):
-            raise CompareError(f"{path}: row {number} has {len(fields)} fields, not {len(FLICKER_COLUMNS)}")
+    for number, fields in _list_rows(path, FLICKER_COLUMNS, "flicker"):
         kind, corner, level, tool, reference = fields
         if kind not in FLICKER_LISTED:
             raise CompareError(f"{path}: row {number} names kind {kind!r}")
@@ -766,28 +763,25 @@ def judge(found, misses, kit_misses=None, flicker_misses=None):
             failures.append(f"{len(missed)} {kind} points miss {' and '.join(sources)} by more than "
                             f"{TOLERANCE_PCT[kind]:g} %")
     for kind, listed in (("noise_spice", misses), ("noise_kit", kit_misses or {})):
-        label = LISTED[kind][1]
         compared = {(point["corner"], point["input"]): point for point in found if point["kind"] == kind}
-        unlisted = [key for key, point in compared.items() if not point["agrees"] and key not in listed]
-        agreeing = [key for key in listed if key in compared and compared[key]["agrees"]]
-        absent = [key for key in listed if key not in compared]
-        for keys, text in ((unlisted, "{count} {label} misses are not listed"),
-                           (agreeing, "{count} listed {label} misses now agree"),
-                           (absent, "{count} listed {label} points were not compared")):
-            if keys:
-                failures.append(text.format(count=len(keys), label=label) + ": "
-                                + ", ".join(f"{corner} {level}" for corner, level in keys))
-    listed = flicker_misses or {}
+        failures += _list_failures(compared, listed, LISTED[kind][1])
     compared = {(point["kind"], point["corner"], point["input"]): point for point in found
                 if point["kind"] in FLICKER_LISTED}
-    for keys, text in (([key for key, point in compared.items() if not point["agrees"] and key not in listed],
-                        "flicker misses are not listed"),
-                       ([key for key in listed if key in compared and compared[key]["agrees"]],
-                        "listed flicker misses now agree"),
-                       ([key for key in listed if key not in compared], "listed flicker points were not compared")):
-        if keys:
-            failures.append(f"{len(keys)} {text}: " + ", ".join(" ".join(key) for key in keys))
+    failures += _list_failures(compared, flicker_misses or {}, "flicker")
     return failures
+
+
+def _list_failures(compared, listed, label):
+    """a miss that is not listed, a listed point that agrees and a listed point that was not compared"""
+    found = []
+    for keys, text in (([key for key, point in compared.items() if not point["agrees"] and key not in listed],
+                        f"{label} misses are not listed"),
+                       ([key for key in listed if key in compared and compared[key]["agrees"]],
+                        f"listed {label} misses now agree"),
+                       ([key for key in listed if key not in compared], f"listed {label} points were not compared")):
+        if keys:
+            found.append(f"{len(keys)} {text}: " + ", ".join(" ".join(key) for key in keys))
+    return found
 
 
 CSV_COLUMNS = ("kind", "corner", "vdd", "input", "input_v", "tool", "reference", "source", "error_pct",
