@@ -43,8 +43,7 @@ def coefficients(rows, device, level=None, vdd=None, temp_c=None):
         vgs, vsb = switch._bias(device, vdd, level)
 
         def triode(row):
-            params = [row[name] for name in fit.PARAMETERS]
-            drive = fit.overdrive(vgs, fit.threshold(params, vsb), row["n_slope"], temp_c)
+            drive = fit.overdrive(vgs, fit.threshold(switch._parameters(row), vsb), row["n_slope"], temp_c)
             return fit.triode_coefficient(row, drive)
         k_v2f = float(switch.blend(rows, device, triode))
     exponent = switch.blend(rows, device, lambda row: row["flicker_exponent"])
