@@ -542,7 +542,7 @@ Benches
      - decode
      - 19.0 to 26.5 s (20.0 to 27.3 s before)
    * - injection
-     - en high at address 0, channel 0 into 10 pF, every other input at VDD/2; in0 stepped from 0 to VDD at 0.125 V, then over 7 levels 0.025 V apart centred on the coarse maximum, one en edge a level in a chained transient, ``.option klu trtol=1``
+     - en high at address 0, in0 driven from an ideal source (0 Ohm), channel 0 into 10 pF, every other input at VDD/2; in0 stepped from 0 to VDD at 0.125 V, then over 7 levels 0.025 V apart centred on the coarse maximum, one en edge a level in a chained transient, ``.option klu trtol=1``
      - charge_pc, the largest magnitude of 10 pF times the output's step, and level_v, its level
      - charge_injection
      - 56.7 to 71.8 s (81.0 to 96.7 s before)
@@ -629,7 +629,7 @@ The leakage bench drives every input and the output from its own voltage source 
 Charge injection
 ^^^^^^^^^^^^^^^^
 
-The injection bench addresses channel 0, loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 78 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 14 ns after the edge. The reading was moved from 10 to 14 ns after the edge when the switches were drawn in wider fingers. The pfet gate then carries 25 x 17/0.5 um, and at tt 27 C its edge still rose from 2.971 to 2.997 V between 8 and 10 ns after en fell, which coupled 0.07 to 0.28 mV into out through the overlap capacitance in those 2 ns and voided every level above 2 V. At 14 ns the drift over 2 ns read 0.006 to 0.011 mV at tt 27 C. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
+The injection bench addresses channel 0, drives in0 from an ideal source (0 Ohm), loads out with 10 pF and holds every other input at VDD/2. Each input level takes one 78 ns period of a transient: in0 steps to the level in 1 ns as en rises, the channel turns on about 15 ns later and out settles, en falls in 0.2 ns at 62 ns, and out is read 14 ns after the edge. The reading was moved from 10 to 14 ns after the edge when the switches were drawn in wider fingers. The pfet gate then carries 25 x 17/0.5 um, and at tt 27 C its edge still rose from 2.971 to 2.997 V between 8 and 10 ns after en fell, which coupled 0.07 to 0.28 mV into out through the overlap capacitance in those 2 ns and voided every level above 2 V. At 14 ns the drift over 2 ns read 0.006 to 0.011 mV at tt 27 C. The charge is 10 pF times the step of out from the start of the en edge to that reading. The first transient holds the 25 levels from 0 to VDD at 0.125 V, and the second holds 7 levels 0.025 V apart centred on the coarse maximum, leaving out any outside 0 to VDD. charge_pc is the largest magnitude over both transients and level_v its level. A level gives no reading when out moved by 0.1 mV or more in the 5 ns before the edge or in the 2 ns before the reading, or when en was not high at the edge and low at the reading, and the deck prints nothing unless every level gave a reading and the coarse maximum, read again in the second transient, agrees within 1 %. The deck sets ``trtol=1``, because with the default of 7 the charge read up to 4 % below that of a 20 ps time step. In one-off decks on commit b4ccc45 with the bench added, a chained level read within 0.5 % of a transient with one en edge from a settled output: 0.2353 against 0.2349 pC at fs 125 C and 2.3 V, and 0.2378 against 0.2368 pC at ff 125 C and 2.375 V.
 
 ``tests/test_injection_bench.py`` runs the deck at tt 27 C and compares charge_pc with the charge that the same en edge drives into a source holding out at the chosen level, within 10 %. On commit b4ccc45 with the bench added, on the earlier switch, they read 0.2230 pC at 2.45 V and 0.2981 pC, 34 % apart. In a run of the test on commit d71a05a they read 0.2130 pC at 2.075 V and 0.3061 pC, 44 % apart, so the comparison is an expected failure and stands in ``signoff/pending``. Its cause is given below. The test also runs the deck on a stand-in block of a switch and a coupling capacitor, with the largest charge inside the range, at 0 V or at VDD and of either sign, and a deck whose en never falls prints nothing, as does a stand-in whose output still moves by 0.21 mV before the edge. ``signoff sim signoff/amux8.toml injection`` on commit b4ccc45 read 0.2353 pC at 2.3 V at fs 125 C, 0.2378 pC at 2.375 V at ff 125 C and 0.2111 pC at 2.45 V at ss -40 C, against 0.5 pC. The charge is flat within 0.2 % over about 0.2 V around its maximum, so the level moves with the fourth digit. The decks of fs 125 C and ss -40 C, repeated alone with ``/usr/bin/time``, took 88.8 and 98.5 s of CPU against 100 s.
 
@@ -1139,6 +1139,6 @@ The sign-off in the CI of commit c8f637d read the figures below, beside those of
      - 22480 um2, missed
      - one figure
 
-At ss -40 C and 2.7 V the peak lies at 1.375 V on every channel, and it falls by about 4.8 Ohm from channel 0 to each next channel down to 1088.3 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus, which is now 346 um long. The sizer predicted 1154 Ohm there with its 50 Ohm wiring allowance. Before the change the peak lay at 1.365 V and fell by 2.9 Ohm a channel, from 1089.1 to 1069.0 Ohm. The flatness row misses because the least on-resistance, with the input at a rail, is 20 to 62 Ohm over the channels and corners at 3.0 V, against a peak of 111 to 224 Ohm. Off-isolation fell by 6 dB with the larger switch and holds 6.1 dB above its limit. Which part of the layout adds the coupling from an off input to out was not broken down.
+At ss -40 C and 2.7 V the peak lies at 1.375 V on every channel, and it falls by about 4.8 Ohm from channel 0 to each next channel down to 1088.3 Ohm on channel 7, because channel 0 is farthest from the out pin along the output bus, which is now 346 um long. The sizer predicted 1154 Ohm there with its 50 Ohm wiring allowance. Before the change the peak lay at 1.365 V and fell by 2.9 Ohm a channel, from 1089.1 to 1069.0 Ohm. The flatness row misses because the least on-resistance, with the input at a rail, is 20 to 62 Ohm over the channels and corners at 3.0 V, against a peak of 111 to 224 Ohm. Off-isolation fell by 6 dB with the larger switch and holds 6.1 dB above its limit. Which part of the layout adds the coupling from an off input to out was not broken down. The charge_injection figures hold for an input driven from a low-impedance source, as the bench drives in0. From a 1 kOhm source the charge left on 10 pF exceeds the 0.5 pC limit, so that case fails.
 
 The fault ``nfet_half_lowvdd`` plants ``tests/faults/nfet_half.patch``, which halves the switch nfet in ``sizes.toml``, remakes schematic and layout and must fail ron_lowvdd. In the sign-offs of commits 20f47ba, e98179b and b4ccc45 it was caught at ss -40 C, where the halved switch read 1845.2 Ohm at 2.7 V against 1500, while the other 14 corners read 895 to 1342 Ohm. The fault ``no_break_delay`` plants ``tests/faults/no_break_delay.patch``, which takes the b input of every channel's ``nor2`` from selb\ *k* in place of delb\ *k* in the schematic and in the layout, so that each channel turns on as fast as it turns off, and must fail break_before_make. In a run of the faults alone on commit 975b33c (``signoff run signoff/amux8.toml --only faults``, stopped once this fault had run), break_before_make read -0.56 to -1.05 ns at all 15 corners, the least at fs 125 C, and the fault's build and 15 runs took 14 minutes on one core while ``make switching-full`` ran on the others. ``ring_removed`` draws channel 3's nfet without its ring and must fail ``make check-rings``. ``off_switch_short`` joins in3 to out with met1 across channel 3's nfet and must fail lvs on amux8.

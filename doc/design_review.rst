@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed. The cases A1 to A5 come from a review of the drawn amux8 at schematic level. The cases E1 to E12 come from a review of the switches redrawn in fewer, wider fingers.
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed, and I8 from a later run on the extracted block. The cases A1 to A5 come from a review of the drawn amux8 at schematic level. The cases E1 to E12 come from a review of the switches redrawn in fewer, wider fingers.
 
 First review
 ------------
@@ -131,6 +131,11 @@ The first sizing with the abrupt-edge bound of injected charge (half of each cha
      - low
      - Every figure in ``sizes.toml`` names its supply (3.0 V). The datasheet gives the 3.6 V charge as a typical value.
      - ``sizes.toml``; datasheet (open, step 7)
+   * - I8
+     - From a 1 kOhm source more than 0.5 pC stays on 10 pF. The bench drives in0 from 0 Ohm.
+     - medium
+     - The reference names the ideal source; the specification names none.
+     - amux8 reference, "Charge injection"
 
 What held when checked: the reviewer reproduced the edge table at fs 125 C exactly, the fast-edge limit matched the abrupt figure, a skew of -1 to +1.5 ns between the two gates moved the worst charge by under 3 %, and the 2 ns ramp kept the 32-finger gate between 0.289 and 0.335 pC over the corners. The en-falling path against an address change was not run.
 
