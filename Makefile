@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 export PDK_ROOT PDK
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup schematic layout lef check-rings fit fit-check size size-check break switching-full compare noise-map cost signoff test clean
+.PHONY: all setup schematic layout lef check-rings check-enclosures fit fit-check size size-check break switching-full compare noise-map cost signoff test clean
 
 all: setup signoff
 
@@ -65,6 +65,10 @@ build/lef/%.lef: build/layout/%.gds layout/lef.tcl
 # every switch device in its own ring
 check-rings: build/layout/amux8.gds
 	$(PYTHON) layout/check_rings.py $< --expect 16
+
+# implants and thick-oxide marker around every diffusion and tap, which the sign-off's drc leaves out
+check-enclosures: $(CELLS:%=build/layout/%.gds) build/layout/amux8.gds
+	$(PYTHON) layout/check_enclosures.py $^
 
 # device fit
 FIT := $(PYTHON) -m switch_sizer fit --limits signoff/amux8.limits.toml

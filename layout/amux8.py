@@ -119,7 +119,7 @@ def load(name):
 
 def switch(name):
     cell = tgate(name)
-    cell.add("hvi", cell.top.bbox())
+    cell.mark()
     cell.top.flatten(-1, True)
     return cell.layout
 

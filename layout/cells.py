@@ -16,6 +16,7 @@ LABELS = {"met1": (68, 5), "met2": (69, 5)}
 TAP_WIDTH = 410
 TAP_CLEARANCE = 380
 IMPLANT_ENCLOSURE = 125
+MARKER_ENCLOSURE = 180
 WELL_ENCLOSURE = 330
 WELL_TO_PTAP = 430
 WELL_TO_NDIFF = 340
@@ -189,9 +190,18 @@ class Cell:
         self.add("met2", area)
         self.cuts("via1", area, pitch)
 
+    def mark(self):
+        """thick-oxide marker over the whole cell and at least its enclosure beyond every diffusion and tap"""
+        marked = self.top.bbox()
+        for layer in ("diff", "tap"):
+            shapes = db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
+            if not shapes.is_empty():
+                marked += shapes.bbox().enlarged(MARKER_ENCLOSURE, MARKER_ENCLOSURE)
+        self.add("hvi", marked)
+
     def finish(self, path):
+        self.mark()
         bounds = self.top.bbox()
-        self.add("hvi", bounds)
         self.top.flatten(-1, True)
         self.top.transform(db.Trans(-bounds.left, -bounds.bottom))
         self.layout.write(str(path))
@@ -281,7 +291,7 @@ GATES = {
 
 # The pins and the li strap between the rows run midway between the largest rows.
 PIN_Y = WELL_BOTTOM - (WELL_TO_NDIFF - WELL_ENCLOSURE) // 2
-PTAP = db.Box(0, IMPLANT_ENCLOSURE, 0, IMPLANT_ENCLOSURE + RAIL_TAP)
+PTAP = db.Box(0, MARKER_ENCLOSURE, 0, MARKER_ENCLOSURE + RAIL_TAP)
 NTAP = db.Box(0, ROW_HEIGHT - WELL_ENCLOSURE - RAIL_TAP, 0, ROW_HEIGHT - WELL_ENCLOSURE)
 
 
@@ -327,9 +337,9 @@ def column_pitch(devices):
 
 
 def rails(cell, width):
-    """taps, rails, implants and well across the whole width"""
-    # The well must enclose its tap at the cell's sides too, so the n-tap stops short of them.
-    ptap = db.Box(0, PTAP.bottom, width, PTAP.top)
+    """taps, rails, implants and well along the cell"""
+    # Each tap stops short of the cell's sides by its well's or marker's enclosure, which a lone cell must hold.
+    ptap = db.Box(MARKER_ENCLOSURE, PTAP.bottom, width - MARKER_ENCLOSURE, PTAP.top)
     ntap = db.Box(WELL_ENCLOSURE, NTAP.bottom, width - WELL_ENCLOSURE, NTAP.top)
     vss = db.Box(0, 0, width, ptap.top)
     vdd = db.Box(0, ntap.bottom, width, ROW_HEIGHT)
