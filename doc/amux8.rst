@@ -122,7 +122,7 @@ Every cell of the block is the project's own, drawn on the 5 V devices, and each
      - a y vdd vss
      - inverting Schmitt trigger of an address input
 
-The logic cells share one row template 13.665 um high. A vss rail of met1 over p-tap runs along the bottom and a vdd rail of met1 over n-tap along the top, and the n-well covers the upper part over the whole width, so that cells placed side by side join rails, wells and implants. Inputs and the output are 0.4 um met1 pads, all on one line across the cell and each at its own x, and no cell uses met2 or above, so the block reaches every pin from above with a via1.
+The logic cells share one row template 13.665 um high. A vss rail of met1 over p-tap runs along the bottom and a vdd rail of met1 over n-tap along the top, and the n-well covers the upper part over the whole width, so that cells placed side by side join rails, wells and implants. The taps do not join. The p-tap starts 0.18 um above the cell's bottom and stops 0.18 um short of each side, and the n-tap stops 0.33 um short of each side, so that a cell alone holds the enclosure of its taps by the implants, the n-well and the thick-oxide marker. Every cell is covered by the marker hvi, drawn over its bounding box and at least 0.18 um beyond every diffusion and tap, which makes the switch 0.055 um larger on its left, top and bottom than its rings and their implant. Inputs and the output are 0.4 um met1 pads, all on one line across the cell and each at its own x, and no cell uses met2 or above, so the block reaches every pin from above with a via1.
 
 Schmitt trigger
 ~~~~~~~~~~~~~~~
@@ -390,12 +390,19 @@ Floorplan
 
 The block is built by ``layout/amux8.py`` from the cell layouts in ``build/layout/`` and from one switch per channel drawn by ``layout/cells.py``. The eight channels are stacked from channel 0 at the bottom, each a row with its switch on the left and its cells on the right in signal order from the switch outwards: nfet-gate driver, pfet-gate driver, ``nor2``, ``break_delay`` and ``nand3``. Above each row a band of horizontal met3 tracks joins the pins, reached by met2 stubs with via1 and via2 and by the switch's gate risers carried up on met2. The two address rows and their bands sit on top, the trigger of a0 with the enable gating and then the triggers of a1 and a2, with the pins a0, a1, a2 and en leaving the top edge on met2.
 
-Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 64.9 um by 363.3 um, 23588 um2 by the figure of ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef`` on commit e6265fc, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). The triggers added 1108 um2 with the second address row. With the ten address cells in one row the block measured 79.8 um wide and 27813 um2. Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 205 devices in the schematic, which extraction reports as 421 because each finger of a switch is a device of its own, 29 a channel. Before the triggers it held 178 devices, extracted as 394. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
+Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 65.0 um by 364.6 um, 23691 um2 by the figure of ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef`` on commit 0bade8a, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). It measured 23588 um2 before the marker was drawn beyond the switch rings (commit e6265fc). The triggers added 1108 um2 with the second address row. With the ten address cells in one row the block measured 79.8 um wide and 27813 um2. Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 205 devices in the schematic, which extraction reports as 421 because each finger of a switch is a device of its own, 29 a channel. Before the triggers it held 178 devices, extracted as 394. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
 
 Ring check
 ----------
 
 ``make check-rings`` runs ``layout/check_rings.py`` on ``build/layout/amux8.gds``. A switch device is a transistor whose source or drain is connected to the net labelled out, so the check finds the devices from the layout's connectivity, not from the rings. For each such device it looks for a ring of tap diffusion that forms one closed loop whose hole holds the device's whole diffusion, with at least one licon and one mcon on each of its four sides and a closed met1 loop over it, p+ implant outside the n-well for an nfet and n+ implant inside the n-well for a pfet, and a net that carries the vss or vdd label respectively and no other. It prints one line per ring and the count against ``--expect`` (16 for eight channels), and exits non-zero on any failure, including a file that is missing, empty or not GDS, a missing layer and a missing out label. On the committed layout it prints 16 rings, each closed, holding its device and tied to its rail, and PASS.
+
+Enclosure check
+---------------
+
+``make check-enclosures`` runs ``layout/check_enclosures.py`` on the layout of every cell and of the block, because the sign-off's drc does not report these rules of the kit. It merges each layout's diffusion and tap through the hierarchy and takes, for psdm and nsdm, the part of them under the implant, which the implant must enclose by 0.125 um (psd.5a and nsd.5a), and for hvi the part under the marker, which the marker must enclose by 0.18 um (diff/tap.22). Each edge closer than that to the layer's edge, in KLayout's enclosure check with the Euclidian metric, is a shortfall. A shortfall at a butting edge between p+ and n+ diffusion is reported too, since no cell butts one. The check prints one line for each rule of each cell, with the count of shortfalls, the least enclosure and the first three places, in the cell's own um. A missing or unreadable file, a layout with no top cell or more than one, and one without diffusion or tap, without hvi or without either implant cannot be judged and fail the check. On the committed layout it reports no shortfall in any of the eight layouts and PASS.
+
+The fault ``taps_unenclosed`` draws the marker over each cell's bounding box alone and runs each logic cell's p-tap out to the cell's sides, and ``make check-enclosures`` must fail on it. With these two changes the check reports 15 failing rules of cells: psd.5a and diff/tap.22 in each of the six logic cells, diff/tap.22 in ``tgate``, and both in ``amux8``, where psd.5a fails at both ends of each of the ten logic rows and diff/tap.22 along the left side of each of the eight nfet rings, 0.125 um inside the marker's edge.
 
 Extraction cost
 ---------------
