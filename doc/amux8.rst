@@ -122,7 +122,7 @@ Every cell of the block is the project's own, drawn on the 5 V devices, and each
      - a y vdd vss
      - inverting Schmitt trigger of an address input
 
-The logic cells share one row template 13.665 um high. A vss rail of met1 over p-tap runs along the bottom and a vdd rail of met1 over n-tap along the top, and the n-well covers the upper part over the whole width, so that cells placed side by side join rails, wells and implants. The taps do not join. The p-tap starts 0.18 um above the cell's bottom and stops 0.18 um short of each side, and the n-tap stops 0.33 um short of each side, so that a cell alone holds the enclosure of its taps by the implants, the n-well and the thick-oxide marker. Every cell is covered by the marker hvi, drawn over its bounding box and at least 0.18 um beyond every diffusion and tap, which makes the switch 0.055 um larger on its left, top and bottom than its rings and their implant. Inputs and the output are 0.4 um met1 pads, all on one line across the cell and each at its own x, and no cell uses met2 or above, so the block reaches every pin from above with a via1.
+The logic cells share one row template 13.665 um high. A vss rail of met1 over p-tap runs along the bottom and a vdd rail of met1 over n-tap along the top, and the n-well covers the upper part over the whole width, so that cells placed side by side join rails, wells and implants. The taps do not join. The p-tap starts 0.18 um above the cell's bottom and stops 0.18 um short of each side, and the n-tap stops 0.33 um short of each side, so that a cell alone holds the enclosure of its taps by the implants, the n-well and the thick-oxide marker. Every cell is covered by the marker hvi, drawn over its bounding box and at least 0.18 um beyond every diffusion and tap, which makes the switch 0.055 um larger on its left, top and bottom than its rings and their implant. A logic cell must hold its marker inside the row template, so ``layout/cells.py`` stops with an error when a shape of the cell lies outside the template or a diffusion or tap within 0.18 um of its edge, because cells placed side by side would otherwise open their rails. Inputs and the output are 0.4 um met1 pads, all on one line across the cell and each at its own x, and no cell uses met2 or above, so the block reaches every pin from above with a via1.
 
 Schmitt trigger
 ~~~~~~~~~~~~~~~
@@ -400,9 +400,9 @@ Ring check
 Enclosure check
 ---------------
 
-``make check-enclosures`` runs ``layout/check_enclosures.py`` on the layout of every cell and of the block, because the sign-off's drc does not report these rules of the kit. It merges each layout's diffusion and tap through the hierarchy and takes, for psdm and nsdm, the part of them under the implant, which the implant must enclose by 0.125 um (psd.5a and nsd.5a), and for hvi the part under the marker, which the marker must enclose by 0.18 um (diff/tap.22). Each edge closer than that to the layer's edge, in KLayout's enclosure check with the Euclidian metric, is a shortfall. A shortfall at a butting edge between p+ and n+ diffusion is reported too, since no cell butts one. The check prints one line for each rule of each cell, with the count of shortfalls, the least enclosure and the first three places, in the cell's own um. A missing or unreadable file, a layout with no top cell or more than one, and one without diffusion or tap, without hvi or without either implant cannot be judged and fail the check. On the committed layout it reports no shortfall in any of the eight layouts and PASS.
+``make check-enclosures`` runs ``layout/check_enclosures.py`` on the layout of every cell and of the block, because the sign-off's drc does not report these rules of the kit. It merges each layout's diffusion and tap through the hierarchy and takes, for psdm and nsdm, the part of them under the implant, which the implant must enclose by 0.125 um (psd.5a and nsd.5a), and for hvi the part under the marker, which the marker must enclose by 0.18 um (diff/tap.22). Each edge closer than that to the layer's edge, in KLayout's enclosure check with the Euclidian metric, is a shortfall. A shortfall at a butting edge between p+ and n+ diffusion is reported too, since no cell butts one. The limits are converted to each layout's database unit. A diffusion or tap wholly outside a layer has no edge to measure, so a fourth line, cover, reports every piece of diffusion or tap that lies outside hvi or outside both implants. The check prints one line for each rule of each cell, with the count of shortfalls, the least enclosure and the first three places, in the cell's own um. A missing or unreadable file, a layout with no top cell or more than one, and one without diffusion or tap, hvi, psdm or nsdm cannot be judged and fail the check. On the committed layout it reports no shortfall in any of the eight layouts and PASS.
 
-The fault ``taps_unenclosed`` draws the marker over each cell's bounding box alone and runs each logic cell's p-tap out to the cell's sides, and ``make check-enclosures`` must fail on it. With these two changes the check reports 15 failing rules of cells: psd.5a and diff/tap.22 in each of the six logic cells, diff/tap.22 in ``tgate``, and both in ``amux8``, where psd.5a fails at both ends of each of the ten logic rows and diff/tap.22 along the left side of each of the eight nfet rings, 0.125 um inside the marker's edge.
+Two faults are planted for the check. ``marker_on_bounds`` draws the marker over each cell's bounding box alone, which leaves it 0.125 um from the outer edge of the switch rings, and the check must report diff/tap.22 in ``tgate``. ``ring_implant_short`` draws the implant of each switch ring 0.1 um beyond its tap, and the check must report psd.5a in ``tgate``.
 
 Extraction cost
 ---------------

@@ -3,7 +3,7 @@ Design review
 
 The plan of ``switch_sizer`` and ``amux8`` was given, with the requirements alone, to reviewers who had no part in it and who worked concrete failing cases. Each case below is stated in the project's terms, with its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A case whose cover is not built yet reads "open" with the issue or the step of the plan's order of work that adds it, and the part it waits for stands in ``signoff/pending``.
 
-The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed, and I8 from a later run on the extracted block. The cases A1 to A5 come from a review of the drawn amux8 at schematic level. The cases E1 to E12 come from a review of the switches redrawn in fewer, wider fingers.
+The cases R1 to R5 come from the design review of the first plan, whose figures are those reviewers' ngspice runs of a static gate at schematic level. The cases S1 to S3 come from a second review of the plan, found by reading the plan and the specification, and each was then run on the smallest circuit that shows it (see the probe runs below). The cases I1 to I7 come from a review of the change to the injected-charge estimate that the sizing needed, and I8 from a later run on the extracted block. The cases A1 to A5 come from a review of the drawn amux8 at schematic level. The cases E1 to E12 come from a review of the switches redrawn in fewer, wider fingers. The cases P1 to P10 come from a review of the enclosures of the implants and of the thick-oxide marker and of their check.
 
 First review
 ------------
@@ -384,3 +384,70 @@ The switching bench first read the old channel off at its first fall below a ten
      - ``test_third_channel_conducting_sets_the_break``
 
 What held when checked: the rule read 2.10 ns on all 20 steps of an undisturbed stand-in, set aside a coupled pair whose lobes came 1.0 ns apart, read a creep that fitted inside the window as an overlap of 1.20 ns, and read the same breaks with channel conductances from 0.1 nS to 1 uS. At 10 mS the output moved towards the new input during an overlap, which the plan's definition allows.
+
+Review of the enclosures
+------------------------
+
+A stricter checker reported 15 rules that the sign-off's drc does not show: psdm flush with the ends of each logic cell's p-tap (psd.5a), and hvi 0 to 0.125 um from the p-tap and from the switch rings (diff/tap.22). The change moves the p-tap 0.18 um in from the cell's bottom and sides, draws hvi at least 0.18 um beyond every diffusion and tap, and adds ``make check-enclosures``. The change, the filed items and the rules were given as a plan to one reviewer who had no part in them. The reviewer built cut-down layouts with klayout.db and ran them through copies of the kit's two KLayout decks with their front-end rules on, and through a model of the check written from the plan, since the check itself was not shown. Whether the drawn cells hold the layouts of P2 to P4 was reasoned, not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - P1
+     - With the p-tap moved to 0.18 to 0.35 um and psdm left at its old top of 0.42 um, psdm encloses the tap by 0.070 um above it, in the kit's deck and in the model of the check.
+     - high
+     - None needed. A logic cell's psdm is drawn to 0.125 um above the p-tap's top, so it moved with the tap to 0.475 um.
+     - ``make check-enclosures`` in CI (psd.5a)
+   * - P2
+     - An n+ diffusion 0.27 um above the old p-tap stands 0.215 um from the moved one, under difftap.3, which the check does not measure.
+     - high
+     - None needed. Every logic cell's nfets are placed from the p-tap's top, so they moved with it. The kit's deck with its front-end rules on reports no difftap.3 on the drawn layouts.
+     - the sign-off's drc
+   * - P3
+     - A switch placed by its grown bounding box against a logic cell leaves gaps of 0.055 um in psdm and the n-well, under their spacing rules, and the check passes.
+     - medium
+     - None. No cell abuts the switch, and the block leaves 2 um between the switch and the logic of its row.
+     - none
+   * - P4
+     - A logic cell with a diffusion 0.125 um from its side grows its marker 0.055 um past the row template, so cells placed side by side open their rails, implants, well and marker, and the check passes.
+     - medium
+     - ``layout/cells.py`` stops with an error when a logic cell's marker or any shape would pass its row template.
+     - ``test_row_cell_keeps_its_marker_inside_the_template``
+   * - P5
+     - A switch whose nsdm lies on 93/20 has no implant over its n+ ring. The check read nsd.5a as not applicable and passed.
+     - medium
+     - Every layout must carry psdm, nsdm and hvi, or the check cannot run, and the line cover reports diffusion or tap under neither implant.
+     - ``test_check_that_cannot_run_fails``, ``test_tap_outside_a_layer_fails_cover``
+   * - P6
+     - A tap 0.10 um outside hvi and a tap far from it pass, because the check measures only what lies under hvi.
+     - medium
+     - The line cover reports every piece of diffusion or tap outside hvi.
+     - ``test_tap_outside_a_layer_fails_cover``
+   * - P7
+     - A check that takes its limits as database units passes every planned test, and at a database unit of 0.0005 um reads an enclosure of 0.070 um as no shortfall.
+     - medium
+     - The limits are given in um and converted by each layout's database unit.
+     - ``test_limit_is_taken_in_the_layout_units``
+   * - P8
+     - Exit status 1 means a shortfall, and Python also exits 1 on an uncaught crash, such as a missing klayout module.
+     - medium
+     - Every exception inside the check exits 2. A failed import still exits 1 but prints no verdict, so the CI stage fails and a fault, which must print its rule's line, is not caught.
+     - ``test_check_that_cannot_run_fails``
+   * - P9
+     - The one planted fault drew the p-tap to the cell's sides and the marker over the bounding box, so a check whose hvi rule did nothing still failed on psd.5a.
+     - low
+     - Two faults, each judged by its own line: ``marker_on_bounds`` (diff/tap.22 in ``tgate``) and ``ring_implant_short`` (psd.5a in ``tgate``). A p-tap drawn to the sides now stops the generator (P4).
+     - the faults of ``signoff/amux8.toml``
+   * - P10
+     - A legal butted tap reads psd.5a and nsd.5a at 0.000 um. For a tap the periphery rules name the first rule psd.5b or nsd.5b, and the marker's rule hvdifftap.22.
+     - low
+     - None. No cell butts a tap, and the check reports such an edge rather than pass it. The lines keep the names under which the items were filed.
+     - none
+
+What held when checked: a logic cell with psdm to 0.475 um and a row of two such cells with their p-taps 0.36 um apart gave no item in either deck. A switch with the grown marker had 0.18 um of enclosure and no hvi.1 or hvi.2 item. Measuring only the part of a diffusion or tap under a layer catches one that straddles the layer's edge, at 0.000 um, for a tap across the edge of hvi and for a tap half outside psdm, which the kit's deck does not report. The kit's deck does not report psdm that ends flush with a tap either, so it cannot stand in for the check.

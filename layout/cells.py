@@ -190,14 +190,18 @@ class Cell:
         self.add("met2", area)
         self.cuts("via1", area, pitch)
 
-    def mark(self):
-        """thick-oxide marker over the whole cell and at least its enclosure beyond every diffusion and tap"""
+    def marked(self):
+        """the cell's bounds, grown where needed to the marker's enclosure beyond every diffusion and tap"""
         marked = self.top.bbox()
         for layer in ("diff", "tap"):
             shapes = db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
             if not shapes.is_empty():
                 marked += shapes.bbox().enlarged(MARKER_ENCLOSURE, MARKER_ENCLOSURE)
-        self.add("hvi", marked)
+        return marked
+
+    def mark(self):
+        """thick-oxide marker over the whole cell"""
+        self.add("hvi", self.marked())
 
     def finish(self, path):
         self.mark()
@@ -508,6 +512,10 @@ def logic(name):
 
     cell.add("met1", pad)
     cell.label("met1", "y", pad.center())
+
+    # Cells abut on the row template, so a marker grown past it would open the rails between them.
+    if cell.marked() != db.Box(0, 0, width, ROW_HEIGHT):
+        raise ValueError(f"{name}: a shape lies outside the row template or within {MARKER_ENCLOSURE} nm of its edge")
     return cell
 
 

@@ -8,12 +8,12 @@ from check_rings import CheckError, read
 
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20)}
 
-# rule, enclosing layer, least enclosure in nm
+# rule, enclosing layer, least enclosure in um
 # A butting edge between p+ and n+ diffusion is not exempted, so a butted tap would be reported.
 RULES = (
-    ("psd.5a", "psdm", 125),
-    ("nsd.5a", "nsdm", 125),
-    ("diff/tap.22", "hvi", 180),
+    ("psd.5a", "psdm", 0.125),
+    ("nsd.5a", "nsdm", 0.125),
+    ("diff/tap.22", "hvi", 0.18),
 )
 SHOWN = 3
 
@@ -32,6 +32,11 @@ def centre(pair, dbu):
     return sum(point.x for point in points) * dbu / 4, sum(point.y for point in points) * dbu / 4
 
 
+def places(points):
+    shown = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in points[:SHOWN])
+    return shown + (f" and {len(points) - SHOWN} more" if len(points) > SHOWN else "")
+
+
 def check(path):
     """one line per rule of the cell and whether every rule holds"""
     layout, top = read(path)
@@ -39,30 +44,39 @@ def check(path):
     difftap = (layers["diff"] + layers["tap"]).merged()
     if difftap.is_empty():
         raise CheckError(f"{path}: no diffusion or tap in top cell {top.name}")
-    if layers["hvi"].is_empty():
-        raise CheckError(f"{path}: no shapes on the hvi layer 75/20, which every cell of the project needs")
-    if layers["psdm"].is_empty() and layers["nsdm"].is_empty():
-        raise CheckError(f"{path}: no shapes on the psdm or nsdm layer")
+    for layer in ("psdm", "nsdm", "hvi"):
+        if layers[layer].is_empty():
+            spec = "/".join(map(str, LAYERS[layer]))
+            raise CheckError(f"{path}: no shapes on the {layer} layer {spec}, which every cell of the project has")
 
     lines, passed = [], True
     for rule, layer, limit in RULES:
         name = f"{top.name}/{rule}"
-        text = f"min. enclosure of diffusion or tap by {layer}: {limit / 1000:g} um"
+        text = f"min. enclosure of diffusion or tap by {layer}: {limit:g} um"
         marker = layers[layer]
-        if marker.is_empty():
-            lines.append(f"{name}: not applicable, no {layer}")
-            continue
         inside = difftap & marker
-        pairs = sorted(marker.enclosing_check(inside, limit, False, db.Metrics.Euclidian).each(),
+        pairs = sorted(marker.enclosing_check(inside, round(limit / layout.dbu), False, db.Metrics.Euclidian).each(),
                        key=lambda pair: (pair.distance(), centre(pair, 1)))
         if not pairs:
             lines.append(f"{name}: ok, {text}")
             continue
         passed = False
-        places = ", ".join("({:.3f}, {:.3f})".format(*centre(pair, layout.dbu)) for pair in pairs[:SHOWN])
-        more = f" and {len(pairs) - SHOWN} more" if len(pairs) > SHOWN else ""
         least = pairs[0].distance() * layout.dbu
-        lines.append(f"{name}: FAIL: {len(pairs)} of '{text}', least {least:.3f} um, at {places}{more}")
+        where = places([centre(pair, layout.dbu) for pair in pairs])
+        lines.append(f"{name}: FAIL: {len(pairs)} of '{text}', least {least:.3f} um, at {where}")
+
+    # cover
+    # A diffusion or tap wholly outside a layer has no edge for the enclosure check to measure.
+    name, text = f"{top.name}/cover", "diffusion or tap under hvi and under psdm or nsdm"
+    bare = ((difftap - layers["hvi"]) + (difftap - (layers["psdm"] + layers["nsdm"]))).merged()
+    if bare.is_empty():
+        lines.append(f"{name}: ok, {text}")
+    else:
+        passed = False
+        pieces = sorted(polygon.bbox().center() for polygon in bare.each())
+        where = places([(point.x * layout.dbu, point.y * layout.dbu) for point in pieces])
+        count = f"{len(pieces)} piece{'s' if len(pieces) > 1 else ''}"
+        lines.append(f"{name}: FAIL: {count} of diffusion or tap uncovered, at {where}")
     return lines, passed
 
 

@@ -24,7 +24,7 @@ This runs `layout/check_rings.py` on `build/layout/amux8.gds`. It finds every sw
 
     make check-enclosures
 
-This runs `layout/check_enclosures.py` on the layout of every cell and of `amux8` in `build/layout/`. It checks that psdm and nsdm enclose the diffusion and tap under them by 0.125 um (psd.5a and nsd.5a) and that the thick-oxide marker hvi encloses the diffusion and tap under it by 0.18 um (diff/tap.22), rules of the kit that the sign-off's drc does not report. It prints one line for each rule of each cell, with the count, the least enclosure and the first three places of any shortfall, and exits with an error on any shortfall or on a layout that cannot be judged.
+This runs `layout/check_enclosures.py` on the layout of every cell and of `amux8` in `build/layout/`. It checks that psdm and nsdm enclose the diffusion and tap under them by 0.125 um (psd.5a and nsd.5a), that the thick-oxide marker hvi encloses the diffusion and tap under it by 0.18 um (diff/tap.22), rules of the kit that the sign-off's drc does not report, and that every diffusion and tap lies under hvi and under one of the implants. It prints one line for each rule of each cell, with the count, the least enclosure and the first three places of any shortfall, and exits with an error on any shortfall or on a layout that cannot be judged.
 
     make break
 
@@ -66,7 +66,7 @@ Below threshold Re(Z_out) at 100 kHz is set by the device's capacitances rather 
 
     make test
 
-The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. It runs the tests in parallel with pytest-xdist, one worker for each core that the process may use (`make test TEST_WORKERS=N` sets another count), each worker on its own share of the cores and every simulation in its own run folder. The modules whose module-scoped fixtures simulate stay on one worker each, so that those runs are not repeated. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make check-enclosures`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching, decode and address-band benches on the extracted block at every corner, ron_mc under 40 mismatch draws, the switching bench also with 1 us address ramps, and the Schmitt-trigger bench on the trigger cell at every corner and at 2.7, 3.0 and 3.6 V, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, the thick-oxide marker drawn over each cell's bounding box alone with each logic cell's p-tap out to its sides, which `make check-enclosures` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, every channel's break-before-make delay bypassed, which the row break_before_make must catch, and a plain inverter in place of each address trigger, which the row address_band must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
+The command first extracts the block with `signoff extract signoff/amux8.toml amux8`, since the bench tests simulate `build/extracted/amux8.spice`. It runs the tests in parallel with pytest-xdist, one worker for each core that the process may use (`make test TEST_WORKERS=N` sets another count), each worker on its own share of the cores and every simulation in its own run folder. The modules whose module-scoped fixtures simulate stay on one worker each, so that those runs are not repeated. The same command is run by `.ci/run`, which also installs the packages, checks `sizes.toml` against a fresh sizing, builds every schematic and layout, runs `make check-rings`, `make check-enclosures`, `make fit-check`, `make compare` and the whole sign-off, and prints `signoff/pending` and the time of each stage. The sign-off simulates the ron, ron_mc, noise, isolation, leakage, injection, switching, decode and address-band benches on the extracted block at every corner, ron_mc under 40 mismatch draws, the switching bench also with 1 us address ramps, and the Schmitt-trigger bench on the trigger cell at every corner and at 2.7, 3.0 and 3.6 V, and plants the faults of `signoff/amux8.toml` in copies of the project: two deliberate noise bugs that `make compare` must catch, a switch ring left out that `make check-rings` must catch, the thick-oxide marker drawn over each cell's bounding box alone and the implant of each switch ring drawn 0.1 um beyond its tap, each of which `make check-enclosures` must catch, a short from in3 to out that lvs must catch, the switch nfet drawn at half its width, which the row ron_lowvdd must catch, every channel's break-before-make delay bypassed, which the row break_before_make must catch, and a plain inverter in place of each address trigger, which the row address_band must catch. The same half-width nfet is planted for the row ron_yield_lowvdd only by `signoff run signoff/amux8.toml --release`, since its 600 runs on one core outlast the time-out of a fault.
 
 A whole run of `.ci/run` on a clean clone of commit 21690bb, which added the Schmitt-trigger address inputs with their benches and the fault no_schmitt, with an empty HOME on this machine's 8 cores and nothing else running, passed with SIGNOFF PASS in 3621 s of wall time and 372.0 CPU-minutes (user 360.7, system 11.4): install 8 s, size-check 108 s, schematic 0 s, layout 9 s, rings 1 s, fit-check 60 s, compare 37 s, test 185 s and signoff 3213 s, of which the spec rows took 2341 s and the seven faults 872 s. The machine ran slower that day than in the earlier runs: the size check, whose work did not change, took 108 s against 59 to 70 s. The run of commit c8f637d, before the triggers and the new reading of the switching bench, took 1851 s and 167.8 CPU-minutes (user 159.1, system 8.6), with size-check 59 s, test 156 s and signoff 1544 s, of which the spec rows took 987 s and the six faults 556 s, the longest of them no_break_delay, whose build and 15 switching runs share one core for 9 min 11 s. The CI of commit bb4352a, before the switches were drawn in fewer, wider fingers, took 53 min 16 s and 283 CPU-minutes on another 8-core machine. The time of each bench's runs is given in the amux8 reference, section "Benches".
 
