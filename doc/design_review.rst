@@ -407,8 +407,8 @@ A stricter checker reported 15 rules that the sign-off's drc does not show: psdm
    * - P2
      - An n+ diffusion 0.27 um above the old p-tap stands 0.215 um from the moved one, under difftap.3, which the check does not measure.
      - high
-     - None needed. Every logic cell's nfets are placed from the p-tap's top, so they moved with it. The kit's deck with its front-end rules on reports no difftap.3 on the drawn layouts.
-     - the sign-off's drc
+     - None needed. Every logic cell's nfets are placed from the p-tap's top, so they moved with it.
+     - a run of the kit's ``sky130A.lydrc`` with its front-end rules on, on the eight layouts of commit f96ae22: no difftap.3 item
    * - P3
      - A switch placed by its grown bounding box against a logic cell leaves gaps of 0.055 um in psdm and the n-well, under their spacing rules, and the check passes.
      - medium
