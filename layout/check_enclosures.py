@@ -53,9 +53,9 @@ def check(path):
     for rule, layer, limit in RULES:
         name = f"{top.name}/{rule}"
         text = f"min. enclosure of diffusion or tap by {layer}: {limit:g} um"
-        marker = layers[layer]
-        inside = difftap & marker
-        pairs = sorted(marker.enclosing_check(inside, round(limit / layout.dbu), False, db.Metrics.Euclidian).each(),
+        outer = layers[layer]
+        inside = difftap & outer
+        pairs = sorted(outer.enclosing_check(inside, round(limit / layout.dbu), False, db.Metrics.Euclidian).each(),
                        key=lambda pair: (pair.distance(), centre(pair, 1)))
         if not pairs:
             lines.append(f"{name}: ok, {text}")
