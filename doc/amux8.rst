@@ -390,7 +390,7 @@ Floorplan
 
 The block is built by ``layout/amux8.py`` from the cell layouts in ``build/layout/`` and from one switch per channel drawn by ``layout/cells.py``. The eight channels are stacked from channel 0 at the bottom, each a row with its switch on the left and its cells on the right in signal order from the switch outwards: nfet-gate driver, pfet-gate driver, ``nor2``, ``break_delay`` and ``nand3``. Above each row a band of horizontal met3 tracks joins the pins, reached by met2 stubs with via1 and via2 and by the switch's gate risers carried up on met2. The two address rows and their bands sit on top, the trigger of a0 with the enable gating and then the triggers of a1 and a2, with the pins a0, a1, a2 and en leaving the top edge on met2.
 
-Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 65.0 um by 364.6 um, 23691 um2 by the figure of ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef`` on commit 0bade8a, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). It measured 23588 um2 before the marker was drawn beyond the switch rings (commit e6265fc). The triggers added 1108 um2 with the second address row. With the ten address cells in one row the block measured 79.8 um wide and 27813 um2. Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 205 devices in the schematic, which extraction reports as 421 because each finger of a switch is a device of its own, 29 a channel. Before the triggers it held 178 devices, extracted as 394. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
+Each input enters on met2 at the left edge straight into its switch. The output bus runs on met3 over the left side of the nfet rings, with a via2 onto each switch's output strap. The vss strip of each row, the logic cells' vss rail carried to the left edge, is tied to the nfet ring, and the pfet ring is tied across to the row's vdd rail. Two met2 straps at the right edge join the rails of every row and carry the vdd and vss pins. The block measures 65.0 um by 364.6 um, 23691 um2 by the figure of ``signoff run signoff/amux8.toml --only drc,lvs,pex,lef`` on commit 0bade8a, against 20000 um2 in the stretch row area, which it misses (``signoff/pending``). The triggers added 1108 um2 with the second address row. With the ten address cells in one row the block measured 79.8 um wide and 27813 um2. Each channel row is about 32 um tall, set by the switch nfet's fingers of 30 um. The block holds 205 devices in the schematic, which extraction reports as 421 because each finger of a switch is a device of its own, 29 a channel. Before the triggers it held 178 devices, extracted as 394. Before the switches were drawn in fewer, wider fingers (nfet 1 x 14/0.5 um and pfet 47 x 5/0.5 um) the block measured 77.9 um by 218.2 um, 17009 um2, and extracted to 546 devices.
 
 Ring check
 ----------
@@ -400,7 +400,7 @@ Ring check
 Enclosure check
 ---------------
 
-``make check-enclosures`` runs ``layout/check_enclosures.py`` on the layout of every cell and of the block, because the sign-off's drc does not report these rules of the kit. It merges each layout's diffusion and tap through the hierarchy and takes, for psdm and nsdm, the part of them under the implant, which the implant must enclose by 0.125 um (psd.5a and nsd.5a), and for hvi the part under the marker, which the marker must enclose by 0.18 um (diff/tap.22). Each edge closer than that to the layer's edge, in KLayout's enclosure check with the Euclidian metric, is a shortfall. A shortfall at a butting edge between p+ and n+ diffusion is reported too, since no cell butts one. The limits are converted to each layout's database unit. A diffusion or tap wholly outside a layer has no edge to measure, so a fourth line, cover, reports every piece of diffusion or tap that lies outside hvi or outside both implants. The check prints one line for each rule of each cell, with the count of shortfalls, the least enclosure and the first three places, in the cell's own um. A missing or unreadable file, a layout with no top cell or more than one, and one without diffusion or tap, hvi, psdm or nsdm cannot be judged and fail the check. On the committed layout it reports no shortfall in any of the eight layouts and PASS.
+``make check-enclosures`` runs ``layout/check_enclosures.py`` on the layout of every cell and of the block, because the sign-off's drc does not report these rules of the kit. It merges each layout's diffusion and tap through the hierarchy and takes, for psdm and nsdm, the part of them under the implant, which the implant must enclose by 0.125 um (psd.5a and nsd.5a), and for hvi the part under the marker, which the marker must enclose by 0.18 um (diff/tap.22). Each edge closer than that to the layer's edge, in KLayout's enclosure check with the Euclidian metric, is a shortfall. A shortfall at a butting edge between p+ and n+ diffusion is reported too, since no cell butts one. The limits are converted to each layout's database unit. A diffusion or tap wholly outside a layer has no edge to measure, so a fourth line, cover, reports every piece of diffusion or tap that lies outside hvi or outside both implants. The check prints one line for each rule of each cell, with the count of shortfalls, the least enclosure and the first three places, in the cell's own um. A missing or unreadable file, a layout with no top cell or more than one, and one without diffusion or tap, hvi, psdm or nsdm cannot be judged and fail the check. On commit f96ae22 it reported no shortfall in any of the eight layouts, and PASS.
 
 Two faults are planted for the check. ``marker_on_bounds`` draws the marker over each cell's bounding box alone, which leaves it 0.125 um from the outer edge of the switch rings, and the check must report diff/tap.22 in ``tgate``. ``ring_implant_short`` draws the implant of each switch ring 0.1 um beyond its tap, and the check must report psd.5a in ``tgate``.
 
